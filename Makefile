@@ -1,0 +1,39 @@
+# Clarm: netlists, layouts and sign-off from the sizing files
+
+PYTHON ?= python3
+JOBS ?= $(shell nproc)
+SIZING := sizing/primitives.yaml
+CONFIGS := signoff/primitives.toml
+
+# Run a stage and print its time; keep its exit status
+define stage
+	@start=$$(date +%s); $(2); status=$$?; \
+	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
+endef
+
+.PHONY: all netlists layouts signoff test unit clean
+
+all: signoff
+
+netlists:
+	$(call stage,netlists,$(PYTHON) -m clarm.netlist.render $(SIZING) build/netlist)
+
+layouts:
+	$(call stage,layouts,$(PYTHON) -m clarm.layout.build $(SIZING) --build build --jobs $(JOBS))
+
+signoff: netlists layouts
+	@for config in $(CONFIGS); do \
+	  start=$$(date +%s); \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	  echo "stage signoff $$config: $$(( $$(date +%s) - start )) s"; \
+	done
+
+unit:
+	$(call stage,unit tests,$(PYTHON) -m pytest -v -s tests)
+
+test: unit
+	$(MAKE) all
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Magic Tcl layout generators of the SKY130 primitives."""

@@ -1,0 +1,85 @@
+"""Build layouts from a sizing file.
+
+For each cell the generator writes build/tcl/CELL.tcl, runs it in Magic in a
+folder of its own under build/mag/, and leaves build/gds/CELL.gds and
+build/lef/CELL.lef. A generator fault or a failed Magic run stops the build
+with a one-line error that names the cell and the log.
+"""
+
+import argparse
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from clarm import sizing
+from clarm.layout.diff_pair import diff_pair
+from clarm.layout.guard_ring import guard_ring
+from clarm.layout.magic import LayoutError, run_magic
+from clarm.layout.switch_quad import switch_quad
+
+
+def nm(micrometres):
+    """Convert a size in micrometres to whole nanometres."""
+    return int(round(micrometres * 1000))
+
+
+def generate(cell, sizes):
+    """Return the Layout of one cell from its sizes."""
+    primitive = sizes["primitive"]
+    if primitive == "diff_pair":
+        return diff_pair(cell, sizes["common"], nm(sizes["finger_width"]), nm(sizes["length"]),
+                         sizes["fingers"])
+    if primitive == "switch_quad":
+        return switch_quad(cell, nm(sizes["finger_width"]), nm(sizes["length"]), sizes["fingers"])
+    if primitive == "guard_ring":
+        return guard_ring(cell, nm(sizes["width"]), nm(sizes["height"]), sizes["nwell"])
+    raise LayoutError(f"cell {cell}: no generator for primitive {primitive}")
+
+
+def build_cell(cell, sizes, build):
+    """Write and run one cell's Magic script; return the cell's name."""
+    build = Path(build).resolve()
+    for folder in ("tcl", "gds", "lef", "log", f"mag/{cell}"):
+        (build / folder).mkdir(parents=True, exist_ok=True)
+    try:
+        layout = generate(cell, sizes)
+    except LayoutError as error:
+        raise LayoutError(f"cell {cell}: {error}") from error
+    script = build / "tcl" / f"{cell}.tcl"
+    script.write_text(layout.to_tcl(build / "gds" / f"{cell}.gds", build / "lef" / f"{cell}.lef"))
+    run_magic(script, build / "mag" / cell, build / "log" / f"{cell}.magic.log")
+    return cell
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Build the layouts of a sizing file.")
+    parser.add_argument("sizing")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--jobs", type=int, default=1)
+    parser.add_argument("cells", nargs="*", help="only these cells")
+    args = parser.parse_intermixed_args(argv)
+    try:
+        cells = sizing.load(args.sizing)
+    except sizing.SizingError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    unknown = sorted(set(args.cells) - set(cells))
+    if unknown:
+        print(f"error: cell {unknown[0]} is not in {args.sizing}", file=sys.stderr)
+        return 1
+    chosen = {cell: sizes for cell, sizes in cells.items() if not args.cells or cell in args.cells}
+    failed = 0
+    with ProcessPoolExecutor(max_workers=max(args.jobs, 1)) as pool:
+        futures = {cell: pool.submit(build_cell, cell, sizes, args.build) for cell, sizes in chosen.items()}
+        for cell, future in futures.items():
+            try:
+                future.result()
+                print(f"layout {cell}: {args.build}/gds/{cell}.gds")
+            except LayoutError as error:
+                print(f"error: {error}", file=sys.stderr)
+                failed += 1
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

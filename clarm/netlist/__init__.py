@@ -1,0 +1,1 @@
+"""Schematic netlists rendered from the sizing file, apart from the layout code."""

@@ -1,0 +1,59 @@
+"""Render schematic netlists.
+
+Each primitive has a Jinja2 SPICE template in templates/. The renderer reads
+the sizing file, fills the template with the cell's sizes in micrometres and
+writes build/netlist/CELL.spice.
+"""
+
+import sys
+from pathlib import Path
+
+import jinja2
+
+from clarm import sizing
+
+ROOT = Path(__file__).resolve().parents[2]
+
+
+def environment():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(ROOT / "templates"),
+                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+
+
+def context(cell, sizes):
+    """Template values of one cell."""
+    values = dict(sizes, cell=cell)
+    if "finger_width" in sizes:
+        values["w"] = f"{sizes['finger_width']:g}"
+        values["l"] = f"{sizes['length']:g}"
+    return values
+
+
+def render(cell, sizes, env=None):
+    env = env or environment()
+    template = env.get_template(f"{sizes['primitive']}.spice.j2")
+    return template.render(**context(cell, sizes)).rstrip() + "\n"
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2:
+        print("usage: python -m clarm.netlist.render SIZING OUTDIR", file=sys.stderr)
+        return 2
+    try:
+        cells = sizing.load(argv[0])
+    except sizing.SizingError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    outdir = Path(argv[1])
+    outdir.mkdir(parents=True, exist_ok=True)
+    env = environment()
+    for cell, sizes in cells.items():
+        path = outdir / f"{cell}.spice"
+        path.write_text(render(cell, sizes, env))
+        print(f"netlist {cell}: {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,246 @@
+Known faults of the plan
+========================
+
+This page is the project's record of the known faults in the plan for the
+915 MHz zero-IF mixer and its PTAT bias, and of how each one is covered. The
+first table holds the findings DR1 to DR12 of "Design review of the plan". The
+second holds the four cases of issue 9. A part is one step of the order of
+work in "Clarm architecture" (section Order of work). Where the test or run
+that covers a row belongs to a later part, the row says "not built yet" and
+names that test and its part.
+
+What exists now
+---------------
+
+Only the first primitives are built. These are ``diff_pair`` (common-source
+and common-gate, ABBA diffusion islands each closed by a dummy gate at both
+ends, separate source nets), ``switch_quad`` (two rows A B B A over B A A B)
+and ``guard_ring`` (a p-tap ring, and an n-tap ring on an n-well inside it).
+Each is drawn at its mixer size and at the generator's smallest and largest
+size.
+
+``signoff run signoff/primitives.toml`` runs DRC (the KLayout deck and Magic),
+LVS with sizes, extraction, and two DC benches (pair current balance and quad
+steering). Its planted fault ``lo_gate_open`` leaves one LO gate of the quad
+unconnected, and LVS must catch it.
+
+The tests in ``tests/test_generators.py`` build every primitive at its three
+sizes in Magic and compare the extracted devices (count, kind, W, L and
+terminals) with the schematic template. They also check that the common-source
+pair extracts two separate source nets, and that the guard rings extract no
+device and keep VDD and VSS apart. That last test stands in for LVS on the
+rings, which the sign-off command refuses because their schematic holds no
+device (the ``tool:`` row of ``signoff/pending``).
+
+The bias, the mixer, the layout checker, the hand analysis, the measurement
+scripts, the benches of the bias and the mixer, the crossings study and the
+pending consistency check don't exist yet.
+
+Findings of the design review
+-----------------------------
+
+.. list-table:: Findings DR1 to DR12 of "Design review of the plan"
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A diode-connected pfet_01v8 over a PNP emitter needs about 2 V at
+       -40 C, so a simple core starves at 1.62 V and its current follows the
+       supply.
+     - high
+     - Use an amplifier-forced delta-VBE core with cascoded PMOS sources and
+       no PMOS diode over an emitter. The amplifier inputs work from 0.54 V
+       to 0.85 V, and the headroom budget is taken at 1.62 V and -40 C on
+       the slow corner.
+     - not built yet: the headroom budget of the hand analysis (part 4), the
+       bias ``dc`` bench with ``line_reg_pct`` at every corner (part 5), and
+       the crossings study at slow, -40 C and 1.62 V (part 9)
+   * - DR2
+     - A 1:8 pair of 0.68 um PNP units gives a delta-VBE ratio outside its
+       band at every usable current.
+     - high
+     - Use only the 3.40 um unit, with 10 uA or less per branch at 27 C and
+       at most 20 uA at 125 C.
+     - not built yet: the kit test of one 1:8 pair at 10 uA (part 4) and the
+       bias rows ``dvbe_ratio`` and ``dvbe_ratio_mc`` (part 5)
+   * - DR3
+     - ABBA fingers in one diffusion row join the sources of A and B, so
+       layout merges the separate sources that the input pair and the quasi
+       pair need.
+     - high
+     - Draw ``diff_pair`` as separate diffusion islands in ABBA order, each
+       closed by dummy gates, in a common-source and a common-gate form.
+     - primitives LVS in ``signoff run signoff/primitives.toml``, and the
+       test ``test_common_source_pair_keeps_two_sources`` in
+       ``tests/test_generators.py``
+   * - DR4
+     - A quasi device driven at its gate from the opposite follower cancels
+       the signal instead of the common mode, and the gain falls by about
+       15 dB.
+     - high
+     - Make the quasi pair common-gate, with its gates on a bias, its
+       sources on the followers of the opposite inputs, and g1 = A g3.
+     - not built yet: the first mixer study, which prints the Gm stage's
+       common-mode rejection at 920 MHz and its single-ended and
+       differential gains (part 6), and the ``conversion_gain`` row
+       (parts 6 and 7)
+   * - DR5
+     - Nested rings merge into one tap region with many holes, so a single
+       ring check fails a clean block and hides a gap in an inner ring, and
+       resistor, MiM and PNP groups have no gate for the checker to find.
+     - high
+     - Give each block one closed outer ring and each primitive instance its
+       own, and check each ring alone. Find unit regions and dummies per
+       device kind, and make the PNP dummy ring mandatory.
+     - Every primitive is drawn in its own p-tap ring. not built yet: the
+       ring checker (issue 3) with its tests just past each rule, its
+       nested clean case, its inner-ring gap case and the ``ring_gap`` fault
+       (part 2), and its resistor, MiM and PNP cases (part 3)
+   * - DR6
+     - The mixer's run count at the measured speed of a schematic run takes
+       CI far past its time budget.
+     - high
+     - Write the run count into the plan and hold one extracted two-tone run
+       to 20 s of one core. Allow a longer time step only where the figures
+       agree within 0.1 dB, and print the time of each CI stage.
+     - ``.ci/run`` prints the time of each stage. not built yet: the core
+       time recorded in the issue of each mixer bench (parts 6 and 7)
+   * - DR7
+     - With the kit's mismatch, half the quasi-pair width may still leave
+       IIP2 above its limit, so the ``quasi_pair_half`` fault goes
+       uncaught.
+     - high
+     - Budget IIP2 for the clean and the halved design. Keep an uncaught
+       fault in the configuration and list its item, and never weaken the
+       design.
+     - not built yet: the IIP2 budget of the hand analysis (part 4) and the
+       ``quasi_pair_half`` fault (parts 6 and 7)
+   * - DR8
+     - Counting second- and third-order bins as the numerical floor lifts it
+       close to a real IM2 tone, so IIP2 reads 3 to 4 dB low.
+     - high
+     - Take the floor as the median of the 2, 3, 8, 9, 13, 14, 19 and 20 MHz
+       bins, and print it as ``floor_dbc``.
+     - not built yet: the measurement test with a strong 11 MHz product
+       (part 6)
+   * - DR9
+     - ngspice drops the temperature coefficient of res_xhigh_po, so a
+       mixer at 3.1 mA in sign-off draws about 4.0 mA at ss_hot_low by the
+       card. A sweep that uses ``alterparam`` without ``reset`` never changes
+       the supply.
+     - high
+     - Budget the current with the card's coefficient, and repeat the runs
+       with plain resistors that carry it. State the gap in the datasheet.
+       Sweep in the order ``alterparam``, ``reset``, ``option temp``,
+       ``tran``, and check supply and current at each point.
+     - not built yet: the kit test of R(125 C) / R(27 C) (part 4), the
+       sweep checks of the ``spread`` script (part 6), the datasheet
+       (part 8) and the resistor temperature coefficient study (part 9)
+   * - DR10
+     - A PTAT-biased Gilbert cell spreads its gain by 4.6 dB to 5.6 dB over
+       supply and temperature at the fast corner, against a 3 dB limit.
+     - high
+     - Budget the gain over the 3 x 3 grid of supply and temperature at each
+       corner before choosing the bias law. Use heavy degeneration or a
+       constant-gm law, so that gain follows a resistor ratio.
+     - not built yet: the spread budget of the hand analysis (part 4) and
+       the ``gain_spread`` row (parts 6 and 7)
+   * - DR11
+     - A bias that settles before the supply reaches 90% gives a negative
+       settle time, which fails a row with a lone maximum.
+     - high
+     - Count ``settle_us`` from the supply's 90% point to the last entry
+       into the 2% band, print zero where the current is inside the band
+       already, and never go negative.
+     - not built yet: the ``startup`` row and the start-up script's test
+       with a waveform that settles early (part 5)
+   * - DR12
+     - An unmet stretch row listed under the sign-off command's key has
+       nothing failing under it and fails the run, and a listed miss that
+       starts passing stays listed.
+     - high
+     - List unmet stretch rows under ``clarm:stretch:ROW``, and mark each
+       listed miss as a strict expected failure that names its row. Make
+       ``make test`` hold ``signoff/pending`` against the run's reports.
+     - not built yet: the pending consistency check of ``make test`` and its
+       tests. The order of work gives it no part of its own, so it comes
+       with the first stretch row or listed miss.
+
+Cases from the second review
+----------------------------
+
+C1 to C4 are the cases 1 to 4 of issue 9. Each was found by reading the plan
+and the specification, and nothing was simulated for any of them. Read
+against the plan as written, cases 1, 3 and 4 hold. Case 2 holds too, since
+the plan's crossings run only each block's shortest bench. Issue 9 gives no
+severity, so the severity below is the project's own.
+
+Each case concerns the bias block, the crossings study or the resistor study,
+and none of these is built. The fix column therefore gives the rule that the
+part must follow when it is built.
+
+.. list-table:: Cases C1 to C4 of issue 9
+   :header-rows: 1
+   :widths: 5 27 7 28 21 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - C1
+     - A bias whose start-up path fails sits at a constant leakage current
+       inside the 2% band of its own final value, so ``settle_us`` is near
+       zero and the start-up row passes a dead bias.
+     - high
+     - The start-up figure fails unless the final current is within 2% of
+       the ``dc`` bench's live current at the same corner and supply. The
+       script's tests include a stuck-at-zero waveform.
+     - not built yet: the ``startup`` bench and the tests of its script
+       (part 5)
+     - not built yet
+   * - C2
+     - The crossings run only each block's shortest bench, so start-up is
+       never simulated at slow, -40 C and 1.62 V, and the mixer may run only
+       ``isolation`` there, which can't see its gain fall.
+     - high
+     - At every crossing, run ``dc`` and ``startup`` for the bias and
+       ``twotone`` and ``drive`` for the mixer, and hold all their binding
+       rows.
+     - not built yet: the crossings study (part 9)
+     - not built yet
+   * - C3
+     - A constant-gm law needs a second, MOS-based self-biased loop, and a
+       start-up check on the PNP core alone passes while that loop stays
+       off.
+     - high
+     - Every self-biased loop has a start-up path. ``settle_us`` and
+       ``line_reg_pct`` are measured on every IB_* output as well as on the
+       core, and the worst is reported.
+     - not built yet: the bias ``dc`` and ``startup`` benches (part 5)
+     - not built yet
+   * - C4
+     - With a constant-gm law the supply current peaks at low resistance and
+       125 C, which neither the ss_hot_low budget nor the three corners of
+       the resistor study reach, and the card's coefficient can lift it above
+       the 4 mA limit there.
+     - high
+     - The supply-current budget is taken at low resistance, 125 C and
+       1.98 V with the card's temperature coefficient. The resistor study
+       adds that point, and high resistance at -40 C and 1.62 V.
+     - not built yet: the current budget of the hand analysis (part 4) and
+       the resistor temperature coefficient study (part 9)
+     - not built yet
+
+What this page rests on
+-----------------------
+
+The rows come from reading "Clarm architecture", "Design review of the plan"
+and issue 9. No simulation, sign-off run or test was run to write this page,
+so it names what covers each row and gives no results.

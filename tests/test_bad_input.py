@@ -1,0 +1,100 @@
+"""Bad input: sizing faults and failed Magic runs stop the build with one line."""
+
+import os
+import subprocess
+import sys
+
+import pytest
+
+from clarm.layout.magic import LayoutError, run_magic
+from conftest import CASES, ROOT
+
+SIZING_CASES = CASES / "sizing"
+
+# Case file, words the one-line error must hold
+BAD_SIZING = [
+    ("missing_key.yaml", ["pair_without_width", "finger_width", "missing"]),
+    ("below_minimum.yaml", ["narrow_quad", "finger_width", "below the kit's minimum"]),
+    ("short_gate.yaml", ["short_pair", "length", "below the kit's minimum"]),
+    ("unknown_kit.yaml", ["kit", "nokit"]),
+    ("garbled.yaml", ["garbled.yaml", "not YAML"]),
+]
+GENERATORS = [
+    ["-m", "clarm.layout.build"],
+    ["-m", "clarm.netlist.render"],
+]
+
+
+def run_generator(generator, case, tmp_path):
+    """Run a generator on a sizing case; return the completed process."""
+    command = [sys.executable, *generator, str(SIZING_CASES / case)]
+    command += ["--build", str(tmp_path)] if "build" in generator[-1] else [str(tmp_path)]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300,
+                          env=dict(os.environ, PYTHONPATH=str(ROOT)))
+
+
+@pytest.mark.parametrize("generator", GENERATORS, ids=["layout", "netlist"])
+@pytest.mark.parametrize("case, words", BAD_SIZING, ids=[case for case, _ in BAD_SIZING])
+def test_bad_sizing_stops_with_one_line(generator, case, words, tmp_path):
+    # Expect a non-zero exit and one line naming the cell and key
+    result = run_generator(generator, case, tmp_path)
+    lines = result.stderr.strip().splitlines()
+    print(f"{generator[-1]} on {case}: {lines}")
+    assert result.returncode == 1
+    assert len(lines) == 1
+    for word in words:
+        assert word in lines[0]
+
+
+@pytest.mark.parametrize("generator", GENERATORS, ids=["layout", "netlist"])
+def test_good_sizing_builds(generator, tmp_path):
+    # Expect every cell of a good file
+    result = run_generator(generator, "good.yaml", tmp_path)
+    print(result.stdout.strip())
+    assert result.returncode == 0, result.stderr
+    for cell in ("small_pair", "small_quad", "small_ring"):
+        assert cell in result.stdout
+
+
+def test_missing_sizing_file_fails(tmp_path):
+    result = run_generator(GENERATORS[0], "no_such_file.yaml", tmp_path)
+    assert result.returncode == 1
+    assert "not found" in result.stderr
+
+
+def test_failed_magic_run_names_its_log(tmp_path):
+    # Run a script that stops before its end marker
+    log = tmp_path / "broken.magic.log"
+    with pytest.raises(LayoutError) as error:
+        run_magic(CASES / "magic" / "broken.tcl", tmp_path, log)
+    print(error.value)
+    assert str(log) in str(error.value)
+    assert log.is_file()
+
+
+def test_missing_magic_fails(tmp_path, monkeypatch):
+    # Hide Magic from the search path
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(LayoutError, match="magic not found"):
+        run_magic(CASES / "magic" / "broken.tcl", tmp_path, tmp_path / "missing.log")
+
+
+def test_magic_drc_error_fails(tmp_path):
+    # Paint a metal 1 sliver below the width rule
+    script = tmp_path / "sliver.tcl"
+    script.write_text("\n".join([
+        "cellname rename (UNNAMED) sliver", "snap internal",
+        "box 0um 0um 0.1um 0.1um; paint metal1",
+        "select top cell", "drc style drc(full)", "drc check", "drc catchup",
+        "set count 0",
+        "foreach {why boxes} [drc listall why] { incr count [llength $boxes] }",
+        "puts \"MAGIC_DRC_COUNT $count\"", "puts MAGIC_DONE", "quit -noprompt", ""]))
+    with pytest.raises(LayoutError, match="1 DRC errors"):
+        run_magic(script, tmp_path, tmp_path / "sliver.log")
+
+
+def test_missing_kit_fails(monkeypatch, tmp_path):
+    # Point PDK_ROOT at an empty folder
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(LayoutError, match="kit magicrc not found"):
+        run_magic(CASES / "magic" / "broken.tcl", tmp_path, tmp_path / "kit.log")
