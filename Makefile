@@ -1,7 +1,7 @@
 # Clarm: netlists, layouts and sign-off from the sizing files
 
 PYTHON ?= python3
-JOBS ?= $(shell nproc)
+JOBS ?= $(shell getconf _NPROCESSORS_ONLN)
 SIZING := sizing/primitives.yaml
 CONFIGS := signoff/primitives.toml
 
