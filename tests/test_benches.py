@@ -121,10 +121,10 @@ def test_pair_dc_resistor_pairs(tmp_path):
     pairs = [
         ("cs_mixer", 10e3, 10.1e3),
         ("cs_min", 10.1e3, 10e3),
-        ("cs_max", 10e3, 10.2e3),
-        ("cg_mixer", 10.2e3, 10e3),
+        ("cs_max", 10e3, 10.102e3),
+        ("cg_mixer", 10.102e3, 10e3),
         ("cg_min", 10e3, 10.1e3),
-        ("cg_max", 10.2e3, 10e3),
+        ("cg_max", 10.102e3, 10e3),
     ]
 
     # Run the bench
@@ -173,11 +173,14 @@ def test_quad_dc_follows_each_state(tmp_path):
 
     # Compare with the hand value of each state, in the deck's order
     on = 1e-3
-    off = {"M1": 10e-6, "M2": 20e-6, "M3": 30e-6, "M4": 40e-6}
+    off = {"M1": 10e-6, "M2": 10.2e-6, "M3": 30e-6, "M4": 40e-6}
     states = [("M1", "M2"), ("M4", "M3"), ("M2", "M1"), ("M3", "M4")]
     expected = [100 * on / (on + off[other]) for _switch, other in states for _quad in range(3)]
     for index, (printed, value) in enumerate(zip(steers, expected)):
-        assert printed == pytest.approx(value, rel=1e-4), f"figure {index}"
+        assert printed == pytest.approx(value, rel=1e-5), f"figure {index}"
+
+    # Check the two cases on either side of the 99 % row
+    assert steers[0] < 99 < steers[6]
 
     print(f"quad_dc unequal switches: {len(steers)} figures, {sorted(set(round(s, 3) for s in steers))} %")
 
