@@ -242,5 +242,9 @@ What this page rests on
 -----------------------
 
 The rows come from reading "Clarm architecture", "Design review of the plan"
-and issue 9. No simulation, sign-off run or test was run to write this page,
-so it names what covers each row and gives no results.
+and issue 9. The runs behind the DR3 row are the unit tests and the
+``signoff run signoff/primitives.toml`` of ``.ci/run`` on a clean clone of the
+commit that brought this page up to date. In that run LVS matched all nine
+transistor cells with sizes, and ``test_common_source_pair_keeps_two_sources``
+found the sources SA and SB apart in all three common-source pairs. Nothing was
+simulated for the other rows or for C1 to C4.

@@ -56,6 +56,30 @@ Magic, LVS with sizes, extraction, the LEF check, the planted fault
 These two rows are the project's own. The locked primitives specification
 holds corners only, and the sign-off command wants at least one binding row.
 
+The figures below come from the `signoff run signoff/primitives.toml` that
+`.ci/run` ran on a clean clone of the commit that added this table, on
+8 cores.
+
+| Item | Result |
+| --- | --- |
+| DRC, KLayout deck and Magic | 15 of 15 cells clean |
+| LVS with sizes | 9 of 9 transistor cells match |
+| `pair_balance` | worst 0.785 %, `diff_pair_cs_max` and `diff_pair_cg_max` at tt |
+| `quad_steering` | worst 99.997 % at ss_hot_low |
+| `lo_gate_open` | caught by LVS |
+| Verdict | `SIGNOFF OPEN`, with the guard rings' LVS as the only open item |
+
+The worst pair balance comes from the metal 2 source buses of the largest
+pair, which carry about 170 uA a device in this bench.
+
+### Open item
+
+LVS refuses a cell whose schematic holds no device, and a guard ring drawn
+alone has none. Its six items stay open in `signoff/pending` under a `tool:`
+reason. In their place the test `test_guard_ring_extracts_ports_only` extracts
+each ring with Magic and requires no device and the template's ports, with VDD
+and VSS apart.
+
 ## Layout
 
 | Path | Contents |
