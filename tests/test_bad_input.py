@@ -18,6 +18,10 @@ BAD_SIZING = [
     ("short_gate.yaml", ["short_pair", "length", "below the kit's minimum"]),
     ("unknown_kit.yaml", ["kit", "nokit"]),
     ("garbled.yaml", ["garbled.yaml", "not YAML"]),
+    ("off_grid.yaml", ["odd_pair", "finger_width", "off the 5 nm grid"]),
+    ("above_maximum.yaml", ["wide_quad", "fingers", "above the generator's maximum"]),
+    ("unknown_primitive.yaml", ["some_mirror", "primitive", "current_mirror"]),
+    ("unknown_key.yaml", ["spaced_ring", "spacing", "not a key of guard_ring"]),
 ]
 GENERATORS = [
     ["-m", "clarm.layout.build"],
