@@ -4,7 +4,7 @@ import pytest
 
 from clarm.layout.guard_ring import RING_WIDTH, ring_sides
 from clarm.layout.magic import LayoutError, Rect
-from clarm.layout.mos import Island, island_width, gate_x, END_LENGTH, SD_LENGTH
+from clarm.layout.mos import Island, gate_x, island_width
 
 
 def test_rectangle_refuses_empty_and_off_grid():
@@ -23,10 +23,23 @@ def test_mirror_about_a_line():
     assert Rect(0, 10, 20, 30).mirrored_y(100) == Rect(0, 170, 20, 190)
 
 
+def overlap(first, second):
+    """Area shared by two rectangles."""
+    width = min(first.x1, second.x1) - max(first.x0, second.x0)
+    height = min(first.y1, second.y1) - max(first.y0, second.y0)
+    return max(width, 0) * max(height, 0)
+
+
 def test_ring_sides_close_the_ring():
-    # Compare the sides' area with outer minus inner
+    # Check the sides share no area and stay out of the opening
     inner = Rect(0, 0, 1000, 600)
     sides = ring_sides(inner, RING_WIDTH)
+    for index, side in enumerate(sides):
+        assert overlap(side, inner) == 0
+        for other in sides[index + 1:]:
+            assert overlap(side, other) == 0
+
+    # Compare their area with outer minus inner, so no gap is left
     area = sum(side.width * side.height for side in sides)
     outer = (1000 + 2 * RING_WIDTH) * (600 + 2 * RING_WIDTH)
     assert area == outer - 1000 * 600
@@ -34,11 +47,11 @@ def test_ring_sides_close_the_ring():
 
 
 def test_island_width_by_hand():
-    # Count two ends, three gates and two stripes between gates
+    # Add by hand: two ends of 60 + 170 + 65, three gates of 150, two gaps of 65 + 170 + 65
     length = 150
-    assert island_width(1, length) == 2 * END_LENGTH + 3 * length + 2 * SD_LENGTH
-    assert gate_x(0, length) == END_LENGTH
-    assert gate_x(2, length) - gate_x(1, length) == length + SD_LENGTH
+    assert island_width(1, length) == 2 * 295 + 3 * 150 + 2 * 300 == 1640
+    assert gate_x(0, length) == 295
+    assert gate_x(2, length) - gate_x(1, length) == 450
 
 
 def test_island_refuses_three_gate_groups():
