@@ -1,9 +1,4 @@
-"""Sizing files.
-
-A sizing file names the kit and, for each cell, its primitive and sizes. The
-reader checks every key against the primitive's schema and the kit's limits,
-and stops at the first fault with one line that names the cell and the key.
-"""
+"""Sizing file reader."""
 
 from pathlib import Path
 
@@ -32,7 +27,7 @@ def _choice(*values):
 TRANSISTOR = {
     "finger_width": _number(0.42, 5.0),
     "length": _number(0.15, 1.0),
-    "fingers": _count(1, 8),
+    "fingers": _count(1, 16),
 }
 SCHEMA = {
     "diff_pair": dict(TRANSISTOR, common=_choice("source", "gate")),
@@ -86,7 +81,11 @@ def check_cell(cell, entry):
 
 
 def load(path):
-    """Read and check a sizing file; return {cell: sizes}."""
+    """Read and check a sizing file; return {cell: sizes}.
+
+    Each key is checked against its primitive's schema and the kit's limits,
+    and the first fault stops the reader with one line naming cell and key.
+    """
     path = Path(path)
     try:
         data = yaml.safe_load(path.read_text())

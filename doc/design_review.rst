@@ -3,8 +3,9 @@ Known faults of the plan
 
 This page is the project's record of the known faults in the plan for the
 915 MHz zero-IF mixer and its PTAT bias, and of how each one is covered. The
-first table holds the findings DR1 to DR12 of "Design review of the plan". The
-second holds the four cases of issue 9. A part is one step of the order of
+first table holds the findings DR1 to DR12 of "Design review of the plan", the
+second its later findings DR13 to DR18, and the third the four cases of
+issue 9. A part is one step of the order of
 work in "Clarm architecture" (section Order of work). Where the test or run
 that covers a row belongs to a later part, the row says "not built yet" and
 names that test and its part.
@@ -17,20 +18,22 @@ and common-gate, ABBA diffusion islands each closed by a dummy gate at both
 ends, separate source nets), ``switch_quad`` (two rows A B B A over B A A B)
 and ``guard_ring`` (a p-tap ring, and an n-tap ring on an n-well inside it).
 Each is drawn at its mixer size and at the generator's smallest and largest
-size.
+size. Every gate finger is contacted at both ends through bars strapped in
+metal 1, and each net and its twin cross the same wires.
 
 ``signoff run signoff/primitives.toml`` runs DRC (the KLayout deck and Magic),
-LVS with sizes, extraction, and two DC benches (pair current balance and quad
-steering). Its planted fault ``lo_gate_open`` leaves one LO gate of the quad
-unconnected, and LVS must catch it.
+LVS with sizes, extraction, and four benches on the extracted cells at the
+mixer's operating point: pair balance at about 1 mA a device, switch-pair
+offset at the LO crossing with a 500 uA tail, gate resistance at 915 MHz and
+twin-net capacitance at 915 MHz. Its planted fault ``lo_gate_open`` leaves
+one LO gate group of the quad unconnected, and LVS must catch it.
 
-The tests in ``tests/test_generators.py`` build every primitive at its three
-sizes in Magic and compare the extracted devices (count, kind, W, L and
-terminals) with the schematic template. They also check that the common-source
-pair extracts two separate source nets, and that the guard rings extract no
-device and keep VDD and VSS apart. That last test stands in for LVS on the
-rings, which the sign-off command refuses because their schematic holds no
-device (the ``tool:`` row of ``signoff/pending``).
+The test in ``tests/test_generators.py`` builds the guard rings in Magic and
+checks that they extract no device and keep VDD and VSS apart. It stands in
+for LVS on the rings, which the sign-off command refuses because their
+schematic holds no device (the ``tool:`` row of ``signoff/pending``). The
+tests in ``tests/test_benches.py`` run each bench deck on stand-in cells
+whose figures follow from a hand calculation.
 
 The bias, the mixer, the layout checker, the hand analysis, the measurement
 scripts, the benches of the bias and the mixer, the crossings study and the
@@ -75,9 +78,8 @@ Findings of the design review
      - high
      - Draw ``diff_pair`` as separate diffusion islands in ABBA order, each
        closed by dummy gates, in a common-source and a common-gate form.
-     - primitives LVS in ``signoff run signoff/primitives.toml``, and the
-       test ``test_common_source_pair_keeps_two_sources`` in
-       ``tests/test_generators.py``
+     - primitives LVS in ``signoff run signoff/primitives.toml`` of the
+       ``diff_pair_cs_*`` cells, whose schematics keep SA and SB apart
    * - DR4
      - A quasi device driven at its gate from the opposite follower cancels
        the signal instead of the common mode, and the gain falls by about
@@ -171,6 +173,68 @@ Findings of the design review
        tests. The order of work gives it no part of its own, so it comes
        with the first stretch row or listed miss.
 
+Later findings
+--------------
+
+.. list-table:: Later findings DR13 to DR18 of "Design review of the plan"
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR13
+     - An NMOS quasi pair cancels the linear common-mode current only, so the
+       even-order common-mode current that sets IIP2 stays.
+     - high
+     - Compare quasi-pair polarities and predistortion in a Gm-stage study,
+       and reach at most a quarter of the plain Gilbert's common-mode IM2
+       current at every corner.
+     - not built yet: the Gm-stage study (part 6)
+   * - DR14
+     - MOS fingers fed from one end through a narrow strap give about 160 ohm
+       of gate resistance on the extracted input pair. The quad's DC bench
+       can't fail, the pair's DC bench runs at a tenth of the mixer's
+       current, and a fixed bus order loads twin nets unequally.
+     - high
+     - Contact every finger at both ends through bars strapped in metal 1,
+       run the benches at the block's operating point, and order buses and
+       trunks so that twin nets cross the same wires.
+     - the rows ``input_gate_resistance``, ``switch_gate_resistance``,
+       ``switch_offset``, ``pair_balance`` and ``twin_capacitance`` of
+       ``signoff run signoff/primitives.toml``, on the benches ``gate_ac``,
+       ``quad_offset``, ``pair_dc`` and ``twin_ac``
+   * - DR15
+     - No bias law meets both the current row and the spread row at the
+       feasibility design's 4.4 mA.
+     - high
+     - Run every Gm-stage candidate under its own law, with the gain grid and
+       the ss_hot_low current in sign-off and by the card.
+     - not built yet: the Gm-stage study (part 6)
+   * - DR16
+     - Replicas sized as in the feasibility run leave the bias block near its
+       500 uA row before its core.
+     - high
+     - Scale replicas 1:16 or smaller, and budget the bias current at
+       ss_hot_low under the chosen law and the card's coefficient.
+     - not built yet: the bias ``supply_current`` row (part 5)
+   * - DR17
+     - A Gm-stage noise comparison at 10 MHz reads the unshunted gate-bias
+       resistors.
+     - medium
+     - Compare Gm-stage output noise at 905 and 925 MHz with the 25 ohm
+       sources in place.
+     - not built yet: the Gm-stage study (part 6)
+   * - DR18
+     - The PMOS stage's net common-mode IM2 current is a small difference
+       that a hand check on the net can't hold within a factor of 2.
+     - medium
+     - Compare each path's own square term within about 30 % and with its
+       sign, and hold the net only as a bound.
+     - not built yet: the hand-analysis unit test (parts 4 and 6)
+
 Cases from the second review
 ----------------------------
 
@@ -242,9 +306,9 @@ What this page rests on
 -----------------------
 
 The rows come from reading "Clarm architecture", "Design review of the plan"
-and issue 9. The runs behind the DR3 row are the unit tests and the
+and issue 9. The runs behind the DR3 and DR14 rows are the unit tests and the
 ``signoff run signoff/primitives.toml`` of ``.ci/run`` on a clean clone of the
 commit that brought this page up to date. In that run LVS matched all nine
-transistor cells with sizes, and ``test_common_source_pair_keeps_two_sources``
-found the sources SA and SB apart in all three common-source pairs. Nothing was
-simulated for the other rows or for C1 to C4.
+transistor cells with sizes, the five rows of DR14 were met at all three
+corners, and ``lo_gate_open`` was caught by LVS. Nothing was simulated for
+the other rows or for C1 to C4.

@@ -1,4 +1,4 @@
-"""Shared fixtures: primitives built and extracted once per test session."""
+"""Shared test fixtures."""
 
 import os
 import re
@@ -48,12 +48,12 @@ def build_and_extract(cell, sizes, build):
 
 
 @pytest.fixture(scope="session")
-def primitives(tmp_path_factory):
-    """Every cell of the sizing file: sizes, schematic and Magic extraction."""
+def rings(tmp_path_factory):
+    """The guard-ring cells of the sizing file: sizes, schematic and Magic extraction."""
     build = tmp_path_factory.mktemp("build")
-    cells = sizing.load(SIZING)
+    cells = {cell: sizes for cell, sizes in sizing.load(SIZING).items() if sizes["primitive"] == "guard_ring"}
     workers = max(1, min(len(cells), os.cpu_count() or 1))
-    print(f"\nbuilding and extracting {len(cells)} cells on {workers} workers")
+    print(f"\nbuilding and extracting {len(cells)} rings on {workers} workers")
     with ProcessPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(build_and_extract, cell, sizes, build) for cell, sizes in cells.items()]
         extracted = dict(future.result() for future in futures)

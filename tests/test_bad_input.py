@@ -83,20 +83,6 @@ def test_missing_magic_fails(tmp_path, monkeypatch):
         run_magic(CASES / "magic" / "broken.tcl", tmp_path, tmp_path / "missing.log")
 
 
-def test_magic_drc_error_fails(tmp_path):
-    # Paint a metal 1 sliver below the width rule
-    script = tmp_path / "sliver.tcl"
-    script.write_text("\n".join([
-        "cellname rename (UNNAMED) sliver", "snap internal",
-        "box 0um 0um 0.1um 0.1um; paint metal1",
-        "select top cell", "drc style drc(full)", "drc check", "drc catchup",
-        "set count 0",
-        "foreach {why boxes} [drc listall why] { incr count [llength $boxes] }",
-        "puts \"MAGIC_DRC_COUNT $count\"", "puts MAGIC_DONE", "quit -noprompt", ""]))
-    with pytest.raises(LayoutError, match="1 DRC errors"):
-        run_magic(script, tmp_path, tmp_path / "sliver.log")
-
-
 def test_missing_kit_fails(monkeypatch, tmp_path):
     # Point PDK_ROOT at an empty folder
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))

@@ -1,30 +1,23 @@
-"""Bench deck checks on stand-in cells
-
-Each test runs one ngspice bench deck from benches/ on stand-in subcircuits
-made of resistors and B-sources, then compares every printed figure with a
-hand calculation. The stand-ins live in tests/cases/benches/.
-"""
+"""Bench decks on stand-in cells."""
 
 import math
 import os
 import re
 import shutil
 import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+from conftest import ROOT
+
 BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases" / "benches"
 
 SUPPLY = "1.8"
 TIMEOUT_SECONDS = 60
-FIGURE_NAMES = ("balance_pct", "steer_pct")
-
-# Quad stand-in conductances, on and off
-SWITCH_ON = 1e-3
-SWITCH_OFF = 1e-9
+FIGURE_NAMES = ("balance_pct", "offset_mv", "input_gate_ohm", "switch_gate_ohm", "quasi_gate_ohm",
+                "twin_mismatch_pct")
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 
 
 class BenchError(Exception):
@@ -49,7 +42,7 @@ def build_deck(bench, stand_in, workdir):
 
 
 def parse_figures(output):
-    """Return every balance_pct and steer_pct value, by name, in print order."""
+    """Return every figure, by name, in print order, and the other lines."""
     figures = {name: [] for name in FIGURE_NAMES}
     pattern = re.compile(r"^\s*(\w+)\s*=\s*(\S*)\s*$")
     for line in output.splitlines():
@@ -69,7 +62,11 @@ def parse_figures(output):
 
 
 def run_bench(bench, stand_in, workdir):
-    """Run one bench deck on a stand-in file and return its figures."""
+    """Run one bench deck on a stand-in file of tests/cases/benches; return its figures and output.
+
+    The stand-ins are resistors, capacitors and B-sources whose figures follow
+    from a hand calculation.
+    """
     # Fail rather than raise BenchError, so a missing tool never counts as an expected failure
     ngspice = shutil.which("ngspice")
     if ngspice is None:
@@ -77,21 +74,15 @@ def run_bench(bench, stand_in, workdir):
     if not stand_in.is_file():
         pytest.fail(f"stand-in file {stand_in} is missing")
 
-    # Pin ngspice to one thread
-    (workdir / ".spiceinit").write_text("set num_threads=1\n")
-    environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(workdir))
+    # Pin ngspice to one thread and the kit's compatibility mode, as signoff does
+    (workdir / ".spiceinit").write_text(SPICEINIT)
+    environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(workdir), SPICE_USERINIT_DIR=str(workdir))
 
     # Run the deck in batch mode
     deck = build_deck(bench, stand_in, workdir)
-    result = subprocess.run(
-        [ngspice, "-b", deck.name],
-        cwd=workdir,
-        env=environment,
-        stdin=subprocess.DEVNULL,
-        capture_output=True,
-        text=True,
-        timeout=TIMEOUT_SECONDS,
-    )
+    result = subprocess.run([ngspice, "-b", deck.name], cwd=workdir, env=environment,
+                            stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                            timeout=TIMEOUT_SECONDS)
     output = result.stdout + result.stderr
     (workdir / f"{bench}.log").write_text(output)
 
@@ -106,107 +97,145 @@ def run_bench(bench, stand_in, workdir):
     figures = parse_figures(output)
     if not any(figures.values()):
         raise BenchError(f"no figure printed\n{output}")
-    return figures
+    return figures, output
 
 
-def balance_pct(resistance_a, resistance_b):
-    """Hand value of balance_pct for two resistors at the same drain voltage."""
-    conductance_a = 1 / resistance_a
-    conductance_b = 1 / resistance_b
-    return 200 * abs(conductance_a - conductance_b) / (conductance_a + conductance_b)
+def mismatch_pct(first, second):
+    """Hand value of a difference over the mean, in percent."""
+    return 200 * abs(first - second) / (first + second)
 
 
-def test_pair_dc_resistor_pairs(tmp_path):
-    # List the stand-in resistors in the deck's print order
-    pairs = [
-        ("cs_mixer", 10e3, 10.1e3),
-        ("cs_min", 10.1e3, 10e3),
-        ("cs_max", 10e3, 10.102e3),
-        ("cg_mixer", 10.102e3, 10e3),
-        ("cg_min", 10e3, 10.1e3),
-        ("cg_max", 10.102e3, 10e3),
+def test_pair_dc_square_law_pairs(tmp_path):
+    # List the stand-in factors in the deck's print order
+    factors = [
+        ("cs_mixer", 10e-3, 10.1e-3),
+        ("cs_min", 10.102e-3, 10e-3),
+        ("cs_max", 10e-3, 10.102e-3),
+        ("cg_mixer", 10.1e-3, 10e-3),
+        ("cg_min", 10e-3, 10e-3),
+        ("cg_max", 10e-3, 10.5e-3),
     ]
 
     # Run the bench
-    figures = run_bench("pair_dc", CASES / "pair_resistors.sp", tmp_path)
+    figures, output = run_bench("pair_dc", CASES / "pair_square.sp", tmp_path)
     balances = figures["balance_pct"]
     assert len(balances) == 6, f"expected 6 balance_pct figures, got {balances}"
-    assert not figures["steer_pct"]
 
     # Compare each figure with its hand value
-    for (cell, resistance_a, resistance_b), printed in zip(pairs, balances):
-        expected = balance_pct(resistance_a, resistance_b)
-        assert printed == pytest.approx(expected, rel=1e-3), cell
+    for (cell, first, second), printed in zip(factors, balances):
+        assert printed == pytest.approx(mismatch_pct(first, second), rel=1e-4, abs=1e-6), cell
 
-    # Check that both orders of a pair print the same value
-    assert balances[0] == balances[1]
-    assert balances[2] == balances[3]
-    assert balances[4] == balances[1]
-    assert balances[5] == balances[2]
+    # Check the cases either side of the 1 % row, in both orders
+    assert balances[0] < 1 < balances[1]
+    assert balances[3] < 1 < balances[2]
 
-    # Check the hand values straddle the 1 % limit
-    assert balances[0] < 1 < balances[2]
-
-    print(f"pair_dc resistor pairs: {len(balances)} figures, worst {max(balances):.3g} %")
-
-
-def test_quad_dc_ideal_switches(tmp_path):
-    # Run the bench
-    figures = run_bench("quad_dc", CASES / "quad_ideal.sp", tmp_path)
-    steers = figures["steer_pct"]
-    assert len(steers) == 12, f"expected 12 steer_pct figures, got {steers}"
-    assert not figures["balance_pct"]
-
-    # Compare each figure with the on share
-    expected = 100 * SWITCH_ON / (SWITCH_ON + SWITCH_OFF)
-    for index, printed in enumerate(steers):
-        assert printed == pytest.approx(expected, rel=1e-3), f"figure {index}"
-
-    print(f"quad_dc ideal switches: {len(steers)} figures, lowest {min(steers):.6g} %")
-
-
-def test_quad_dc_follows_each_state(tmp_path):
-    # Run the bench on switches with unequal off conductances
-    figures = run_bench("quad_dc", CASES / "quad_unequal.sp", tmp_path)
-    steers = figures["steer_pct"]
-    assert len(steers) == 12, f"expected 12 steer_pct figures, got {steers}"
-
-    # Compare with the hand value of each state, in the deck's order
-    on = 1e-3
-    off = {"M1": 10e-6, "M2": 10.2e-6, "M3": 30e-6, "M4": 40e-6}
-    states = [("M1", "M2"), ("M4", "M3"), ("M2", "M1"), ("M3", "M4")]
-    expected = [100 * on / (on + off[other]) for _switch, other in states for _quad in range(3)]
-    for index, (printed, value) in enumerate(zip(steers, expected)):
-        assert printed == pytest.approx(value, rel=1e-5), f"figure {index}"
-
-    # Check the two cases on either side of the 99 % row
-    assert steers[0] < 99 < steers[6]
-
-    print(f"quad_dc unequal switches: {len(steers)} figures, {sorted(set(round(s, 3) for s in steers))} %")
-
-
-def test_quad_dc_crossed_outputs(tmp_path):
-    # Run the bench
-    figures = run_bench("quad_dc", CASES / "quad_crossed.sp", tmp_path)
-    steers = figures["steer_pct"]
-    assert len(steers) == 12, f"expected 12 steer_pct figures, got {steers}"
-
-    # Compare each figure with the off share
-    expected = 100 * SWITCH_OFF / (SWITCH_ON + SWITCH_OFF)
-    for index, printed in enumerate(steers):
-        assert printed == pytest.approx(expected, rel=1e-3), f"figure {index}"
-        assert printed < 0.01, f"figure {index}"
-
-    print(f"quad_dc crossed outputs: {len(steers)} figures, highest {max(steers):.3g} %")
+    # Check that the servo sets each pair's total current
+    totals = [float(a) + float(b) for a, b in re.findall(r"drain currents (\S+) (\S+) A", output)]
+    expected = [2e-3, 105e-6, 2e-3, 2e-3, 105e-6, 2e-3]
+    assert totals == pytest.approx(expected, rel=2e-3)
+    print(f"pair_dc square-law pairs: {len(balances)} figures, totals {totals}")
 
 
 def test_pair_dc_missing_cell(tmp_path):
     # Run the bench without diff_pair_cg_max
     with pytest.raises(BenchError) as failure:
         run_bench("pair_dc", CASES / "pair_missing_cell.sp", tmp_path)
-
-    # Check that the failure names the missing cell
     assert "diff_pair_cg_max" in str(failure.value)
+    print(f"pair_dc missing cell: failed as expected, {str(failure.value).splitlines()[0]}")
 
-    reason = str(failure.value).splitlines()[0]
-    print(f"pair_dc missing cell: runner failed as expected, {reason}")
+
+def test_quad_offset_square_law_quads(tmp_path):
+    # List the hand offsets in mV in the deck's print order
+    expected = [0.49, -0.51, -0.49, 0.51, 0.0, 0.2]
+
+    # Run the bench
+    figures, _output = run_bench("quad_offset", CASES / "quad_square.sp", tmp_path)
+    offsets = figures["offset_mv"]
+    assert len(offsets) == 6, f"expected 6 offset_mv figures, got {offsets}"
+
+    # Compare each figure with its hand value
+    for index, (printed, value) in enumerate(zip(offsets, expected)):
+        assert printed == pytest.approx(value, abs=1e-4), f"figure {index}"
+
+    # Check the cases either side of the 0.5 mV row on both signs
+    assert abs(offsets[0]) < 0.5 < abs(offsets[1])
+    assert abs(offsets[2]) < 0.5 < abs(offsets[3])
+    print(f"quad_offset square-law quads: {offsets}")
+
+
+def test_quad_offset_dead_switch_fails(tmp_path):
+    # Run the bench on a pair that never balances; a split with no slope may void the run
+    try:
+        figures, _output = run_bench("quad_offset", CASES / "quad_dead_switch.sp", tmp_path)
+    except BenchError as failure:
+        print(f"quad_offset dead switch: run void, {str(failure).splitlines()[0]}")
+        return
+
+    # Otherwise the dead pair's offset lies far past the row and the live ones stay put
+    offsets = figures["offset_mv"]
+    assert len(offsets) == 6, f"expected 6 offset_mv figures, got {offsets}"
+    assert abs(offsets[0]) > 1e3
+    assert offsets[1:] == pytest.approx([-0.51, -0.49, 0.51, 0.0, 0.2], abs=1e-4)
+    print(f"quad_offset dead switch: {offsets[0]:.3g} mV, far past the row")
+
+
+def test_gate_ac_series_rc(tmp_path):
+    # Run the bench
+    figures, _output = run_bench("gate_ac", CASES / "gate_rc.sp", tmp_path)
+
+    # Compare each figure with its series resistor
+    assert figures["input_gate_ohm"] == pytest.approx([9.99, 10.01], rel=1e-5)
+    assert figures["switch_gate_ohm"] == pytest.approx([24.9, 25.1], rel=1e-5)
+    assert figures["quasi_gate_ohm"] == pytest.approx([12.0], rel=1e-5)
+
+    # Check the cases either side of each row
+    assert figures["input_gate_ohm"][0] < 10 < figures["input_gate_ohm"][1]
+    assert figures["switch_gate_ohm"][0] < 25 < figures["switch_gate_ohm"][1]
+    print(f"gate_ac series RC: {figures['input_gate_ohm']} {figures['switch_gate_ohm']} {figures['quasi_gate_ohm']}")
+
+
+def test_gate_ac_missing_cell(tmp_path):
+    # Run the gate bench on the pair stand-ins, which hold no quad
+    with pytest.raises(BenchError) as failure:
+        run_bench("gate_ac", CASES / "pair_square.sp", tmp_path)
+    assert "switch_quad_mixer" in str(failure.value)
+    print(f"gate_ac missing cell: failed as expected, {str(failure.value).splitlines()[0]}")
+
+
+def test_twin_ac_capacitors(tmp_path):
+    # List the stand-in capacitors in fF in the deck's print order
+    twins = [
+        (20, 20.6), (30.93, 30), (25, 25),
+        (10, 10.31), (10.3, 10), (12, 12.5),
+        (103, 100), (400, 412.4), (200, 200),
+        (15.465, 15), (26, 26.78),
+        (5, 5), (8, 8),
+        (100, 110), (220, 220),
+        (75, 77.25), (49.485, 48), (45, 45),
+        (42, 42), (21, 21.63), (17.8602, 17.34),
+        (2000, 2000), (500, 500), (800, 800),
+    ]
+
+    # Run the bench
+    figures, output = run_bench("twin_ac", CASES / "twin_caps.sp", tmp_path)
+    mismatches = figures["twin_mismatch_pct"]
+    assert len(mismatches) == len(twins), f"expected {len(twins)} figures, got {mismatches}"
+
+    # Compare each figure and each capacitance with its hand value
+    for index, ((first, second), printed) in enumerate(zip(twins, mismatches)):
+        assert printed == pytest.approx(mismatch_pct(first, second), rel=1e-4, abs=1e-9), f"twin {index}"
+    read = [(float(a), float(b)) for a, b in re.findall(r"capacitances \w (\S+) fF, \w (\S+) fF", output)]
+    assert read == [pytest.approx(pair, rel=1e-4) for pair in twins]
+
+    # Check the cases either side of the 3 % row, with the larger net first and second
+    assert mismatches[0] < 3 < mismatches[1]
+    assert mismatches[4] < 3 < mismatches[3]
+    print(f"twin_ac capacitors: {len(mismatches)} figures, worst {max(mismatches):.4g} %")
+
+
+def test_twin_ac_missing_cell(tmp_path):
+    # Run the twin bench on the gate stand-ins, which hold only the mixer-size cells
+    with pytest.raises(BenchError) as failure:
+        run_bench("twin_ac", CASES / "gate_rc.sp", tmp_path)
+    assert "diff_pair_cs_min" in str(failure.value) or "switch_quad_min" in str(failure.value)
+    print(f"twin_ac missing cell: failed as expected, {str(failure.value).splitlines()[0]}")

@@ -4,7 +4,7 @@ import pytest
 
 from clarm.layout.guard_ring import RING_WIDTH, ring_sides
 from clarm.layout.magic import LayoutError, Rect
-from clarm.layout.mos import Island, gate_x, island_width
+from clarm.layout.mos import Island, bar_span, gate_x, island_width, via2_span
 
 
 def test_rectangle_refuses_empty_and_off_grid():
@@ -55,11 +55,38 @@ def test_island_width_by_hand():
 
 
 def test_island_refuses_three_gate_groups():
-    island = Island(nets=["S", "D", "S", "D"], gates=["A", "B", "A"], devices=["1", "2", "3"])
     with pytest.raises(LayoutError, match="3 gate groups"):
-        island.groups()
+        Island(nets=["S", "D", "S", "D"], gates=["A", "B", "A"], devices=["1", "2", "3"])
 
 
 def test_island_refuses_mismatched_nets():
     with pytest.raises(LayoutError, match="one more diffusion net"):
         Island(nets=["S", "D"], gates=["A", "A"], devices=["1", "1"])
+
+
+def test_bar_of_one_finger_grows_to_hold_a_contact():
+    # Grow 150 nm to 270 nm: evenly between two dummies
+    left = gate_x(1, 150)
+    assert bar_span(0, [0], 1, 150) == (left - 60, left + 150 + 60)
+
+    # Grow 90 nm towards the dummy and 30 nm towards the other group, on either side
+    assert bar_span(0, [0], 2, 150) == (left - 90, left + 150 + 30)
+    right = gate_x(2, 150)
+    assert bar_span(0, [1], 2, 150) == (right - 30, right + 150 + 90)
+    print("one-finger bars grow to 270 nm within poly and li spacing")
+
+
+def test_bar_of_several_fingers_keeps_its_edges():
+    assert bar_span(1000, [0, 1], 2, 150) == (1000 + gate_x(1, 150), 1000 + gate_x(2, 150) + 150)
+
+
+def test_bar_between_two_groups_cannot_grow_enough():
+    # A one-finger group with groups on both sides has 35 nm of room each side
+    with pytest.raises(LayoutError, match="cannot grow"):
+        bar_span(0, [1], 3, 150)
+
+
+def test_via2_fills_a_bus_inside_the_metal3_surround():
+    assert via2_span((0, 400)) == (25, 375)
+    with pytest.raises(LayoutError, match="holds no via 2"):
+        via2_span((0, 320))

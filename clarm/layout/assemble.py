@@ -1,75 +1,101 @@
-"""Assemble rows of islands into a cell.
-
-One row keeps its outer side down. A second row is mirrored above the first,
-so the two inner sides face each other and the outer sides face the ring.
-Buses run the full width of the cell; a net with buses in more than one place
-gets a vertical metal 3 trunk on the right with a via at each bus. The whole
-cell sits inside one closed p-tap ring tied to VSS, and every port is labelled
-on its metal in the top cell.
-"""
+"""Assemble rows of islands into a cell."""
 
 from clarm.layout import rules as r
-from clarm.layout.guard_ring import draw_ring
+from clarm.layout.guard_ring import RING_WIDTH, draw_ring
 from clarm.layout.magic import Layout, LayoutError, Rect
+from clarm.layout.mos import via2_span
 
-ROW_GAP = 600
+ROW_GAP = 800
 TRUNK_WIDTH = 400
 TRUNK_PITCH = TRUNK_WIDTH + 400
 TRUNK_START = 700
 RING_MARGIN = 500
+LABEL_LENGTH = 1000
+SHIELD = "VSS"
 
 
-def assemble(name, rows):
-    """Place one or two rows, add buses, trunks and the ring; return the Layout."""
+def assemble(name, rows, left=(), right=()):
+    """Place one or two rows, add buses, trunks and the ring; return the Layout.
+
+    A second row is mirrored above the first, so that the inner sides face
+    each other. A net with more than one bus gets a metal 2 trunk beyond the
+    rows, on the side whose list names it, in that order outwards. A bus of
+    VSS is a shield, tied to the ring at both ends.
+    """
     if len(rows) not in (1, 2):
         raise LayoutError(f"cell {name} has {len(rows)} rows, one or two are drawn")
     layout = Layout(name)
-    placed = []
 
     # Place rows, the second mirrored above the first
     bottom = rows[0]
     layout.extend(bottom.layout)
-    placed.append({key: span for key, span in bottom.buses.items()})
-    ring_bottom = bottom.ring_y
-    ring_top = bottom.top_y + RING_MARGIN
+    pieces = [(net, y0, y1) for net, _side, y0, y1 in bottom.buses]
+    ring_bottom, ring_top = bottom.outer_y, bottom.inner_y
     if len(rows) == 2:
         top = rows[1]
-        axis = max(bottom.top_y, top.top_y) + ROW_GAP // 2
+        axis = max(bottom.inner_edge, top.inner_edge) + ROW_GAP // 2
         layout.extend(top.layout.mirrored_y(axis))
-        placed.append({key: (2 * axis - span[1], 2 * axis - span[0])
-                       for key, span in top.buses.items()})
-        ring_top = 2 * axis - top.ring_y
+        pieces += [(net, 2 * axis - y1, 2 * axis - y0) for net, _side, y0, y1 in top.buses]
+        ring_top = 2 * axis - top.outer_y
     x0 = min(row.x0 for row in rows)
     x1 = max(row.x1 for row in rows)
 
     # Collect the bus pieces of each net
-    pieces = {}
-    for buses in placed:
-        for (net, _side), span in buses.items():
-            pieces.setdefault(net, []).append(span)
-    trunked = sorted(net for net, spans in pieces.items() if len(spans) > 1)
-    trunk_x = {net: x1 + TRUNK_START + index * TRUNK_PITCH for index, net in enumerate(trunked)}
+    spans = {}
+    for net, y0, y1 in pieces:
+        spans.setdefault(net, []).append((y0, y1))
+    trunked = sorted(net for net, found in spans.items() if len(found) > 1 and net != SHIELD)
+    unplaced = sorted(set(trunked) - set(left) - set(right))
+    if unplaced:
+        raise LayoutError(f"cell {name}: net {unplaced[0]} has buses in several places and no trunk side")
+    trunk_x = {net: x0 - TRUNK_START - index * TRUNK_PITCH for index, net in enumerate(n for n in left if n in spans)}
+    trunk_x.update({net: x1 + TRUNK_START + index * TRUNK_PITCH
+                    for index, net in enumerate(n for n in right if n in spans)})
+    outer_x0 = min([x0] + [x - TRUNK_WIDTH // 2 for x in trunk_x.values()])
+    outer_x1 = max([x1] + [x + TRUNK_WIDTH // 2 for x in trunk_x.values()])
+    ring = Rect(outer_x0 - RING_MARGIN, ring_bottom, outer_x1 + RING_MARGIN, ring_top)
 
-    # Buses on metal 2, trunks on metal 3
-    half = r.VIA2_DRAWN // 2
-    for net, spans in sorted(pieces.items()):
-        end = trunk_x[net] + half + 100 if net in trunk_x else x1
-        for y0, y1 in spans:
-            bus = layout.paint("metal2", Rect(x0, y0, end, y1))
-            if net not in trunk_x:
-                layout.label(net, "metal2", bus)
+    # Run the buses on metal 3 to their trunks, and shields to the ring
+    for net, found in sorted(spans.items()):
+        start, end = x0, x1
         if net in trunk_x:
-            centre = trunk_x[net]
-            low = min(y0 for y0, _ in spans)
-            high = max(y1 for _, y1 in spans)
-            trunk = layout.paint("metal3", Rect(centre - TRUNK_WIDTH // 2, low - 100,
-                                                centre + TRUNK_WIDTH // 2, high + 100))
-            for y0, y1 in spans:
-                middle = (y0 + y1) // 2
-                layout.paint("via2", Rect(centre - half, middle - half, centre + half, middle + half))
-            layout.label(net, "metal3", trunk)
-    right = max([x1] + [x + TRUNK_WIDTH // 2 + 100 for x in trunk_x.values()])
+            start = min(x0, trunk_x[net] - TRUNK_WIDTH // 2)
+            end = max(x1, trunk_x[net] + TRUNK_WIDTH // 2)
+        if net == SHIELD:
+            start, end = ring.x0 - RING_WIDTH, ring.x1 + RING_WIDTH
+        for y0, y1 in found:
+            bus = layout.paint("metal3", Rect(start, y0, end, y1))
+            if net == SHIELD:
+                tie_shield(layout, ring, y0, y1)
+            elif net not in trunk_x:
+                middle = (x0 + x1) // 2 // r.GRID * r.GRID
+                layout.label(net, "metal3", Rect(middle - LABEL_LENGTH // 2, bus.y0,
+                                                 middle + LABEL_LENGTH // 2, bus.y1))
 
-    # Closed p-tap ring around everything
-    draw_ring(layout, Rect(x0 - RING_MARGIN, ring_bottom, right + RING_MARGIN, ring_top))
+    # Join each net's buses with a metal 2 trunk
+    half = r.VIA2_DRAWN // 2
+    for net, centre in sorted(trunk_x.items()):
+        vias = [via2_span(span) for span in spans[net]]
+        for low, high in vias:
+            layout.paint("via2", Rect(centre - half, low, centre + half, high))
+        low = min(low for low, _high in vias) - r.VIA2_END_EXTRA
+        high = max(high for _low, high in vias) + r.VIA2_END_EXTRA
+        trunk = layout.paint("metal2", Rect(centre - TRUNK_WIDTH // 2, low, centre + TRUNK_WIDTH // 2, high))
+        middle = (low + high) // 2 // r.GRID * r.GRID
+        layout.label(net, "metal2", Rect(trunk.x0, middle - LABEL_LENGTH // 2, trunk.x1, middle + LABEL_LENGTH // 2))
+
+    # Close a p-tap ring around everything
+    draw_ring(layout, ring)
     return layout
+
+
+def tie_shield(layout, ring, y0, y1):
+    """Tie a shield bus to both vertical sides of the ring through via 1 and via 2."""
+    middle = (y0 + y1) // 2
+    for centre in (ring.x0 - RING_WIDTH // 2, ring.x1 + RING_WIDTH // 2):
+        half = r.VIA1_DRAWN // 2
+        layout.paint("via1", Rect(centre - half, middle - half, centre + half, middle + half))
+        patch = Rect(centre - 200, y0, centre + 200, y1)
+        layout.paint("metal2", patch)
+        low, high = via2_span((y0, y1))
+        layout.paint("via2", Rect(centre - r.VIA2_DRAWN // 2, low, centre + r.VIA2_DRAWN // 2, high))

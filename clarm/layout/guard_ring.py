@@ -1,9 +1,4 @@
-"""Guard rings.
-
-A p-tap ring is a closed ring of tap, licon, li1 and mcon with metal 1 on top,
-tied to VSS. An n-tap ring does the same on an n-well, tied to VDD. The ring's
-inner edge is the box passed in; the ring grows outwards from it.
-"""
+"""Guard rings."""
 
 from clarm.layout import rules as r
 from clarm.layout.magic import Layout, LayoutError, Rect
@@ -37,7 +32,11 @@ def centre_lines(inner, width, inset):
 
 
 def draw_ring(layout, inner, kind="p", net=None):
-    """Paint a closed tap ring around inner; return its outer box."""
+    """Paint a closed tap ring of tap, licon, li and mcon under metal 1 around inner.
+
+    A p-tap ring is tied to VSS and an n-tap ring to VDD. The ring grows
+    outwards from the box inner; the function returns its outer box.
+    """
     if inner.width < r.LI_SPACE or inner.height < r.LI_SPACE:
         raise LayoutError(f"ring opening {inner} is too small")
     tap, contact = {"p": ("psd", "psc"), "n": ("nsd", "nsc")}[kind]
@@ -50,7 +49,14 @@ def draw_ring(layout, inner, kind="p", net=None):
         layout.paint(contact, line)
         layout.paint("mcon", line)
     bottom = ring_sides(inner, RING_WIDTH)[0]
-    layout.label(net, "metal1", bottom)
+    if kind == "p":
+        layout.label(net, "metal1", bottom)
+    else:
+        # Lift the n-tap ring's net to metal 2, since the metal 1 VSS ring encloses it
+        inset = (RING_WIDTH - r.VIA1_DRAWN) // 2
+        layout.paint("via1", Rect(bottom.x0 + inset, bottom.y0 + inset, bottom.x1 - inset, bottom.y1 - inset))
+        layout.paint("metal2", bottom)
+        layout.label(net, "metal2", bottom)
     return Rect(inner.x0 - RING_WIDTH, inner.y0 - RING_WIDTH,
                 inner.x1 + RING_WIDTH, inner.y1 + RING_WIDTH)
 

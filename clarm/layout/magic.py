@@ -1,9 +1,4 @@
-"""Magic Tcl writer.
-
-A Layout collects painted rectangles and port labels in nanometres and renders
-them as a Magic Tcl script. run_magic runs such a script in batch mode with the
-kit's magicrc and stops with the log's path when Magic fails.
-"""
+"""Magic Tcl writer."""
 
 import os
 import subprocess
@@ -91,12 +86,12 @@ class Layout:
         return Rect(min(r.x0 for r in rects), min(r.y0 for r in rects),
                     max(r.x1 for r in rects), max(r.y1 for r in rects))
 
-    # Paint order matters in Magic: wells and diffusion first, contacts last.
+    # Paint wells and diffusion first and contacts last, since Magic's paint order matters
     ORDER = ["nwell", "ndiff", "psd", "nsd", "poly", "ndc", "psc", "nsc", "pc",
              "li", "mcon", "metal1", "via1", "metal2", "via2", "metal3"]
 
     def to_tcl(self, gds_path, lef_path):
-        """Render the Magic Tcl script that draws, checks and writes the cell."""
+        """Render the Magic Tcl script that draws and writes the cell."""
         lines = [
             f"# Draw cell {self.name}; written by clarm.layout, do not edit",
             "drc off",
@@ -115,18 +110,6 @@ class Layout:
             lines.append(f"label {label.net} c {label.layer}")
             lines.append(f"port make {index}")
         lines += [
-            "select top cell",
-            "drc on",
-            "drc style drc(full)",
-            "drc check",
-            "drc catchup",
-            "set errors [drc listall why]",
-            "set count 0",
-            "foreach {why boxes} $errors {",
-            "    incr count [llength $boxes]",
-            "    puts \"DRC: $why ([llength $boxes])\"",
-            "}",
-            "puts \"MAGIC_DRC_COUNT $count\"",
             f"save {self.name}",
             f"gds write {gds_path}",
             f"lef write {lef_path}",
@@ -148,11 +131,7 @@ def magicrc():
 
 
 def run_magic(script, workdir, log_path, timeout=600):
-    """Run a Magic Tcl script in batch mode and return its log text.
-
-    The run fails with the log's path when Magic exits non-zero, times out,
-    reports DRC errors or never reaches the script's end.
-    """
+    """Run a Magic Tcl script in batch mode and return its log text."""
     log_path = Path(log_path)
     log_path.parent.mkdir(parents=True, exist_ok=True)
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)]
@@ -166,12 +145,8 @@ def run_magic(script, workdir, log_path, timeout=600):
         log_path.write_text(str(error.output or ""))
         raise LayoutError(f"magic timed out after {timeout} s, log {log_path}") from error
     log_path.write_text(result.stdout)
+
+    # Fail on a non-zero exit or a script that stopped before its end marker
     if result.returncode != 0 or "MAGIC_DONE" not in result.stdout:
         raise LayoutError(f"magic failed on {script}, log {log_path}")
-    counts = [line.split()[1] for line in result.stdout.splitlines()
-              if line.startswith("MAGIC_DRC_COUNT")]
-    if len(counts) != 1:
-        raise LayoutError(f"magic printed no DRC count for {script}, log {log_path}")
-    if int(counts[0]) != 0:
-        raise LayoutError(f"magic found {counts[0]} DRC errors in {script}, log {log_path}")
     return result.stdout

@@ -33,28 +33,53 @@ list `signoff/pending`, which is not signed off.
 | `diff_pair`, common source | two nfet_01v8 | ABBA diffusion islands, a dummy gate at each island end, separate sources | DA DB GA GB SA SB VSS |
 | `diff_pair`, common gate | two nfet_01v8 | the same, one gate | DA DB G SA SB VSS |
 | `switch_quad` | four nfet_01v8 | two rows A B B A over B A A B, common centroid for both switch pairs | LO_N LO_P OUT_N OUT_P TAIL_N TAIL_P VSS |
-| `guard_ring` | none | closed p-tap ring, with an n-tap ring on an n-well inside it when asked | VSS, and VDD for the n-well ring |
+| `guard_ring` | none | closed p-tap ring, with an n-tap ring on an n-well inside it when asked | VSS, and VDD on metal 2 for the n-well ring |
+
+The transistor primitives are drawn for 915 MHz. Every gate finger runs from
+a poly bar below the diffusion to one above it, each bar holds five rows of
+contacts under a metal 1 strap, and metal 1 connectors beside the islands
+join the straps to the gate's bus. Sources and drains rise on metal 2 to
+buses on metal 3. Twin nets meet their buses on opposite sides of the row,
+or swap slots from one row of the quad to the other, so that each net
+crosses the same wires as its twin. In the quad a VSS shield bus lies
+between the tail buses and the LO buses, and the LO trunks stand on the left
+of the cell, away from the output and tail trunks on the right.
 
 Each transistor primitive sits in its own closed p-tap ring on VSS, and every
 port is labelled on metal in the top cell. A dummy gate is tied to VSS and its
 drain and source both join the island's end net, so the schematic lists the
 dummies too. The sizing file `sizing/primitives.yaml` draws each primitive at
 the size the mixer will roughly use and at the smallest and largest size that
-its generator accepts.
+its generator accepts. It keeps the mixer-size fingers short (0.5 um in the
+input pair, 0.625 um in the common-gate pair and 1 um in the quad), since gate
+resistance grows with finger width.
 
 ## Sign-off
 
 `signoff run signoff/primitives.toml` runs DRC in the kit's KLayout deck and in
 Magic, LVS with sizes, extraction, the LEF check, the planted fault
-`lo_gate_open` and two DC benches on the extracted cells.
+`lo_gate_open` and four benches on the extracted cells at the mixer's
+operating point.
 
-| Row | Bench | Limit |
+| Bench | What it runs |
+| --- | --- |
+| `benches/pair_dc.sp` | each pair's gate driven by a servo to 2 mA in both devices (105 uA in the smallest pairs), sources at ground |
+| `benches/quad_offset.sp` | each switch pair alone with a 500 uA tail, LO gates at 0.8 V split by a swept difference |
+| `benches/gate_ac.sp` | the mixer-size cells at their operating point, one gate net driven at 915 MHz |
+| `benches/twin_ac.sp` | every cell with its devices off, one port net driven at 915 MHz |
+
+| Row | Figure | Limit |
 | --- | --- | --- |
-| `pair_balance` | `benches/pair_dc.sp` | at most 1 % |
-| `quad_steering` | `benches/quad_dc.sp` | at least 99 % |
+| `pair_balance` | drain current difference over the mean | at most 1 % |
+| `switch_offset` | LO difference that splits a pair's tail equally | -0.5 mV to 0.5 mV |
+| `input_gate_resistance` | real part of one input device's gate impedance | at most 10 ohm |
+| `switch_gate_resistance` | real part of one switch's gate impedance | at most 25 ohm |
+| `twin_capacitance` | capacitance difference of a net and its twin over their mean | at most 3 % |
 
-These two rows are the project's own. The locked primitives specification
-holds corners only, and the sign-off command wants at least one binding row.
+These rows are the project's own. The locked primitives specification holds
+corners only. `gate_ac` also prints `quasi_gate_ohm` for the common-gate pair,
+which no row holds. LO_P, LO_N and G each feed two equal devices, so the bench
+gives twice the real part at that net as the resistance of one device.
 
 The figures below come from the `signoff run signoff/primitives.toml` that
 `.ci/run` ran on a clean clone of the commit that added this table, on
@@ -64,13 +89,19 @@ The figures below come from the `signoff run signoff/primitives.toml` that
 | --- | --- |
 | DRC, KLayout deck and Magic | 15 of 15 cells clean |
 | LVS with sizes | 9 of 9 transistor cells match |
-| `pair_balance` | worst 0.785 %, `diff_pair_cs_max` and `diff_pair_cg_max` at tt |
-| `quad_steering` | worst 99.997 % at ss_hot_low |
+| `pair_balance` | worst 0.626 %, `diff_pair_cs_max` and `diff_pair_cg_max` at ff_cold_high |
+| `switch_offset` | worst 0.101 mV, `switch_quad_max` at ff_cold_high |
+| `input_gate_resistance` | worst 6.54 ohm at ss_hot_low |
+| `switch_gate_resistance` | worst 9.47 ohm at ss_hot_low |
+| `twin_capacitance` | worst 2.38 %, LO_P and LO_N of `switch_quad_min` at ss_hot_low |
 | `lo_gate_open` | caught by LVS |
 | Verdict | `SIGNOFF OPEN`, with the guard rings' LVS as the only open item |
 
-The worst pair balance comes from the metal 2 source buses of the largest
-pair, which carry about 170 uA a device in this bench.
+The worst pair balance comes from the metal 3 source buses of the largest
+pair, whose A islands lie farther from the bus's middle than its B islands.
+The worst twin capacitance is LO_N against LO_P in the smallest quad, where
+the extracted netlist gives LO_N about 1.2 fF more to VSS. LO_N's trunk stands
+outside LO_P's, next to the ring.
 
 ### Open item
 
