@@ -136,14 +136,6 @@ def test_pair_dc_square_law_pairs(tmp_path):
     print(f"pair_dc square-law pairs: {len(balances)} figures, totals {totals}")
 
 
-def test_pair_dc_missing_cell(tmp_path):
-    # Run the bench without diff_pair_cg_max
-    with pytest.raises(BenchError) as failure:
-        run_bench("pair_dc", CASES / "pair_missing_cell.sp", tmp_path)
-    assert "diff_pair_cg_max" in str(failure.value)
-    print(f"pair_dc missing cell: failed as expected, {str(failure.value).splitlines()[0]}")
-
-
 def test_quad_offset_square_law_quads(tmp_path):
     # List the hand offsets in mV in the deck's print order
     expected = [0.49, -0.51, -0.49, 0.51, 0.0, 0.2]
@@ -194,14 +186,6 @@ def test_gate_ac_series_rc(tmp_path):
     print(f"gate_ac series RC: {figures['input_gate_ohm']} {figures['switch_gate_ohm']} {figures['quasi_gate_ohm']}")
 
 
-def test_gate_ac_missing_cell(tmp_path):
-    # Run the gate bench on the pair stand-ins, which hold no quad
-    with pytest.raises(BenchError) as failure:
-        run_bench("gate_ac", CASES / "pair_square.sp", tmp_path)
-    assert "switch_quad_mixer" in str(failure.value)
-    print(f"gate_ac missing cell: failed as expected, {str(failure.value).splitlines()[0]}")
-
-
 def test_twin_ac_capacitors(tmp_path):
     # List the stand-in capacitors in fF in the deck's print order
     twins = [
@@ -233,9 +217,19 @@ def test_twin_ac_capacitors(tmp_path):
     print(f"twin_ac capacitors: {len(mismatches)} figures, worst {max(mismatches):.4g} %")
 
 
-def test_twin_ac_missing_cell(tmp_path):
-    # Run the twin bench on the gate stand-ins, which hold only the mixer-size cells
+# Bench, stand-in file that lacks a cell the bench places, and that cell
+MISSING_CELLS = [
+    ("pair_dc", "pair_missing_cell.sp", "diff_pair_cg_max"),
+    ("quad_offset", "pair_square.sp", "switch_quad_mixer"),
+    ("gate_ac", "pair_square.sp", "switch_quad_mixer"),
+    ("twin_ac", "gate_rc.sp", "diff_pair_cs_min"),
+]
+
+
+@pytest.mark.parametrize("bench, stand_in, cell", MISSING_CELLS, ids=[case[0] for case in MISSING_CELLS])
+def test_bench_fails_on_a_missing_cell(bench, stand_in, cell, tmp_path):
+    # Expect a void run that names the missing cell
     with pytest.raises(BenchError) as failure:
-        run_bench("twin_ac", CASES / "gate_rc.sp", tmp_path)
-    assert "diff_pair_cs_min" in str(failure.value) or "switch_quad_min" in str(failure.value)
-    print(f"twin_ac missing cell: failed as expected, {str(failure.value).splitlines()[0]}")
+        run_bench(bench, CASES / stand_in, tmp_path)
+    assert cell in str(failure.value)
+    print(f"{bench} without {cell}: failed as expected, {str(failure.value).splitlines()[0]}")

@@ -5,6 +5,7 @@ from clarm.layout.guard_ring import RING_WIDTH, draw_ring
 from clarm.layout.magic import Layout, LayoutError, Rect
 from clarm.layout.mos import via2_span
 
+# Space the rows, trunks, ring and port labels
 ROW_GAP = 800
 TRUNK_WIDTH = 400
 TRUNK_PITCH = TRUNK_WIDTH + 400
@@ -92,10 +93,10 @@ def assemble(name, rows, left=(), right=()):
 def tie_shield(layout, ring, y0, y1):
     """Tie a shield bus to both vertical sides of the ring through via 1 and via 2."""
     middle = (y0 + y1) // 2
+    low, high = via2_span((y0, y1))
     for centre in (ring.x0 - RING_WIDTH // 2, ring.x1 + RING_WIDTH // 2):
+        # Stack via 1 and via 2 over the ring's mcon line on a metal 2 patch
         half = r.VIA1_DRAWN // 2
         layout.paint("via1", Rect(centre - half, middle - half, centre + half, middle + half))
-        patch = Rect(centre - 200, y0, centre + 200, y1)
-        layout.paint("metal2", patch)
-        low, high = via2_span((y0, y1))
+        layout.paint("metal2", Rect(centre - TRUNK_WIDTH // 2, y0, centre + TRUNK_WIDTH // 2, y1))
         layout.paint("via2", Rect(centre - r.VIA2_DRAWN // 2, low, centre + r.VIA2_DRAWN // 2, high))
