@@ -64,7 +64,7 @@ operating point.
 | Bench | What it runs |
 | --- | --- |
 | `benches/pair_dc.sp` | each pair's gate driven by a servo to 2 mA in both devices (105 uA in the smallest pairs), sources at ground |
-| `benches/quad_offset.sp` | each switch pair alone with a 500 uA tail, LO gates at 0.8 V split by a swept difference |
+| `benches/quad_offset.sp` | each switch pair alone with a 500 uA tail, LO gates at 0.8 V split by -1, 0 and +1 mV |
 | `benches/gate_ac.sp` | the mixer-size cells at their operating point, one gate net driven at 915 MHz |
 | `benches/twin_ac.sp` | every cell with its devices off, one port net driven at 915 MHz |
 
