@@ -100,8 +100,8 @@ The figures below come from the `signoff run signoff/primitives.toml` that
 The worst pair balance comes from the metal 3 source buses of the largest
 pair, whose A islands lie farther from the bus's middle than its B islands.
 The worst twin capacitance is LO_N against LO_P in the smallest quad, where
-the extracted netlist gives LO_N about 1.2 fF more to VSS. LO_N's trunk stands
-outside LO_P's, next to the ring.
+LO_N's trunk stands outside LO_P's, next to the ring, and so couples more to
+VSS.
 
 ### Open item
 
