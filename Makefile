@@ -11,15 +11,18 @@ define stage
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all netlists layouts signoff test unit clean
+.PHONY: all netlists layouts check signoff test unit clean
 
-all: signoff
+all: check signoff
 
 netlists:
 	$(call stage,netlists,$(PYTHON) -m clarm.netlist.render $(SIZING) build/netlist)
 
 layouts:
 	$(call stage,layouts,$(PYTHON) -m clarm.layout.build $(SIZING) --build build --jobs $(JOBS))
+
+check: layouts
+	$(call stage,check,$(PYTHON) -m clarm.check $(CONFIGS))
 
 signoff: netlists layouts
 	@for config in $(CONFIGS); do \

@@ -1,5 +1,6 @@
 """Sizing file reader."""
 
+import re
 from pathlib import Path
 
 import yaml
@@ -59,6 +60,43 @@ def check_value(cell, key, value, rule):
     return value
 
 
+# Terminals that declare a matched group's member, and the form of a net name
+TERMINALS = ("gate", "source", "drain")
+NET_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
+
+
+def check_groups(cell, groups):
+    """Check a cell's matched-group declarations; return {group: [member]}.
+
+    Each group lists two or more members, and each member is a mapping of
+    one to three of gate, source and drain to the net names of its terminals.
+    """
+    if not isinstance(groups, dict) or not groups:
+        raise SizingError(f"cell {cell}: key groups is not a mapping of groups")
+    checked = {}
+    for group, members in groups.items():
+        where = f"cell {cell}: group {group}"
+        if not isinstance(group, str) or not NET_NAME.fullmatch(group):
+            raise SizingError(f"cell {cell}: group name {group!r} is not a plain name")
+        if not isinstance(members, list) or len(members) < 2:
+            raise SizingError(f"{where} needs a list of two or more members")
+        found = []
+        for member in members:
+            if not isinstance(member, dict) or not member:
+                raise SizingError(f"{where}: member {member!r} is not a mapping of terminals to nets")
+            unknown = sorted(str(key) for key in set(member) - set(TERMINALS))
+            if unknown:
+                raise SizingError(f"{where}: member {member} has key {unknown[0]}, not one of {list(TERMINALS)}")
+            for terminal, net in member.items():
+                if not isinstance(net, str) or not NET_NAME.fullmatch(net):
+                    raise SizingError(f"{where}: member {member} names {terminal} {net!r}, not a net name")
+            if member in found:
+                raise SizingError(f"{where}: member {member} is listed twice")
+            found.append(dict(member))
+        checked[group] = found
+    return checked
+
+
 def check_cell(cell, entry):
     """Check one cell's entry; return a dict with its primitive and sizes."""
     if not isinstance(entry, dict):
@@ -69,7 +107,7 @@ def check_cell(cell, entry):
     if primitive not in SCHEMA:
         raise SizingError(f"cell {cell}: key primitive is {primitive!r}, not one of {sorted(SCHEMA)}")
     schema = SCHEMA[primitive]
-    unknown = sorted(set(entry) - set(schema) - {"primitive"})
+    unknown = sorted(set(entry) - set(schema) - {"primitive", "groups"})
     if unknown:
         raise SizingError(f"cell {cell}: key {unknown[0]} is not a key of {primitive}")
     checked = {"primitive": primitive}
@@ -77,7 +115,22 @@ def check_cell(cell, entry):
         if key not in entry:
             raise SizingError(f"cell {cell}: key {key} is missing")
         checked[key] = check_value(cell, key, entry[key], rule)
+
+    # Keep the matched groups that the layout checker proves
+    if "groups" in entry:
+        checked["groups"] = check_groups(cell, entry["groups"])
     return checked
+
+
+def read_yaml(path, kind):
+    """Read a YAML file; raise SizingError naming the kind of file when it is missing or garbled."""
+    try:
+        return yaml.safe_load(Path(path).read_text())
+    except FileNotFoundError as error:
+        raise SizingError(f"{kind} {path} not found") from error
+    except yaml.YAMLError as error:
+        reason = str(error).splitlines()[0]
+        raise SizingError(f"{kind} {path} is not YAML: {reason}") from error
 
 
 def load(path):
@@ -85,15 +138,10 @@ def load(path):
 
     Each key is checked against its primitive's schema and the kit's limits,
     and the first fault stops the reader with one line naming cell and key.
+    A cell may declare its matched groups under the key groups.
     """
     path = Path(path)
-    try:
-        data = yaml.safe_load(path.read_text())
-    except FileNotFoundError as error:
-        raise SizingError(f"sizing file {path} not found") from error
-    except yaml.YAMLError as error:
-        reason = str(error).splitlines()[0]
-        raise SizingError(f"sizing file {path} is not YAML: {reason}") from error
+    data = read_yaml(path, "sizing file")
     if not isinstance(data, dict):
         raise SizingError(f"sizing file {path}: not a mapping")
     kit = data.get("kit")

@@ -26,7 +26,15 @@ LVS with sizes, extraction, and four benches on the extracted cells at the
 mixer's operating point: pair balance at about 1 mA a device, switch-pair
 offset at the LO crossing with a 500 uA tail, gate resistance at 915 MHz and
 twin-net capacitance at 915 MHz. Its planted fault ``lo_gate_open`` leaves
-one LO gate group of the quad unconnected, and LVS must catch it.
+one LO gate group of the quad unconnected, and LVS must catch it. Its planted
+fault ``ring_gap`` leaves one side out of every guard ring, and the layout
+checker must catch it.
+
+The layout checker ``clarm.check`` reads each built GDS. It requires one
+common centroid on the 5 nm grid for the members of each matched group of
+the sizing file, a dummy gate at both ends of each island that holds a
+member, and a closed p-tap ring on VSS around each cell's devices. The tests
+in ``tests/test_check.py`` run it on small layouts, each just past one rule.
 
 The test in ``tests/test_generators.py`` builds the guard rings in Magic and
 checks that they extract no device and keep VDD and VSS apart. It stands in
@@ -35,7 +43,7 @@ schematic holds no device (the ``tool:`` row of ``signoff/pending``). The
 tests in ``tests/test_benches.py`` run each bench deck on stand-in cells
 whose figures follow from a hand calculation.
 
-The bias, the mixer, the layout checker, the hand analysis, the measurement
+The bias, the mixer, the hand analysis, the measurement
 scripts, the benches of the bias and the mixer, the crossings study and the
 pending consistency check don't exist yet.
 
@@ -99,10 +107,18 @@ Findings of the design review
      - Give each block one closed outer ring and each primitive instance its
        own, and check each ring alone. Find unit regions and dummies per
        device kind, and make the PNP dummy ring mandatory.
-     - Every primitive is drawn in its own p-tap ring. not built yet: the
-       ring checker (issue 3) with its tests just past each rule, its
-       nested clean case, its inner-ring gap case and the ``ring_gap`` fault
-       (part 2), and its resistor, MiM and PNP cases (part 3)
+     - Every primitive is drawn in its own p-tap ring, and ``clarm.check``
+       checks the outer ring of the block's own cell and the ring of each
+       cell under it, each on its own shapes. Tests in
+       ``tests/test_check.py``: ``test_clean_nested_block_passes``,
+       ``test_gap_in_inner_ring_under_whole_outer_ring_fails``,
+       ``test_gap_in_outer_ring_fails``, ``test_gap_in_block_ring_fails``,
+       ``test_device_outside_its_ring_fails``,
+       ``test_ring_not_on_vss_fails``, ``test_ring_with_two_holes_fails``
+       and the transistor group cases. The ``ring_gap`` fault of
+       ``signoff/primitives.toml`` runs the checker on every primitive drawn
+       with one ring side left out. not built yet: the resistor, MiM and
+       PNP unit regions and their dummy rules, with their cases (part 3)
    * - DR6
      - The mixer's run count at the measured speed of a schematic run takes
        CI far past its time budget.
@@ -306,9 +322,10 @@ What this page rests on
 -----------------------
 
 The rows come from reading "Clarm architecture", "Design review of the plan"
-and issue 9. The runs behind the DR3 and DR14 rows are the unit tests and the
-``signoff run signoff/primitives.toml`` of ``.ci/run`` on a clean clone of the
-commit that brought this page up to date. In that run LVS matched all nine
+and issue 9. The runs behind the DR3, DR5 and DR14 rows are the unit tests,
+``make check`` and the ``signoff run signoff/primitives.toml`` of ``.ci/run``
+on a clean clone of the commit that brought this page up to date. In that run
+the layout checker was clean on all 15 primitive cells, LVS matched all nine
 transistor cells with sizes, the five rows of DR14 were met at all three
-corners, and ``lo_gate_open`` was caught by LVS. Nothing was simulated for
-the other rows or for C1 to C4.
+corners, ``lo_gate_open`` was caught by LVS and ``ring_gap`` by the layout
+checker. Nothing was simulated for the other rows or for C1 to C4.

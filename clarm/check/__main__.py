@@ -1,0 +1,151 @@
+"""Layout checker command.
+
+    python3 -m clarm.check signoff/NAME.toml
+    python3 -m clarm.check --gds FILE.gds --cell TOP [--groups FILE.yaml]
+
+With a sign-off configuration the checker reads every cell of its library
+from the layout path, and the matched groups of each cell from the sizing
+file sizing/NAME.yaml. With one GDS it checks the cell TOP and the cells
+under it, with the groups of a declaration file that maps cell names to
+{groups: ...} under the key cells.
+"""
+
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+
+from clarm import sizing
+from clarm.check import CheckError, Failure
+from clarm.check.groups import check_groups, find_gates
+from clarm.check.layout import CellView, read_gds, unknown_layers
+from clarm.check.rings import check_ring, holds_devices
+
+
+def check_cell(layout, top, groups, report):
+    """Check TOP and every cell under it that holds devices; return the failures."""
+    cell = layout.cell(top)
+    if cell is None:
+        return report([Failure("cell_missing", top, None, "the GDS holds no cell of this name")])
+    failures = report(unknown_layers(layout, cell))
+    if failures:
+        return failures
+    missing = sorted(set(groups) - {layout.cell(index).name for index in cell.called_cells()} - {top})
+    failures += report([Failure("cell_missing", name, None, "declared cell is not under " + top)
+                        for name in missing])
+
+    # Check the top cell first, then each cell under it once
+    names = [top] + sorted(layout.cell(index).name for index in cell.called_cells())
+    for name in names:
+        view = CellView(layout, layout.cell(name))
+        if not holds_devices(view):
+            continue
+        found, summary = check_ring(view)
+        failures += report(found, f"{name}: {summary}" if summary else None)
+        gates, found = find_gates(view)
+        failures += report(found)
+        own = [gate for gate in gates if gate.own]
+        if name in groups:
+            found, lines = check_groups(view, groups[name], gates)
+            failures += report(found, *(f"{name} {line}" for line in lines))
+        elif own:
+            failures += report([Failure("groups_missing", name, view.place(own[0].polygon.bbox()),
+                                        f"the cell holds {len(own)} gates of its own and declares no matched group")])
+    return failures
+
+
+def printer(failures_seen):
+    """A report function that prints lines and failures as they come."""
+    def report(failures, *lines):
+        for line in lines:
+            if line:
+                print(line, flush=True)
+        for failure in failures:
+            print(failure.line(), flush=True)
+        failures_seen.extend(failures)
+        return list(failures)
+    return report
+
+
+def load_config(path):
+    """Cells and their layout paths and groups from a sign-off configuration."""
+    path = Path(path)
+    try:
+        config = tomllib.loads(path.read_text())
+    except FileNotFoundError as error:
+        raise CheckError(f"configuration {path} not found") from error
+    except tomllib.TOMLDecodeError as error:
+        raise CheckError(f"configuration {path} is not TOML: {error}") from error
+    library = config.get("library", {})
+    cells = library.get("cells")
+    pattern = library.get("layout")
+    if not cells or not pattern:
+        raise CheckError(f"configuration {path} names no library cells or layout path")
+    layouts = {cell: pattern for cell in cells}
+    for entry in config.get("cell", []):
+        if "layout" in entry and entry.get("name") in layouts:
+            layouts[entry["name"]] = entry["layout"]
+    sizes = sizing.load(Path("sizing") / f"{path.stem}.yaml")
+    unsized = sorted(set(cells) - set(sizes))
+    if unsized:
+        raise CheckError(f"cell {unsized[0]} of {path} has no entry in sizing/{path.stem}.yaml")
+    return [(cell, Path(layouts[cell].format(cell=cell)), {cell: sizes[cell]["groups"]} if "groups" in sizes[cell] else {})
+            for cell in cells]
+
+
+def load_declarations(path):
+    """Groups by cell from a declaration file."""
+    path = Path(path)
+    data = sizing.read_yaml(path, "declaration file")
+    if not isinstance(data, dict) or set(data) != {"cells"} or not isinstance(data["cells"], dict):
+        raise CheckError(f"declaration file {path} holds no mapping under the one key cells")
+    groups = {}
+    for cell, entry in data["cells"].items():
+        if not isinstance(entry, dict) or set(entry) != {"groups"}:
+            raise CheckError(f"declaration file {path}: cell {cell} holds no mapping under the one key groups")
+        try:
+            groups[cell] = sizing.check_groups(cell, entry["groups"])
+        except sizing.SizingError as error:
+            raise CheckError(f"declaration file {path}: {error}") from error
+    return groups
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Check matched groups and guard rings in GDS.")
+    parser.add_argument("config", nargs="?", help="sign-off configuration, signoff/NAME.toml")
+    parser.add_argument("--gds", help="one GDS file instead of a configuration")
+    parser.add_argument("--cell", help="top cell of the GDS file")
+    parser.add_argument("--groups", help="declaration file of the GDS file's matched groups")
+    args = parser.parse_args(argv)
+    if bool(args.config) == bool(args.gds) or bool(args.gds) != bool(args.cell):
+        parser.error("give a configuration, or --gds with --cell")
+
+    seen = []
+    report = printer(seen)
+    try:
+        if args.config:
+            jobs = load_config(args.config)
+            print(f"clarm.check: {args.config}, {len(jobs)} cells", flush=True)
+        else:
+            groups = load_declarations(args.groups) if args.groups else {}
+            jobs = [(args.cell, Path(args.gds), groups)]
+            print(f"clarm.check: {args.gds}, cell {args.cell}", flush=True)
+    except (CheckError, sizing.SizingError) as error:
+        print(f"FAIL input: {error}", flush=True)
+        return 1
+
+    # Check each cell; an unreadable GDS fails its cell and the run goes on
+    for cell, path, groups in jobs:
+        try:
+            layout = read_gds(path)
+        except CheckError as error:
+            report([Failure("input", cell, None, str(error))])
+            continue
+        check_cell(layout, cell, groups, report)
+
+    print(f"clarm.check: {len(jobs)} cells, {len(seen)} failures", flush=True)
+    return 1 if seen else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,225 @@
+"""Matched-group rules: one common centroid on the grid, dummies at island ends."""
+
+from dataclasses import dataclass
+from fractions import Fraction
+
+import klayout.db as db
+
+from clarm.check import Failure
+
+GRID = 5
+
+
+@dataclass
+class Gate:
+    """One gate region (poly over diffusion) with its island and terminal nets."""
+
+    polygon: db.Polygon
+    island: int
+    gate: str
+    sides: tuple
+    own: bool
+
+    def terminals(self):
+        return {self.gate, *self.sides}
+
+
+def area_and_moments(polygon):
+    """Exact area and first moments of a polygon, holes taken out."""
+    def contour(points):
+        area = moment_x = moment_y = Fraction(0)
+        for index, point in enumerate(points):
+            following = points[(index + 1) % len(points)]
+            cross = point.x * following.y - following.x * point.y
+            area += Fraction(cross, 2)
+            moment_x += Fraction((point.x + following.x) * cross, 6)
+            moment_y += Fraction((point.y + following.y) * cross, 6)
+        return area, moment_x, moment_y
+
+    area, moment_x, moment_y = contour(list(polygon.each_point_hull()))
+    for hole in range(polygon.holes()):
+        hole_area, hole_x, hole_y = contour(list(polygon.each_point_hole(hole)))
+        area -= abs(hole_area)
+        moment_x -= hole_x if hole_area > 0 else -hole_x
+        moment_y -= hole_y if hole_area > 0 else -hole_y
+    sign = 1 if area > 0 else -1
+    return abs(area), sign * moment_x, sign * moment_y
+
+
+def centroid(gates):
+    """The exact area centroid of a set of gate regions, in database units."""
+    area = moment_x = moment_y = Fraction(0)
+    for gate in gates:
+        part, part_x, part_y = area_and_moments(gate.polygon)
+        area += part
+        moment_x += part_x
+        moment_y += part_y
+    return moment_x / area, moment_y / area
+
+
+def find_gates(view):
+    """Every gate region of the cell with its terminal nets; return (gates, failures)."""
+    name = view.name
+    islands = list(view.regions["diff"].each())
+    own_gates = view.own_region("poly") & view.own_region("diff")
+    sd = view.regions["sd"]
+    gates = []
+    failures = []
+    for polygon in view.regions["gate"].each():
+        place = view.place(polygon.bbox())
+        region = db.Region(polygon)
+
+        # Find the island and the two diffusion sides
+        island = [index for index, piece in enumerate(islands) if db.Region(piece).covering(region).count()]
+        sides = list(sd.interacting(region).each())
+        if len(island) != 1 or len(sides) != 2:
+            failures.append(Failure("device_unassigned", name, place,
+                                    f"a gate region with {len(sides)} diffusion sides is no transistor"))
+            continue
+        nets = [view.net("poly", polygon)] + [view.net("sd", side) for side in sides]
+        labels = [view.net_name(net) for net in nets]
+        shorted = [label for label in labels if "," in label]
+        if shorted:
+            failures.append(Failure("label_short", name, place, f"one net carries the labels {shorted[0]}"))
+            continue
+
+        # Name a net of no label by its cluster, so that it never equals a port
+        labels = [label or f"${net.cluster_id}" for label, net in zip(labels, nets)]
+        own = not (region & own_gates).is_empty()
+        gates.append(Gate(polygon, island[0], labels[0], tuple(sorted(labels[1:])), own))
+    return gates, failures
+
+
+def matches(gate, member):
+    """True when a gate region belongs to a member declared by its terminal nets."""
+    first, second = gate.sides
+    if first == second:
+        return False
+    if "gate" in member and gate.gate != member["gate"]:
+        return False
+    wanted = [member[key] for key in ("source", "drain") if key in member]
+    if len(wanted) == 2:
+        return sorted(wanted) == [first, second] and wanted[0] != wanted[1]
+    return all(net in gate.sides for net in wanted)
+
+
+def describe(member):
+    return " ".join(f"{key} {net}" for key, net in member.items())
+
+
+def nanometres(view):
+    """Nanometres per database unit, exactly."""
+    return Fraction(round(view.dbu * 1e6), 1000)
+
+
+def centroid_micron(point, dbu):
+    return tuple(float(value) * dbu for value in point)
+
+
+def island_ends(gates, view):
+    """The two outermost gates of each island, along the island; return ({island: ends}, failures)."""
+    by_island = {}
+    for gate in gates:
+        by_island.setdefault(gate.island, []).append(gate)
+    islands = list(view.regions["diff"].each())
+    ends = {}
+    failures = []
+    for index, members in by_island.items():
+        box = islands[index].bbox()
+        if all(gate.polygon.bbox().height() == box.height() for gate in members):
+            order = sorted(members, key=lambda gate: gate.polygon.bbox().left)
+        elif all(gate.polygon.bbox().width() == box.width() for gate in members):
+            order = sorted(members, key=lambda gate: gate.polygon.bbox().bottom)
+        else:
+            failures.append(Failure("device_unassigned", view.name, view.place(box),
+                                    "the island's gates do not all cross it the same way"))
+            continue
+        ends[index] = (order[0], order[-1])
+    return ends, failures
+
+
+def check_groups(view, groups, gates):
+    """Check every declared group of the cell; return (failures, summary lines)."""
+    name = view.name
+    failures = []
+    lines = []
+    labels = view.labels()
+
+    # Fail a declared net that has no label in the cell
+    for group, members in groups.items():
+        for member in members:
+            for terminal, net in member.items():
+                if net not in labels:
+                    failures.append(Failure("net_unlabelled", name, view.place(view.top.bbox()),
+                                            f"group {group} declares {terminal} {net}, which no label names"))
+    if failures:
+        return failures, lines
+
+    # Collect each member's gate regions
+    assigned = {}
+    terminals = set()
+    found = {}
+    for group, members in groups.items():
+        for position, member in enumerate(members):
+            regions = [gate for gate in gates if matches(gate, member)]
+            kinds = sorted({(gate.gate, gate.sides) for gate in regions})
+            where = f"group {group} member {describe(member)}"
+            if not regions:
+                failures.append(Failure("member_missing", name, view.place(view.top.bbox()),
+                                        f"{where} matches no gate"))
+                continue
+            if len(kinds) > 1:
+                seen = "; ".join(f"gate {gate} between {' and '.join(sides)}" for gate, sides in kinds)
+                failures.append(Failure("member_ambiguous", name, view.place(regions[0].polygon.bbox()),
+                                        f"{where} matches more than one device: {seen}"))
+                continue
+            for gate in regions:
+                if id(gate) in assigned and assigned[id(gate)][0] == group:
+                    failures.append(Failure("member_overlap", name, view.place(gate.polygon.bbox()),
+                                            f"{where} shares a gate with member {assigned[id(gate)][1]}"))
+                assigned.setdefault(id(gate), (group, describe(member)))
+                terminals |= gate.terminals()
+            found[(group, position)] = regions
+    if failures:
+        return failures, lines
+
+    ends, failures = island_ends(gates, view)
+    for group, members in groups.items():
+        regions = [found[(group, position)] for position in range(len(members))]
+
+        # Require one centroid for all members, on the grid
+        points = [centroid(part) for part in regions]
+        places = [centroid_micron(point, view.dbu) for point in points]
+        shown = ", ".join(f"{describe(member)} at ({x:.4f}, {y:.4f})" for member, (x, y) in zip(members, places))
+        first = points[0]
+        place = places[0]
+        scale = nanometres(view)
+        if any(point != first for point in points):
+            spread = max(max(abs(a[0] - b[0]), abs(a[1] - b[1])) for a in points for b in points) * scale
+            failures.append(Failure("centroid_apart", name, place,
+                                    f"group {group} has centroids up to {float(spread):g} nm apart: {shown} um"))
+        elif any((value * scale / GRID).denominator != 1 for value in first):
+            failures.append(Failure("centroid_off_grid", name, place,
+                                    f"group {group} has its centroid off the {GRID} nm grid: {shown} um"))
+
+        # Require a dummy at both ends of every island that holds a member
+        islands = sorted({gate.island for part in regions for gate in part})
+        for island in islands:
+            for end in ends.get(island, ()):
+                where = view.place(end.polygon.bbox())
+                if id(end) in assigned:
+                    failures.append(Failure("dummy_missing", name, where,
+                                            f"group {group}: the island ends in a gate of member {assigned[id(end)][1]}"))
+                elif end.gate in terminals:
+                    failures.append(Failure("dummy_tied", name, where,
+                                            f"group {group}: the end dummy's gate is on {end.gate}, a member's terminal"))
+        counts = "/".join(str(len(part)) for part in regions)
+        lines.append(f"group {group}: {shown} um, {counts} gates, {len(islands)} islands")
+
+    # Fail any own gate that is neither a member nor an island end
+    end_ids = {id(end) for pair in ends.values() for end in pair}
+    for gate in gates:
+        if gate.own and id(gate) not in assigned and id(gate) not in end_ids:
+            failures.append(Failure("device_unassigned", name, view.place(gate.polygon.bbox()),
+                                    f"gate on {gate.gate} between {' and '.join(gate.sides)} is in no group and ends no island"))
+    return failures, lines

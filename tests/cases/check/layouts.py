@@ -1,0 +1,259 @@
+"""Small layouts for the layout checker's tests.
+
+Each case function returns a Sheet, whose write() gives a GDS file, and the
+matched groups that the case declares. Sizes are in nanometres. The devices
+are toy nfets: islands of diffusion crossed by poly fingers, each source,
+drain and gate tied through licon to a labelled li patch. Nothing here needs
+to pass DRC; each case is just past one rule of the checker and clean in
+every other.
+"""
+
+import klayout.db as db
+
+# GDS layers, as the kit numbers them
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "li_label": (67, 5), "psdm": (94, 20), "nsdm": (93, 44), "unknown": (81, 4),
+}
+
+# Toy transistor geometry
+WIDTH = 1000
+LENGTH = 150
+SD = 500
+END = 500
+CONTACT = 170
+ISLAND_GAP = 1000
+
+# Ring geometry, as the generator draws it
+RING_WIDTH = 410
+CONTACT_PITCH = 340
+
+PAIR = {"pair": [{"gate": "GA"}, {"gate": "GB"}]}
+
+
+class Sheet:
+    """A layout with named cells, drawn in nanometres."""
+
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+
+    def cell(self, name):
+        found = self.layout.cell(name)
+        return found if found is not None else self.layout.create_cell(name)
+
+    def box(self, cell, layer, x0, y0, x1, y1):
+        self.cell(cell).shapes(self.layout.layer(*LAYERS[layer])).insert(db.Box(x0, y0, x1, y1))
+
+    def label(self, cell, net, x, y):
+        self.cell(cell).shapes(self.layout.layer(*LAYERS["li_label"])).insert(db.Text(net, x, y))
+
+    def place(self, parent, child, x, y):
+        self.cell(parent).insert(db.CellInstArray(self.cell(child).cell_index(), db.Trans(x, y)))
+
+    def write(self, path):
+        self.layout.write(str(path))
+        return path
+
+
+def contact(sheet, cell, net, x, y):
+    """A licon at (x, y) under an li patch labelled net."""
+    half = CONTACT // 2
+    sheet.box(cell, "licon", x - half, y - half, x + half, y + half)
+    sheet.box(cell, "li", x - half, y - half - 80, x + half, y + half + 80)
+    if net:
+        sheet.label(cell, net, x, y)
+
+
+def island(sheet, cell, x, gates, sides):
+    """One island at x: gates lists the gate net of each finger, sides the diffusion nets between."""
+    assert len(sides) == len(gates) + 1
+    right = x + 2 * END + len(gates) * LENGTH + (len(gates) - 1) * SD
+    sheet.box(cell, "diff", x, 0, right, WIDTH)
+    for index, net in enumerate(sides):
+        left = x if index == 0 else x + END + index * LENGTH + (index - 1) * SD
+        span = END if index in (0, len(gates)) else SD
+        contact(sheet, cell, net, left + span // 2, WIDTH // 2)
+    for index, net in enumerate(gates):
+        left = x + END + index * (LENGTH + SD)
+        sheet.box(cell, "poly", left, -300, left + LENGTH, WIDTH + 300)
+        sheet.box(cell, "poly", left - 60, WIDTH + 300, left + LENGTH + 60, WIDTH + 600)
+        contact(sheet, cell, net, left + LENGTH // 2, WIDTH + 450)
+    return right
+
+
+def ring(sheet, cell, x0, y0, x1, y1, net="VSS", gap=None, bare=None):
+    """A p-tap ring around the box, contacted on its centre line.
+
+    gap = (side, start, end) leaves that stretch of a side out; bare = (side,
+    start, end) leaves its contacts out. Sides are bottom, top, left and right,
+    and start and end run along the side from its lower or left end.
+    """
+    w = RING_WIDTH
+    sides = {
+        "bottom": (x0 - w, y0 - w, x1 + w, y0),
+        "top": (x0 - w, y1, x1 + w, y1 + w),
+        "left": (x0 - w, y0, x0, y1),
+        "right": (x1, y0, x1 + w, y1),
+    }
+    for name, (a, b, c, d) in sides.items():
+        pieces = [(a, b, c, d)]
+        if gap and gap[0] == name:
+            horizontal = name in ("bottom", "top")
+            low, high = (a, c) if horizontal else (b, d)
+            cut0, cut1 = low + gap[1], low + gap[2]
+            pieces = [(a, b, cut0, d), (cut1, b, c, d)] if horizontal else [(a, b, c, cut0), (a, cut1, c, d)]
+            pieces = [p for p in pieces if p[2] > p[0] and p[3] > p[1]]
+        for piece in pieces:
+            sheet.box(cell, "tap", *piece)
+            sheet.box(cell, "psdm", *piece)
+            sheet.box(cell, "li", *piece)
+
+        # Contact the side along its centre line, but in a gap or a bare stretch
+        horizontal = name in ("bottom", "top")
+        low, high = (a, c) if horizontal else (b, d)
+        along = low + CONTACT_PITCH // 2
+        while along + CONTACT // 2 <= high:
+            offset = along - low
+            skipped = [cut for cut in (gap, bare) if cut and cut[0] == name
+                       and cut[1] - CONTACT // 2 < offset < cut[2] + CONTACT // 2]
+            if not skipped:
+                middle = (b + d) // 2 if horizontal else (a + c) // 2
+                point = (along, middle) if horizontal else (middle, along)
+                half = CONTACT // 2
+                sheet.box(cell, "licon", point[0] - half, point[1] - half, point[0] + half, point[1] + half)
+            along += CONTACT_PITCH
+    if net:
+        a, b, c, d = sides["bottom"]
+        sheet.label(cell, net, (a + c) // 2, (b + d) // 2)
+
+
+def abba(sheet, cell, shift=0, last_a=None):
+    """A common-source pair in ABBA islands; return its right edge.
+
+    shift moves the whole array right, and last_a gives the last A island's
+    (x offset, gates, sides) in place of the clean one.
+    """
+    a = (["VSS", "GA", "GA", "VSS"], ["SA", "SA", "DA", "SA", "SA"])
+    b = (["VSS", "GB", "GB", "VSS"], ["SB", "SB", "DB", "SB", "SB"])
+    width = 2 * END + 4 * LENGTH + 3 * SD
+    x = shift
+    right = x
+    for index, (gates, sides) in enumerate([a, b, b, a]):
+        offset = 0
+        if index == 3 and last_a:
+            offset, gates, sides = last_a
+        right = island(sheet, cell, x + offset, gates, sides)
+        x += width + ISLAND_GAP
+    return right
+
+
+def pair_cell(sheet, cell="pair", shift=0, last_a=None, **ring_options):
+    """The ABBA pair in its own ring."""
+    right = abba(sheet, cell, shift, last_a)
+    ring(sheet, cell, -1500, -1500, right + 1500, WIDTH + 2000, **ring_options)
+    return sheet
+
+
+def clean_pair():
+    return pair_cell(Sheet()), "pair", {"pair": PAIR}
+
+
+def centroid_step():
+    # Move the last A island 10 nm right, so A's centroid moves one 5 nm step
+    gates, sides = ["VSS", "GA", "GA", "VSS"], ["SA", "SA", "DA", "SA", "SA"]
+    return pair_cell(Sheet(), last_a=(10, gates, sides)), "pair", {"pair": PAIR}
+
+
+def centroid_off_grid():
+    # Move the whole pair 1 nm right, so the common centroid leaves the grid
+    return pair_cell(Sheet(), shift=1), "pair", {"pair": PAIR}
+
+
+def missing_dummy():
+    # End the last A island in a finger of A, with no dummy after it
+    return (pair_cell(Sheet(), last_a=(0, ["VSS", "GA", "GA"], ["SA", "SA", "DA", "SA"])),
+            "pair", {"pair": PAIR})
+
+
+def dummy_tied():
+    # Tie the last A island's end dummy to A's gate
+    return (pair_cell(Sheet(), last_a=(0, ["VSS", "GA", "GA", "GA"], ["SA", "SA", "DA", "SA", "SA"])),
+            "pair", {"pair": PAIR})
+
+
+def outer_gap():
+    return pair_cell(Sheet(), gap=("left", 1000, 1005)), "pair", {"pair": PAIR}
+
+
+def ring_not_vss(net):
+    return pair_cell(Sheet(), net=net), "pair", {"pair": PAIR}
+
+
+def bare_stretch(length):
+    # Leave the contacts out of a stretch of the bottom side
+    return pair_cell(Sheet(), bare=("bottom", 4000, 4000 + length)), "pair", {"pair": PAIR}
+
+
+def nested(inner=None, outer=None, stray=None):
+    """Two pair instances, each in its own ring, inside the block's ring.
+
+    inner and outer are ring options of the pair's and the block's ring, and
+    stray puts a diffusion island in the pair cell or the block, outside its
+    ring.
+    """
+    sheet = pair_cell(Sheet(), **(inner or {}))
+    if stray == "pair":
+        sheet.box("pair", "diff", 17500, 0, 18500, 1000)
+    sheet.place("block", "pair", 0, 0)
+    sheet.place("block", "pair", 0, 8000)
+    if stray == "block":
+        sheet.box("block", "diff", 30000, 0, 31000, 1000)
+    ring(sheet, "block", -3000, -3000, 20000, 14000, **(outer or {}))
+    return sheet, "block", {"pair": PAIR}
+
+
+def two_rings(outer_gap_first):
+    """An outer ring and a closed inner ring of the same cell, drawn in either order."""
+    sheet = Sheet()
+    abba(sheet, "pair")
+    rings = [lambda: ring(sheet, "pair", -3000, -3000, 18400, 4000, gap=("top", 3000, 3500)),
+             lambda: ring(sheet, "pair", -1500, -1500, 16900, 3000)]
+    for draw in (rings if outer_gap_first else rings[::-1]):
+        draw()
+    return sheet, "pair", {"pair": PAIR}
+
+
+def stray_tap(tap_first):
+    """A closed ring with a lone p-tap inside, drawn in either order."""
+    sheet = Sheet()
+    if tap_first:
+        sheet.box("pair", "tap", 0, 2000, 1000, 2500)
+        sheet.box("pair", "psdm", 0, 2000, 1000, 2500)
+    pair_cell(sheet)
+    if not tap_first:
+        sheet.box("pair", "tap", 0, 2000, 1000, 2500)
+        sheet.box("pair", "psdm", 0, 2000, 1000, 2500)
+    return sheet, "pair", {"pair": PAIR}
+
+
+def split_ring():
+    # Join the ring's left and right sides with a p-tap bar, which gives it two holes
+    sheet = pair_cell(Sheet())
+    sheet.box("pair", "tap", -1500, 2200, 16900, 2400)
+    sheet.box("pair", "psdm", -1500, 2200, 16900, 2400)
+    return sheet, "pair", {"pair": PAIR}
+
+
+def one_sided_gate():
+    # Add an island whose poly covers its right end, so its gate has one side
+    sheet = pair_cell(Sheet())
+    sheet.box("pair", "diff", 0, 2200, 1000, 2700)
+    sheet.box("pair", "poly", 600, 2000, 1100, 2900)
+    return sheet, "pair", {"pair": PAIR}
+
+
+def unknown_layer():
+    sheet = pair_cell(Sheet())
+    sheet.box("pair", "unknown", 0, 0, 100, 100)
+    return sheet, "pair", {"pair": PAIR}

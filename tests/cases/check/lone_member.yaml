@@ -1,0 +1,5 @@
+# A group of one member, which matches nothing against anything
+cells:
+  pair:
+    groups:
+      pair: [{gate: GA}]

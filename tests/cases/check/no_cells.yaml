@@ -1,0 +1,4 @@
+# Groups without the cells key above them
+pair:
+  groups:
+    pair: [{gate: GA}, {gate: GB}]

@@ -50,15 +50,69 @@ port is labelled on metal in the top cell. A dummy gate is tied to VSS and its
 drain and source both join the island's end net, so the schematic lists the
 dummies too. The sizing file `sizing/primitives.yaml` draws each primitive at
 the size the mixer will roughly use and at the smallest and largest size that
-its generator accepts. It keeps the mixer-size fingers short (0.5 um in the
-input pair, 0.625 um in the common-gate pair and 1 um in the quad), since gate
-resistance grows with finger width.
+its generator accepts. It keeps the mixer-size fingers short (0.5 um in both
+pairs and 1 um in the quad), since gate resistance grows with finger width.
+The finger widths are multiples of 10 nm, so that each group's centroid,
+at half the width, lies on the 5 nm grid, which the layout checker requires.
+
+## Layout checker
+
+Extraction cannot see a matched group drawn off-centre, a missing dummy or a
+guard ring with a gap, so `clarm.check` proves these from the GDS. You run it
+on every cell of a sign-off configuration, or on one GDS with a file that
+declares its groups:
+
+```
+python3 -m clarm.check signoff/primitives.toml
+python3 -m clarm.check --gds FILE.gds --cell TOP --groups FILE.yaml
+```
+
+`make check` runs the first form after the layouts, and `make` and
+`make test` run `make check` before the sign-off. The checker prints one line
+for each cell and each group as it goes, a line that starts with `FAIL` for
+each broken rule with the cell and the place in um, and a count at the end. It
+exits with 1 on any failure.
+
+You declare a matched group in the sizing file, under the cell's key
+`groups`, by the terminal nets of its members. For example the common-source
+pair is `{pair: [{gate: GA}, {gate: GB}]}`, the common-gate pair
+`{pair: [{source: SA}, {source: SB}]}`, and each switch pair of the quad names
+a gate and a source. A declaration file for one GDS holds the same mapping
+under `cells: {CELL: {groups: ...}}`.
+
+The checker finds every gate region (poly over diffusion), traces its gate
+and its two diffusion sides through licon, li, the metals and their vias to
+the labels of the checked cell, and takes a member's gates from those nets
+alone. A gate whose source and drain are one net never counts as a member.
+
+| Rule | Fails when |
+| --- | --- |
+| `centroid_apart` | the gate-area centroids of a group's members differ at all |
+| `centroid_off_grid` | the common centroid is off the 5 nm grid |
+| `dummy_missing` | an island that holds a member's gate ends in a member's gate |
+| `dummy_tied` | an island's end gate has its gate on a member's terminal net |
+| `ring_missing`, `ring_open`, `ring_holes` | the cell's own p-tap (tap under p+ implant) has no piece, or its largest piece is not one piece with one hole |
+| `device_outside_ring` | diffusion, tap, poly or n-well of the cell's tree lies outside that hole |
+| `ring_uncontacted` | a point of the ring lies more than 1 um from a contact on it, in x or in y |
+| `ring_not_vss` | the ring's net carries no label VSS of the cell |
+| `net_unlabelled`, `member_missing`, `member_ambiguous`, `member_overlap` | a declared net has no label, or a member matches no gate, gates of two devices, or a gate of another member |
+| `device_unassigned`, `groups_missing` | a gate has not two diffusion sides, is in no group and ends no island, or a cell holds gates and declares no group |
+| `unknown_layer`, `cell_missing`, `input` | a layer that the checker does not know, a missing cell, or a missing or garbled GDS, configuration or declaration |
+
+The checker checks the top cell's ring and then each cell under it that holds
+devices, each against its own p-tap shapes only. So a gap in a primitive's
+ring fails even inside a whole ring of the block. Nets are named by the
+labels of the cell being checked, never by those of its children.
+
+Only transistor groups are checked today. Resistor bodies, MiM top plates and
+PNP emitters come with their primitives, and until then a layer of theirs
+fails as unknown.
 
 ## Sign-off
 
 `signoff run signoff/primitives.toml` runs DRC in the kit's KLayout deck and in
-Magic, LVS with sizes, extraction, the LEF check, the planted fault
-`lo_gate_open` and four benches on the extracted cells at the mixer's
+Magic, LVS with sizes, extraction, the LEF check, the planted faults
+`lo_gate_open` and `ring_gap` and four benches on the extracted cells at the mixer's
 operating point.
 
 | Bench | What it runs |
@@ -95,6 +149,8 @@ The figures below come from the `signoff run signoff/primitives.toml` that
 | `switch_gate_resistance` | worst 9.47 ohm at ss_hot_low |
 | `twin_capacitance` | worst 2.38 %, LO_P and LO_N of `switch_quad_min` at ss_hot_low |
 | `lo_gate_open` | caught by LVS |
+| `ring_gap` | caught by the layout checker, `FAIL ring_open` |
+| Layout checker, `make check` in the same run | 15 of 15 cells clean |
 | Verdict | `SIGNOFF OPEN`, with the guard rings' LVS as the only open item |
 
 The worst pair balance comes from the metal 3 source buses of the largest
@@ -117,10 +173,11 @@ and VSS apart.
 | --- | --- |
 | `clarm/layout/` | Magic Tcl writer, rule values, one module per primitive |
 | `clarm/netlist/` | template rendering |
+| `clarm/check/` | layout checker of matched groups and guard rings |
 | `clarm/sizing.py` | sizing file reader and its checks |
 | `templates/` | SPICE templates of the primitives |
 | `benches/` | ngspice decks that `signoff` runs |
 | `signoff/` | configurations, the copied locked limits, the pending list |
-| `tests/` | pytest files, with `cases/` and `faults/` |
+| `tests/` | pytest files, with `cases/` (the checker's small layouts among them) and `faults/` |
 | `doc/` | design review table |
 | `build/` | everything generated, not committed |
