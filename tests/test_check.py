@@ -101,6 +101,36 @@ def test_gate_with_one_side_fails(tmp_path, capsys):
     assert line.startswith("FAIL device_unassigned pair at (0.800, 2.450) um")
 
 
+@pytest.mark.parametrize("members, rule, count", [
+    ([{"gate": "GA"}, {"source": "SA"}], "FAIL member_overlap pair", 4),
+    ([{"gate": "GA", "source": "SB"}, {"gate": "GB"}], "FAIL member_missing pair", 1),
+])
+def test_bad_member_fails(members, rule, count, tmp_path, capsys):
+    # Expect one failure for each of A's four gates that two members claim
+    sheet, top, _groups = layouts.clean_pair()
+    code, output = run_case((sheet, top, {"pair": {"pair": members}}), tmp_path, capsys)
+    assert code == 1
+    found = failures(output)
+    assert len(found) == count and all(line.startswith(rule) for line in found)
+
+
+def test_member_of_two_devices_fails(tmp_path, capsys):
+    # Declare A by its drain, which the fingers on GA and on GX share
+    sheet, top, _groups = layouts.second_device_on_sources()
+    groups = {"pair": {"pair": [{"drain": "DA"}, {"gate": "GB"}]}}
+    line, _output = single_failure((sheet, top, groups), tmp_path, capsys)
+    assert line.startswith("FAIL member_ambiguous pair")
+    assert "gate GA" in line and "gate GX" in line
+
+
+def test_two_labels_on_one_net_fail(tmp_path, capsys):
+    code, output = run_case(layouts.two_labels_on_drain(), tmp_path, capsys)
+    assert code == 1
+    found = failures(output)
+    assert found and all(line.startswith("FAIL label_short pair") and "DA,DX" in line for line in found)
+    assert "pair: groups not checked" in output
+
+
 def test_gates_without_groups_fail(tmp_path, capsys):
     sheet, top, _groups = layouts.clean_pair()
     line, _output = single_failure((sheet, top, {}), tmp_path, capsys)

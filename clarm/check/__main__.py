@@ -43,9 +43,11 @@ def check_cell(layout, top, groups, report):
         found, summary = check_ring(view)
         failures += report(found, f"{name}: {summary}" if summary else None)
         gates, found = find_gates(view)
-        failures += report(found)
         own = [gate for gate in gates if gate.own]
-        if name in groups:
+        if found:
+            # Leave the groups unjudged, since a gate that cannot be traced may belong to any member
+            failures += report(found, f"{name}: groups not checked, {len(found)} gate regions not traced")
+        elif name in groups:
             found, lines = check_groups(view, groups[name], gates)
             failures += report(found, *(f"{name} {line}" for line in lines))
         elif own:

@@ -237,6 +237,19 @@ def stray_tap(tap_first):
     return sheet, "pair", {"pair": PAIR}
 
 
+def second_device_on_sources():
+    # Give the last A island's fingers their own gate GX, so SA and DA join two devices
+    gates, sides = ["VSS", "GX", "GX", "VSS"], ["SA", "SA", "DA", "SA", "SA"]
+    return pair_cell(Sheet(), last_a=(0, gates, sides)), "pair", {"pair": PAIR}
+
+
+def two_labels_on_drain():
+    # Label A's first drain patch a second time, as DX
+    sheet = pair_cell(Sheet())
+    sheet.label("pair", "DX", END + 2 * LENGTH + SD + SD // 2, WIDTH // 2)
+    return sheet, "pair", {"pair": PAIR}
+
+
 def split_ring():
     # Join the ring's left and right sides with a p-tap bar, which gives it two holes
     sheet = pair_cell(Sheet())
