@@ -235,6 +235,15 @@ def test_missing_top_cell_fails(tmp_path, capsys):
     assert "FAIL cell_missing block" in output
 
 
+def test_declared_cell_without_devices_fails(tmp_path, capsys):
+    # Declare the pair's groups on a cell that holds only a label
+    sheet = layouts.Sheet()
+    sheet.label("empty", "GA", 0, 0)
+    code, output = run_case((sheet, "empty", {"empty": layouts.PAIR}), tmp_path, capsys)
+    assert code == 1
+    assert [line.split(" at ")[0] for line in failures(output)] == ["FAIL ring_missing empty", "FAIL net_unlabelled empty"]
+
+
 def test_declared_net_without_label_fails(tmp_path, capsys):
     line, _output = single_failure(layouts.clean_pair(), tmp_path, capsys, CHECK_CASES / "unlabelled_net.yaml")
     assert line.startswith("FAIL net_unlabelled pair") and "GC" in line

@@ -38,7 +38,7 @@ def check_cell(layout, top, groups, report):
     names = [top] + sorted(layout.cell(index).name for index in cell.called_cells())
     for name in names:
         view = CellView(layout, layout.cell(name))
-        if not holds_devices(view):
+        if not holds_devices(view) and name not in groups:
             continue
         found, summary = check_ring(view)
         failures += report(found, f"{name}: {summary}" if summary else None)
