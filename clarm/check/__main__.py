@@ -136,14 +136,12 @@ def main(argv=None):
         print(f"FAIL input: {error}", flush=True)
         return 1
 
-    # Check each cell; an unreadable GDS fails its cell and the run goes on
+    # Check each cell; an unreadable GDS or an untraceable shape fails its cell and the run goes on
     for cell, path, groups in jobs:
         try:
-            layout = read_gds(path)
+            check_cell(read_gds(path), cell, groups, report)
         except CheckError as error:
             report([Failure("input", cell, None, str(error))])
-            continue
-        check_cell(layout, cell, groups, report)
 
     print(f"clarm.check: {len(jobs)} cells, {len(seen)} failures", flush=True)
     return 1 if seen else 0

@@ -6,8 +6,7 @@ from fractions import Fraction
 import klayout.db as db
 
 from clarm.check import Failure
-
-GRID = 5
+from clarm.layout.rules import GRID
 
 
 @dataclass

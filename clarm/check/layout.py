@@ -144,19 +144,18 @@ class CellView:
                 self.l2n.connect(layers[low], layers[cut])
 
         # Name nets by the cell's own labels
-        self.texts = {}
+        self.names = set()
         for conductor, spec in LABELS.items():
             text = self.l2n.make_text_layer(self.flat.layer(*spec), f"{conductor}_label")
             self.l2n.connect(layers[conductor], text)
             index = self.flat.find_layer(*spec)
-            for shape in self.top.shapes(index).each(db.Shapes.STexts):
-                self.texts.setdefault(shape.text.string, []).append((conductor, shape.text.trans.disp))
+            self.names |= {shape.text.string for shape in self.top.shapes(index).each(db.Shapes.STexts)}
         self.l2n.extract_netlist()
         self.layers = layers
 
     def labels(self):
         """The names of the cell's own labels."""
-        return set(self.texts)
+        return set(self.names)
 
     def net(self, layer, polygon):
         """The net of a conductor polygon, or None."""
