@@ -16,12 +16,16 @@ def _number(low, high):
     return {"kind": "number", "min": low, "max": high}
 
 
-def _count(low, high):
-    return {"kind": "count", "min": low, "max": high}
+def _count(low, high, step=1):
+    return {"kind": "count", "min": low, "max": high, "step": step}
 
 
 def _choice(*values):
     return {"kind": "choice", "values": values}
+
+
+def _counts(longest, low, high):
+    return {"kind": "counts", "longest": longest, "min": low, "max": high}
 
 
 # Keys of each primitive with the sizes its generator accepts (um)
@@ -38,11 +42,27 @@ SCHEMA = {
         "width": _number(1.0, 300.0),
         "height": _number(1.0, 300.0),
     },
+    # fingers is the reference's count, and each output has ratio times as many
+    "cascode_mirror": dict(TRANSISTOR, polarity=_choice("n", "p"), fingers=_count(2, 8, step=2),
+                           ratios=_counts(3, 1, 4)),
+    # Widths are the kit's fixed res_xhigh_po widths; units counts one resistor's units
+    "res_array": {
+        "unit_width": _choice(0.35, 0.69, 1.41, 2.85, 5.73),
+        "unit_length": _number(0.5, 40.0),
+        "resistors": _count(2, 4),
+        "units": _count(2, 8, step=2),
+        "connection": _choice("series", "parallel"),
+    },
 }
 
 
 def check_value(cell, key, value, rule):
     """Check one value against its rule; return it."""
+    if rule["kind"] == "counts":
+        if not isinstance(value, list) or not 1 <= len(value) <= rule["longest"]:
+            raise SizingError(f"cell {cell}: key {key} is {value!r}, not a list of 1 to {rule['longest']} whole numbers")
+        count = _count(rule["min"], rule["max"])
+        return [check_value(cell, key, item, count) for item in value]
     if rule["kind"] == "choice":
         if value not in rule["values"]:
             raise SizingError(f"cell {cell}: key {key} is {value!r}, expected one of {list(rule['values'])}")
@@ -55,6 +75,8 @@ def check_value(cell, key, value, rule):
         raise SizingError(f"cell {cell}: key {key} is {value}, below the kit's minimum of {rule['min']}")
     if value > rule["max"]:
         raise SizingError(f"cell {cell}: key {key} is {value}, above the generator's maximum of {rule['max']}")
+    if rule["kind"] == "count" and value % rule["step"]:
+        raise SizingError(f"cell {cell}: key {key} is {value}, not a multiple of {rule['step']}")
     if rule["kind"] == "number" and abs(round(value * 200) - value * 200) > 1e-6:
         raise SizingError(f"cell {cell}: key {key} is {value}, off the 5 nm grid")
     return value

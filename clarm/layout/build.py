@@ -12,9 +12,11 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from clarm import sizing
+from clarm.layout.cascode_mirror import cascode_mirror
 from clarm.layout.diff_pair import diff_pair
 from clarm.layout.guard_ring import guard_ring
 from clarm.layout.magic import LayoutError, run_magic
+from clarm.layout.res_array import res_array
 from clarm.layout.switch_quad import switch_quad
 
 
@@ -33,6 +35,12 @@ def generate(cell, sizes):
         return switch_quad(cell, nm(sizes["finger_width"]), nm(sizes["length"]), sizes["fingers"])
     if primitive == "guard_ring":
         return guard_ring(cell, nm(sizes["width"]), nm(sizes["height"]), sizes["nwell"])
+    if primitive == "cascode_mirror":
+        return cascode_mirror(cell, sizes["polarity"], nm(sizes["finger_width"]), nm(sizes["length"]),
+                              sizes["fingers"], sizes["ratios"])
+    if primitive == "res_array":
+        return res_array(cell, nm(sizes["unit_width"]), nm(sizes["unit_length"]), sizes["resistors"],
+                         sizes["units"], sizes["connection"])
     raise LayoutError(f"cell {cell}: no generator for primitive {primitive}")
 
 
