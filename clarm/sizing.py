@@ -44,7 +44,7 @@ SCHEMA = {
     },
     # fingers is the reference's count, and each output has ratio times as many
     "cascode_mirror": dict(TRANSISTOR, polarity=_choice("n", "p"), fingers=_count(2, 8, step=2),
-                           ratios=_counts(3, 1, 4)),
+                           ratios=_counts(3, 1, 8)),
     # Widths are the kit's fixed res_xhigh_po widths; units counts one resistor's units
     "res_array": {
         "unit_width": _choice(0.35, 0.69, 1.41, 2.85, 5.73),

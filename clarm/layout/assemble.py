@@ -1,7 +1,7 @@
 """Assemble rows of islands into a cell."""
 
 from clarm.layout import rules as r
-from clarm.layout.guard_ring import RING_WIDTH, draw_ring
+from clarm.layout.guard_ring import RING_WIDTH, draw_nwell_ring, draw_ring
 from clarm.layout.magic import Layout, LayoutError, Rect
 from clarm.layout.mos import via2_span
 
@@ -12,19 +12,26 @@ TRUNK_PITCH = TRUNK_WIDTH + 400
 TRUNK_START = 700
 RING_MARGIN = 500
 LABEL_LENGTH = 1000
-SHIELD = "VSS"
+
+# Tie the bus of an nfet cell's VSS, or a pfet cell's VDD, to its inner ring
+SHIELDS = {"n": "VSS", "p": "VDD"}
 
 
-def assemble(name, rows, left=(), right=()):
-    """Place one or two rows, add buses, trunks and the ring; return the Layout.
+def assemble(name, rows, left=(), right=(), polarity="n"):
+    """Place one or two rows, add buses, trunks and the rings; return the Layout.
 
     A second row is mirrored above the first, so that the inner sides face
     each other. A net with more than one bus gets a metal 2 trunk beyond the
     rows, on the side whose list names it, in that order outwards. A bus of
-    VSS is a shield, tied to the ring at both ends.
+    the shield net is tied to the ring at both ends. An nfet cell has one
+    p-tap ring on VSS. A pfet cell has an n-tap ring on VDD on its n-well,
+    where the dummies and the VDD buses end, inside a p-tap ring on VSS.
     """
     if len(rows) not in (1, 2):
         raise LayoutError(f"cell {name} has {len(rows)} rows, one or two are drawn")
+    if polarity not in SHIELDS:
+        raise LayoutError(f"cell {name}: polarity {polarity!r} is neither n nor p")
+    shield = SHIELDS[polarity]
     layout = Layout(name)
 
     # Place rows, the second mirrored above the first
@@ -45,7 +52,7 @@ def assemble(name, rows, left=(), right=()):
     spans = {}
     for net, y0, y1 in pieces:
         spans.setdefault(net, []).append((y0, y1))
-    trunked = sorted(net for net, found in spans.items() if len(found) > 1 and net != SHIELD)
+    trunked = sorted(net for net, found in spans.items() if len(found) > 1 and net != shield)
     unplaced = sorted(set(trunked) - set(left) - set(right))
     if unplaced:
         raise LayoutError(f"cell {name}: net {unplaced[0]} has buses in several places and no trunk side")
@@ -62,11 +69,11 @@ def assemble(name, rows, left=(), right=()):
         if net in trunk_x:
             start = min(x0, trunk_x[net] - TRUNK_WIDTH // 2)
             end = max(x1, trunk_x[net] + TRUNK_WIDTH // 2)
-        if net == SHIELD:
+        if net == shield:
             start, end = ring.x0 - RING_WIDTH, ring.x1 + RING_WIDTH
         for y0, y1 in found:
             bus = layout.paint("metal3", Rect(start, y0, end, y1))
-            if net == SHIELD:
+            if net == shield:
                 tie_shield(layout, ring, y0, y1)
             elif net not in trunk_x:
                 middle = (x0 + x1) // 2 // r.GRID * r.GRID
@@ -85,7 +92,11 @@ def assemble(name, rows, left=(), right=()):
         middle = (low + high) // 2 // r.GRID * r.GRID
         layout.label(net, "metal2", Rect(trunk.x0, middle - LABEL_LENGTH // 2, trunk.x1, middle + LABEL_LENGTH // 2))
 
-    # Close a p-tap ring around everything
+    # Close a p-tap ring around everything, outside the n-well of a pfet cell
+    if polarity == "p":
+        well = draw_nwell_ring(layout, ring)
+        space = r.PTAP_TO_NWELL
+        ring = Rect(well.x0 - space, well.y0 - space, well.x1 + space, well.y1 + space)
     draw_ring(layout, ring)
     return layout
 

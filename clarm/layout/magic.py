@@ -40,6 +40,10 @@ class Rect:
         """Mirror about the horizontal line y = axis."""
         return Rect(self.x0, 2 * axis - self.y1, self.x1, 2 * axis - self.y0)
 
+    def shifted_x(self, offset):
+        """Move along x by offset."""
+        return Rect(self.x0 + offset, self.y0, self.x1 + offset, self.y1)
+
 
 def micron(value):
     """Format nanometres as a Magic micron value."""
@@ -77,6 +81,13 @@ class Layout:
         copy = Layout(self.name)
         copy.shapes = [(layer, rect.mirrored_y(axis)) for layer, rect in self.shapes]
         copy.labels = [Label(l.net, l.layer, l.rect.mirrored_y(axis)) for l in self.labels]
+        return copy
+
+    def shifted_x(self, offset):
+        """Return a copy moved along x by offset."""
+        copy = Layout(self.name)
+        copy.shapes = [(layer, rect.shifted_x(offset)) for layer, rect in self.shapes]
+        copy.labels = [Label(l.net, l.layer, l.rect.shifted_x(offset)) for l in self.labels]
         return copy
 
     def bbox(self, layers=None):

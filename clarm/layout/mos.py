@@ -1,9 +1,12 @@
-"""Rows of nfet islands for 915 MHz."""
+"""Rows of nfet or pfet islands for 915 MHz."""
 
 from dataclasses import dataclass, field
 
 from clarm.layout import rules as r
 from clarm.layout.magic import Layout, LayoutError, Rect
+
+# Paint each polarity's diffusion and its contact
+DIFFUSION = {"n": ("ndiff", "ndc"), "p": ("pdiff", "pdc")}
 
 # Lay islands along the row
 SD_LENGTH = r.POLY_TO_CONTACT + r.CONTACT + r.POLY_TO_CONTACT
@@ -172,11 +175,15 @@ def bar_span(island_left, indices, fingers, length):
     return left - grow_left, right + grow_right
 
 
-def draw_row(name, islands, inner, outer, width, length):
+def draw_row(name, islands, inner, outer, width, length, polarity="n"):
     """Draw islands side by side with their risers; buses are left to the cell.
 
     inner and outer list the Bus slots above and below the row, nearest first.
+    polarity n draws nfet islands and p draws pfet islands, whose well the
+    cell adds around the row.
     """
+    if polarity not in DIFFUSION:
+        raise LayoutError(f"polarity {polarity!r} is neither n nor p")
     if width < r.NFET_MIN_WIDTH:
         raise LayoutError(f"finger width {width} nm is below {r.NFET_MIN_WIDTH} nm")
     if length < r.NFET_MIN_LENGTH:
@@ -202,11 +209,22 @@ def draw_row(name, islands, inner, outer, width, length):
     layout = Layout(name)
     x = 0
     for island in islands:
-        draw_island(layout, island, x, spans, width, length, heads, ring)
+        draw_island(layout, island, x, spans, width, length, heads, ring, polarity)
         x += island_width(len(island.gates), length) + ISLAND_GAP
     reach = CONNECTOR_OFFSET + GATE_RISER_WIDTH // 2 + RISER_MARGIN
     return Row(layout, buses=buses, x0=-reach, x1=x - ISLAND_GAP + reach,
                outer_y=ring["outer"], inner_y=ring["inner"], inner_edge=inner_top)
+
+
+def centre_rows(rows):
+    """Move each narrower row along x so that all rows share one middle."""
+    widest = max(rows, key=lambda row: row.x1 - row.x0)
+    middle = (widest.x0 + widest.x1) // 2
+    for row in rows:
+        offset = (middle - (row.x0 + row.x1) // 2) // (2 * r.GRID) * (2 * r.GRID)
+        row.layout = row.layout.shifted_x(offset)
+        row.x0 += offset
+        row.x1 += offset
 
 
 def via2_span(bus):
@@ -239,13 +257,14 @@ def bus_of(spans, net, side=None):
     return keys[0][1], spans[keys[0]]
 
 
-def draw_island(layout, island, x, spans, width, length, heads, ring):
+def draw_island(layout, island, x, spans, width, length, heads, ring, polarity="n"):
     """Paint one island whose left diffusion edge is at x."""
     fingers = len(island.gates)
     right = x + island_width(fingers, length)
+    diffusion, diffusion_contact = DIFFUSION[polarity]
 
     # Paint the diffusion
-    layout.paint("ndiff", Rect(x, 0, right, width))
+    layout.paint(diffusion, Rect(x, 0, right, width))
 
     # Raise each contact stripe on metal 2 to its bus
     nets = [island.nets[0]] + list(island.nets) + [island.nets[-1]]
@@ -255,7 +274,7 @@ def draw_island(layout, island, x, spans, width, length, heads, ring):
         left = x + stripe_x(index, length)
         centre = left + r.CONTACT // 2
         contact = Rect(left, contact_y0, left + r.CONTACT, contact_y1)
-        layout.paint("ndc", contact)
+        layout.paint(diffusion_contact, contact)
         layout.paint("li", Rect(left, contact_y0 - r.LI_ENCLOSE_CONTACT_END,
                                 left + r.CONTACT, contact_y1 + r.LI_ENCLOSE_CONTACT_END))
         layout.paint("mcon", contact)

@@ -29,7 +29,7 @@ DIFF_ENCLOSE_CONTACT = 60   # licon.5c, used on every side
 POLY_TO_CONTACT = 65        # licon.11 is 55, kept at 65
 POLY_ENCLOSE_CONTACT = 50   # licon.8
 POLY_ENCLOSE_CONTACT_END = 80   # licon.8a
-POLY_CONTACT_TO_DIFF = 190  # licon.14
+POLY_CONTACT_TO_DIFF = 235  # licon.14 is 190; licon.9 with psdm.5a wants 235 beside p diffusion
 
 # Local interconnect (li1)
 LI_WIDTH = 170              # li.1
@@ -56,5 +56,5 @@ MET3_SPACE = 300            # m3.2
 VIA2_END_EXTRA = 45         # via2.4a wants 85 on one pair of sides
 
 # Transistor limits accepted by the generators
-NFET_MIN_WIDTH = 420        # smallest nfet_01v8 finger the generators draw
-NFET_MIN_LENGTH = 150       # nfet_01v8 minimum channel length
+NFET_MIN_WIDTH = 420        # smallest nfet_01v8 or pfet_01v8 finger the generators draw
+NFET_MIN_LENGTH = 150       # nfet_01v8 and pfet_01v8 minimum channel length
