@@ -43,9 +43,48 @@ schematic holds no device (the ``tool:`` row of ``signoff/pending``). The
 tests in ``tests/test_benches.py`` run each bench deck on stand-in cells
 whose figures follow from a hand calculation.
 
+The test ``test_res_xhigh_po_over_temperature`` in ``tests/test_kit.py``
+measures one ``sky130_fd_pr__res_xhigh_po_0p69`` of L = 5 um, with r1 and sub
+at ground, in one ngspice run. Each point runs ``alterparam``, ``reset``,
+``option temp`` and ``op``. The drive changes sign from point to point, and
+each point must print the drive that it asked for. A plain resistor beside
+the kit's carries the card's tc1 and tc2 against a tnom of 25 C, and its
+ratio must equal the hand value at each point, which proves the temperature.
+The kit's ratios must stay in the bands below, so a change of the kit or of
+ngspice fails the test.
+
+.. list-table:: res_xhigh_po_0p69 of L = 5 um over temperature
+   :header-rows: 1
+
+   * - Temperature
+     - Kit resistor
+     - Kit ratio to 27 C
+     - Band of the kit ratio
+     - Control ratio to 27 C
+   * - 27 C
+     - 15729.86 ohm
+     - 1
+     -
+     - 1
+   * - 125 C
+     - 15698.01 ohm
+     - 0.997975
+     - 0.9979 to 0.9981
+     - 0.783864
+   * - -40 C
+     - 15725.04 ohm
+     - 0.999693
+     - 0.9996 to 0.9998
+     - 1.177763
+
+The control ratios equal the hand values 1 + tc1 dT + tc2 dT^2 over their
+27 C value to nine digits. The kit's small change comes from its head
+resistors, which keep their own coefficients.
+
 The bias, the mixer, the hand analysis, the measurement
-scripts, the benches of the bias and the mixer, the crossings study and the
-pending consistency check don't exist yet.
+scripts, the benches of the bias and the mixer, the crossings study, the
+kit test of the 1:8 PNP ratio and the pending consistency check don't exist
+yet.
 
 Findings of the design review
 -----------------------------
@@ -156,9 +195,12 @@ Findings of the design review
        with plain resistors that carry it. State the gap in the datasheet.
        Sweep in the order ``alterparam``, ``reset``, ``option temp``,
        ``tran``, and check supply and current at each point.
-     - not built yet: the kit test of R(125 C) / R(27 C) (part 4), the
-       sweep checks of the ``spread`` script (part 6), the datasheet
-       (part 8) and the resistor temperature coefficient study (part 9)
+     - The unit test of R(125 C) / R(27 C):
+       ``test_res_xhigh_po_over_temperature`` in ``tests/test_kit.py``,
+       which sweeps in the fixed order and checks the drive and the
+       temperature at each point. not built yet: the sweep checks of the
+       ``spread`` script (part 6), the datasheet (part 8) and the resistor
+       temperature coefficient study (part 9)
    * - DR10
      - A PTAT-biased Gilbert cell spreads its gain by 4.6 dB to 5.6 dB over
        supply and temperature at the fast corner, against a 3 dB limit.
@@ -324,8 +366,11 @@ What this page rests on
 The rows come from reading "Clarm architecture", "Design review of the plan"
 and issue 9. The runs behind the DR3, DR5 and DR14 rows are the unit tests,
 ``make check`` and the ``signoff run signoff/primitives.toml`` of ``.ci/run``
-on a clean clone of the commit that brought this page up to date. In that run
+on a clean clone of the commit that added the layout checker and the
+``ring_gap`` fault. In that run
 the layout checker was clean on all 15 primitive cells, LVS matched all nine
 transistor cells with sizes, the five rows of DR14 were met at all three
 corners, ``lo_gate_open`` was caught by LVS and ``ring_gap`` by the layout
-checker. Nothing was simulated for the other rows or for C1 to C4.
+checker. The DR9 figures come from ``python3 -m pytest -q tests/test_kit.py``
+with ngspice-45 and the kit's tt library, on the commit that added the test.
+Nothing was simulated for the other rows or for C1 to C4.
