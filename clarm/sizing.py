@@ -82,16 +82,23 @@ def check_value(cell, key, value, rule):
     return value
 
 
-# Terminals that declare a matched group's member, and the form of a net name
-TERMINALS = ("gate", "source", "drain")
+# Terminals that declare a matched group's member, by device kind, and the form of a net name
+KIND_TERMINALS = {"transistor": ("gate", "source", "drain"), "resistor": ("plus", "minus")}
+TERMINALS = KIND_TERMINALS["transistor"] + KIND_TERMINALS["resistor"]
 NET_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
+
+
+def member_kind(member):
+    """The device kind whose terminals a member names, transistor or resistor."""
+    return "resistor" if set(member) <= set(KIND_TERMINALS["resistor"]) else "transistor"
 
 
 def check_groups(cell, groups):
     """Check a cell's matched-group declarations; return {group: [member]}.
 
-    Each group lists two or more members, and each member is a mapping of
-    one to three of gate, source and drain to the net names of its terminals.
+    Each group lists two or more members of one device kind. A transistor
+    member maps one to three of gate, source and drain to the net names of
+    its terminals, and a resistor member one or both of plus and minus.
     """
     if not isinstance(groups, dict) or not groups:
         raise SizingError(f"cell {cell}: key groups is not a mapping of groups")
@@ -109,12 +116,18 @@ def check_groups(cell, groups):
             unknown = sorted(str(key) for key in set(member) - set(TERMINALS))
             if unknown:
                 raise SizingError(f"{where}: member {member} has key {unknown[0]}, not one of {list(TERMINALS)}")
+            mixed = [sorted(set(member) & set(keys)) for keys in KIND_TERMINALS.values()]
+            if all(mixed):
+                raise SizingError(f"{where}: member {member} mixes transistor terminals {', '.join(mixed[0])}"
+                                  f" and resistor terminals {', '.join(mixed[1])}")
             for terminal, net in member.items():
                 if not isinstance(net, str) or not NET_NAME.fullmatch(net):
                     raise SizingError(f"{where}: member {member} names {terminal} {net!r}, not a net name")
             if member in found:
                 raise SizingError(f"{where}: member {member} is listed twice")
             found.append(dict(member))
+        if len({member_kind(member) for member in found}) > 1:
+            raise SizingError(f"{where} mixes transistor and resistor members")
         checked[group] = found
     return checked
 

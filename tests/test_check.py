@@ -137,6 +137,137 @@ def test_gates_without_groups_fail(tmp_path, capsys):
     assert line.startswith("FAIL groups_missing pair")
 
 
+# Resistor groups: units at x = 2 um times the slot, centres 0.345 um right of that, y = 2 um
+
+RESISTOR_LINE = ("plus R1_A minus R1_B at (5.3450, 2.0000), plus R2_A minus R2_B at (5.3450, 2.0000) um,"
+                 " 2/2 units, 1 rows")
+
+
+@pytest.mark.parametrize("connection", ["parallel", "series"])
+def test_clean_resistor_pair_passes_at_hand_centroid(connection, tmp_path, capsys):
+    # Expect A in slots 1 and 4 and B in slots 2 and 3 to share x = 5 um + 0.345 um
+    code, output = run_case(layouts.resistor_pair(connection), tmp_path, capsys)
+    assert code == 0
+    assert failures(output) == []
+    assert f"resistors group pair: {RESISTOR_LINE}" in output
+    assert "resistors: ring closed" in output
+
+
+def test_clean_resistor_column_passes(tmp_path, capsys):
+    # Turn the row by 90 degrees, so that horizontal bodies stand in one column
+    code, output = run_case(layouts.resistor_pair(rotate=True), tmp_path, capsys)
+    assert code == 0
+    assert "at (-2.0000, 5.3450), plus R2_A minus R2_B at (-2.0000, 5.3450) um, 2/2 units, 1 rows" in output
+
+
+@pytest.mark.parametrize("order, place", [("R1 first", "(5.350, 2.000)"), ("R2 first", "(5.345, 2.000)")])
+def test_resistor_centroid_one_step_apart_fails_in_both_orders(order, place, tmp_path, capsys):
+    # Move the last A unit 10 nm right, so A's centroid moves one 5 nm step
+    sheet, top, _groups = layouts.resistor_pair(step=10)
+    members = layouts.RESISTORS["pair"]
+    groups = {top: {"pair": members if order == "R1 first" else members[::-1]}}
+    line, _output = single_failure((sheet, top, groups), tmp_path, capsys)
+    assert line.startswith(f"FAIL centroid_apart resistors at {place} um")
+    assert "5 nm apart" in line
+
+
+def test_resistor_centroid_off_grid_fails(tmp_path, capsys):
+    # Move every unit 1 nm right, so the common centroid leaves the grid
+    line, _output = single_failure(layouts.resistor_pair(shift=1), tmp_path, capsys)
+    assert line.startswith("FAIL centroid_off_grid resistors at (5.346, 2.000) um")
+
+
+@pytest.mark.parametrize("order, rotate, place", [
+    (".ABBAD", False, "(2.345, 2.000)"),
+    ("DABBA.", False, "(8.345, 2.000)"),
+    (".ABBAD", True, "(-2.000, 2.345)"),
+])
+def test_resistor_row_without_end_dummy_fails(order, rotate, place, tmp_path, capsys):
+    # Leave the dummy out of the first or the last slot, in a row and in a column
+    line, _output = single_failure(layouts.resistor_pair(order=order, rotate=rotate), tmp_path, capsys)
+    assert line.startswith(f"FAIL dummy_missing resistors at {place} um")
+    assert "plus R1_A minus R1_B" in line
+
+
+def test_resistor_dummy_on_member_end_fails(tmp_path, capsys):
+    # Join the last dummy's top head to A's end R1_B
+    line, _output = single_failure(layouts.resistor_pair(tied=True), tmp_path, capsys)
+    assert line.startswith("FAIL dummy_tied resistors at (10.345, 2.000) um")
+    assert "head is on R1_B" in line
+
+
+def test_resistor_body_with_one_head_fails(tmp_path, capsys):
+    line, output = single_failure(layouts.resistor_pair(one_head=True), tmp_path, capsys)
+    assert line.startswith("FAIL device_unassigned resistors at (10.345, 2.000) um")
+    assert "1 head pieces" in line
+    assert "resistors: groups not checked" in output
+
+
+def test_resistor_heads_not_at_opposite_ends_fail(tmp_path, capsys):
+    line, _output = single_failure(layouts.bent_resistor(), tmp_path, capsys)
+    assert line.startswith("FAIL device_unassigned bent at (0.345, 2.000) um")
+    assert "heads are not at opposite ends" in line
+
+
+def test_resistor_unit_in_no_group_fails(tmp_path, capsys):
+    # Put a dummy between A and B on each side, where it ends no row
+    code, output = run_case(layouts.resistor_pair(order="DAXBBXAD"), tmp_path, capsys)
+    assert code == 1
+    assert [line.split(":")[0] for line in failures(output)] == [
+        "FAIL device_unassigned resistors at (4.345, 2.000) um",
+        "FAIL device_unassigned resistors at (10.345, 2.000) um",
+    ]
+
+
+@pytest.mark.parametrize("members, rule, count", [
+    ([{"plus": "R1_A", "minus": "R2_B"}, {"plus": "R2_A", "minus": "R2_B"}], "FAIL member_missing resistors", 1),
+    ([{"plus": "R1_A"}, {"minus": "R1_B"}], "FAIL member_overlap resistors", 2),
+])
+def test_bad_resistor_member_fails(members, rule, count, tmp_path, capsys):
+    # Expect one overlap for each of A's two units that two members claim
+    sheet, top, _groups = layouts.resistor_pair()
+    code, output = run_case((sheet, top, {top: {"pair": members}}), tmp_path, capsys)
+    assert code == 1
+    found = failures(output)
+    assert len(found) == count and all(line.startswith(rule) for line in found)
+
+
+def test_resistor_member_of_two_resistors_fails(tmp_path, capsys):
+    # Label A's inner net R1_M, which splits the string in two resistors that both touch it
+    sheet, top, _groups = layouts.resistor_pair("series", middle="R1_M")
+    groups = {top: {"pair": [{"minus": "R1_M"}, {"plus": "R2_A", "minus": "R2_B"}]}}
+    line, _output = single_failure((sheet, top, groups), tmp_path, capsys)
+    assert line.startswith("FAIL member_ambiguous resistors at (2.345, 2.000) um")
+    assert "resistor between R1_A and R1_M" in line and "resistor between R1_B and R1_M" in line
+
+
+def test_two_labels_on_resistor_end_fail(tmp_path, capsys):
+    # Label B's bottom end a second time, as R2_X
+    sheet, top, groups = layouts.resistor_pair()
+    sheet.label(top, "R2_X", 2 * layouts.UNIT_PITCH + layouts.UNIT_WIDTH // 2, -layouts.NEAR, "met1_label")
+    code, output = run_case((sheet, top, groups), tmp_path, capsys)
+    assert code == 1
+    found = failures(output)
+    assert len(found) == 2
+    assert all(line.startswith("FAIL label_short resistors") and "R2_A" in line and "R2_X" in line for line in found)
+
+
+def test_resistor_units_without_groups_fail(tmp_path, capsys):
+    sheet, top, _groups = layouts.resistor_pair()
+    line, _output = single_failure((sheet, top, {}), tmp_path, capsys)
+    assert line.startswith("FAIL groups_missing resistors at (0.345, 2.000) um")
+    assert "0 gates and 6 resistor units" in line
+
+
+def test_gate_under_resistor_marker_fails(tmp_path, capsys):
+    # Mark the first gate of the pair as a resistor body
+    sheet, top, groups = layouts.clean_pair()
+    sheet.box(top, "poly_resistor", layouts.END, 0, layouts.END + layouts.LENGTH, layouts.WIDTH)
+    line, _output = single_failure((sheet, top, groups), tmp_path, capsys)
+    assert line.startswith("FAIL device_unassigned pair at (0.575, 0.500) um")
+    assert "under the poly resistor marker" in line
+
+
 # Guard rings
 
 def test_gap_in_outer_ring_fails(tmp_path, capsys):
@@ -207,6 +338,16 @@ def test_unknown_layer_fails(tmp_path, capsys):
     assert line.startswith("FAIL unknown_layer pair at (0.050, 0.050) um: layer 81/4")
 
 
+@pytest.mark.parametrize("layer", ["poly_resistor", "urpm", "rpm"])
+def test_resistor_layers_are_known(layer, tmp_path, capsys):
+    # Draw the layer where the unknown one lies in the case above
+    sheet, top, groups = layouts.clean_pair()
+    sheet.box(top, layer, 0, 0, 100, 100)
+    code, output = run_case((sheet, top, groups), tmp_path, capsys)
+    assert code == 0
+    assert failures(output) == []
+
+
 def test_missing_gds_fails(tmp_path, capsys):
     code = main(["--gds", str(tmp_path / "none.gds"), "--cell", "pair", "--groups", str(CHECK_CASES / "pair.yaml")])
     output = capsys.readouterr().out
@@ -254,6 +395,8 @@ def test_declared_net_without_label_fails(tmp_path, capsys):
     ("lone_member.yaml", ["group pair", "two or more members"]),
     ("unknown_terminal.yaml", ["key base", "not one of"]),
     ("no_cells.yaml", ["the one key cells"]),
+    ("mixed_terminals.yaml", ["member", "mixes transistor terminals gate and resistor terminals plus"]),
+    ("mixed_kinds.yaml", ["group pair mixes transistor and resistor members"]),
     ("no_such_file.yaml", ["not found"]),
 ])
 def test_garbled_declaration_fails(case, words, tmp_path, capsys):

@@ -19,6 +19,7 @@ from clarm import sizing
 from clarm.check import CheckError, Failure
 from clarm.check.groups import check_groups, find_gates
 from clarm.check.layout import CellView, read_gds, unknown_layers
+from clarm.check.resistors import find_units
 from clarm.check.rings import check_ring, holds_devices
 
 
@@ -43,16 +44,22 @@ def check_cell(layout, top, groups, report):
         found, summary = check_ring(view)
         failures += report(found, f"{name}: {summary}" if summary else None)
         gates, found = find_gates(view)
+        units, found_units = find_units(view)
+        found += found_units
         own = [gate for gate in gates if gate.own]
+        own_units = [unit for unit in units if unit.own]
         if found:
-            # Leave the groups unjudged, since a gate that cannot be traced may belong to any member
-            failures += report(found, f"{name}: groups not checked, {len(found)} gate regions not traced")
+            # Leave the groups unjudged, since a device that cannot be traced may belong to any member
+            failures += report(found, f"{name}: groups not checked,"
+                                      f" {len(found)} gate regions or resistor bodies not traced")
         elif name in groups:
-            found, lines = check_groups(view, groups[name], gates)
+            found, lines = check_groups(view, groups[name], gates, units)
             failures += report(found, *(f"{name} {line}" for line in lines))
-        elif own:
-            failures += report([Failure("groups_missing", name, view.place(own[0].polygon.bbox()),
-                                        f"the cell holds {len(own)} gates of its own and declares no matched group")])
+        elif own or own_units:
+            first = (own + own_units)[0]
+            failures += report([Failure("groups_missing", name, view.place(first.polygon.bbox()),
+                                        f"the cell holds {len(own)} gates and {len(own_units)} resistor units"
+                                        " of its own and declares no matched group")])
     return failures
 
 

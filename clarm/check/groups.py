@@ -1,11 +1,14 @@
-"""Matched-group rules: one common centroid on the grid, dummies at island ends."""
+"""Matched-group rules: one common centroid on the grid, dummies at island and row ends."""
 
+from collections.abc import Callable
 from dataclasses import dataclass
 from fractions import Fraction
 
 import klayout.db as db
 
+from clarm import sizing
 from clarm.check import Failure
+from clarm.check import resistors
 from clarm.layout.rules import GRID
 
 
@@ -21,6 +24,26 @@ class Gate:
 
     def terminals(self):
         return {self.gate, *self.sides}
+
+    def ties(self):
+        return (self.gate,)
+
+    def device(self):
+        return f"gate {self.gate} between {' and '.join(self.sides)}"
+
+    def container(self):
+        return self.island
+
+
+@dataclass
+class Kind:
+    """The words of one device kind in a group's checks, and its member test."""
+
+    unit: str
+    units: str
+    container: str
+    tie: str
+    matches: Callable
 
 
 def area_and_moments(polygon):
@@ -45,11 +68,11 @@ def area_and_moments(polygon):
     return abs(area), sign * moment_x, sign * moment_y
 
 
-def centroid(gates):
-    """The exact area centroid of a set of gate regions, in database units."""
+def centroid(devices):
+    """The exact area centroid of a set of gate regions or resistor bodies, in database units."""
     area = moment_x = moment_y = Fraction(0)
-    for gate in gates:
-        part, part_x, part_y = area_and_moments(gate.polygon)
+    for device in devices:
+        part, part_x, part_y = area_and_moments(device.polygon)
         area += part
         moment_x += part_x
         moment_y += part_y
@@ -74,6 +97,12 @@ def find_gates(view):
         if len(island) != 1 or len(sides) != 2:
             failures.append(Failure("device_unassigned", name, place,
                                     f"a gate region with {len(sides)} diffusion sides is no transistor"))
+            continue
+
+        # Refuse a gate under the resistor marker, whose poly the tracing splits away
+        if not (region & view.regions["poly_resistor"]).is_empty():
+            failures.append(Failure("device_unassigned", name, place,
+                                    "a gate region under the poly resistor marker is no transistor"))
             continue
         nets = [view.net("poly", polygon)] + [view.net("sd", side) for side in sides]
         labels = [view.net_name(net) for net in nets]
@@ -103,7 +132,9 @@ def matches(gate, member):
 
 
 def describe(member):
-    return " ".join(f"{key} {net}" for key, net in member.items())
+    """A member's terminals in the order of the sizing file's terminal list."""
+    keys = sorted(member, key=sizing.TERMINALS.index)
+    return " ".join(f"{key} {member[key]}" for key in keys)
 
 
 def nanometres(view):
@@ -137,8 +168,18 @@ def island_ends(gates, view):
     return ends, failures
 
 
-def check_groups(view, groups, gates):
-    """Check every declared group of the cell; return (failures, summary lines)."""
+# Words and member test of each device kind
+TRANSISTOR = Kind("gate", "gates", "island", "gate", matches)
+RESISTOR = Kind("resistor unit", "units", "row", "head", resistors.matches)
+
+
+def check_groups(view, groups, gates, units):
+    """Check every declared group of the cell; return (failures, summary lines).
+
+    A group of transistors is made of gate regions, and a group of
+    resistors of resistor bodies. The sizing reader refuses a group that
+    mixes the two.
+    """
     name = view.name
     failures = []
     lines = []
@@ -154,36 +195,43 @@ def check_groups(view, groups, gates):
     if failures:
         return failures, lines
 
-    # Collect each member's gate regions
+    # Collect each member's gate regions or resistor bodies
     assigned = {}
     terminals = set()
     found = {}
+    kinds = {}
     for group, members in groups.items():
+        kind = RESISTOR if sizing.member_kind(members[0]) == "resistor" else TRANSISTOR
+        kinds[group] = kind
+        candidates = units if kind is RESISTOR else gates
         for position, member in enumerate(members):
-            regions = [gate for gate in gates if matches(gate, member)]
-            kinds = sorted({(gate.gate, gate.sides) for gate in regions})
+            regions = [device for device in candidates if kind.matches(device, member)]
+            devices = sorted({device.device() for device in regions})
             where = f"group {group} member {describe(member)}"
             if not regions:
                 failures.append(Failure("member_missing", name, view.place(view.top.bbox()),
-                                        f"{where} matches no gate"))
+                                        f"{where} matches no {kind.unit}"))
                 continue
-            if len(kinds) > 1:
-                seen = "; ".join(f"gate {gate} between {' and '.join(sides)}" for gate, sides in kinds)
+            if len(devices) > 1:
                 failures.append(Failure("member_ambiguous", name, view.place(regions[0].polygon.bbox()),
-                                        f"{where} matches more than one device: {seen}"))
+                                        f"{where} matches more than one device: {'; '.join(devices)}"))
                 continue
-            for gate in regions:
-                if id(gate) in assigned and assigned[id(gate)][0] == group:
-                    failures.append(Failure("member_overlap", name, view.place(gate.polygon.bbox()),
-                                            f"{where} shares a gate with member {assigned[id(gate)][1]}"))
-                assigned.setdefault(id(gate), (group, describe(member)))
-                terminals |= gate.terminals()
+            for device in regions:
+                if id(device) in assigned and assigned[id(device)][0] == group:
+                    failures.append(Failure("member_overlap", name, view.place(device.polygon.bbox()),
+                                            f"{where} shares a {kind.unit} with member {assigned[id(device)][1]}"))
+                assigned.setdefault(id(device), (group, describe(member)))
+                terminals |= device.terminals()
             found[(group, position)] = regions
     if failures:
         return failures, lines
 
-    ends, failures = island_ends(gates, view)
+    # Find the ends of every island and every row
+    island_pairs, failures = island_ends(gates, view)
+    row_pairs = resistors.row_ends(units)
     for group, members in groups.items():
+        kind = kinds[group]
+        ends = row_pairs if kind is RESISTOR else island_pairs
         regions = [found[(group, position)] for position in range(len(members))]
 
         # Require one centroid for all members, on the grid
@@ -201,24 +249,31 @@ def check_groups(view, groups, gates):
             failures.append(Failure("centroid_off_grid", name, place,
                                     f"group {group} has its centroid off the {GRID} nm grid: {shown} um"))
 
-        # Require a dummy at both ends of every island that holds a member
-        islands = sorted({gate.island for part in regions for gate in part})
-        for island in islands:
-            for end in ends.get(island, ()):
+        # Require a dummy at both ends of every island or row that holds a member
+        containers = sorted({device.container() for part in regions for device in part})
+        for container in containers:
+            for end in ends.get(container, ()):
                 where = view.place(end.polygon.bbox())
+                tied = [net for net in end.ties() if net in terminals]
                 if id(end) in assigned:
                     failures.append(Failure("dummy_missing", name, where,
-                                            f"group {group}: the island ends in a gate of member {assigned[id(end)][1]}"))
-                elif end.gate in terminals:
+                                            f"group {group}: the {kind.container} ends in a {kind.unit}"
+                                            f" of member {assigned[id(end)][1]}"))
+                elif tied:
                     failures.append(Failure("dummy_tied", name, where,
-                                            f"group {group}: the end dummy's gate is on {end.gate}, a member's terminal"))
+                                            f"group {group}: the end dummy's {kind.tie} is on {tied[0]},"
+                                            " a member's terminal"))
         counts = "/".join(str(len(part)) for part in regions)
-        lines.append(f"group {group}: {shown} um, {counts} gates, {len(islands)} islands")
+        lines.append(f"group {group}: {shown} um, {counts} {kind.units}, {len(containers)} {kind.container}s")
 
-    # Fail any own gate that is neither a member nor an island end
-    end_ids = {id(end) for pair in ends.values() for end in pair}
+    # Fail any own device that is neither a member nor an end
+    end_ids = {id(end) for pair in list(island_pairs.values()) + list(row_pairs.values()) for end in pair}
     for gate in gates:
         if gate.own and id(gate) not in assigned and id(gate) not in end_ids:
             failures.append(Failure("device_unassigned", name, view.place(gate.polygon.bbox()),
                                     f"gate on {gate.gate} between {' and '.join(gate.sides)} is in no group and ends no island"))
+    for unit in units:
+        if unit.own and id(unit) not in assigned and id(unit) not in end_ids:
+            failures.append(Failure("device_unassigned", name, view.place(unit.polygon.bbox()),
+                                    f"resistor unit between {' and '.join(unit.heads)} is in no group and ends no row"))
     return failures, lines

@@ -12,6 +12,7 @@ DRAWN = {
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
     "met5": (72, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "poly_resistor": (66, 13), "urpm": (79, 20), "rpm": (86, 20),
 }
 
 # Label texts of each conductor, and the pin boxes that Magic writes beside them
@@ -115,6 +116,8 @@ class CellView:
         self.regions = {name: self._region(spec) for name, spec in DRAWN.items()}
         self.regions["gate"] = self.regions["poly"] & self.regions["diff"]
         self.regions["sd"] = self.regions["diff"] - self.regions["poly"]
+        self.regions["body"] = self.regions["poly"] & self.regions["poly_resistor"]
+        self.regions["head"] = self.regions["poly"] - self.regions["poly_resistor"]
         self._extract()
 
     def _region(self, spec):
@@ -135,6 +138,11 @@ class CellView:
         # Split the diffusion at the gates, so that source and drain stay apart
         layers["sd"] = layers["diff"] - layers["poly"]
         self.l2n.register(layers["sd"], "sd")
+
+        # Split the poly at the resistor bodies, so that a unit's two heads stay apart
+        marker = self.l2n.make_polygon_layer(self.flat.layer(*DRAWN["poly_resistor"]))
+        layers["poly"] = layers["poly"] - marker
+        self.l2n.register(layers["poly"], "poly_conductor")
         for name in CONDUCTORS:
             self.l2n.connect(layers[name])
         for cut, lows, high in CUTS:

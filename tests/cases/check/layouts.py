@@ -3,9 +3,10 @@
 Each case function returns a Sheet, whose write() gives a GDS file, and the
 matched groups that the case declares. Sizes are in nanometres. The devices
 are toy nfets: islands of diffusion crossed by poly fingers, each source,
-drain and gate tied through licon to a labelled li patch. Nothing here needs
-to pass DRC; each case is just past one rule of the checker and clean in
-every other.
+drain and gate tied through licon to a labelled li patch. The resistors are
+toy res_xhigh_po units in one row, with the layers that Magic writes and
+metal 1 labels on their ends. Nothing here needs to pass DRC; each case is
+just past one rule of the checker and clean in every other.
 """
 
 import klayout.db as db
@@ -14,6 +15,8 @@ import klayout.db as db
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "li_label": (67, 5), "psdm": (94, 20), "nsdm": (93, 44), "unknown": (81, 4),
+    "poly_resistor": (66, 13), "urpm": (79, 20), "rpm": (86, 20), "npc": (95, 20), "mcon": (67, 44),
+    "met1": (68, 20), "met1_label": (68, 5),
 }
 
 # Toy transistor geometry
@@ -30,6 +33,23 @@ CONTACT_PITCH = 340
 
 PAIR = {"pair": [{"gate": "GA"}, {"gate": "GB"}]}
 
+# Toy resistor geometry, a 0.69 um unit with heads 2.08 um beyond the body as Magic draws them
+UNIT_WIDTH = 690
+UNIT_LENGTH = 4000
+HEAD = 2080
+UNIT_PITCH = 2000
+IMPLANT = 200
+SLOT = 190
+SLOT_END = 200
+METAL = 300
+
+# Spots on a head from the body's edge, for metal 1 bars, li bars and end labels
+FAR = 1700
+MIDDLE = 1100
+NEAR = 500
+
+RESISTORS = {"pair": [{"plus": "R1_A", "minus": "R1_B"}, {"plus": "R2_A", "minus": "R2_B"}]}
+
 
 class Sheet:
     """A layout with named cells, drawn in nanometres."""
@@ -45,8 +65,8 @@ class Sheet:
     def box(self, cell, layer, x0, y0, x1, y1):
         self.cell(cell).shapes(self.layout.layer(*LAYERS[layer])).insert(db.Box(x0, y0, x1, y1))
 
-    def label(self, cell, net, x, y):
-        self.cell(cell).shapes(self.layout.layer(*LAYERS["li_label"])).insert(db.Text(net, x, y))
+    def label(self, cell, net, x, y, layer="li_label"):
+        self.cell(cell).shapes(self.layout.layer(*LAYERS[layer])).insert(db.Text(net, x, y))
 
     def place(self, parent, child, x, y):
         self.cell(parent).insert(db.CellInstArray(self.cell(child).cell_index(), db.Trans(x, y)))
@@ -270,3 +290,129 @@ def unknown_layer():
     sheet = pair_cell(Sheet())
     sheet.box("pair", "unknown", 0, 0, 100, 100)
     return sheet, "pair", {"pair": PAIR}
+
+
+# Resistor cases
+
+def resistor_unit(sheet, cell, x, heads=("bottom", "top")):
+    """One vertical res_xhigh_po unit at x, its body from y = 0 to UNIT_LENGTH.
+
+    heads names the heads to draw. Each head gets a licon slot under an li
+    patch, and the implants and urpm enclose the whole unit.
+    """
+    right = x + UNIT_WIDTH
+    bottom = -HEAD if "bottom" in heads else 0
+    top = UNIT_LENGTH + HEAD if "top" in heads else UNIT_LENGTH
+    sheet.box(cell, "poly", x, bottom, right, top)
+    sheet.box(cell, "poly_resistor", x, 0, right, UNIT_LENGTH)
+    for layer in ("urpm", "psdm", "npc"):
+        sheet.box(cell, layer, x - IMPLANT, bottom - IMPLANT, right + IMPLANT, top + IMPLANT)
+
+    # Contact each head with a licon slot and cover it with li
+    centre = x + UNIT_WIDTH // 2
+    spans = {"bottom": (-HEAD, 0), "top": (UNIT_LENGTH, UNIT_LENGTH + HEAD)}
+    for head in heads:
+        low, high = spans[head]
+        sheet.box(cell, "licon", centre - SLOT // 2, low + SLOT_END, centre + SLOT // 2, high - SLOT_END)
+        sheet.box(cell, "li", x, low, right, high)
+
+
+def head_y(head, spot):
+    """The y of a spot on the bottom or top head, spot nm from the body."""
+    return -spot if head == "bottom" else UNIT_LENGTH + spot
+
+
+def end_label(sheet, cell, net, x, y):
+    """An mcon at (x, y) under a metal 1 patch labelled net."""
+    half = CONTACT // 2
+    sheet.box(cell, "mcon", x - half, y - half, x + half, y + half)
+    sheet.box(cell, "met1", x - METAL // 2, y - METAL // 2, x + METAL // 2, y + METAL // 2)
+    sheet.label(cell, net, x, y, "met1_label")
+
+
+def metal_bar(sheet, cell, xs, y, net=None):
+    """A metal 1 bar at y over mcons at each x, labelled net at the first x."""
+    half = CONTACT // 2
+    for x in xs:
+        sheet.box(cell, "mcon", x - half, y - half, x + half, y + half)
+    sheet.box(cell, "met1", min(xs) - METAL // 2, y - METAL // 2, max(xs) + METAL // 2, y + METAL // 2)
+    if net:
+        sheet.label(cell, net, xs[0], y, "met1_label")
+
+
+def li_bar(sheet, cell, x0, x1, y):
+    """An li bar at y from x0 to x1, joining adjacent heads."""
+    sheet.box(cell, "li", x0, y - METAL // 2, x1, y + METAL // 2)
+
+
+def resistor_row(sheet, cell, order, connection, shift=0, step=0, tied=False, one_head=False, middle=None):
+    """Two resistors A and B in one row of units inside a p-tap ring; return the sheet.
+
+    order gives each slot from left to right: A or B for a unit of that
+    resistor, D or X for a dummy with both heads strapped to the ring, and a
+    dot for an empty slot. connection is parallel (each unit from one end to
+    the other) or series (the two units of a resistor joined at their tops).
+    shift moves every unit right and step the last A unit alone. tied joins
+    the last dummy's top head to A's top end, one_head leaves the last
+    dummy's top head out, and middle labels A's inner net in a series row.
+    """
+    slots = {"A": [], "B": [], "D": []}
+    for index, kind in enumerate(order):
+        if kind != ".":
+            slots["D" if kind == "X" else kind].append(index * UNIT_PITCH + shift)
+    slots["A"][-1] += step
+    last_dummy = max(slots["D"])
+
+    # Draw the units, and strap each dummy's heads to the ring
+    ring_bottom = -HEAD - 1500
+    ring_top = UNIT_LENGTH + HEAD + 1500
+    for x in slots["A"] + slots["B"]:
+        resistor_unit(sheet, cell, x)
+    for x in slots["D"]:
+        heads = ("bottom",) if one_head and x == last_dummy else ("bottom", "top")
+        resistor_unit(sheet, cell, x, heads)
+        sheet.box(cell, "li", x, ring_bottom - 200, x + UNIT_WIDTH, -HEAD + 100)
+        if "top" in heads and not (tied and x == last_dummy):
+            sheet.box(cell, "li", x, UNIT_LENGTH + HEAD - 100, x + UNIT_WIDTH, ring_top + 200)
+
+    # Connect A in metal 1, which crosses B's heads where they have no mcon
+    centres = {kind: [x + UNIT_WIDTH // 2 for x in xs] for kind, xs in slots.items()}
+    a, b = centres["A"], centres["B"]
+    top_bar = a + [last_dummy + UNIT_WIDTH // 2] if tied else a
+    if connection == "parallel":
+        metal_bar(sheet, cell, a, head_y("bottom", FAR), "R1_A")
+        metal_bar(sheet, cell, top_bar, head_y("top", FAR), "R1_B")
+    else:
+        end_label(sheet, cell, "R1_A", a[0], head_y("bottom", NEAR))
+        end_label(sheet, cell, "R1_B", a[-1], head_y("bottom", NEAR))
+        metal_bar(sheet, cell, top_bar, head_y("top", FAR), middle)
+
+    # Connect B's adjacent units in li
+    li_bar(sheet, cell, min(slots["B"]), max(slots["B"]) + UNIT_WIDTH, head_y("top", MIDDLE))
+    if connection == "parallel":
+        li_bar(sheet, cell, min(slots["B"]), max(slots["B"]) + UNIT_WIDTH, head_y("bottom", MIDDLE))
+        end_label(sheet, cell, "R2_A", b[0], head_y("bottom", NEAR))
+        end_label(sheet, cell, "R2_B", b[0], head_y("top", NEAR))
+    else:
+        end_label(sheet, cell, "R2_A", b[0], head_y("bottom", NEAR))
+        end_label(sheet, cell, "R2_B", b[-1], head_y("bottom", NEAR))
+
+    ring(sheet, cell, -1500, ring_bottom, (len(order) - 1) * UNIT_PITCH + UNIT_WIDTH + 1500, ring_top)
+    return sheet
+
+
+def resistor_pair(connection="parallel", order="DABBAD", rotate=False, **options):
+    """The resistor pair in the cell resistors, turned by 90 degrees when rotate is set."""
+    sheet = resistor_row(Sheet(), "resistors", order, connection, **options)
+    if rotate:
+        sheet.layout.transform(db.Trans(db.Trans.R90))
+    return sheet, "resistors", {"resistors": RESISTORS}
+
+
+def bent_resistor():
+    """One body with a head below and a head on its left, alone in its ring."""
+    sheet = Sheet()
+    resistor_unit(sheet, "bent", 0, heads=("bottom",))
+    sheet.box("bent", "poly", -1000, 1000, 0, 2000)
+    ring(sheet, "bent", -3000, -4000, 2000, 6000)
+    return sheet, "bent", {}

@@ -77,26 +77,42 @@ You declare a matched group in the sizing file, under the cell's key
 `groups`, by the terminal nets of its members. For example the common-source
 pair is `{pair: [{gate: GA}, {gate: GB}]}`, the common-gate pair
 `{pair: [{source: SA}, {source: SB}]}`, and each switch pair of the quad names
-a gate and a source. A declaration file for one GDS holds the same mapping
-under `cells: {CELL: {groups: ...}}`.
+a gate and a source. A resistor member names its two ends as `plus` and
+`minus`, in either order, as in
+`{pair: [{plus: R1_A, minus: R1_B}, {plus: R2_A, minus: R2_B}]}`. A member
+names terminals of one device kind, and a group holds members of one kind. A
+declaration file for one GDS holds the same mapping under
+`cells: {CELL: {groups: ...}}`.
 
 The checker finds every gate region (poly over diffusion), traces its gate
 and its two diffusion sides through licon, li, the metals and their vias to
 the labels of the checked cell, and takes a member's gates from those nets
 alone. A gate whose source and drain are one net never counts as a member.
 
+A resistor unit is a body of poly under the poly resistor marker poly.res
+(66/13). The checker splits the poly at each body, so that the unit's two
+heads trace as two nets, and it knows urpm (79/20) and rpm (86/20) as well.
+Units joined through nets of no label form one resistor, a series string,
+whose ends are the labelled nets it touches. A member takes every unit of
+the resistors whose ends are its nets, so the units of a parallel resistor
+all count. A unit whose two heads are one net is a dummy and never counts as
+a member. A row is the set of units side by side whose bodies span the same
+extent across the row. Vertical bodies of the same y extent form a row
+ordered by x, and horizontal bodies of the same x extent a row ordered by y.
+
 | Rule | Fails when |
 | --- | --- |
-| `centroid_apart` | the gate-area centroids of a group's members differ at all |
+| `centroid_apart` | the area centroids of a group's members, over gates or resistor bodies, differ at all |
 | `centroid_off_grid` | the common centroid is off the 5 nm grid |
-| `dummy_missing` | an island that holds a member's gate ends in a member's gate |
-| `dummy_tied` | an island's end gate has its gate on a member's terminal net |
+| `dummy_missing` | an island that holds a member's gate ends in a member's gate, or a row that holds a member's unit ends in a member's unit |
+| `dummy_tied` | an island's end gate has its gate on a member's terminal net, or a row's end unit has a head on one |
 | `ring_missing`, `ring_open`, `ring_holes` | the cell's own p-tap (tap under p+ implant) has no piece, or its largest piece is not one piece with one hole |
 | `device_outside_ring` | diffusion, tap, poly or n-well of the cell's tree lies outside that hole |
 | `ring_uncontacted` | a point of the ring lies more than 1 um from a contact on it, in x or in y |
 | `ring_not_vss` | the ring's net carries no label VSS of the cell |
-| `net_unlabelled`, `member_missing`, `member_ambiguous`, `member_overlap` | a declared net has no label, or a member matches no gate, gates of two devices, or a gate of another member |
-| `device_unassigned`, `groups_missing` | a gate has not two diffusion sides, is in no group and ends no island, or a cell holds gates and declares no group |
+| `net_unlabelled`, `member_missing`, `member_ambiguous`, `member_overlap` | a declared net has no label, or a member matches no gate or unit, those of two devices, or one of another member |
+| `label_short` | a gate's or a head's net carries two labels |
+| `device_unassigned`, `groups_missing` | a gate has not two diffusion sides or lies under poly.res, a resistor body has not two heads at opposite ends, a gate or unit is in no group and ends no island or row, or a cell holds gates or units and declares no group |
 | `unknown_layer`, `cell_missing`, `input` | a layer that the checker does not know, a missing cell, or a missing or garbled GDS, configuration or declaration |
 
 The checker checks the top cell's ring and then each cell under it that holds
@@ -104,9 +120,9 @@ devices, each against its own p-tap shapes only. So a gap in a primitive's
 ring fails even inside a whole ring of the block. Nets are named by the
 labels of the cell being checked, never by those of its children.
 
-Only transistor groups are checked today. Resistor bodies, MiM top plates and
-PNP emitters come with their primitives, and until then a layer of theirs
-fails as unknown.
+Transistor and resistor groups are checked today. MiM top plates and PNP
+emitters come with their primitives, and until then a layer of theirs fails
+as unknown.
 
 ## Sign-off
 
