@@ -45,10 +45,12 @@ SCHEMA = {
     # fingers is the reference's count, and each output has ratio times as many
     "cascode_mirror": dict(TRANSISTOR, polarity=_choice("n", "p"), fingers=_count(2, 8, step=2),
                            ratios=_counts(3, 1, 4)),
-    # Widths are the kit's fixed res_xhigh_po widths; units counts one resistor's units
+    # Widths are the kit's fixed res_xhigh_po widths; units counts one resistor's units.
+    # unit_length is the model's l, 160 nm longer than the drawn body, whose
+    # uhrpoly must stay 350 nm wide and long
     "res_array": {
         "unit_width": _choice(0.35, 0.69, 1.41, 2.85, 5.73),
-        "unit_length": _number(0.5, 40.0),
+        "unit_length": _number(0.51, 40.0),
         "resistors": _count(2, 4),
         "units": _count(2, 8, step=2),
         "connection": _choice("series", "parallel"),
@@ -83,7 +85,7 @@ def check_value(cell, key, value, rule):
 
 
 # Terminals that declare a matched group's member, and the form of a net name
-TERMINALS = ("gate", "source", "drain")
+TERMINALS = ("gate", "source", "drain", "plus", "minus")
 NET_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 

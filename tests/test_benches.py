@@ -16,7 +16,7 @@ CASES = ROOT / "tests" / "cases" / "benches"
 SUPPLY = "1.8"
 TIMEOUT_SECONDS = 60
 FIGURE_NAMES = ("balance_pct", "offset_mv", "input_gate_ohm", "switch_gate_ohm", "quasi_gate_ohm",
-                "twin_mismatch_pct")
+                "twin_mismatch_pct", "res_match_pct")
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 
 
@@ -217,12 +217,49 @@ def test_twin_ac_capacitors(tmp_path):
     print(f"twin_ac capacitors: {len(mismatches)} figures, worst {max(mismatches):.4g} %")
 
 
+def match_pct(values):
+    """Hand value of the largest difference from the mean over the mean, in percent."""
+    mean = sum(values) / len(values)
+    return 100 * max(abs(value - mean) for value in values) / mean
+
+
+def test_res_dc_plain_resistors(tmp_path):
+    # List the stand-in resistors in ohm in the deck's print order
+    arrays = [
+        ("mixer", (1000, 1004.01)),
+        ("bias", (5020, 5000)),
+        ("min", (2008.1, 2000)),
+        ("max", (10010, 9975, 10000, 10015)),
+    ]
+
+    # Run the bench
+    figures, output = run_bench("res_dc", CASES / "res_plain.sp", tmp_path)
+    matches = figures["res_match_pct"]
+    assert len(matches) == len(arrays), f"expected {len(arrays)} res_match_pct figures, got {matches}"
+
+    # Compare each figure and each resistance with its hand value
+    for (cell, values), printed in zip(arrays, matches):
+        assert printed == pytest.approx(match_pct(values), rel=1e-4, abs=1e-9), cell
+    read = [tuple(float(value) for value in found.split())
+            for found in re.findall(r"resistances ((?:\S+ )+)ohm", output)]
+    assert read == [pytest.approx(values, rel=1e-6) for _cell, values in arrays]
+
+    # Check the cases either side of the 0.2 % row, with the larger resistor first and second
+    assert matches[1] < 0.2 < matches[0]
+    assert matches[1] < 0.2 < matches[2]
+
+    # Check that the worst of four is the second resistor, below the mean
+    assert matches[3] == pytest.approx(0.25, rel=1e-4)
+    print(f"res_dc plain resistors: {matches}")
+
+
 # Bench, stand-in file that lacks a cell the bench places, and that cell
 MISSING_CELLS = [
     ("pair_dc", "pair_missing_cell.sp", "diff_pair_cg_max"),
     ("quad_offset", "pair_square.sp", "switch_quad_mixer"),
     ("gate_ac", "pair_square.sp", "switch_quad_mixer"),
     ("twin_ac", "gate_rc.sp", "diff_pair_cs_min"),
+    ("res_dc", "res_missing_cell.sp", "res_array_max"),
 ]
 
 

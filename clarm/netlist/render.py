@@ -26,6 +26,12 @@ def context(cell, sizes):
     if "finger_width" in sizes:
         values["w"] = f"{sizes['finger_width']:g}"
         values["l"] = f"{sizes['length']:g}"
+    if "unit_width" in sizes:
+        values["w"] = f"{sizes['unit_width']:g}"
+        values["l"] = f"{sizes['unit_length']:g}"
+
+        # Name the model by its width, as in sky130_fd_pr__res_xhigh_po_5p73
+        values["model_width"] = f"{sizes['unit_width']:.2f}".replace(".", "p")
     return values
 
 

@@ -3,8 +3,8 @@
 Clarm is a Python library that draws SKY130 analog layout primitives and builds
 signed-off blocks from them. The first block is a 915 MHz zero-IF mixer with a
 common-mode remover Gm stage, then the PTAT bias that feeds it. Today the
-library holds its first primitives: the differential pair, the switching quad
-and the guard ring.
+library holds its first primitives: the differential pair, the switching quad,
+the resistor array and the guard ring.
 
 Each cell starts from a sizing file in `sizing/`. The netlist generator renders
 the cell's schematic from a Jinja2 template in `templates/`, and the layout
@@ -33,6 +33,7 @@ list `signoff/pending`, which is not signed off.
 | `diff_pair`, common source | two nfet_01v8 | ABBA diffusion islands, a dummy gate at each island end, separate sources | DA DB GA GB SA SB VSS |
 | `diff_pair`, common gate | two nfet_01v8 | the same, one gate | DA DB G SA SB VSS |
 | `switch_quad` | four nfet_01v8 | two rows A B B A over B A A B, common centroid for both switch pairs | LO_N LO_P OUT_N OUT_P TAIL_N TAIL_P VSS |
+| `res_array` | two to four resistors of res_xhigh_po units | one row of interdigitated units, each resistor in series or parallel, a dummy unit at each row end | R1_A R1_B R2_A R2_B ... VSS |
 | `guard_ring` | none | closed p-tap ring, with an n-tap ring on an n-well inside it when asked | VSS, and VDD on metal 2 for the n-well ring |
 
 The transistor primitives are drawn for 915 MHz. Every gate finger runs from
@@ -54,6 +55,41 @@ its generator accepts. It keeps the mixer-size fingers short (0.5 um in both
 pairs and 1 um in the quad), since gate resistance grows with finger width.
 The finger widths are multiples of 10 nm, so that each group's centroid,
 at half the width, lies on the 5 nm grid, which the layout checker requires.
+
+### Resistor array
+
+The `res_array` units stand side by side in one row, all of one width and
+length. The first half of the row takes the resistors in turn and the second
+half is its mirror image, so every resistor has its centroid at the middle of
+the row. Each unit has a 2.16 um head at both ends, contacted over its whole
+length through li and metal 1 and raised on metal 2 to metal 3. A parallel
+resistor has all its top heads on its A bus above the row and all its bottom
+heads on its B bus below it. A series resistor chains its units in row order,
+alternately at the top and the bottom heads, and each joint gets a short
+metal 3 track of its own. Both ends of a series resistor then lie below the
+row. The end buses are stacked so that the two risers of every resistor add
+up to the same length. The dummy unit at each row end has both heads on the
+ring.
+
+The sizing key `unit_length` is the model's `l`. Magic extracts the body
+plus the 80 nm of resistor marker that reaches into each head, so the
+generator draws the body 160 nm shorter. The body must stay 350 nm long or
+more, which makes 0.51 um the shortest unit, and the length must be a
+multiple of 10 nm so that the centroid stays on the 5 nm grid.
+
+| Cell | Unit | Resistors | Connection | Resistance at tt |
+| --- | --- | --- | --- | --- |
+| `res_array_mixer` | 5.73 um x 9.5 um | 2 of 4 units | parallel | 845.7 ohm |
+| `res_array_bias` | 5.73 um x 7.65 um | 2 of 2 units | series | 5.47 kohm |
+| `res_array_min` | 0.35 um x 0.51 um | 2 of 2 units | parallel | 1.79 kohm |
+| `res_array_max` | 5.73 um x 40 um | 4 of 8 units | series | 113 kohm |
+
+The planted fault `res_contact_spacing` draws one head 2.0 um long, too short
+for its 2.0 um licon slot to keep 80 nm from the body. Magic's DRC catches it
+with its rule licon.1c + li.5, which wants each head to reach 2.16 um beyond
+the body. The kit's KLayout deck that the sign-off runs has no rule on poly
+resistor contacts and passes it. Magic also writes no licon into such a head,
+yet extracts the head as a contact, so LVS passes it too.
 
 ## Layout checker
 
@@ -112,8 +148,8 @@ fails as unknown.
 
 `signoff run signoff/primitives.toml` runs DRC in the kit's KLayout deck and in
 Magic, LVS with sizes, extraction, the LEF check, the planted faults
-`lo_gate_open` and `ring_gap` and four benches on the extracted cells at the mixer's
-operating point.
+`lo_gate_open`, `ring_gap` and `res_contact_spacing` and five benches on the
+extracted cells at the blocks' operating points.
 
 | Bench | What it runs |
 | --- | --- |
@@ -121,6 +157,7 @@ operating point.
 | `benches/quad_offset.sp` | each switch pair alone with a 500 uA tail, LO gates at 0.8 V split by -1, 0 and +1 mV |
 | `benches/gate_ac.sp` | the mixer-size cells at their operating point, one gate net driven at 915 MHz |
 | `benches/twin_ac.sp` | every cell with its devices off, one port net driven at 915 MHz |
+| `benches/res_dc.sp` | each resistor at its block's current, 1 mA in the mixer loads and 10 uA in the bias resistors, ends held as in the block |
 
 | Row | Figure | Limit |
 | --- | --- | --- |
@@ -129,6 +166,7 @@ operating point.
 | `input_gate_resistance` | real part of one input device's gate impedance | at most 10 ohm |
 | `switch_gate_resistance` | real part of one switch's gate impedance | at most 25 ohm |
 | `twin_capacitance` | capacitance difference of a net and its twin over their mean | at most 3 % |
+| `resistor_match` | largest difference of a resistor from its array's mean over the mean | at most 0.2 % |
 
 These rows are the project's own. The locked primitives specification holds
 corners only. `gate_ac` also prints `quasi_gate_ohm` for the common-gate pair,
