@@ -3,19 +3,20 @@
 * one voltage through ammeters, and its cascode gate GC at a fixed bias.
 * A servo drives the mirror gate G until REF carries the reference current:
 * 10 uA in the bias's pfet mirror, 100 uA in the mixer's nfet sinks, and
-* the same current density in the smallest and largest cells. The deck
-* prints each output's current over ratio times the reference current, and
-* ratio_error_pct, the largest difference of that quotient from 1, once per
-* cell. Outputs at the reference's voltage leave only the layout's own
-* mismatch, wiring drops and well and contact placement, to the figure.
+* the same current for each square of W/L in the smallest and largest
+* cells. The deck prints each output's current over ratio times the
+* reference current, and ratio_error_pct, the largest difference of that
+* quotient from 1, once per cell. Outputs at the reference's voltage leave
+* only the layout's own wiring drops to the figure.
 * nfet mirrors: DREF D1 .. G GC REF OUT1 .. VSS, outputs at 1.5 V, GC at 1.5 V
-* pfet mirrors: the same and VDD, outputs at 0.7 V, GC at 0.3 V
+* pfet mirrors: the same and VDD, outputs at 0.7 V, GC at 0 V, which keeps
+* the mirror devices out of triode at 1.62 V
 
 VDD vdd 0 {vdd}
 VNOUT nout 0 1.5
 VNCAS ncas 0 1.5
 VPOUT pout 0 0.7
-VPCAS pcas 0 0.3
+VPCAS pcas 0 0
 
 * nfet mirror of the mixer's sinks, outputs 8 and 8
 XN_MIXER n_mixer_dref n_mixer_d1 n_mixer_d2 n_mixer_g ncas n_mixer_ref n_mixer_out1 n_mixer_out2 0 cascode_mirror_n_mixer
@@ -24,11 +25,11 @@ VN_MIXER_OUT1 nout n_mixer_out1 0
 VN_MIXER_OUT2 nout n_mixer_out2 0
 BN_MIXER n_mixer_g 0 V = 0.6 + 1e5 * (100u - i(VN_MIXER_REF))
 
-* nfet mirror at the generator's smallest size, output 2
+* nfet mirror at the generator's smallest size, output 1
 XN_MIN n_min_dref n_min_d1 n_min_g ncas n_min_ref n_min_out1 0 cascode_mirror_n_min
 VN_MIN_REF nout n_min_ref 0
 VN_MIN_OUT1 nout n_min_out1 0
-BN_MIN n_min_g 0 V = 0.6 + 1e6 * (70u - i(VN_MIN_REF))
+BN_MIN n_min_g 0 V = 0.6 + 1e6 * (28u - i(VN_MIN_REF))
 
 * nfet mirror at the generator's largest size, outputs 8, 8 and 8
 XN_MAX n_max_dref n_max_d1 n_max_d2 n_max_d3 n_max_g ncas n_max_ref n_max_out1 n_max_out2 n_max_out3 0 cascode_mirror_n_max
@@ -36,7 +37,7 @@ VN_MAX_REF nout n_max_ref 0
 VN_MAX_OUT1 nout n_max_out1 0
 VN_MAX_OUT2 nout n_max_out2 0
 VN_MAX_OUT3 nout n_max_out3 0
-BN_MAX n_max_g 0 V = 0.6 + 1e5 * (500u - i(VN_MAX_REF))
+BN_MAX n_max_g 0 V = 0.6 + 1e5 * (200u - i(VN_MAX_REF))
 
 * pfet mirror of the bias, outputs 1 and 2
 XP_BIAS p_bias_dref p_bias_d1 p_bias_d2 p_bias_g pcas p_bias_ref p_bias_out1 p_bias_out2 0 vdd cascode_mirror_p_bias
@@ -45,7 +46,7 @@ VP_BIAS_OUT1 p_bias_out1 pout 0
 VP_BIAS_OUT2 p_bias_out2 pout 0
 BP_BIAS p_bias_g 0 V = v(vdd) - 0.6 - 1e6 * (10u - i(VP_BIAS_REF))
 
-* pfet mirror at the generator's smallest size, output 2
+* pfet mirror at the generator's smallest size, output 1
 XP_MIN p_min_dref p_min_d1 p_min_g pcas p_min_ref p_min_out1 0 vdd cascode_mirror_p_min
 VP_MIN_REF p_min_ref pout 0
 VP_MIN_OUT1 p_min_out1 pout 0
@@ -83,8 +84,8 @@ echo "ratio_error_pct = $&error"
 * n_min
 let reference = i(vn_min_ref)
 let worst = 0
-let quotient = i(vn_min_out1) / (2 * reference)
-echo "n_min out1 $&quotient of 2 times $&reference A"
+let quotient = i(vn_min_out1) / (1 * reference)
+echo "n_min out1 $&quotient of 1 times $&reference A"
 if abs(quotient - 1) > worst
   let worst = abs(quotient - 1)
 end
@@ -137,8 +138,8 @@ echo "ratio_error_pct = $&error"
 * p_min
 let reference = i(vp_min_ref)
 let worst = 0
-let quotient = i(vp_min_out1) / (2 * reference)
-echo "p_min out1 $&quotient of 2 times $&reference A"
+let quotient = i(vp_min_out1) / (1 * reference)
+echo "p_min out1 $&quotient of 1 times $&reference A"
 if abs(quotient - 1) > worst
   let worst = abs(quotient - 1)
 end

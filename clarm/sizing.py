@@ -153,6 +153,14 @@ def check_cell(cell, entry):
             raise SizingError(f"cell {cell}: key {key} is missing")
         checked[key] = check_value(cell, key, entry[key], rule)
 
+    # Refuse a mirror whose units have no symmetric order
+    if primitive == "cascode_mirror":
+        units = [checked["fingers"] // 2 * ratio for ratio in checked["ratios"]]
+        odd = [ratio for ratio, count in zip(checked["ratios"], units) if count % 2]
+        if (checked["fingers"] // 2 - 1) % 2 + len(odd) > 1:
+            raise SizingError(f"cell {cell}: key ratios {checked['ratios']} with {checked['fingers']} fingers"
+                              " leaves two devices with an odd count of two-finger units, which no symmetric row holds")
+
     # Keep the matched groups that the layout checker proves
     if "groups" in entry:
         checked["groups"] = check_groups(cell, entry["groups"])

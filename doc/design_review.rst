@@ -13,28 +13,36 @@ names that test and its part.
 What exists now
 ---------------
 
-Only the first primitives are built. These are ``diff_pair`` (common-source
-and common-gate, ABBA diffusion islands each closed by a dummy gate at both
-ends, separate source nets), ``switch_quad`` (two rows A B B A over B A A B)
-and ``guard_ring`` (a p-tap ring, and an n-tap ring on an n-well inside it).
-Each is drawn at its mixer size and at the generator's smallest and largest
-size. Every gate finger is contacted at both ends through bars strapped in
-metal 1, and each net and its twin cross the same wires.
+The primitives built so far are ``diff_pair`` (common-source and
+common-gate, ABBA diffusion islands each closed by a dummy gate at both ends,
+separate source nets), ``switch_quad`` (two rows A B B A over B A A B),
+``cascode_mirror`` (nfet and pfet, mirror devices interleaved on one island,
+cascodes in mirrored islands), ``res_array`` (one row of interdigitated
+res_xhigh_po units, series or parallel, a dummy unit at each end) and
+``guard_ring`` (a p-tap ring, and an n-tap ring on an n-well inside it).
+Each is drawn at the size a block will roughly use and at the generator's
+smallest and largest size. Every gate finger is contacted at both ends
+through bars strapped in metal 1, and each net and its twin cross the same
+wires. ``mim_array`` and ``pnp_array`` are not drawn yet.
 
 ``signoff run signoff/primitives.toml`` runs DRC (the KLayout deck and Magic),
-LVS with sizes, extraction, and four benches on the extracted cells at the
-mixer's operating point: pair balance at about 1 mA a device, switch-pair
-offset at the LO crossing with a 500 uA tail, gate resistance at 915 MHz and
-twin-net capacitance at 915 MHz. Its planted fault ``lo_gate_open`` leaves
-one LO gate group of the quad unconnected, and LVS must catch it. Its planted
-fault ``ring_gap`` leaves one side out of every guard ring, and the layout
-checker must catch it.
+LVS with sizes, extraction, and six benches on the extracted cells at the
+blocks' operating points: pair balance at about 1 mA a device, switch-pair
+offset at the LO crossing with a 500 uA tail, gate resistance at 915 MHz,
+twin-net capacitance at 915 MHz, mirror ratio at the bias's and the mixer's
+mirror currents, and resistor match at the loads' and the bias resistors'
+currents. Its planted fault ``lo_gate_open`` leaves one LO gate group of the
+quad unconnected, and LVS must catch it. Its planted fault ``ring_gap``
+leaves one side out of every guard ring, and the layout checker must catch
+it. Its planted fault ``res_contact_spacing`` draws one resistor head too
+short for its contact, and Magic's DRC must catch it.
 
-The layout checker ``clarm.check`` reads each built GDS. It requires one
-common centroid on the 5 nm grid for the members of each matched group of
-the sizing file, a dummy gate at both ends of each island that holds a
-member, and a closed p-tap ring on VSS around each cell's devices. The tests
-in ``tests/test_check.py`` run it on small layouts, each just past one rule.
+The layout checker ``clarm.check`` reads each built GDS. It finds gate
+regions and resistor bodies (poly under poly.res), and requires one common
+centroid on the 5 nm grid for the members of each matched group of the
+sizing file, a dummy at both ends of each island or row that holds a member,
+and a closed p-tap ring on VSS around each cell's devices. The tests in
+``tests/test_check.py`` run it on small layouts, each just past one rule.
 
 The test in ``tests/test_generators.py`` builds the guard rings in Magic and
 checks that they extract no device and keep VDD and VSS apart. It stands in
@@ -154,10 +162,19 @@ Findings of the design review
        ``test_gap_in_outer_ring_fails``, ``test_gap_in_block_ring_fails``,
        ``test_device_outside_its_ring_fails``,
        ``test_ring_not_on_vss_fails``, ``test_ring_with_two_holes_fails``
-       and the transistor group cases. The ``ring_gap`` fault of
+       and the transistor group cases. Resistor bodies:
+       ``test_clean_resistor_pair_passes_at_hand_centroid``,
+       ``test_clean_resistor_column_passes``,
+       ``test_resistor_centroid_one_step_apart_fails_in_both_orders``,
+       ``test_resistor_centroid_off_grid_fails``,
+       ``test_resistor_row_without_end_dummy_fails``,
+       ``test_resistor_dummy_on_member_end_fails``,
+       ``test_resistor_body_with_one_head_fails``,
+       ``test_resistor_unit_in_no_group_fails`` and
+       ``test_resistor_units_without_groups_fail``. The ``ring_gap`` fault of
        ``signoff/primitives.toml`` runs the checker on every primitive drawn
-       with one ring side left out. not built yet: the resistor, MiM and
-       PNP unit regions and their dummy rules, with their cases (part 3)
+       with one ring side left out. not built yet: the MiM and PNP unit
+       regions and their dummy rules, with their cases (part 3)
    * - DR6
      - The mixer's run count at the measured speed of a schematic run takes
        CI far past its time budget.

@@ -2,7 +2,8 @@
 * Rendered by clarm.netlist from sizing/primitives.yaml; do not edit.
 * The reference has {{ fingers }} finger(s) and each output ratio times as many, W = {{ w }} um, L = {{ l }} um.
 * Each mirror device (gate G) drains into its cascode (gate GC) at DREF or Dn.
-* The mirror island ends in two dummy gates on the source net. Each cascode
+* The mirror island ends in two dummy gates on DREF, since its end fingers
+* belong to the reference. Each cascode
 * has two islands, and each island ends in two dummy gates whose drain and
 * source are on its end net: the mirror drain, or the output at an odd
 * finger count. Dummy gates are tied to {{ "VSS" if polarity == "n" else "VDD" }}.
@@ -30,6 +31,6 @@ XDUMMYC{{ device }}{{ island }}_1 {{ far_end }} {{ rail }} {{ far_end }} {{ rail
 {%- endfor %}
 {%- endfor %}
 * mirror island dummies
-XDUMMYM_0 {{ rail }} {{ rail }} {{ rail }} {{ rail }} {{ model }} W={{ w }} L={{ l }}
-XDUMMYM_1 {{ rail }} {{ rail }} {{ rail }} {{ rail }} {{ model }} W={{ w }} L={{ l }}
+XDUMMYM_0 DREF {{ rail }} DREF {{ rail }} {{ model }} W={{ w }} L={{ l }}
+XDUMMYM_1 DREF {{ rail }} DREF {{ rail }} {{ model }} W={{ w }} L={{ l }}
 .ends {{ cell }}

@@ -22,6 +22,8 @@ BAD_SIZING = [
     ("above_maximum.yaml", ["wide_quad", "fingers", "above the generator's maximum"]),
     ("unknown_primitive.yaml", ["some_mirror", "primitive", "current_mirror"]),
     ("unknown_key.yaml", ["spaced_ring", "spacing", "not a key of guard_ring"]),
+    ("mirror_order.yaml", ["lopsided_mirror", "ratios", "no symmetric row"]),
+    ("odd_units.yaml", ["odd_resistors", "units", "not a multiple of 2"]),
 ]
 GENERATORS = [
     ["-m", "clarm.layout.build"],
@@ -56,7 +58,7 @@ def test_good_sizing_builds(generator, tmp_path):
     result = run_generator(generator, "good.yaml", tmp_path)
     print(result.stdout.strip())
     assert result.returncode == 0, result.stderr
-    for cell in ("small_pair", "small_quad", "small_ring"):
+    for cell in ("small_pair", "small_quad", "small_ring", "small_mirror", "small_resistors"):
         assert cell in result.stdout
 
 

@@ -16,7 +16,7 @@ CASES = ROOT / "tests" / "cases" / "benches"
 SUPPLY = "1.8"
 TIMEOUT_SECONDS = 60
 FIGURE_NAMES = ("balance_pct", "offset_mv", "input_gate_ohm", "switch_gate_ohm", "quasi_gate_ohm",
-                "twin_mismatch_pct", "res_match_pct")
+                "twin_mismatch_pct", "res_match_pct", "ratio_error_pct")
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 
 
@@ -253,6 +253,38 @@ def test_res_dc_plain_resistors(tmp_path):
     print(f"res_dc plain resistors: {matches}")
 
 
+def test_mirror_dc_linear_sources(tmp_path):
+    # List each stand-in's output factors and ratios in the deck's print order
+    mirrors = [
+        ("n_mixer", (8.0808, 8), (8, 8)),
+        ("n_min", (0.9901,), (1,)),
+        ("n_max", (8, 8, 7.9192), (8, 8, 8)),
+        ("p_bias", (1, 2.0202), (1, 2)),
+        ("p_min", (1,), (1,)),
+        ("p_max", (8.0792, 8, 8), (8, 8, 8)),
+    ]
+
+    # Run the bench
+    figures, output = run_bench("mirror_dc", CASES / "mirror_linear.sp", tmp_path)
+    errors = figures["ratio_error_pct"]
+    assert len(errors) == len(mirrors), f"expected {len(mirrors)} ratio_error_pct figures, got {errors}"
+
+    # Compare each figure with its hand value
+    for (cell, factors, ratios), printed in zip(mirrors, errors):
+        expected = 100 * max(abs(factor / ratio - 1) for factor, ratio in zip(factors, ratios))
+        assert printed == pytest.approx(expected, rel=1e-4, abs=1e-9), cell
+
+    # Check the cases either side of the 1 % row, with the worst output first and last
+    assert errors[1] < 1 < errors[0]
+    assert errors[5] < 1 < errors[2]
+    assert errors[3] > 1
+
+    # Check that each servo sets its reference current within its finite loop gain
+    references = [float(value) for value in re.findall(r"out1 \S+ of \S+ times (\S+) A", output)]
+    assert references == pytest.approx([100e-6, 28e-6, 200e-6, 10e-6, 7e-6, 50e-6], rel=2e-2)
+    print(f"mirror_dc linear sources: {errors}")
+
+
 # Bench, stand-in file that lacks a cell the bench places, and that cell
 MISSING_CELLS = [
     ("pair_dc", "pair_missing_cell.sp", "diff_pair_cg_max"),
@@ -260,6 +292,7 @@ MISSING_CELLS = [
     ("gate_ac", "pair_square.sp", "switch_quad_mixer"),
     ("twin_ac", "gate_rc.sp", "diff_pair_cs_min"),
     ("res_dc", "res_missing_cell.sp", "res_array_max"),
+    ("mirror_dc", "mirror_missing_cell.sp", "cascode_mirror_p_max"),
 ]
 
 

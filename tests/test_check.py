@@ -96,6 +96,22 @@ def test_dummy_on_member_gate_fails(tmp_path, capsys):
     assert "GA" in line
 
 
+def test_dummy_on_its_body_net_passes(tmp_path, capsys):
+    # Accept end dummies whose gates sit on VSS, the members' source and the dummies' own substrate
+    code, output = run_case(layouts.grounded_pair(), tmp_path, capsys)
+    assert code == 0
+    assert failures(output) == []
+
+
+def test_dummy_on_a_member_net_other_than_its_body_fails(tmp_path, capsys):
+    # Fail the same dummies in an n-well on VDD, where a gate on VSS conducts
+    code, output = run_case(layouts.grounded_pair(well=True), tmp_path, capsys)
+    found = failures(output)
+    assert code == 1
+    assert len(found) == 8
+    assert all(line.startswith("FAIL dummy_tied pair at") and "gate is on VSS" in line for line in found)
+
+
 def test_gate_with_one_side_fails(tmp_path, capsys):
     line, _output = single_failure(layouts.one_sided_gate(), tmp_path, capsys)
     assert line.startswith("FAIL device_unassigned pair at (0.800, 2.450) um")

@@ -14,18 +14,26 @@ from clarm.layout.rules import GRID
 
 @dataclass
 class Gate:
-    """One gate region (poly over diffusion) with its island and terminal nets."""
+    """One gate region (poly over diffusion) with its island, terminal nets and body net.
+
+    The body is the net of the tap that biases the gate's well or substrate:
+    an n-tap inside the gate's n-well, else a p-tap outside every n-well.
+    """
 
     polygon: db.Polygon
     island: int
     gate: str
     sides: tuple
     own: bool
+    body: str = ""
 
     def terminals(self):
         return {self.gate, *self.sides}
 
     def ties(self):
+        # Let a dummy's gate sit on its own body net, where it is off whatever its diffusion does
+        if self.gate == self.body:
+            return ()
         return (self.gate,)
 
     def device(self):
@@ -79,12 +87,34 @@ def centroid(devices):
     return moment_x / area, moment_y / area
 
 
+def tap_nets(view):
+    """The labelled nets of the n-taps inside each n-well, and of the p-taps outside every n-well."""
+    wells = list(view.regions["nwell"].each())
+    ntaps = view.regions["tap"] & view.regions["nsdm"]
+    ptaps = (view.regions["tap"] & view.regions["psdm"]) - view.regions["nwell"]
+    well_nets = []
+    for well in wells:
+        inside = ntaps & db.Region(well)
+        well_nets.append({view.net_name(view.net("tap", piece)) for piece in inside.each()} - {""})
+    substrate = {view.net_name(view.net("tap", piece)) for piece in ptaps.each()} - {""}
+    return wells, well_nets, substrate
+
+
+def body_net(region, wells, well_nets, substrate):
+    """The one labelled body net of a gate region, or '' where there is none or more than one."""
+    for well, nets in zip(wells, well_nets):
+        if not (region & db.Region(well)).is_empty():
+            return next(iter(nets)) if len(nets) == 1 else ""
+    return next(iter(substrate)) if len(substrate) == 1 else ""
+
+
 def find_gates(view):
     """Every gate region of the cell with its terminal nets; return (gates, failures)."""
     name = view.name
     islands = list(view.regions["diff"].each())
     own_gates = view.own_region("poly") & view.own_region("diff")
     sd = view.regions["sd"]
+    wells, well_nets, substrate = tap_nets(view)
     gates = []
     failures = []
     for polygon in view.regions["gate"].each():
@@ -114,7 +144,8 @@ def find_gates(view):
         # Name a net of no label by its cluster, so that it never equals a port
         labels = [label or f"${net.cluster_id}" for label, net in zip(labels, nets)]
         own = not (region & own_gates).is_empty()
-        gates.append(Gate(polygon, island[0], labels[0], tuple(sorted(labels[1:])), own))
+        body = body_net(region, wells, well_nets, substrate)
+        gates.append(Gate(polygon, island[0], labels[0], tuple(sorted(labels[1:])), own, body))
     return gates, failures
 
 

@@ -23,7 +23,8 @@ def assemble(name, rows, left=(), right=(), polarity="n"):
     A second row is mirrored above the first, so that the inner sides face
     each other. A net with more than one bus gets a metal 2 trunk beyond the
     rows, on the side whose list names it, in that order outwards. A bus of
-    the shield net is tied to the ring at both ends. An nfet cell has one
+    the shield net is tied to the ring at both ends and labelled in its
+    middle, so that the cell's port for that net sits on the bus. An nfet cell has one
     p-tap ring on VSS. A pfet cell has an n-tap ring on VDD on its n-well,
     where the dummies and the VDD buses end, inside a p-tap ring on VSS.
     """
@@ -75,7 +76,7 @@ def assemble(name, rows, left=(), right=(), polarity="n"):
             bus = layout.paint("metal3", Rect(start, y0, end, y1))
             if net == shield:
                 tie_shield(layout, ring, y0, y1)
-            elif net not in trunk_x:
+            if net not in trunk_x:
                 middle = (x0 + x1) // 2 // r.GRID * r.GRID
                 layout.label(net, "metal3", Rect(middle - LABEL_LENGTH // 2, bus.y0,
                                                  middle + LABEL_LENGTH // 2, bus.y1))

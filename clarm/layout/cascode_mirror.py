@@ -2,9 +2,13 @@
 
 from clarm.layout.assemble import assemble
 from clarm.layout.magic import LayoutError
-from clarm.layout.mos import GATE_BUS_HEIGHT, SOURCE_BUS_HEIGHT, Bus, Island, centre_rows, draw_row
+from clarm.layout.mos import GATE_BUS_HEIGHT, Bus, Island, centre_rows, draw_row
 
 SOURCES = {"n": "VSS", "p": "VDD"}
+
+# Make the source bus tall, since it carries the whole mirror's current and
+# its drop along the row differs between devices of few and many units
+SOURCE_BUS = 4000
 
 
 def device_names(ratios):
@@ -30,7 +34,7 @@ def unit_counts(fingers, ratios):
 
 
 def interleave(counts):
-    """A symmetric order of units in which every device has its centroid at the middle.
+    """A symmetric order of two-finger units in which every device has its centroid at the middle.
 
     The first half spreads each device's half count evenly, the second half
     mirrors it, and the one device with an odd count takes the middle.
@@ -52,13 +56,23 @@ def interleave(counts):
     return order + odd + order[::-1]
 
 
-def mirror_island(devices, order, source):
-    """One island of all mirror devices: units of two fingers around each drain."""
-    nets = [source]
-    for index in order:
+def mirror_island(devices, counts, source):
+    """One island of all mirror devices, every source stripe shared by two fingers.
+
+    The island starts and ends with a single reference finger on a DREF
+    stripe, and between them units of two fingers around each drain follow
+    in a symmetric order. So every source stripe carries two fingers' current
+    and every finger sees the same source resistance.
+    """
+    middle = interleave([counts[0] - 1] + counts[1:])
+    nets = [mirror_drain(devices[0]), source]
+    fingers = [devices[0]]
+    for index in middle:
         nets += [mirror_drain(devices[index]), source]
-    gates = ["G"] * (len(nets) - 1)
-    return Island(nets=nets, gates=gates, devices=[devices[index] for index in order for _finger in (0, 1)])
+        fingers += [devices[index]] * 2
+    nets.append(mirror_drain(devices[0]))
+    fingers.append(devices[0])
+    return Island(nets=nets, gates=["G"] * len(fingers), devices=fingers)
 
 
 def cascode_island(device, fingers, end):
@@ -73,14 +87,15 @@ def cascode_island(device, fingers, end):
 def cascode_mirror(name, polarity, width, length, fingers, ratios):
     """Draw a cascoded mirror; sizes in nanometres.
 
-    The mirror devices share one island on the lower row, in units of two
-    fingers around a drain, in a symmetric interleaved order. Each cascode
+    The mirror devices share one island on the lower row, interleaved in a
+    symmetric order, with every source stripe shared by two fingers. Each cascode
     has two islands on the upper row, placed as mirror images about the
     middle, so every group has its centroid at the cell's middle line. The
     mirror drains DREF and D1 to D3 meet their buses between the rows and
     are joined by trunks on the right. The narrower row is moved to share
-    the wider one's middle. The source bus is tied to the ring:
-    VSS of an nfet mirror, or VDD of a pfet mirror on its n-tap ring.
+    the wider one's middle. The source bus, VSS of an nfet mirror or VDD of
+    a pfet mirror, is tied to the ring at both ends and labelled in its
+    middle, where the block feeds it.
     """
     if polarity not in SOURCES:
         raise LayoutError(f"cell {name}: polarity {polarity!r} is neither n nor p")
@@ -90,9 +105,9 @@ def cascode_mirror(name, polarity, width, length, fingers, ratios):
     drains = [mirror_drain(device) for device in devices]
 
     # Draw the mirror row with its drains facing the cascodes
-    mirror = draw_row(name, [mirror_island(devices, interleave(counts), source)],
+    mirror = draw_row(name, [mirror_island(devices, counts, source)],
                       [Bus(drain) for drain in drains],
-                      [Bus(source, SOURCE_BUS_HEIGHT), Bus("G", GATE_BUS_HEIGHT)],
+                      [Bus(source, SOURCE_BUS), Bus("G", GATE_BUS_HEIGHT)],
                       width, length, polarity)
 
     # Draw the cascode row, each device's islands mirrored about the middle

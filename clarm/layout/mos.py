@@ -19,9 +19,29 @@ ISLAND_GAP = 2000
 BAR_TO_DIFF = r.POLY_TO_DIFF
 CONTACT_ROWS = 5
 BAR_CONTACT_HEIGHT = CONTACT_ROWS * r.CONTACT + (CONTACT_ROWS - 1) * r.CONTACT_SPACE
-BAR_ZONE = r.POLY_CONTACT_TO_DIFF + BAR_CONTACT_HEIGHT + r.POLY_ENCLOSE_CONTACT_END
-STRAP_NEAR = r.POLY_CONTACT_TO_DIFF - r.MET1_ENCLOSE_MCON
-STRAP_FAR = r.POLY_CONTACT_TO_DIFF + BAR_CONTACT_HEIGHT + r.MET1_ENCLOSE_MCON
+
+# Keep the bar contacts 190 nm from n diffusion and 235 nm from p diffusion,
+# whose p+ implant must also clear them
+CONTACT_TO_DIFF = {"n": r.POLY_CONTACT_TO_DIFF, "p": r.POLY_CONTACT_TO_PDIFF}
+
+
+@dataclass(frozen=True)
+class Bars:
+    """Heights of a polarity's gate bars above and below the diffusion."""
+
+    contact_to_diff: int
+
+    @property
+    def zone(self):
+        return self.contact_to_diff + BAR_CONTACT_HEIGHT + r.POLY_ENCLOSE_CONTACT_END
+
+    @property
+    def strap_near(self):
+        return self.contact_to_diff - r.MET1_ENCLOSE_MCON
+
+    @property
+    def strap_far(self):
+        return self.contact_to_diff + BAR_CONTACT_HEIGHT + r.MET1_ENCLOSE_MCON
 
 # Let a bar grow past its outer fingers down to poly spacing from a dummy
 # gate, and towards another group's bar only so far that the two li straps,
@@ -190,15 +210,16 @@ def draw_row(name, islands, inner, outer, width, length, polarity="n"):
         raise LayoutError(f"gate length {length} nm is below {r.NFET_MIN_LENGTH} nm")
 
     # Place the bus slots on both sides
-    buses = [(net, "inner", y0, y1) for net, y0, y1 in stack(inner, width + BAR_ZONE + BUS_GAP, True)]
-    buses += [(net, "outer", y0, y1) for net, y0, y1 in stack(outer, -BAR_ZONE - BUS_GAP, False)]
+    bars = Bars(CONTACT_TO_DIFF[polarity])
+    buses = [(net, "inner", y0, y1) for net, y0, y1 in stack(inner, width + bars.zone + BUS_GAP, True)]
+    buses += [(net, "outer", y0, y1) for net, y0, y1 in stack(outer, -bars.zone - BUS_GAP, False)]
     spans = {}
     for net, side, y0, y1 in buses:
         if (net, side) in spans:
             raise LayoutError(f"net {net} has two buses on the {side} side")
         spans[(net, side)] = (y0, y1)
-    inner_top = max([y1 for _n, side, _y0, y1 in buses if side == "inner"], default=width + BAR_ZONE)
-    outer_bottom = min([y0 for _n, side, y0, _y1 in buses if side == "outer"], default=-BAR_ZONE)
+    inner_top = max([y1 for _n, side, _y0, y1 in buses if side == "inner"], default=width + bars.zone)
+    outer_bottom = min([y0 for _n, side, y0, _y1 in buses if side == "outer"], default=-bars.zone)
 
     # Place the dummy heads beyond the buses and the ring beyond them
     heads = {"outer": outer_bottom - HEAD_GAP - r.POLY_ENCLOSE_CONTACT_END - r.CONTACT,
@@ -262,6 +283,7 @@ def draw_island(layout, island, x, spans, width, length, heads, ring, polarity="
     fingers = len(island.gates)
     right = x + island_width(fingers, length)
     diffusion, diffusion_contact = DIFFUSION[polarity]
+    bars = Bars(CONTACT_TO_DIFF[polarity])
 
     # Paint the diffusion
     layout.paint(diffusion, Rect(x, 0, right, width))
@@ -289,18 +311,18 @@ def draw_island(layout, island, x, spans, width, length, heads, ring, polarity="
     groups = island.groups()
     for (gate_net, indices), side, ends in zip(groups, island.gate_sides, island.gate_ends):
         bar_x0, bar_x1 = bar_span(x, indices, fingers, length)
-        draw_bars(layout, x, indices, length, width, bar_x0, bar_x1)
+        draw_bars(layout, x, indices, length, width, bar_x0, bar_x1, bars)
         for end in ends:
             centre = x - CONNECTOR_OFFSET if end == "left" else right + CONNECTOR_OFFSET
-            draw_connector(layout, centre, bar_x0, bar_x1, width)
+            draw_connector(layout, centre, bar_x0, bar_x1, width, bars)
             _side, bus = bus_of(spans, gate_net, side)
             upwards = side == "inner"
 
             # Put a via 1 on both straps and run the riser past the far one
             half = GATE_VIA1_WIDTH // 2
-            for low in (width + STRAP_NEAR + r.MET1_ENCLOSE_MCON, -STRAP_FAR + r.MET1_ENCLOSE_MCON):
+            for low in (width + bars.strap_near + r.MET1_ENCLOSE_MCON, -bars.strap_far + r.MET1_ENCLOSE_MCON):
                 layout.paint("via1", Rect(centre - half, low, centre + half, low + BAR_CONTACT_HEIGHT))
-            start = -STRAP_FAR if upwards else width + STRAP_FAR
+            start = -bars.strap_far if upwards else width + bars.strap_far
             riser(layout, centre, start, bus, upwards, GATE_RISER_WIDTH)
 
     # Run the dummy gates to the ring, where li ties them to VSS
@@ -309,13 +331,13 @@ def draw_island(layout, island, x, spans, width, length, heads, ring, polarity="
         draw_dummy(layout, left, length, width, side, heads[side], ring[side])
 
 
-def draw_bars(layout, x, indices, length, width, bar_x0, bar_x1):
+def draw_bars(layout, x, indices, length, width, bar_x0, bar_x1, bars):
     """Paint one group's fingers and its two contacted bars."""
     contact_x0 = bar_x0 + r.POLY_ENCLOSE_CONTACT
     contact_x1 = bar_x1 - r.POLY_ENCLOSE_CONTACT
-    top = Rect(contact_x0, width + r.POLY_CONTACT_TO_DIFF,
-               contact_x1, width + r.POLY_CONTACT_TO_DIFF + BAR_CONTACT_HEIGHT)
-    bottom = Rect(contact_x0, -r.POLY_CONTACT_TO_DIFF - BAR_CONTACT_HEIGHT, contact_x1, -r.POLY_CONTACT_TO_DIFF)
+    near = bars.contact_to_diff
+    top = Rect(contact_x0, width + near, contact_x1, width + near + BAR_CONTACT_HEIGHT)
+    bottom = Rect(contact_x0, -near - BAR_CONTACT_HEIGHT, contact_x1, -near)
     bars = [Rect(bar_x0, width + BAR_TO_DIFF, bar_x1, top.y1 + r.POLY_ENCLOSE_CONTACT_END),
             Rect(bar_x0, bottom.y0 - r.POLY_ENCLOSE_CONTACT_END, bar_x1, -BAR_TO_DIFF)]
 
@@ -333,15 +355,15 @@ def draw_bars(layout, x, indices, length, width, bar_x0, bar_x1):
         layout.paint("poly", Rect(left, bottom.y0, left + length, top.y1))
 
 
-def draw_connector(layout, centre, bar_x0, bar_x1, width):
+def draw_connector(layout, centre, bar_x0, bar_x1, width, bars):
     """Paint a metal 1 column at centre and the two straps from it over a group's bars."""
     half = CONNECTOR_WIDTH // 2
     strap_end = r.POLY_ENCLOSE_CONTACT - r.MET1_ENCLOSE_MCON_END
     low = min(centre - half, bar_x0 + strap_end)
     high = max(centre + half, bar_x1 - strap_end)
-    layout.paint("metal1", Rect(centre - half, -STRAP_FAR, centre + half, width + STRAP_FAR))
-    layout.paint("metal1", Rect(low, width + STRAP_NEAR, high, width + STRAP_FAR))
-    layout.paint("metal1", Rect(low, -STRAP_FAR, high, -STRAP_NEAR))
+    layout.paint("metal1", Rect(centre - half, -bars.strap_far, centre + half, width + bars.strap_far))
+    layout.paint("metal1", Rect(low, width + bars.strap_near, high, width + bars.strap_far))
+    layout.paint("metal1", Rect(low, -bars.strap_far, high, -bars.strap_near))
 
 
 def draw_dummy(layout, left, length, width, side, head, ring_y):

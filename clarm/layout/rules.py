@@ -29,7 +29,8 @@ DIFF_ENCLOSE_CONTACT = 60   # licon.5c, used on every side
 POLY_TO_CONTACT = 65        # licon.11 is 55, kept at 65
 POLY_ENCLOSE_CONTACT = 50   # licon.8
 POLY_ENCLOSE_CONTACT_END = 80   # licon.8a
-POLY_CONTACT_TO_DIFF = 235  # licon.14 is 190; licon.9 with psdm.5a wants 235 beside p diffusion
+POLY_CONTACT_TO_DIFF = 190  # licon.14
+POLY_CONTACT_TO_PDIFF = 235 # licon.9 with psdm.5a
 
 # Local interconnect (li1)
 LI_WIDTH = 170              # li.1

@@ -148,14 +148,16 @@ def ring(sheet, cell, x0, y0, x1, y1, net="VSS", gap=None, bare=None):
         sheet.label(cell, net, (a + c) // 2, (b + d) // 2)
 
 
-def abba(sheet, cell, shift=0, last_a=None):
+def abba(sheet, cell, shift=0, last_a=None, sources=("SA", "SB")):
     """A common-source pair in ABBA islands; return its right edge.
 
-    shift moves the whole array right, and last_a gives the last A island's
-    (x offset, gates, sides) in place of the clean one.
+    shift moves the whole array right, last_a gives the last A island's
+    (x offset, gates, sides) in place of the clean one, and sources names
+    the source nets of A and B.
     """
-    a = (["VSS", "GA", "GA", "VSS"], ["SA", "SA", "DA", "SA", "SA"])
-    b = (["VSS", "GB", "GB", "VSS"], ["SB", "SB", "DB", "SB", "SB"])
+    source_a, source_b = sources
+    a = (["VSS", "GA", "GA", "VSS"], [source_a, source_a, "DA", source_a, source_a])
+    b = (["VSS", "GB", "GB", "VSS"], [source_b, source_b, "DB", source_b, source_b])
     width = 2 * END + 4 * LENGTH + 3 * SD
     x = shift
     right = x
@@ -200,6 +202,23 @@ def dummy_tied():
     # Tie the last A island's end dummy to A's gate
     return (pair_cell(Sheet(), last_a=(0, ["VSS", "GA", "GA", "GA"], ["SA", "SA", "DA", "SA", "SA"])),
             "pair", {"pair": PAIR})
+
+
+def grounded_pair(well=False):
+    """The pair with both sources on VSS, so the end dummies' gates sit on a member's terminal.
+
+    well puts the islands in an n-well biased by an n-tap on VDD, where a
+    dummy gate on VSS would conduct.
+    """
+    sheet = Sheet()
+    right = abba(sheet, "pair", sources=("VSS", "VSS"))
+    if well:
+        sheet.box("pair", "nwell", -1200, -1200, right + 1200, WIDTH + 1700)
+        sheet.box("pair", "tap", -1000, -1000, right + 1000, -700)
+        sheet.box("pair", "nsdm", -1000, -1000, right + 1000, -700)
+        contact(sheet, "pair", "VDD", 0, -850)
+    ring(sheet, "pair", -1500, -1500, right + 1500, WIDTH + 2000)
+    return sheet, "pair", {"pair": PAIR}
 
 
 def outer_gap():

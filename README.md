@@ -4,7 +4,7 @@ Clarm is a Python library that draws SKY130 analog layout primitives and builds
 signed-off blocks from them. The first block is a 915 MHz zero-IF mixer with a
 common-mode remover Gm stage, then the PTAT bias that feeds it. Today the
 library holds its first primitives: the differential pair, the switching quad,
-the resistor array and the guard ring.
+the cascoded mirror, the resistor array and the guard ring.
 
 Each cell starts from a sizing file in `sizing/`. The netlist generator renders
 the cell's schematic from a Jinja2 template in `templates/`, and the layout
@@ -33,6 +33,8 @@ list `signoff/pending`, which is not signed off.
 | `diff_pair`, common source | two nfet_01v8 | ABBA diffusion islands, a dummy gate at each island end, separate sources | DA DB GA GB SA SB VSS |
 | `diff_pair`, common gate | two nfet_01v8 | the same, one gate | DA DB G SA SB VSS |
 | `switch_quad` | four nfet_01v8 | two rows A B B A over B A A B, common centroid for both switch pairs | LO_N LO_P OUT_N OUT_P TAIL_N TAIL_P VSS |
+| `cascode_mirror`, nfet | a reference and one to three outputs of nfet_01v8, each a mirror device under its cascode | mirror devices interleaved on one island, cascodes in mirrored islands, common centroid for both | DREF D1 .. G GC REF OUT1 .. VSS |
+| `cascode_mirror`, pfet | the same in pfet_01v8, on an n-well | the same | DREF D1 .. G GC REF OUT1 .. VSS VDD |
 | `res_array` | two to four resistors of res_xhigh_po units | one row of interdigitated units, each resistor in series or parallel, a dummy unit at each row end | R1_A R1_B R2_A R2_B ... VSS |
 | `guard_ring` | none | closed p-tap ring, with an n-tap ring on an n-well inside it when asked | VSS, and VDD on metal 2 for the n-well ring |
 
@@ -47,14 +49,54 @@ between the tail buses and the LO buses, and the LO trunks stand on the left
 of the cell, away from the output and tail trunks on the right.
 
 Each transistor primitive sits in its own closed p-tap ring on VSS, and every
-port is labelled on metal in the top cell. A dummy gate is tied to VSS and its
-drain and source both join the island's end net, so the schematic lists the
-dummies too. The sizing file `sizing/primitives.yaml` draws each primitive at
+port is labelled on metal in the top cell. A dummy gate is tied to its body,
+VSS in an nfet cell and VDD in a pfet cell, and its drain and source both
+join the island's end net, so the schematic lists the dummies too. The sizing file `sizing/primitives.yaml` draws each primitive at
 the size the mixer will roughly use and at the smallest and largest size that
 its generator accepts. It keeps the mixer-size fingers short (0.5 um in both
 pairs and 1 um in the quad), since gate resistance grows with finger width.
 The finger widths are multiples of 10 nm, so that each group's centroid,
 at half the width, lies on the 5 nm grid, which the layout checker requires.
+
+### Cascoded mirror
+
+The reference has `fingers` fingers and each output its ratio times as many.
+Each device is a mirror device, gate G, under its own cascode, gate GC.
+
+| Port | Description |
+| --- | --- |
+| DREF, D1 to D3 | mirror drains, which are the cascodes' sources |
+| G, GC | mirror gates and cascode gates |
+| REF, OUT1 to OUT3 | cascode drains of the reference and the outputs |
+| VSS | p-tap ring, and the sources of an nfet mirror |
+| VDD | pfet mirror only, its sources, n-well and n-tap ring |
+
+The mirror devices share one island on the lower row. It begins and ends
+with one reference finger on a DREF stripe, and between them units of two
+fingers around a drain follow in a symmetric interleaved order. So every
+source stripe carries two fingers' current, and every device has its
+centroid at the middle of the island. Each cascode has two islands on the
+upper row, placed as mirror images about the middle. The mirror drains meet
+their buses between the rows and join through metal 2 trunks on the right.
+The source bus is 4 um of metal 3, tied to the ring at both ends and
+labelled in its middle, where a block feeds it. A pfet mirror stands on an
+n-well inside an n-tap ring on VDD, where its dummy gates and its source bus
+end, and the p-tap ring on VSS closes around the well. The gate-bar contacts
+keep 235 nm from p diffusion (licon.9 with psdm.5a) and 190 nm from n
+diffusion.
+
+A symmetric order exists only when at most one device has an odd count of
+two-finger units once the reference's two end fingers are taken away. The
+sizing reader refuses other combinations of `fingers` and `ratios`.
+
+| Cell | Polarity | Finger W x L | Reference fingers | Output ratios |
+| --- | --- | --- | --- | --- |
+| `cascode_mirror_p_bias` | p | 2.0 um x 1.0 um | 4 | 1, 2 |
+| `cascode_mirror_p_min` | p | 0.42 um x 0.15 um | 2 | 1 |
+| `cascode_mirror_p_max` | p | 5.0 um x 1.0 um | 8 | 8, 8, 8 |
+| `cascode_mirror_n_mixer` | n | 5.0 um x 0.5 um | 2 | 8, 8 |
+| `cascode_mirror_n_min` | n | 0.42 um x 0.15 um | 2 | 1 |
+| `cascode_mirror_n_max` | n | 5.0 um x 1.0 um | 8 | 8, 8, 8 |
 
 ### Resistor array
 
@@ -125,6 +167,11 @@ and its two diffusion sides through licon, li, the metals and their vias to
 the labels of the checked cell, and takes a member's gates from those nets
 alone. A gate whose source and drain are one net never counts as a member.
 
+A gate's body net is the net of the n-tap inside its n-well, or of the
+p-tap outside every n-well. A dummy gate on its body net is off whatever its
+diffusion does, so it may sit on a member's terminal, as the dummies of a
+mirror do on its source rail.
+
 A resistor unit is a body of poly under the poly resistor marker poly.res
 (66/13). The checker splits the poly at each body, so that the unit's two
 heads trace as two nets, and it knows urpm (79/20) and rpm (86/20) as well.
@@ -141,7 +188,7 @@ ordered by x, and horizontal bodies of the same x extent a row ordered by y.
 | `centroid_apart` | the area centroids of a group's members, over gates or resistor bodies, differ at all |
 | `centroid_off_grid` | the common centroid is off the 5 nm grid |
 | `dummy_missing` | an island that holds a member's gate ends in a member's gate, or a row that holds a member's unit ends in a member's unit |
-| `dummy_tied` | an island's end gate has its gate on a member's terminal net, or a row's end unit has a head on one |
+| `dummy_tied` | an island's end gate has its gate on a member's terminal net other than its own body net, or a row's end unit has a head on a member's terminal net |
 | `ring_missing`, `ring_open`, `ring_holes` | the cell's own p-tap (tap under p+ implant) has no piece, or its largest piece is not one piece with one hole |
 | `device_outside_ring` | diffusion, tap, poly or n-well of the cell's tree lies outside that hole |
 | `ring_uncontacted` | a point of the ring lies more than 1 um from a contact on it, in x or in y |
@@ -164,7 +211,7 @@ as unknown.
 
 `signoff run signoff/primitives.toml` runs DRC in the kit's KLayout deck and in
 Magic, LVS with sizes, extraction, the LEF check, the planted faults
-`lo_gate_open`, `ring_gap` and `res_contact_spacing` and five benches on the
+`lo_gate_open`, `ring_gap` and `res_contact_spacing` and six benches on the
 extracted cells at the blocks' operating points.
 
 | Bench | What it runs |
@@ -173,6 +220,7 @@ extracted cells at the blocks' operating points.
 | `benches/quad_offset.sp` | each switch pair alone with a 500 uA tail, LO gates at 0.8 V split by -1, 0 and +1 mV |
 | `benches/gate_ac.sp` | the mixer-size cells at their operating point, one gate net driven at 915 MHz |
 | `benches/twin_ac.sp` | every cell with its devices off, one port net driven at 915 MHz |
+| `benches/mirror_dc.sp` | each mirror with REF and every output at one voltage, G driven by a servo to 10 uA of reference in the bias's pfet mirror and 100 uA in the mixer's nfet sinks, the smallest and largest cells at the same current a square of W/L |
 | `benches/res_dc.sp` | each resistor at its block's current, 1 mA in the mixer loads and 10 uA in the bias resistors, ends held as in the block |
 
 | Row | Figure | Limit |
@@ -182,6 +230,7 @@ extracted cells at the blocks' operating points.
 | `input_gate_resistance` | real part of one input device's gate impedance | at most 10 ohm |
 | `switch_gate_resistance` | real part of one switch's gate impedance | at most 25 ohm |
 | `twin_capacitance` | capacitance difference of a net and its twin over their mean | at most 3 % |
+| `mirror_ratio` | largest difference of an output's current from its ratio times the reference's | at most 1 % |
 | `resistor_match` | largest difference of a resistor from its array's mean over the mean | at most 0.2 % |
 
 These rows are the project's own. The locked primitives specification holds
