@@ -135,14 +135,10 @@ def find_gates(view):
                                     "a gate region under the poly resistor marker is no transistor"))
             continue
         nets = [view.net("poly", polygon)] + [view.net("sd", side) for side in sides]
-        labels = [view.net_name(net) for net in nets]
-        shorted = [label for label in labels if "," in label]
+        labels, shorted = view.terminal_names(nets)
         if shorted:
-            failures.append(Failure("label_short", name, place, f"one net carries the labels {shorted[0]}"))
+            failures.append(Failure("label_short", name, place, f"one net carries the labels {shorted}"))
             continue
-
-        # Name a net of no label by its cluster, so that it never equals a port
-        labels = [label or f"${net.cluster_id}" for label, net in zip(labels, nets)]
         own = not (region & own_gates).is_empty()
         body = body_net(region, wells, well_nets, substrate)
         gates.append(Gate(polygon, island[0], labels[0], tuple(sorted(labels[1:])), own, body))

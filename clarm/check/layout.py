@@ -173,6 +173,17 @@ class CellView:
         """A net's label, '' for a net of no label; several labels are joined by commas."""
         return net.name if net is not None else ""
 
+    def terminal_names(self, nets):
+        """Names of a device's terminal nets, and the labels of one that carries two, or ''.
+
+        A net of no label is named by its cluster, so that it never equals a port.
+        """
+        labels = [self.net_name(net) for net in nets]
+        shorted = [label for label in labels if "," in label]
+        if shorted:
+            return None, shorted[0]
+        return [label or f"${net.cluster_id}" for label, net in zip(labels, nets)], ""
+
     def place(self, box):
         """The centre of a box in um."""
         return micron(box.center(), self.dbu)

@@ -86,14 +86,11 @@ def find_units(view):
                                     "a resistor body whose heads are not at opposite ends is no resistor unit"))
             continue
 
-        # Name the heads' nets, a net of no label by its cluster as for gates
-        nets = [view.net("poly", piece) for piece in pieces]
-        labels = [view.net_name(net) for net in nets]
-        shorted = [label for label in labels if "," in label]
+        # Name the heads' nets
+        labels, shorted = view.terminal_names([view.net("poly", piece) for piece in pieces])
         if shorted:
-            failures.append(Failure("label_short", name, place, f"one net carries the labels {shorted[0]}"))
+            failures.append(Failure("label_short", name, place, f"one net carries the labels {shorted}"))
             continue
-        labels = [label or f"${net.cluster_id}" for label, net in zip(labels, nets)]
         own = not (region & own_bodies).is_empty()
         units.append(Unit(body, tuple(sorted(labels)), vertical, own))
     join_strings(units)

@@ -119,12 +119,12 @@ generator draws the body 160 nm shorter. The body must stay 350 nm long or
 more, which makes 0.51 um the shortest unit, and the length must be a
 multiple of 10 nm so that the centroid stays on the 5 nm grid.
 
-| Cell | Unit | Resistors | Connection | Resistance at tt |
-| --- | --- | --- | --- | --- |
-| `res_array_mixer` | 5.73 um x 9.5 um | 2 of 4 units | parallel | 845.7 ohm |
-| `res_array_bias` | 5.73 um x 7.65 um | 2 of 2 units | series | 5.47 kohm |
-| `res_array_min` | 0.35 um x 0.51 um | 2 of 2 units | parallel | 1.79 kohm |
-| `res_array_max` | 5.73 um x 40 um | 4 of 8 units | series | 113 kohm |
+| Cell | Unit | Resistors | Connection |
+| --- | --- | --- | --- |
+| `res_array_mixer` | 5.73 um x 9.5 um | 2 of 4 units | parallel |
+| `res_array_bias` | 5.73 um x 7.65 um | 2 of 2 units | series |
+| `res_array_min` | 0.35 um x 0.51 um | 2 of 2 units | parallel |
+| `res_array_max` | 5.73 um x 40 um | 4 of 8 units | series |
 
 The planted fault `res_contact_spacing` draws one head 2.0 um long, too short
 for its 2.0 um licon slot to keep 80 nm from the body. Magic's DRC catches it
@@ -240,27 +240,39 @@ gives twice the real part at that net as the resistance of one device.
 
 The figures below come from the `signoff run signoff/primitives.toml` that
 `.ci/run` ran on a clean clone of the commit that added this table, on
-8 cores.
+8 cores, in 218 s.
 
 | Item | Result |
 | --- | --- |
-| DRC, KLayout deck and Magic | 15 of 15 cells clean |
-| LVS with sizes | 9 of 9 transistor cells match |
+| DRC, KLayout deck and Magic | 25 of 25 cells clean |
+| LVS with sizes | 19 of 19 cells with devices match |
 | `pair_balance` | worst 0.626 %, `diff_pair_cs_max` and `diff_pair_cg_max` at ff_cold_high |
 | `switch_offset` | worst 0.101 mV, `switch_quad_max` at ff_cold_high |
 | `input_gate_resistance` | worst 6.54 ohm at ss_hot_low |
-| `switch_gate_resistance` | worst 9.47 ohm at ss_hot_low |
+| `switch_gate_resistance` | worst 9.50 ohm at ss_hot_low |
 | `twin_capacitance` | worst 2.38 %, LO_P and LO_N of `switch_quad_min` at ss_hot_low |
+| `mirror_ratio` | worst 0.283 %, `cascode_mirror_n_max` at ff_cold_high |
+| `resistor_match` | worst 0.0263 %, `res_array_mixer` at ff_cold_high |
 | `lo_gate_open` | caught by LVS |
 | `ring_gap` | caught by the layout checker, `FAIL ring_open` |
-| Layout checker, `make check` in the same run | 15 of 15 cells clean |
+| `res_contact_spacing` | caught by DRC, Magic's licon.1c + li.5 |
+| Layout checker, `make check` in the same run | 25 of 25 cells clean |
 | Verdict | `SIGNOFF OPEN`, with the guard rings' LVS as the only open item |
 
 The worst pair balance comes from the metal 3 source buses of the largest
 pair, whose A islands lie farther from the bus's middle than its B islands.
 The worst twin capacitance is LO_N against LO_P in the smallest quad, where
 LO_N's trunk stands outside LO_P's, next to the ring, and so couples more to
-VSS.
+VSS. The mirror figure comes from the drop along the source bus, which the
+reference's few fingers sample at other places than the outputs' many. In a
+`signoff run signoff/primitives.toml` of a first layout, with the reference
+in the middle, a 1.2 um bus and VSS labelled only on the ring,
+`cascode_mirror_n_max` reached 19 % at ss_hot_low, and the bench's pfet
+cascode gates at 0.3 V left the mirror devices in triode there. The
+resistor figure comes from the longer metal 3 runs of the outer resistor's
+units. The resistances at tt are 845.7 and 845.3 ohm in `res_array_mixer`,
+5.468 and 5.466 kohm in `res_array_bias`, 1.793 kohm in `res_array_min` and
+113.04 kohm in `res_array_max`.
 
 ### Open item
 
