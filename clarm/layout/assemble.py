@@ -24,9 +24,10 @@ def assemble(name, rows, left=(), right=(), polarity="n"):
     each other. A net with more than one bus gets a metal 2 trunk beyond the
     rows, on the side whose list names it, in that order outwards. A bus of
     the shield net is tied to the ring at both ends and labelled in its
-    middle, so that the cell's port for that net sits on the bus. An nfet cell has one
-    p-tap ring on VSS. A pfet cell has an n-tap ring on VDD on its n-well,
-    where the dummies and the VDD buses end, inside a p-tap ring on VSS.
+    middle, so that the cell's port for that net sits on the bus. An nfet
+    cell has one p-tap ring on VSS. A pfet cell has an n-tap ring on VDD on
+    its n-well, where the dummies and the VDD buses end, inside a p-tap ring
+    on VSS.
     """
     if len(rows) not in (1, 2):
         raise LayoutError(f"cell {name} has {len(rows)} rows, one or two are drawn")

@@ -43,6 +43,7 @@ class Bars:
     def strap_far(self):
         return self.contact_to_diff + BAR_CONTACT_HEIGHT + r.MET1_ENCLOSE_MCON
 
+
 # Let a bar grow past its outer fingers down to poly spacing from a dummy
 # gate, and towards another group's bar only so far that the two li straps,
 # which overhang their contacts by 80 nm, keep li spacing

@@ -240,7 +240,7 @@ gives twice the real part at that net as the resistance of one device.
 
 The figures below come from the `signoff run signoff/primitives.toml` that
 `.ci/run` ran on a clean clone of the commit that added this table, on
-8 cores, in 218 s.
+8 cores.
 
 | Item | Result |
 | --- | --- |
