@@ -89,10 +89,59 @@ The control ratios equal the hand values 1 + tc1 dT + tc2 dT^2 over their
 27 C value to nine digits. The kit's small change comes from its head
 resistors, which keep their own coefficients.
 
+The test ``test_pnp_3p40_ratio_at_10_ua`` in ``tests/test_kit.py`` drives
+10 uA into the emitter of one ``sky130_fd_pr__pnp_05v5_W3p40L3p40`` and
+10 uA into the joined emitters of eight such units, each its own instance,
+with bases and collectors at ground, in one ngspice run. Its points run at
+27 C, 125 C and -40 C in the same order of commands as the resistor's. Each
+point must print the temperature, the emitter currents and the point number
+that it asked for. The test divides delta-VBE by kT/q at the printed
+temperature, with k/q = 8.617333e-5 V/K, and holds the ratio in the band
+1.975 to 2.183 of the bias row ``dvbe_ratio`` and in the band below, so a
+change of the kit or of ngspice fails the test. The same run drives a pair
+of ``sky130_fd_pr__pnp_05v5_W0p68L0p68`` units, and
+``test_pnp_0p68_ratio_above_band`` requires its ratio above that band and in
+its own band below. This is why the bias uses only the 3.40 um unit.
+
+.. list-table:: 1:8 PNP pairs at 10 uA a branch
+   :header-rows: 1
+
+   * - Temperature
+     - VEB of one 3.40 um unit
+     - VEB of eight
+     - Delta-VBE
+     - Ratio
+     - Band of the ratio
+     - 0.68 um ratio
+     - Band of the 0.68 um ratio
+   * - 27 C
+     - 740.293 mV
+     - 685.417 mV
+     - 54.875 mV
+     - 2.1216
+     - 2.1196 to 2.1236
+     - 2.4763
+     - 2.4743 to 2.4783
+   * - 125 C
+     - 565.476 mV
+     - 492.380 mV
+     - 73.095 mV
+     - 2.1304
+     - 2.1284 to 2.1324
+     - 2.5571
+     - 2.5551 to 2.5591
+   * - -40 C
+     - 851.195 mV
+     - 808.657 mV
+     - 42.538 mV
+     - 2.1172
+     - 2.1152 to 2.1192
+     - 2.4370
+     - 2.4350 to 2.4390
+
 The bias, the mixer, the hand analysis, the measurement
-scripts, the benches of the bias and the mixer, the crossings study, the
-kit test of the 1:8 PNP ratio and the pending consistency check don't exist
-yet.
+scripts, the benches of the bias and the mixer, the crossings study and the
+pending consistency check don't exist yet.
 
 Findings of the design review
 -----------------------------
@@ -124,8 +173,11 @@ Findings of the design review
      - high
      - Use only the 3.40 um unit, with 10 uA or less per branch at 27 C and
        at most 20 uA at 125 C.
-     - not built yet: the kit test of one 1:8 pair at 10 uA (part 4) and the
-       bias rows ``dvbe_ratio`` and ``dvbe_ratio_mc`` (part 5)
+     - The unit test of one 1:8 pair at 10 uA:
+       ``test_pnp_3p40_ratio_at_10_ua`` in ``tests/test_kit.py`` at 27 C,
+       125 C and -40 C, beside ``test_pnp_0p68_ratio_above_band`` for the
+       0.68 um unit. not built yet: the bias rows ``dvbe_ratio`` and
+       ``dvbe_ratio_mc`` (part 5)
    * - DR3
      - ABBA fingers in one diffusion row join the sources of A and B, so
        layout merges the separate sources that the input pair and the quasi
@@ -391,4 +443,6 @@ were met at all three corners, ``lo_gate_open`` was caught by LVS,
 ``res_contact_spacing`` by DRC and ``ring_gap`` by the layout
 checker. The DR9 figures come from ``python3 -m pytest -q tests/test_kit.py``
 with ngspice-45 and the kit's tt library, on the commit that added the test.
+The DR2 figures come from the same command on the commit that added the
+PNP test.
 Nothing was simulated for the other rows or for C1 to C4.
