@@ -85,14 +85,20 @@ def check_value(cell, key, value, rule):
 
 
 # Terminals that declare a matched group's member, by device kind, and the form of a net name
-KIND_TERMINALS = {"transistor": ("gate", "source", "drain"), "resistor": ("plus", "minus")}
-TERMINALS = KIND_TERMINALS["transistor"] + KIND_TERMINALS["resistor"]
+KIND_TERMINALS = {
+    "transistor": ("gate", "source", "drain"),
+    "resistor": ("plus", "minus"),
+    "capacitor": ("top", "bottom"),
+    "bipolar": ("emitter", "base", "collector"),
+}
+TERMINALS = tuple(terminal for terminals in KIND_TERMINALS.values() for terminal in terminals)
 NET_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 
 def member_kind(member):
-    """The device kind whose terminals a member names, transistor or resistor."""
-    return "resistor" if set(member) <= set(KIND_TERMINALS["resistor"]) else "transistor"
+    """The device kind whose terminals a member names, or '' for a member that names none or several."""
+    kinds = [kind for kind, keys in KIND_TERMINALS.items() if set(member) <= set(keys)]
+    return kinds[0] if len(kinds) == 1 else ""
 
 
 def check_groups(cell, groups):
@@ -100,7 +106,9 @@ def check_groups(cell, groups):
 
     Each group lists two or more members of one device kind. A transistor
     member maps one to three of gate, source and drain to the net names of
-    its terminals, and a resistor member one or both of plus and minus.
+    its terminals, a resistor member one or both of plus and minus, a
+    capacitor member top and optionally bottom, and a bipolar member
+    emitter and optionally base and collector.
     """
     if not isinstance(groups, dict) or not groups:
         raise SizingError(f"cell {cell}: key groups is not a mapping of groups")
@@ -118,18 +126,19 @@ def check_groups(cell, groups):
             unknown = sorted(str(key) for key in set(member) - set(TERMINALS))
             if unknown:
                 raise SizingError(f"{where}: member {member} has key {unknown[0]}, not one of {list(TERMINALS)}")
-            mixed = [sorted(set(member) & set(keys)) for keys in KIND_TERMINALS.values()]
-            if all(mixed):
-                raise SizingError(f"{where}: member {member} mixes transistor terminals {', '.join(mixed[0])}"
-                                  f" and resistor terminals {', '.join(mixed[1])}")
+            mixed = [f"{kind} terminals {', '.join(sorted(set(member) & set(keys)))}"
+                     for kind, keys in KIND_TERMINALS.items() if set(member) & set(keys)]
+            if len(mixed) > 1:
+                raise SizingError(f"{where}: member {member} mixes {' and '.join(mixed)}")
             for terminal, net in member.items():
                 if not isinstance(net, str) or not NET_NAME.fullmatch(net):
                     raise SizingError(f"{where}: member {member} names {terminal} {net!r}, not a net name")
             if member in found:
                 raise SizingError(f"{where}: member {member} is listed twice")
             found.append(dict(member))
-        if len({member_kind(member) for member in found}) > 1:
-            raise SizingError(f"{where} mixes transistor and resistor members")
+        kinds = [kind for kind in KIND_TERMINALS if kind in {member_kind(member) for member in found}]
+        if len(kinds) > 1:
+            raise SizingError(f"{where} mixes {' and '.join(kinds)} members")
         checked[group] = found
     return checked
 

@@ -171,10 +171,35 @@ Findings of the design review
        ``test_resistor_dummy_on_member_end_fails``,
        ``test_resistor_body_with_one_head_fails``,
        ``test_resistor_unit_in_no_group_fails`` and
-       ``test_resistor_units_without_groups_fail``. The ``ring_gap`` fault of
+       ``test_resistor_units_without_groups_fail``. MiM top plates:
+       ``test_clean_mim_array_passes_at_hand_centroid``,
+       ``test_mim_centroid_one_step_apart_fails_in_both_orders``,
+       ``test_mim_centroids_apart_report_the_worst_in_both_orders``,
+       ``test_mim_centroid_off_grid_fails``,
+       ``test_mim_member_in_dummy_ring_fails``,
+       ``test_mim_ring_with_empty_place_fails``,
+       ``test_mim_dummy_on_member_top_fails``,
+       ``test_mim_dummies_on_ground_pass_when_members_share_it``,
+       ``test_mim_unit_in_no_group_fails``,
+       ``test_mim_dummy_is_never_a_member`` and
+       ``test_mim_units_without_groups_fail``. PNP emitters:
+       ``test_clean_pnp_array_passes_at_hand_centroid``,
+       ``test_pnp_centroid_one_step_apart_fails_in_both_orders``,
+       ``test_pnp_centroids_apart_report_the_worst_in_both_orders``,
+       ``test_pnp_centroid_off_grid_fails``,
+       ``test_pnp_member_in_dummy_ring_fails``,
+       ``test_pnp_ring_with_empty_place_fails``,
+       ``test_pnp_dummy_on_member_emitter_fails``,
+       ``test_pnp_dummies_on_member_base_or_ground_pass``,
+       ``test_pnp_unit_in_no_group_fails``,
+       ``test_pnp_dummy_is_never_a_member``,
+       ``test_pnp_units_without_groups_fail``,
+       ``test_pnp_unit_without_implant_or_base_fails`` and
+       ``test_gate_in_pnp_emitter_fails``. Both kinds:
+       ``test_mim_and_pnp_layers_are_known`` and the mixed member cases of
+       ``test_garbled_declaration_fails``. The ``ring_gap`` fault of
        ``signoff/primitives.toml`` runs the checker on every primitive drawn
-       with one ring side left out. not built yet: the MiM and PNP unit
-       regions and their dummy rules, with their cases (part 3)
+       with one ring side left out.
    * - DR6
      - The mixer's run count at the measured speed of a schematic run takes
        CI far past its time budget.

@@ -272,7 +272,7 @@ def test_resistor_units_without_groups_fail(tmp_path, capsys):
     sheet, top, _groups = layouts.resistor_pair()
     line, _output = single_failure((sheet, top, {}), tmp_path, capsys)
     assert line.startswith("FAIL groups_missing resistors at (0.345, 2.000) um")
-    assert "0 gates and 6 resistor units" in line
+    assert "0 gates, 6 resistor units, 0 MiM units and 0 PNP units" in line
 
 
 def test_gate_under_resistor_marker_fails(tmp_path, capsys):
@@ -282,6 +282,249 @@ def test_gate_under_resistor_marker_fails(tmp_path, capsys):
     line, _output = single_failure((sheet, top, groups), tmp_path, capsys)
     assert line.startswith("FAIL device_unassigned pair at (0.575, 0.500) um")
     assert "under the poly resistor marker" in line
+
+
+# MiM groups: top plates 4 um square at a 6 um pitch from (0, 0), C1 at places (1, 1) and (2, 2)
+
+@pytest.mark.parametrize("members", [
+    [{"top": "C1_TOP"}, {"top": "C2_TOP"}],
+    [{"top": "C1_TOP", "bottom": "CB"}, {"top": "C2_TOP", "bottom": "CB"}],
+])
+def test_clean_mim_array_passes_at_hand_centroid(members, tmp_path, capsys):
+    # Expect both capacitors at the centre of the 4 x 4 array, 1.5 pitches plus half a plate
+    sheet, top, _groups = layouts.mim_array()
+    code, output = run_case((sheet, top, {top: {"pair": members}}), tmp_path, capsys)
+    assert code == 0
+    assert failures(output) == []
+    terminals = ["top C1_TOP", "top C2_TOP"] if len(members[0]) == 1 else [
+        "top C1_TOP bottom CB", "top C2_TOP bottom CB"]
+    assert (f"mim group pair: {terminals[0]} at (11.0000, 11.0000), {terminals[1]} at (11.0000, 11.0000) um,"
+            " 2/2 units, 1 arrays") in output
+    assert "mim: ring closed" in output
+
+
+@pytest.mark.parametrize("order, place", [("C1 first", "(11.005, 11.000)"), ("C2 first", "(11.000, 11.000)")])
+def test_mim_centroid_one_step_apart_fails_in_both_orders(order, place, tmp_path, capsys):
+    # Move C1's unit at (2, 2) 10 nm right, so C1's centroid moves one 5 nm step
+    sheet, top, _groups = layouts.mim_array(moves={(2, 2): (10, 0)})
+    members = layouts.CAPACITORS["pair"]
+    groups = {top: {"pair": members if order == "C1 first" else members[::-1]}}
+    line, _output = single_failure((sheet, top, groups), tmp_path, capsys)
+    assert line.startswith(f"FAIL centroid_apart mim at {place} um")
+    assert "5 nm apart" in line
+
+
+@pytest.mark.parametrize("order, place", [("C1 first", "(11.005, 11.000)"), ("C2 first", "(11.000, 11.010)")])
+def test_mim_centroids_apart_report_the_worst_in_both_orders(order, place, tmp_path, capsys):
+    # Move C1 5 nm right and C2 10 nm up, so the worst spread is 10 nm in y
+    sheet, top, _groups = layouts.mim_array(moves={(2, 2): (10, 0), (1, 2): (0, 20)})
+    members = layouts.CAPACITORS["pair"]
+    groups = {top: {"pair": members if order == "C1 first" else members[::-1]}}
+    line, _output = single_failure((sheet, top, groups), tmp_path, capsys)
+    assert line.startswith(f"FAIL centroid_apart mim at {place} um")
+    assert "10 nm apart" in line
+
+
+def test_mim_centroid_off_grid_fails(tmp_path, capsys):
+    # Move every unit 1 nm right and up, so the common centroid leaves the grid
+    line, _output = single_failure(layouts.mim_array(shift=1), tmp_path, capsys)
+    assert line.startswith("FAIL centroid_off_grid mim at (11.001, 11.001) um")
+
+
+@pytest.mark.parametrize("pattern, centroid, place", [
+    (["DDDD", "AABD", "DBAD", "DDDD"], "(8.000, 10.000)", "(2.000, 8.000)"),
+    (["DDDD", "DABD", "DBAD", "DDAD"], "(12.000, 14.000)", "(14.000, 20.000)"),
+])
+def test_mim_member_in_dummy_ring_fails(pattern, centroid, place, tmp_path, capsys):
+    # Make a ring unit on the left or on the top a unit of C1, which also moves C1's centroid 3 um
+    code, output = run_case(layouts.mim_array(pattern), tmp_path, capsys)
+    assert code == 1
+    found = failures(output)
+    assert [line.split(":")[0] for line in found] == [f"FAIL centroid_apart mim at {centroid} um",
+                                                      f"FAIL dummy_missing mim at {place} um"]
+    assert "3000 nm apart" in found[0]
+    assert "top C1_TOP" in found[1]
+
+
+def test_mim_ring_with_empty_place_fails(tmp_path, capsys):
+    # Leave the ring unit at (0, 1) out
+    line, _output = single_failure(layouts.mim_array([
+        "DDDD", ".ABD", "DBAD", "DDDD"]), tmp_path, capsys)
+    assert line.startswith("FAIL dummy_missing mim at (2.000, 8.000) um")
+    assert "has no unit here" in line
+
+
+def test_mim_dummy_on_member_top_fails(tmp_path, capsys):
+    # Put both plates of the ring unit at (3, 2) on C1_TOP
+    line, _output = single_failure(layouts.mim_array(["DDDD", "DABD", "DBAT", "DDDD"]), tmp_path, capsys)
+    assert line.startswith("FAIL dummy_tied mim at (20.000, 14.000) um")
+    assert "top plate is on C1_TOP" in line
+
+
+def test_mim_dummies_on_ground_pass_when_members_share_it(tmp_path, capsys):
+    # Put the members' bottom plates on VSS, the net of the dummies' plates and of the substrate
+    code, output = run_case(layouts.mim_array(bottom="VSS"), tmp_path, capsys)
+    assert code == 0
+    assert failures(output) == []
+
+
+def test_mim_unit_in_no_group_fails(tmp_path, capsys):
+    # Put a unit of C3 at the centre of a 5 x 5 array, where it is no ring dummy
+    line, _output = single_failure(layouts.mim_array([
+        "DDDDD", "DABAD", "DBXBD", "DABAD", "DDDDD"]), tmp_path, capsys)
+    assert line.startswith("FAIL device_unassigned mim at (14.000, 14.000) um")
+    assert "top plate C3_TOP" in line and "lies in no dummy ring" in line
+
+
+def test_mim_dummy_is_never_a_member(tmp_path, capsys):
+    # Declare a member by the dummies' top net, whose units have both plates on it
+    sheet, top, _groups = layouts.mim_array()
+    line, _output = single_failure((sheet, top, {top: {"pair": [{"top": "VSS"}, {"top": "C2_TOP"}]}}),
+                                   tmp_path, capsys)
+    assert line.startswith("FAIL member_missing mim") and "top VSS matches no MiM unit" in line
+
+
+def test_mim_units_without_groups_fail(tmp_path, capsys):
+    sheet, top, _groups = layouts.mim_array()
+    line, _output = single_failure((sheet, top, {}), tmp_path, capsys)
+    assert line.startswith("FAIL groups_missing mim at (2.000, 2.000) um")
+    assert "16 MiM units" in line
+
+
+# PNP groups: 3.4 um emitters at an 8 um pitch from (0, 0), E1 at place (2, 2) and E8 around it
+
+@pytest.mark.parametrize("members", [
+    [{"emitter": "E1"}, {"emitter": "E8"}],
+    [{"emitter": "E1", "base": "B", "collector": "VSS"}, {"emitter": "E8", "base": "B", "collector": "VSS"}],
+])
+def test_clean_pnp_array_passes_at_hand_centroid(members, tmp_path, capsys):
+    # Expect both emitters at the centre of the 5 x 5 array, two pitches plus half an emitter
+    sheet, top, _groups = layouts.pnp_array()
+    code, output = run_case((sheet, top, {top: {"ratio": members}}), tmp_path, capsys)
+    assert code == 0
+    assert failures(output) == []
+    terminals = ["emitter E1", "emitter E8"] if len(members[0]) == 1 else [
+        "emitter E1 base B collector VSS", "emitter E8 base B collector VSS"]
+    assert (f"pnp group ratio: {terminals[0]} at (17.7000, 17.7000), {terminals[1]} at (17.7000, 17.7000) um,"
+            " 1/8 units, 1 arrays") in output
+    assert "pnp: ring closed" in output
+
+
+@pytest.mark.parametrize("order, place", [("E1 first", "(17.705, 17.700)"), ("E8 first", "(17.700, 17.700)")])
+def test_pnp_centroid_one_step_apart_fails_in_both_orders(order, place, tmp_path, capsys):
+    # Move E1's one unit 5 nm right
+    sheet, top, _groups = layouts.pnp_array(moves={(2, 2): (5, 0)})
+    members = layouts.BIPOLARS["ratio"]
+    groups = {top: {"ratio": members if order == "E1 first" else members[::-1]}}
+    line, _output = single_failure((sheet, top, groups), tmp_path, capsys)
+    assert line.startswith(f"FAIL centroid_apart pnp at {place} um")
+    assert "5 nm apart" in line
+
+
+@pytest.mark.parametrize("order, place", [("E1 first", "(17.710, 17.700)"), ("E8 first", "(17.700, 17.705)")])
+def test_pnp_centroids_apart_report_the_worst_in_both_orders(order, place, tmp_path, capsys):
+    # Move E1 10 nm right and one unit of E8 40 nm up, which moves E8 5 nm: the worst is 10 nm in x
+    sheet, top, _groups = layouts.pnp_array(moves={(2, 2): (10, 0), (1, 1): (0, 40)})
+    members = layouts.BIPOLARS["ratio"]
+    groups = {top: {"ratio": members if order == "E1 first" else members[::-1]}}
+    line, _output = single_failure((sheet, top, groups), tmp_path, capsys)
+    assert line.startswith(f"FAIL centroid_apart pnp at {place} um")
+    assert "10 nm apart" in line
+
+
+def test_pnp_centroid_off_grid_fails(tmp_path, capsys):
+    # Move every unit 1 nm right and up, so the common centroid leaves the grid
+    line, _output = single_failure(layouts.pnp_array(shift=1), tmp_path, capsys)
+    assert line.startswith("FAIL centroid_off_grid pnp at (17.701, 17.701) um")
+
+
+@pytest.mark.parametrize("pattern, centroid, place", [
+    (["DDDDD", "D888D", "1818D", "D888D", "DDDDD"], "(9.700, 17.700)", "(1.700, 17.700)"),
+    (["DDDDD", "D888D", "D818D", "D888D", "DD1DD"], "(17.700, 25.700)", "(17.700, 33.700)"),
+])
+def test_pnp_member_in_dummy_ring_fails(pattern, centroid, place, tmp_path, capsys):
+    # Make a ring unit on the left or on the top a unit of E1, which also moves E1's centroid 8 um
+    code, output = run_case(layouts.pnp_array(pattern), tmp_path, capsys)
+    assert code == 1
+    found = failures(output)
+    assert [line.split(":")[0] for line in found] == [f"FAIL centroid_apart pnp at {centroid} um",
+                                                      f"FAIL dummy_missing pnp at {place} um"]
+    assert "8000 nm apart" in found[0]
+    assert "emitter E1" in found[1]
+
+
+def test_pnp_ring_with_empty_place_fails(tmp_path, capsys):
+    # Leave the ring unit at (0, 2) out
+    line, _output = single_failure(layouts.pnp_array([
+        "DDDDD", "D888D", ".818D", "D888D", "DDDDD"]), tmp_path, capsys)
+    assert line.startswith("FAIL dummy_missing pnp at (1.700, 17.700) um")
+    assert "has no unit here" in line
+
+
+def test_pnp_dummy_on_member_emitter_fails(tmp_path, capsys):
+    # Put the emitter and the base of the ring unit at (4, 2) on E1
+    line, _output = single_failure(layouts.pnp_array([
+        "DDDDD", "D888D", "D818T", "D888D", "DDDDD"]), tmp_path, capsys)
+    assert line.startswith("FAIL dummy_tied pnp at (33.700, 17.700) um")
+    assert "base is on E1" in line
+
+
+@pytest.mark.parametrize("pattern, base", [
+    (["DDDDD", "D888D", "D818W", "D888D", "DDDDD"], "B"),
+    (layouts.PNP_PATTERN, "VSS"),
+])
+def test_pnp_dummies_on_member_base_or_ground_pass(pattern, base, tmp_path, capsys):
+    # Accept a dummy whose emitter sits on its base, the members' base, and dummies on ground
+    code, output = run_case(layouts.pnp_array(pattern, base=base), tmp_path, capsys)
+    assert code == 0
+    assert failures(output) == []
+
+
+def test_pnp_unit_in_no_group_fails(tmp_path, capsys):
+    # Put a unit of E9 and a dummy in place of two opposite units of E8, where they are no ring dummies
+    code, output = run_case(layouts.pnp_array([
+        "DDDDD", "D888D", "DX1DD", "D888D", "DDDDD"]), tmp_path, capsys)
+    assert code == 1
+    found = failures(output)
+    assert [line.split(":")[0] for line in found] == ["FAIL device_unassigned pnp at (9.700, 17.700) um",
+                                                      "FAIL device_unassigned pnp at (25.700, 17.700) um"]
+    assert "emitter E9" in found[0] and "emitter VSS" in found[1]
+
+
+def test_pnp_dummy_is_never_a_member(tmp_path, capsys):
+    # Declare a member by the dummies' emitter net, which is also their base
+    sheet, top, _groups = layouts.pnp_array()
+    line, _output = single_failure((sheet, top, {top: {"ratio": [{"emitter": "VSS"}, {"emitter": "E8"}]}}),
+                                   tmp_path, capsys)
+    assert line.startswith("FAIL member_missing pnp") and "emitter VSS matches no PNP unit" in line
+
+
+def test_pnp_units_without_groups_fail(tmp_path, capsys):
+    sheet, top, _groups = layouts.pnp_array()
+    line, _output = single_failure((sheet, top, {}), tmp_path, capsys)
+    assert line.startswith("FAIL groups_missing pnp at (1.700, 1.700) um")
+    assert "25 PNP units" in line
+
+
+@pytest.mark.parametrize("what, words", [
+    ("implant", "no p+ emitter inside one n-well"),
+    ("tap", "n-taps on 0 nets"),
+])
+def test_pnp_unit_without_implant_or_base_fails(what, words, tmp_path, capsys):
+    # Draw the ring unit at (0, 0) without its emitter's p+ implant or without its n-tap
+    line, output = single_failure(layouts.pnp_array(broken=(0, 0, what)), tmp_path, capsys)
+    assert line.startswith("FAIL device_unassigned pnp at (1.700, 1.700) um")
+    assert words in line
+    assert "pnp: groups not checked" in output
+
+
+def test_gate_in_pnp_emitter_fails(tmp_path, capsys):
+    # Cross the ring unit at (2, 0) with poly, which would make its emitter the sides of a gate
+    sheet, top, groups = layouts.pnp_array()
+    sheet.box(top, "poly", 17000, -200, 17150, 3600)
+    line, _output = single_failure((sheet, top, groups), tmp_path, capsys)
+    assert line.startswith("FAIL device_unassigned pnp at (17.075, 1.700) um")
+    assert "under the PNP marker is no transistor" in line
 
 
 # Guard rings
@@ -354,6 +597,20 @@ def test_unknown_layer_fails(tmp_path, capsys):
     assert line.startswith("FAIL unknown_layer pair at (0.050, 0.050) um: layer 81/4")
 
 
+@pytest.mark.parametrize("layer, words", [("pnp_marker", None), ("capm", "no metal 3 under all of it")])
+def test_mim_and_pnp_layers_are_known(layer, words, tmp_path, capsys):
+    # Draw the layer alone in an empty spot of the pair; a top plate alone is no capacitor unit
+    sheet, top, groups = layouts.clean_pair()
+    sheet.box(top, layer, 0, 2000, 100, 2100)
+    code, output = run_case((sheet, top, groups), tmp_path, capsys)
+    assert "unknown_layer" not in output
+    if words is None:
+        assert code == 0
+        return
+    [line] = failures(output)
+    assert line.startswith("FAIL device_unassigned pair at (0.050, 2.050) um") and words in line
+
+
 @pytest.mark.parametrize("layer", ["poly_resistor", "urpm", "rpm"])
 def test_resistor_layers_are_known(layer, tmp_path, capsys):
     # Draw the layer where the unknown one lies in the case above
@@ -409,10 +666,13 @@ def test_declared_net_without_label_fails(tmp_path, capsys):
 @pytest.mark.parametrize("case, words", [
     ("garbled.yaml", ["not YAML"]),
     ("lone_member.yaml", ["group pair", "two or more members"]),
-    ("unknown_terminal.yaml", ["key base", "not one of"]),
+    ("unknown_terminal.yaml", ["key bulk", "not one of"]),
     ("no_cells.yaml", ["the one key cells"]),
     ("mixed_terminals.yaml", ["member", "mixes transistor terminals gate and resistor terminals plus"]),
     ("mixed_kinds.yaml", ["group pair mixes transistor and resistor members"]),
+    ("mixed_capacitor_terminals.yaml", ["mixes transistor terminals gate and capacitor terminals top"]),
+    ("mixed_bipolar_terminals.yaml", ["mixes resistor terminals minus and bipolar terminals emitter"]),
+    ("mixed_array_kinds.yaml", ["group pair mixes capacitor and bipolar members"]),
     ("no_such_file.yaml", ["not found"]),
 ])
 def test_garbled_declaration_fails(case, words, tmp_path, capsys):

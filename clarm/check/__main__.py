@@ -17,6 +17,8 @@ from pathlib import Path
 
 from clarm import sizing
 from clarm.check import CheckError, Failure
+from clarm.check.bipolars import find_emitters
+from clarm.check.capacitors import find_plates
 from clarm.check.groups import check_groups, find_gates
 from clarm.check.layout import CellView, read_gds, unknown_layers
 from clarm.check.resistors import find_units
@@ -43,23 +45,27 @@ def check_cell(layout, top, groups, report):
             continue
         found, summary = check_ring(view)
         failures += report(found, f"{name}: {summary}" if summary else None)
-        gates, found = find_gates(view)
-        units, found_units = find_units(view)
-        found += found_units
-        own = [gate for gate in gates if gate.own]
-        own_units = [unit for unit in units if unit.own]
+
+        # Find the units of every device kind
+        devices = {}
+        found = []
+        for kind, finder in (("transistor", find_gates), ("resistor", find_units),
+                             ("capacitor", find_plates), ("bipolar", find_emitters)):
+            devices[kind], found_kind = finder(view)
+            found += found_kind
+        own = {kind: [unit for unit in units if unit.own] for kind, units in devices.items()}
         if found:
             # Leave the groups unjudged, since a device that cannot be traced may belong to any member
-            failures += report(found, f"{name}: groups not checked,"
-                                      f" {len(found)} gate regions or resistor bodies not traced")
+            failures += report(found, f"{name}: groups not checked, {len(found)} units not traced")
         elif name in groups:
-            found, lines = check_groups(view, groups[name], gates, units)
+            found, lines = check_groups(view, groups[name], devices)
             failures += report(found, *(f"{name} {line}" for line in lines))
-        elif own or own_units:
-            first = (own + own_units)[0]
+        elif any(own.values()):
+            first = next(units[0] for units in own.values() if units)
+            counts = (f"{len(own['transistor'])} gates, {len(own['resistor'])} resistor units,"
+                      f" {len(own['capacitor'])} MiM units and {len(own['bipolar'])} PNP units")
             failures += report([Failure("groups_missing", name, view.place(first.polygon.bbox()),
-                                        f"the cell holds {len(own)} gates and {len(own_units)} resistor units"
-                                        " of its own and declares no matched group")])
+                                        f"the cell holds {counts} of its own and declares no matched group")])
     return failures
 
 

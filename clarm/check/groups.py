@@ -1,4 +1,4 @@
-"""Matched-group rules: one common centroid on the grid, dummies at island and row ends."""
+"""Matched-group rules: one common centroid on the grid, dummies at island and row ends and around arrays."""
 
 from collections.abc import Callable
 from dataclasses import dataclass
@@ -8,7 +8,9 @@ import klayout.db as db
 
 from clarm import sizing
 from clarm.check import Failure
-from clarm.check import resistors
+from clarm.check import bipolars, capacitors, resistors
+from clarm.check.arrays import array_ring
+from clarm.check.layout import body_net, tap_nets
 from clarm.layout.rules import GRID
 
 
@@ -30,14 +32,20 @@ class Gate:
     def terminals(self):
         return {self.gate, *self.sides}
 
-    def ties(self):
+    def bodies(self):
+        return set()
+
+    def ties(self, bodies):
         # Let a dummy's gate sit on its own body net, where it is off whatever its diffusion does
         if self.gate == self.body:
-            return ()
-        return (self.gate,)
+            return []
+        return [("gate", self.gate)]
 
     def device(self):
         return f"gate {self.gate} between {' and '.join(self.sides)}"
+
+    def label(self):
+        return f"gate on {self.gate} between {' and '.join(self.sides)}"
 
     def container(self):
         return self.island
@@ -45,12 +53,17 @@ class Gate:
 
 @dataclass
 class Kind:
-    """The words of one device kind in a group's checks, and its member test."""
+    """The words of one device kind in a group's checks, and its member test.
+
+    end names the dummy that the rules require, and stray what an own
+    unit in no group fails to do.
+    """
 
     unit: str
     units: str
     container: str
-    tie: str
+    end: str
+    stray: str
     matches: Callable
 
 
@@ -87,27 +100,6 @@ def centroid(devices):
     return moment_x / area, moment_y / area
 
 
-def tap_nets(view):
-    """The labelled nets of the n-taps inside each n-well, and of the p-taps outside every n-well."""
-    wells = list(view.regions["nwell"].each())
-    ntaps = view.regions["tap"] & view.regions["nsdm"]
-    ptaps = (view.regions["tap"] & view.regions["psdm"]) - view.regions["nwell"]
-    well_nets = []
-    for well in wells:
-        inside = ntaps & db.Region(well)
-        well_nets.append({view.net_name(view.net("tap", piece)) for piece in inside.each()} - {""})
-    substrate = {view.net_name(view.net("tap", piece)) for piece in ptaps.each()} - {""}
-    return wells, well_nets, substrate
-
-
-def body_net(region, wells, well_nets, substrate):
-    """The one labelled body net of a gate region, or '' where there is none or more than one."""
-    for well, nets in zip(wells, well_nets):
-        if not (region & db.Region(well)).is_empty():
-            return next(iter(nets)) if len(nets) == 1 else ""
-    return next(iter(substrate)) if len(substrate) == 1 else ""
-
-
 def find_gates(view):
     """Every gate region of the cell with its terminal nets; return (gates, failures)."""
     name = view.name
@@ -133,6 +125,12 @@ def find_gates(view):
         if not (region & view.regions["poly_resistor"]).is_empty():
             failures.append(Failure("device_unassigned", name, place,
                                     "a gate region under the poly resistor marker is no transistor"))
+            continue
+
+        # Refuse a gate in diffusion under the PNP marker, which is a PNP emitter
+        if not (db.Region(islands[island[0]]) & view.regions["pnp_marker"]).is_empty():
+            failures.append(Failure("device_unassigned", name, place,
+                                    "a gate region in diffusion under the PNP marker is no transistor"))
             continue
         nets = [view.net("poly", polygon)] + [view.net("sd", side) for side in sides]
         labels, shorted = view.terminal_names(nets)
@@ -195,17 +193,21 @@ def island_ends(gates, view):
     return ends, failures
 
 
-# Words and member test of each device kind
-TRANSISTOR = Kind("gate", "gates", "island", "gate", matches)
-RESISTOR = Kind("resistor unit", "units", "row", "head", resistors.matches)
+# Words and member test of each device kind, by the kind names of the sizing reader
+KINDS = {
+    "transistor": Kind("gate", "gates", "island", "end dummy", "ends no island", matches),
+    "resistor": Kind("resistor unit", "units", "row", "end dummy", "ends no row", resistors.matches),
+    "capacitor": Kind("MiM unit", "units", "array", "ring dummy", "lies in no dummy ring", capacitors.matches),
+    "bipolar": Kind("PNP unit", "units", "array", "ring dummy", "lies in no dummy ring", bipolars.matches),
+}
 
 
-def check_groups(view, groups, gates, units):
+def check_groups(view, groups, devices):
     """Check every declared group of the cell; return (failures, summary lines).
 
-    A group of transistors is made of gate regions, and a group of
-    resistors of resistor bodies. The sizing reader refuses a group that
-    mixes the two.
+    devices maps each kind name to its units: gate regions of transistors,
+    resistor bodies, MiM top plates and PNP emitters. A group's members are
+    of one kind, since the sizing reader refuses a group that mixes kinds.
     """
     name = view.name
     failures = []
@@ -222,26 +224,27 @@ def check_groups(view, groups, gates, units):
     if failures:
         return failures, lines
 
-    # Collect each member's gate regions or resistor bodies
+    # Collect each member's units
     assigned = {}
     terminals = set()
+    bodies = set()
     found = {}
     kinds = {}
     for group, members in groups.items():
-        kind = RESISTOR if sizing.member_kind(members[0]) == "resistor" else TRANSISTOR
-        kinds[group] = kind
-        candidates = units if kind is RESISTOR else gates
+        kinds[group] = sizing.member_kind(members[0])
+        kind = KINDS[kinds[group]]
+        candidates = devices[kinds[group]]
         for position, member in enumerate(members):
             regions = [device for device in candidates if kind.matches(device, member)]
-            devices = sorted({device.device() for device in regions})
+            matched = sorted({device.device() for device in regions})
             where = f"group {group} member {describe(member)}"
             if not regions:
                 failures.append(Failure("member_missing", name, view.place(view.top.bbox()),
                                         f"{where} matches no {kind.unit}"))
                 continue
-            if len(devices) > 1:
+            if len(matched) > 1:
                 failures.append(Failure("member_ambiguous", name, view.place(regions[0].polygon.bbox()),
-                                        f"{where} matches more than one device: {'; '.join(devices)}"))
+                                        f"{where} matches more than one device: {'; '.join(matched)}"))
                 continue
             for device in regions:
                 if id(device) in assigned and assigned[id(device)][0] == group:
@@ -249,16 +252,22 @@ def check_groups(view, groups, gates, units):
                                             f"{where} shares a {kind.unit} with member {assigned[id(device)][1]}"))
                 assigned.setdefault(id(device), (group, describe(member)))
                 terminals |= device.terminals()
+                bodies |= device.bodies()
             found[(group, position)] = regions
     if failures:
         return failures, lines
 
-    # Find the ends of every island and every row
-    island_pairs, failures = island_ends(gates, view)
-    row_pairs = resistors.row_ends(units)
+    # Find the ends of every island and every row, and the ring of every array
+    island_pairs, failures = island_ends(devices["transistor"], view)
+    ends = {"transistor": island_pairs, "resistor": resistors.row_ends(devices["resistor"])}
+    empty = {"transistor": {}, "resistor": {}}
+    for name_of_kind in ("capacitor", "bipolar"):
+        ring, holes, found_ring = array_ring(devices[name_of_kind], view)
+        ends[name_of_kind] = ring
+        empty[name_of_kind] = holes
+        failures += found_ring
     for group, members in groups.items():
-        kind = kinds[group]
-        ends = row_pairs if kind is RESISTOR else island_pairs
+        kind = KINDS[kinds[group]]
         regions = [found[(group, position)] for position in range(len(members))]
 
         # Require one centroid for all members, on the grid
@@ -276,31 +285,31 @@ def check_groups(view, groups, gates, units):
             failures.append(Failure("centroid_off_grid", name, place,
                                     f"group {group} has its centroid off the {GRID} nm grid: {shown} um"))
 
-        # Require a dummy at both ends of every island or row that holds a member
+        # Require a dummy at both ends of every island or row, and all around every array, that holds a member
         containers = sorted({device.container() for part in regions for device in part})
         for container in containers:
-            for end in ends.get(container, ()):
+            for end in ends[kinds[group]].get(container, ()):
                 where = view.place(end.polygon.bbox())
-                tied = [net for net in end.ties() if net in terminals]
+                tied = [(word, net) for word, net in end.ties(bodies) if net in terminals]
                 if id(end) in assigned:
                     failures.append(Failure("dummy_missing", name, where,
-                                            f"group {group}: the {kind.container} ends in a {kind.unit}"
+                                            f"group {group}: the {kind.container}'s {kind.end} is a {kind.unit}"
                                             f" of member {assigned[id(end)][1]}"))
                 elif tied:
                     failures.append(Failure("dummy_tied", name, where,
-                                            f"group {group}: the end dummy's {kind.tie} is on {tied[0]},"
+                                            f"group {group}: the {kind.end}'s {tied[0][0]} is on {tied[0][1]},"
                                             " a member's terminal"))
+            for where in empty[kinds[group]].get(container, ()):
+                failures.append(Failure("dummy_missing", name, where,
+                                        f"group {group}: the {kind.container}'s dummy ring has no unit here"))
         counts = "/".join(str(len(part)) for part in regions)
         lines.append(f"group {group}: {shown} um, {counts} {kind.units}, {len(containers)} {kind.container}s")
 
-    # Fail any own device that is neither a member nor an end
-    end_ids = {id(end) for pair in list(island_pairs.values()) + list(row_pairs.values()) for end in pair}
-    for gate in gates:
-        if gate.own and id(gate) not in assigned and id(gate) not in end_ids:
-            failures.append(Failure("device_unassigned", name, view.place(gate.polygon.bbox()),
-                                    f"gate on {gate.gate} between {' and '.join(gate.sides)} is in no group and ends no island"))
-    for unit in units:
-        if unit.own and id(unit) not in assigned and id(unit) not in end_ids:
-            failures.append(Failure("device_unassigned", name, view.place(unit.polygon.bbox()),
-                                    f"resistor unit between {' and '.join(unit.heads)} is in no group and ends no row"))
+    # Fail any own device that is neither a member nor an end or ring dummy
+    end_ids = {id(end) for by_container in ends.values() for found_ends in by_container.values() for end in found_ends}
+    for name_of_kind, units in devices.items():
+        for unit in units:
+            if unit.own and id(unit) not in assigned and id(unit) not in end_ids:
+                failures.append(Failure("device_unassigned", name, view.place(unit.polygon.bbox()),
+                                        f"{unit.label()} is in no group and {KINDS[name_of_kind].stray}"))
     return failures, lines

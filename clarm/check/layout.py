@@ -13,6 +13,7 @@ DRAWN = {
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
     "met5": (72, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
     "poly_resistor": (66, 13), "urpm": (79, 20), "rpm": (86, 20),
+    "capm": (89, 44), "pnp_marker": (82, 44),
 }
 
 # Label texts of each conductor, and the pin boxes that Magic writes beside them
@@ -22,18 +23,20 @@ PINS = {(layer, 16) for layer, _datatype in LABELS.values()}
 KNOWN = set(DRAWN.values()) | set(LABELS.values()) | PINS
 
 # Layers that hold devices, which a guard ring must enclose
-DEVICE_LAYERS = ("diff", "tap", "poly", "nwell")
+DEVICE_LAYERS = ("diff", "tap", "poly", "nwell", "capm")
 
-# Join conductors through each cut, as the kit's connectivity does
+# Join conductors through each cut, as the kit's connectivity does.
+# Inside a MiM top plate via3 lands on capm, so only metal 3 outside every
+# top plate (met3_free) meets via3, and the two plates stay apart.
 CUTS = [
     ("licon", ("sd", "tap", "poly"), "li"),
     ("mcon", ("li",), "met1"),
     ("via", ("met1",), "met2"),
     ("via2", ("met2",), "met3"),
-    ("via3", ("met3",), "met4"),
+    ("via3", ("met3_free", "capm"), "met4"),
     ("via4", ("met4",), "met5"),
 ]
-CONDUCTORS = ("sd", "tap", "poly", "li", "met1", "met2", "met3", "met4", "met5")
+CONDUCTORS = ("sd", "tap", "poly", "li", "met1", "met2", "met3", "met4", "met5", "capm")
 
 
 def micron(point, dbu):
@@ -143,8 +146,13 @@ class CellView:
         marker = self.l2n.make_polygon_layer(self.flat.layer(*DRAWN["poly_resistor"]))
         layers["poly"] = layers["poly"] - marker
         self.l2n.register(layers["poly"], "poly_conductor")
+
+        # Keep metal 3 under a MiM top plate off via3, so that it holds only the bottom plate
+        layers["met3_free"] = layers["met3"] - layers["capm"]
+        self.l2n.register(layers["met3_free"], "met3_free")
         for name in CONDUCTORS:
             self.l2n.connect(layers[name])
+        self.l2n.connect(layers["met3"], layers["met3_free"])
         for cut, lows, high in CUTS:
             self.l2n.connect(layers[cut])
             self.l2n.connect(layers[cut], layers[high])
@@ -187,3 +195,24 @@ class CellView:
     def place(self, box):
         """The centre of a box in um."""
         return micron(box.center(), self.dbu)
+
+
+def tap_nets(view):
+    """The labelled nets of the n-taps inside each n-well, and of the p-taps outside every n-well."""
+    wells = list(view.regions["nwell"].each())
+    ntaps = view.regions["tap"] & view.regions["nsdm"]
+    ptaps = (view.regions["tap"] & view.regions["psdm"]) - view.regions["nwell"]
+    well_nets = []
+    for well in wells:
+        inside = ntaps & db.Region(well)
+        well_nets.append({view.net_name(view.net("tap", piece)) for piece in inside.each()} - {""})
+    substrate = {view.net_name(view.net("tap", piece)) for piece in ptaps.each()} - {""}
+    return wells, well_nets, substrate
+
+
+def body_net(region, wells, well_nets, substrate):
+    """The one labelled body net of a device region, or '' where there is none or more than one."""
+    for well, nets in zip(wells, well_nets):
+        if not (region & db.Region(well)).is_empty():
+            return next(iter(nets)) if len(nets) == 1 else ""
+    return next(iter(substrate)) if len(substrate) == 1 else ""

@@ -25,14 +25,20 @@ class Unit:
     def terminals(self):
         return set(self.heads)
 
-    def ties(self):
-        return self.heads
+    def bodies(self):
+        return set()
+
+    def ties(self, bodies):
+        return [("head", head) for head in self.heads]
 
     def dummy(self):
         return self.heads[0] == self.heads[1]
 
     def device(self):
         return f"resistor between {' and '.join(sorted(self.ends)) or 'no label'}"
+
+    def label(self):
+        return f"resistor unit between {' and '.join(self.heads)}"
 
     def container(self):
         return self.row

@@ -5,8 +5,10 @@ matched groups that the case declares. Sizes are in nanometres. The devices
 are toy nfets: islands of diffusion crossed by poly fingers, each source,
 drain and gate tied through licon to a labelled li patch. The resistors are
 toy res_xhigh_po units in one row, with the layers that Magic writes and
-metal 1 labels on their ends. Nothing here needs to pass DRC; each case is
-just past one rule of the checker and clean in every other.
+metal 1 labels on their ends. The MiM and PNP cases are toy arrays of
+units, one character of a pattern for each unit, with a label on each
+unit's terminals. Nothing here needs to pass DRC; each case is just past
+one rule of the checker and clean in every other.
 """
 
 import klayout.db as db
@@ -16,7 +18,8 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "li_label": (67, 5), "psdm": (94, 20), "nsdm": (93, 44), "unknown": (81, 4),
     "poly_resistor": (66, 13), "urpm": (79, 20), "rpm": (86, 20), "npc": (95, 20), "mcon": (67, 44),
-    "met1": (68, 20), "met1_label": (68, 5),
+    "met1": (68, 20), "met1_label": (68, 5), "met3": (70, 20), "met3_label": (70, 5), "via3": (70, 44),
+    "met4": (71, 20), "met4_label": (71, 5), "capm": (89, 44), "pnp_marker": (82, 44),
 }
 
 # Toy transistor geometry
@@ -435,3 +438,129 @@ def bent_resistor():
     sheet.box("bent", "poly", -1000, 1000, 0, 2000)
     ring(sheet, "bent", -3000, -4000, 2000, 6000)
     return sheet, "bent", {}
+
+
+# MiM cases: square top plates at one pitch, each over its own metal 3 plate
+
+PLATE = 4000
+PLATE_PITCH = 6000
+BOTTOM_MARGIN = 500
+VIA3 = 400
+TOP_PATCH = 1000
+
+CAPACITORS = {"pair": [{"top": "C1_TOP"}, {"top": "C2_TOP"}]}
+
+# Two capacitors A and B in common centroid inside a full ring of dummies D, bottom row first
+MIM_PATTERN = ["DDDD", "DABD", "DBAD", "DDDD"]
+
+
+def mim_unit(sheet, cell, x, y, top, bottom):
+    """One MiM unit whose top plate has its lower left corner at (x, y).
+
+    The capm sits on its own metal 3 plate, labelled bottom on its left
+    margin, and a via3 joins it to a metal 4 patch labelled top.
+    """
+    sheet.box(cell, "met3", x - BOTTOM_MARGIN, y - BOTTOM_MARGIN, x + PLATE + BOTTOM_MARGIN, y + PLATE + BOTTOM_MARGIN)
+    sheet.label(cell, bottom, x - BOTTOM_MARGIN // 2, y + PLATE // 2, "met3_label")
+    sheet.box(cell, "capm", x, y, x + PLATE, y + PLATE)
+    centre_x = x + PLATE // 2
+    centre_y = y + PLATE // 2
+    sheet.box(cell, "via3", centre_x - VIA3 // 2, centre_y - VIA3 // 2, centre_x + VIA3 // 2, centre_y + VIA3 // 2)
+    sheet.box(cell, "met4", centre_x - TOP_PATCH // 2, centre_y - TOP_PATCH // 2,
+              centre_x + TOP_PATCH // 2, centre_y + TOP_PATCH // 2)
+    sheet.label(cell, top, centre_x, centre_y, "met4_label")
+
+
+def mim_array(pattern=None, moves=None, shift=0, bottom="CB"):
+    """A MiM array in the cell mim inside a p-tap ring.
+
+    pattern gives each row of units from the bottom up: A and B for units
+    of C1 and C2, X for a unit of C3, which is in no group, D for a dummy
+    with both plates on VSS, T for a dummy with both plates on C1_TOP and a
+    dot for an empty place. moves shifts single units by {(column, row):
+    (dx, dy)}, shift moves every unit right and up, and bottom names the
+    members' bottom plates.
+    """
+    pattern = pattern or MIM_PATTERN
+    nets = {"A": ("C1_TOP", bottom), "B": ("C2_TOP", bottom), "X": ("C3_TOP", bottom),
+            "D": ("VSS", "VSS"), "T": ("C1_TOP", "C1_TOP")}
+    sheet = Sheet()
+    for row, line in enumerate(pattern):
+        for column, kind in enumerate(line):
+            if kind == ".":
+                continue
+            dx, dy = (moves or {}).get((column, row), (0, 0))
+            x = column * PLATE_PITCH + shift + dx
+            y = row * PLATE_PITCH + shift + dy
+            mim_unit(sheet, "mim", x, y, *nets[kind])
+    extent = (len(pattern) - 1) * PLATE_PITCH + PLATE
+    ring(sheet, "mim", -1500, -1500, extent + 1500, extent + 1500)
+    return sheet, "mim", {"mim": CAPACITORS}
+
+
+# PNP cases: 3.4 um emitters, each in its own n-well under its own marker
+
+EMITTER = 3400
+EMITTER_PITCH = 8000
+WELL_MARGIN = 1500
+IMPLANT_MARGIN = 125
+
+BIPOLARS = {"ratio": [{"emitter": "E1"}, {"emitter": "E8"}]}
+
+# One unit of E1 inside eight joined units of E8, inside a full ring of dummies D, bottom row first
+PNP_PATTERN = ["DDDDD", "D888D", "D818D", "D888D", "DDDDD"]
+
+
+def pnp_unit(sheet, cell, x, y, emitter, base, implant=True, tap=True):
+    """One PNP unit whose emitter has its lower left corner at (x, y).
+
+    The emitter is p+ diffusion in an n-well under the PNP marker, with an
+    n-tap strip below it in the same well. Each is contacted by a licon
+    under an li patch labelled with its net. implant leaves the emitter's
+    p+ implant out when false, and tap the n-tap.
+    """
+    well = (x - WELL_MARGIN, y - WELL_MARGIN, x + EMITTER + WELL_MARGIN, y + EMITTER + WELL_MARGIN)
+    sheet.box(cell, "nwell", *well)
+    sheet.box(cell, "pnp_marker", *well)
+    sheet.box(cell, "diff", x, y, x + EMITTER, y + EMITTER)
+    if implant:
+        sheet.box(cell, "psdm", x - IMPLANT_MARGIN, y - IMPLANT_MARGIN,
+                  x + EMITTER + IMPLANT_MARGIN, y + EMITTER + IMPLANT_MARGIN)
+    contact(sheet, cell, emitter, x + EMITTER // 2, y + EMITTER // 2)
+    if tap:
+        sheet.box(cell, "tap", x, y - 1100, x + EMITTER, y - 700)
+        sheet.box(cell, "nsdm", x - IMPLANT_MARGIN, y - 1100 - IMPLANT_MARGIN,
+                  x + EMITTER + IMPLANT_MARGIN, y - 700 + IMPLANT_MARGIN)
+        contact(sheet, cell, base, x + EMITTER // 2, y - 900)
+
+
+def pnp_array(pattern=None, moves=None, shift=0, base="B", broken=None):
+    """A PNP array in the cell pnp inside a p-tap ring, whose net VSS is the collector.
+
+    pattern gives each row of units from the bottom up: 1 and 8 for units
+    of E1 and E8, X for a unit of E9, which is in no group, D for a dummy
+    with emitter and base on VSS, T for a dummy with emitter and base on
+    E1, W for a dummy with emitter and base on the members' base and a dot
+    for an empty place. moves shifts single units by {(column, row): (dx,
+    dy)}, shift moves every unit right and up, and base names the members'
+    base. broken = (column, row, what) draws that unit without its
+    emitter's p+ implant or without its n-tap.
+    """
+    pattern = pattern or PNP_PATTERN
+    nets = {"1": ("E1", base), "8": ("E8", base), "X": ("E9", base), "D": ("VSS", "VSS"),
+            "T": ("E1", "E1"), "W": (base, base)}
+    sheet = Sheet()
+    for row, line in enumerate(pattern):
+        for column, kind in enumerate(line):
+            if kind == ".":
+                continue
+            dx, dy = (moves or {}).get((column, row), (0, 0))
+            x = column * EMITTER_PITCH + shift + dx
+            y = row * EMITTER_PITCH + shift + dy
+            options = {}
+            if broken and broken[:2] == (column, row):
+                options = {broken[2]: False}
+            pnp_unit(sheet, "pnp", x, y, *nets[kind], **options)
+    extent = (len(pattern) - 1) * EMITTER_PITCH + EMITTER
+    ring(sheet, "pnp", -2500, -2500, extent + 2500, extent + 2500)
+    return sheet, "pnp", {"pnp": BIPOLARS}

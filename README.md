@@ -157,8 +157,12 @@ pair is `{pair: [{gate: GA}, {gate: GB}]}`, the common-gate pair
 `{pair: [{source: SA}, {source: SB}]}`, and each switch pair of the quad names
 a gate and a source. A resistor member names its two ends as `plus` and
 `minus`, in either order, as in
-`{pair: [{plus: R1_A, minus: R1_B}, {plus: R2_A, minus: R2_B}]}`. A member
-names terminals of one device kind, and a group holds members of one kind. A
+`{pair: [{plus: R1_A, minus: R1_B}, {plus: R2_A, minus: R2_B}]}`. A MiM
+capacitor member names its `top` plate and may name its `bottom` plate, as in
+`{pair: [{top: C1_TOP}, {top: C2_TOP}]}`, and a PNP member names its
+`emitter` and may name its `base` and `collector`, as in
+`{ratio: [{emitter: E1}, {emitter: E8}]}`. A member names terminals of one
+device kind, and a group holds members of one kind. A
 declaration file for one GDS holds the same mapping under
 `cells: {CELL: {groups: ...}}`.
 
@@ -183,19 +187,40 @@ a member. A row is the set of units side by side whose bodies span the same
 extent across the row. Vertical bodies of the same y extent form a row
 ordered by x, and horizontal bodies of the same x extent a row ordered by y.
 
+A MiM unit is a top plate, capm (89/44), over metal 3. Its top net runs from
+capm through via3 to metal 4, and its bottom net is the metal 3 under it.
+Only metal 3 outside every top plate meets via3, so the two plates trace as
+two nets. A PNP unit is an emitter, p+ diffusion inside one n-well under the
+PNP marker pnpid (82/44). Its emitter net runs through licon and up, its base
+net is that of the n-tap in the same well, and its collector net is the
+labelled net of the p-taps outside every n-well, those at the unit's marker
+where there are any. A gate region in diffusion under the PNP marker is no
+transistor. A unit whose terminals are all one net, a MiM unit with both
+plates on one net or a PNP unit with its emitter on its base, is a dummy and
+never counts as a member.
+
+The MiM units of a cell form one array, and so do its PNP units. A column is
+a run of units whose x extents overlap, and a row a run whose y extents
+overlap. The array's dummy ring is every unit in its first or last row or
+column. A ring dummy may sit on ground, as a dummy gate may sit on its body
+net. So a MiM dummy may have a plate on the net of the substrate under it,
+where the plate adds nothing to a member. A PNP dummy may have its emitter
+on its own base or on its collector, and its base and collector on a member's
+base or collector net, since an array with one common n-well shares its base.
+
 | Rule | Fails when |
 | --- | --- |
-| `centroid_apart` | the area centroids of a group's members, over gates or resistor bodies, differ at all |
+| `centroid_apart` | the area centroids of a group's members, over gates, resistor bodies, MiM top plates or PNP emitters, differ at all |
 | `centroid_off_grid` | the common centroid is off the 5 nm grid |
-| `dummy_missing` | an island that holds a member's gate ends in a member's gate, or a row that holds a member's unit ends in a member's unit |
-| `dummy_tied` | an island's end gate has its gate on a member's terminal net other than its own body net, or a row's end unit has a head on a member's terminal net |
+| `dummy_missing` | an island that holds a member's gate ends in a member's gate, a row that holds a member's unit ends in a member's unit, or an array that holds a member's unit has a member's unit or an empty place in its dummy ring |
+| `dummy_tied` | an island's end gate has its gate on a member's terminal net other than its own body net, a row's end unit has a head on a member's terminal net, or a ring dummy of an array has a terminal on a member's terminal net other than the ties above |
 | `ring_missing`, `ring_open`, `ring_holes` | the cell's own p-tap (tap under p+ implant) has no piece, or its largest piece is not one piece with one hole |
-| `device_outside_ring` | diffusion, tap, poly or n-well of the cell's tree lies outside that hole |
+| `device_outside_ring` | diffusion, tap, poly, n-well or a MiM top plate of the cell's tree lies outside that hole |
 | `ring_uncontacted` | a point of the ring lies more than 1 um from a contact on it, in x or in y |
 | `ring_not_vss` | the ring's net carries no label VSS of the cell |
 | `net_unlabelled`, `member_missing`, `member_ambiguous`, `member_overlap` | a declared net has no label, or a member matches no gate or unit, those of two devices, or one of another member |
-| `label_short` | a gate's or a head's net carries two labels |
-| `device_unassigned`, `groups_missing` | a gate has not two diffusion sides or lies under poly.res, a resistor body has not two heads at opposite ends, a gate or unit is in no group and ends no island or row, or a cell holds gates or units and declares no group |
+| `label_short` | a terminal net of a gate or a unit carries two labels |
+| `device_unassigned`, `groups_missing` | a gate has not two diffusion sides or lies under poly.res or in diffusion under pnpid, a resistor body has not two heads at opposite ends, a top plate has no metal 3 under all of it, diffusion under pnpid is no p+ emitter in one n-well, an emitter's well or substrate has not one net, an array's units do not stand one to a place, a gate or unit is in no group and ends no island or row or lies in no dummy ring, or a cell holds gates or units and declares no group |
 | `unknown_layer`, `cell_missing`, `input` | a layer that the checker does not know, a missing cell, or a missing or garbled GDS, configuration or declaration |
 
 The checker checks the top cell's ring and then each cell under it that holds
@@ -203,9 +228,11 @@ devices, each against its own p-tap shapes only. So a gap in a primitive's
 ring fails even inside a whole ring of the block. Nets are named by the
 labels of the cell being checked, never by those of its children.
 
-Transistor and resistor groups are checked today. MiM top plates and PNP
-emitters come with their primitives, and until then a layer of theirs fails
-as unknown.
+Transistor, resistor, MiM and PNP groups are checked. The checker knows the
+drawing layers of devices, implants and conductors up to metal 5, the
+resistor layers, capm and pnpid, and the label and pin layers of the
+conductors. Any other layer fails as unknown, among them capm2 (97/44) of a
+MiM capacitor on metal 4.
 
 ## Sign-off
 
