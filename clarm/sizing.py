@@ -55,6 +55,12 @@ SCHEMA = {
         "units": _count(2, 8, step=2),
         "connection": _choice("series", "parallel"),
     },
+    # Nine pnp_05v5_W3p40L3p40 units in one or two rings of dummies; unit_gap is
+    # the space between neighbouring wells, at least nwell.2a
+    "pnp_array": {
+        "dummy_rings": _count(1, 2),
+        "unit_gap": _number(1.27, 4.0),
+    },
 }
 
 
@@ -85,14 +91,21 @@ def check_value(cell, key, value, rule):
 
 
 # Terminals that declare a matched group's member, by device kind, and the form of a net name
-KIND_TERMINALS = {"transistor": ("gate", "source", "drain"), "resistor": ("plus", "minus")}
-TERMINALS = KIND_TERMINALS["transistor"] + KIND_TERMINALS["resistor"]
+KIND_TERMINALS = {
+    "transistor": ("gate", "source", "drain"),
+    "resistor": ("plus", "minus"),
+    "bipolar": ("emitter", "base", "collector"),
+}
+TERMINALS = tuple(terminal for terminals in KIND_TERMINALS.values() for terminal in terminals)
 NET_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 
 def member_kind(member):
-    """The device kind whose terminals a member names, transistor or resistor."""
-    return "resistor" if set(member) <= set(KIND_TERMINALS["resistor"]) else "transistor"
+    """The device kind whose terminals a member names: transistor, resistor or bipolar."""
+    for kind in ("resistor", "bipolar"):
+        if set(member) <= set(KIND_TERMINALS[kind]):
+            return kind
+    return "transistor"
 
 
 def check_groups(cell, groups):
@@ -100,7 +113,8 @@ def check_groups(cell, groups):
 
     Each group lists two or more members of one device kind. A transistor
     member maps one to three of gate, source and drain to the net names of
-    its terminals, and a resistor member one or both of plus and minus.
+    its terminals, a resistor member one or both of plus and minus, and a
+    bipolar member one to three of emitter, base and collector.
     """
     if not isinstance(groups, dict) or not groups:
         raise SizingError(f"cell {cell}: key groups is not a mapping of groups")
@@ -118,18 +132,21 @@ def check_groups(cell, groups):
             unknown = sorted(str(key) for key in set(member) - set(TERMINALS))
             if unknown:
                 raise SizingError(f"{where}: member {member} has key {unknown[0]}, not one of {list(TERMINALS)}")
-            mixed = [sorted(set(member) & set(keys)) for keys in KIND_TERMINALS.values()]
-            if all(mixed):
-                raise SizingError(f"{where}: member {member} mixes transistor terminals {', '.join(mixed[0])}"
-                                  f" and resistor terminals {', '.join(mixed[1])}")
+            mixed = [(kind, sorted(set(member) & set(keys))) for kind, keys in KIND_TERMINALS.items()]
+            mixed = [(kind, keys) for kind, keys in mixed if keys]
+            if len(mixed) > 1:
+                (first, first_keys), (second, second_keys) = mixed[:2]
+                raise SizingError(f"{where}: member {member} mixes {first} terminals {', '.join(first_keys)}"
+                                  f" and {second} terminals {', '.join(second_keys)}")
             for terminal, net in member.items():
                 if not isinstance(net, str) or not NET_NAME.fullmatch(net):
                     raise SizingError(f"{where}: member {member} names {terminal} {net!r}, not a net name")
             if member in found:
                 raise SizingError(f"{where}: member {member} is listed twice")
             found.append(dict(member))
-        if len({member_kind(member) for member in found}) > 1:
-            raise SizingError(f"{where} mixes transistor and resistor members")
+        kinds = [kind for kind in KIND_TERMINALS if kind in {member_kind(member) for member in found}]
+        if len(kinds) > 1:
+            raise SizingError(f"{where} mixes {' and '.join(kinds)} members")
         checked[group] = found
     return checked
 

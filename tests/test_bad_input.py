@@ -24,6 +24,8 @@ BAD_SIZING = [
     ("unknown_key.yaml", ["spaced_ring", "spacing", "not a key of guard_ring"]),
     ("mirror_order.yaml", ["lopsided_mirror", "ratios", "no symmetric row"]),
     ("odd_units.yaml", ["odd_resistors", "units", "not a multiple of 2"]),
+    ("pnp_rings.yaml", ["wide_pnp", "dummy_rings", "above the generator's maximum"]),
+    ("pnp_gap.yaml", ["tight_pnp", "unit_gap", "below the kit's minimum"]),
 ]
 GENERATORS = [
     ["-m", "clarm.layout.build"],
@@ -58,7 +60,7 @@ def test_good_sizing_builds(generator, tmp_path):
     result = run_generator(generator, "good.yaml", tmp_path)
     print(result.stdout.strip())
     assert result.returncode == 0, result.stderr
-    for cell in ("small_pair", "small_quad", "small_ring", "small_mirror", "small_resistors"):
+    for cell in ("small_pair", "small_quad", "small_ring", "small_mirror", "small_resistors", "small_pnp"):
         assert cell in result.stdout
 
 

@@ -16,7 +16,7 @@ CASES = ROOT / "tests" / "cases" / "benches"
 SUPPLY = "1.8"
 TIMEOUT_SECONDS = 60
 FIGURE_NAMES = ("balance_pct", "offset_mv", "input_gate_ohm", "switch_gate_ohm", "quasi_gate_ohm",
-                "twin_mismatch_pct", "res_match_pct", "ratio_error_pct")
+                "twin_mismatch_pct", "res_match_pct", "ratio_error_pct", "veb_e1", "veb_e8", "dvbe_ratio")
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 
 
@@ -285,6 +285,49 @@ def test_mirror_dc_linear_sources(tmp_path):
     print(f"mirror_dc linear sources: {errors}")
 
 
+# Boltzmann's constant over the electron charge, in V/K
+BOLTZMANN_OVER_CHARGE = 1.380649e-23 / 1.602176634e-19
+
+# Stand-in diodes: saturation current, emitter current, and each cell's E8 area in the deck's print order
+DIODE_IS = 1e-20
+EMITTER_CURRENT = 10e-6
+PNP_AREAS = [("bias", 8), ("min", 7.198), ("max", 8.882)]
+
+
+def test_pnp_dc_ideal_diodes(tmp_path):
+    # Run the bench at the stand-in's default 27 C
+    figures, output = run_bench("pnp_dc", CASES / "pnp_diodes.sp", tmp_path)
+    ratios = figures["dvbe_ratio"]
+    assert len(ratios) == len(PNP_AREAS), f"expected {len(PNP_AREAS)} dvbe_ratio figures, got {ratios}"
+
+    # Compare each ratio with ln A and each VEB with the diode law
+    thermal = BOLTZMANN_OVER_CHARGE * 300.15
+    for index, (cell, area) in enumerate(PNP_AREAS):
+        assert ratios[index] == pytest.approx(math.log(area), rel=1e-5), cell
+        single = thermal * math.log(EMITTER_CURRENT / DIODE_IS + 1)
+        eight = thermal * math.log(EMITTER_CURRENT / (DIODE_IS * area) + 1)
+        assert figures["veb_e1"][index] == pytest.approx(single, rel=1e-5), cell
+        assert figures["veb_e8"][index] == pytest.approx(eight, rel=1e-5), cell
+
+    # Check the cases just past each end of the band and the one inside it
+    assert ratios[1] < 1.975 < ratios[0] < 2.183 < ratios[2]
+    print(f"pnp_dc ideal diodes: {ratios}")
+
+
+def test_pnp_dc_follows_the_run_temperature(tmp_path):
+    # Run the same diodes at 125 C, where a kT/q fixed at 27 C would give 1.33 times ln A
+    hot = tmp_path / "pnp_diodes_hot.sp"
+    hot.write_text(f'* The pnp_dc stand-in at 125 C\n.temp 125\n.include "{CASES / "pnp_diodes.sp"}"\n')
+    figures, output = run_bench("pnp_dc", hot, tmp_path)
+
+    # Expect the same ratios and the thermal voltage of 398.15 K
+    expected = [math.log(area) for _cell, area in PNP_AREAS]
+    assert figures["dvbe_ratio"] == pytest.approx(expected, rel=1e-5)
+    thermal = float(re.search(r"thermal voltage (\S+) V", output).group(1))
+    assert thermal == pytest.approx(BOLTZMANN_OVER_CHARGE * 398.15, rel=1e-5)
+    print(f"pnp_dc at 125 C: kT/q {thermal} V, ratios {figures['dvbe_ratio']}")
+
+
 # Bench, stand-in file that lacks a cell the bench places, and that cell
 MISSING_CELLS = [
     ("pair_dc", "pair_missing_cell.sp", "diff_pair_cg_max"),
@@ -293,6 +336,7 @@ MISSING_CELLS = [
     ("twin_ac", "gate_rc.sp", "diff_pair_cs_min"),
     ("res_dc", "res_missing_cell.sp", "res_array_max"),
     ("mirror_dc", "mirror_missing_cell.sp", "cascode_mirror_p_max"),
+    ("pnp_dc", "pnp_missing_cell.sp", "pnp_array_max"),
 ]
 
 

@@ -409,10 +409,12 @@ def test_declared_net_without_label_fails(tmp_path, capsys):
 @pytest.mark.parametrize("case, words", [
     ("garbled.yaml", ["not YAML"]),
     ("lone_member.yaml", ["group pair", "two or more members"]),
-    ("unknown_terminal.yaml", ["key base", "not one of"]),
+    ("unknown_terminal.yaml", ["key anode", "not one of"]),
     ("no_cells.yaml", ["the one key cells"]),
     ("mixed_terminals.yaml", ["member", "mixes transistor terminals gate and resistor terminals plus"]),
     ("mixed_kinds.yaml", ["group pair mixes transistor and resistor members"]),
+    ("mixed_bipolar_terminals.yaml", ["member", "mixes transistor terminals gate and bipolar terminals emitter"]),
+    ("mixed_bipolar_kinds.yaml", ["group pair mixes resistor and bipolar members"]),
     ("no_such_file.yaml", ["not found"]),
 ])
 def test_garbled_declaration_fails(case, words, tmp_path, capsys):

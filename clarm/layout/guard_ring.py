@@ -31,11 +31,13 @@ def centre_lines(inner, width, inset):
     ]
 
 
-def draw_ring(layout, inner, kind="p", net=None):
+def draw_ring(layout, inner, kind="p", net=None, label=True):
     """Paint a closed tap ring of tap, licon, li and mcon under metal 1 around inner.
 
     A p-tap ring is tied to VSS and an n-tap ring to VDD. The ring grows
-    outwards from the box inner; the function returns its outer box.
+    outwards from the box inner; the function returns its outer box. With
+    label false the ring gets neither label nor metal 2, for a ring that
+    its cell wires and labels itself.
     """
     if inner.width < r.LI_SPACE or inner.height < r.LI_SPACE:
         raise LayoutError(f"ring opening {inner} is too small")
@@ -49,9 +51,9 @@ def draw_ring(layout, inner, kind="p", net=None):
         layout.paint(contact, line)
         layout.paint("mcon", line)
     bottom = ring_sides(inner, RING_WIDTH)[0]
-    if kind == "p":
+    if label and kind == "p":
         layout.label(net, "metal1", bottom)
-    else:
+    elif label:
         # Lift the n-tap ring's net to metal 2, since the metal 1 VSS ring encloses it
         inset = (RING_WIDTH - r.VIA1_DRAWN) // 2
         layout.paint("via1", Rect(bottom.x0 + inset, bottom.y0 + inset, bottom.x1 - inset, bottom.y1 - inset))

@@ -98,7 +98,7 @@ class Layout:
                     max(r.x1 for r in rects), max(r.y1 for r in rects))
 
     # Paint wells and diffusion first and contacts last, since Magic's paint order matters
-    ORDER = ["nwell", "ndiff", "pdiff", "psd", "nsd", "poly", "xpolyres", "ndc", "pdc", "psc", "nsc", "pc", "xpc",
+    ORDER = ["nwell", "pnp", "ndiff", "pdiff", "psd", "nsd", "poly", "xpolyres", "ndc", "pdc", "psc", "nsc", "pc", "xpc",
              "li", "mcon", "metal1", "via1", "metal2", "via2", "metal3"]
 
     def to_tcl(self, gds_path, lef_path):

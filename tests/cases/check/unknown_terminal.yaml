@@ -1,5 +1,5 @@
-# A member declared by a terminal that a transistor does not have
+# A member declared by a terminal that no device kind has
 cells:
   pair:
     groups:
-      pair: [{gate: GA}, {base: GB}]
+      pair: [{gate: GA}, {anode: GB}]

@@ -4,7 +4,7 @@ Clarm is a Python library that draws SKY130 analog layout primitives and builds
 signed-off blocks from them. The first block is a 915 MHz zero-IF mixer with a
 common-mode remover Gm stage, then the PTAT bias that feeds it. Today the
 library holds its first primitives: the differential pair, the switching quad,
-the cascoded mirror, the resistor array and the guard ring.
+the cascoded mirror, the resistor array, the PNP array and the guard ring.
 
 Each cell starts from a sizing file in `sizing/`. The netlist generator renders
 the cell's schematic from a Jinja2 template in `templates/`, and the layout
@@ -36,6 +36,7 @@ list `signoff/pending`, which is not signed off.
 | `cascode_mirror`, nfet | a reference and one to three outputs of nfet_01v8, each a mirror device under its cascode | mirror devices interleaved on one island, cascodes in mirrored islands, common centroid for both | DREF D1 .. G GC REF OUT1 .. VSS |
 | `cascode_mirror`, pfet | the same in pfet_01v8, on an n-well | the same | DREF D1 .. G GC REF OUT1 .. VSS VDD |
 | `res_array` | two to four resistors of res_xhigh_po units | one row of interdigitated units, each resistor in series or parallel, a dummy unit at each row end | R1_A R1_B R2_A R2_B ... VSS |
+| `pnp_array` | nine pnp_05v5_W3p40L3p40 units | 3 x 3, the single unit in the centre and the eight others around it, in one or two rings of dummy units | B E1 E8 VSS |
 | `guard_ring` | none | closed p-tap ring, with an n-tap ring on an n-well inside it when asked | VSS, and VDD on metal 2 for the n-well ring |
 
 The transistor primitives are drawn for 915 MHz. Every gate finger runs from
@@ -133,6 +134,52 @@ the body. The kit's KLayout deck that the sign-off runs has no rule on poly
 resistor contacts and passes it. Magic also writes no licon into such a head,
 yet extracts the head as a contact, so LVS passes it too.
 
+### PNP array
+
+The `pnp_array` holds the nine PNP units of the bias block's delta-VBE core.
+Each unit is a 3.40 um square p+ emitter, which Magic extracts as
+sky130_fd_pr__pnp_05v5_W3p40L3p40 from its area of 11.56 um2, in an n-well
+of its own that an n-tap ring closes. The well is the base and the
+substrate under it the collector. The 0.68 um unit is never used, since its
+delta-VBE ratio lies above the bias specification's band.
+
+| Port | Description |
+| --- | --- |
+| B | base, every unit's n-well and n-tap ring, on metal 2 |
+| E1 | emitter of the single unit, on metal 3 |
+| E8 | emitters of the eight units, joined, on metal 3 |
+| VSS | collector, the substrate and its p-tap ring |
+
+The single unit E1 stands in the centre of a 3 x 3 square and the eight E8
+units around it, so both have their centroid at the centre unit. One or two
+rings of dummy units close the square into a 5 x 5 or 7 x 7 array. Each
+dummy has its emitter tied to its own base ring, so its junction stays at
+zero bias whatever B and VSS do, and it draws no current. Every unit, dummies
+included, has the same emitter contacts through li, metal 1 and via 1 to a
+metal 2 plate. Metal 1 straps join the base rings across the gaps between
+the wells, and B is labelled on the plate of the middle dummy on the left.
+
+The eight E8 plates join on a metal 2 square. E1 at the centre and E8 at
+the unit below it rise through equal via 2 arrays to metal 3 trunks that run
+up and down to the ring. E8's trunk is one pitch shorter, so the generator
+draws it narrower in the ratio of the lengths. Both trunks then hold the
+same count of squares, and at the equal emitter currents of the bias they
+drop the same voltage. The p-tap ring on VSS keeps 0.7 um from the wells,
+since Magic grows the PNP marker 0.4 um around each well and would spread it
+over a p-tap that it meets.
+
+The sizing key `dummy_rings` is 1 or 2, and `unit_gap` is the space between
+neighbouring wells, from 1.27 um (nwell.2a) to 4.0 um. The pitch is the
+well's 5.38 um plus the gap. You declare the ratio group as
+`{ratio: [{emitter: E1}, {emitter: E8}]}`. Until the layout checker knows
+the PNP marker (82/44), `make check` fails these cells with `unknown_layer`.
+
+| Cell | Dummy rings | Well gap | Pitch | Outer edge of the ring |
+| --- | --- | --- | --- | --- |
+| `pnp_array_bias` | 1 | 1.5 um | 6.88 um | 35.12 um square |
+| `pnp_array_min` | 1 | 1.27 um | 6.65 um | 34.20 um square |
+| `pnp_array_max` | 2 | 4.0 um | 9.38 um | 63.88 um square |
+
 ## Layout checker
 
 Extraction cannot see a matched group drawn off-centre, a missing dummy or a
@@ -211,7 +258,7 @@ as unknown.
 
 `signoff run signoff/primitives.toml` runs DRC in the kit's KLayout deck and in
 Magic, LVS with sizes, extraction, the LEF check, the planted faults
-`lo_gate_open`, `ring_gap` and `res_contact_spacing` and six benches on the
+`lo_gate_open`, `ring_gap` and `res_contact_spacing` and seven benches on the
 extracted cells at the blocks' operating points.
 
 | Bench | What it runs |
@@ -222,6 +269,7 @@ extracted cells at the blocks' operating points.
 | `benches/twin_ac.sp` | every cell with its devices off, one port net driven at 915 MHz |
 | `benches/mirror_dc.sp` | each mirror with REF and every output at one voltage, G driven by a servo to 10 uA of reference in the bias's pfet mirror and 100 uA in the mixer's nfet sinks, the smallest and largest cells at the same current a square of W/L |
 | `benches/res_dc.sp` | each resistor at its block's current, 1 mA in the mixer loads and 10 uA in the bias resistors, ends held as in the block |
+| `benches/pnp_dc.sp` | each PNP array with 10 uA into E1 and into E8, base and collector at ground |
 
 | Row | Figure | Limit |
 | --- | --- | --- |
@@ -232,6 +280,7 @@ extracted cells at the blocks' operating points.
 | `twin_capacitance` | capacitance difference of a net and its twin over their mean | at most 3 % |
 | `mirror_ratio` | largest difference of an output's current from its ratio times the reference's | at most 1 % |
 | `resistor_match` | largest difference of a resistor from its array's mean over the mean | at most 0.2 % |
+| `pnp_ratio` | VEB of E1 less VEB of E8, over kT/q at the run's temperature | 1.975 to 2.183 |
 
 These rows are the project's own. The locked primitives specification holds
 corners only. `gate_ac` also prints `quasi_gate_ohm` for the common-gate pair,
