@@ -55,6 +55,12 @@ SCHEMA = {
         "units": _count(2, 8, step=2),
         "connection": _choice("series", "parallel"),
     },
+    # Nine pnp_05v5_W3p40L3p40 units in one or two rings of dummies; unit_gap is
+    # the space between neighbouring wells, at least nwell.2a
+    "pnp_array": {
+        "dummy_rings": _count(1, 2),
+        "unit_gap": _number(1.27, 4.0),
+    },
 }
 
 

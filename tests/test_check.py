@@ -673,6 +673,7 @@ def test_declared_net_without_label_fails(tmp_path, capsys):
     ("mixed_capacitor_terminals.yaml", ["mixes transistor terminals gate and capacitor terminals top"]),
     ("mixed_bipolar_terminals.yaml", ["mixes resistor terminals minus and bipolar terminals emitter"]),
     ("mixed_array_kinds.yaml", ["group pair mixes capacitor and bipolar members"]),
+    ("mixed_bipolar_kinds.yaml", ["group pair mixes resistor and bipolar members"]),
     ("no_such_file.yaml", ["not found"]),
 ])
 def test_garbled_declaration_fails(case, words, tmp_path, capsys):
