@@ -480,6 +480,29 @@ def test_pnp_dummies_on_member_base_or_ground_pass(pattern, base, tmp_path, caps
     assert failures(output) == []
 
 
+TWO_RINGS = ["DDDDDDD", "DDDDDDD", "DD888DD", "DD818DD", "DD888DD", "DDDDDDD", "DDDDDDD"]
+
+
+def test_pnp_array_with_two_dummy_rings_passes(tmp_path, capsys):
+    # Take a whole second ring of dummies into the ring, as pnp_array_max draws it
+    code, output = run_case(layouts.pnp_array(TWO_RINGS), tmp_path, capsys)
+    assert code == 0
+    assert failures(output) == []
+    assert "emitter E1 at (25.7000, 25.7000), emitter E8 at (25.7000, 25.7000) um" in output
+
+
+def test_second_ring_with_a_unit_in_no_group_fails(tmp_path, capsys):
+    # Put a unit of E9 in the second ring, which then is no dummy ring, so its dummies fail too
+    pattern = list(TWO_RINGS)
+    pattern[1] = "DXDDDDD"
+    code, output = run_case(layouts.pnp_array(pattern), tmp_path, capsys)
+    assert code == 1
+    found = failures(output)
+    assert len(found) == 16
+    assert all(line.startswith("FAIL device_unassigned pnp at") for line in found)
+    assert sum("emitter E9" in line for line in found) == 1
+
+
 def test_pnp_unit_in_no_group_fails(tmp_path, capsys):
     # Put a unit of E9 and a dummy in place of two opposite units of E8, where they are no ring dummies
     code, output = run_case(layouts.pnp_array([

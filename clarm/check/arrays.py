@@ -26,7 +26,9 @@ def array_ring(units, view):
     All units of the kind in the cell form one array. A column is a run of
     units whose x extents overlap, and a row a run whose y extents overlap.
     The ring is every unit in the first or last row or column, and each
-    grid place on the ring that holds no unit is an empty place.
+    grid place on the ring that holds no unit is an empty place. A further
+    ring inwards joins it while that ring is whole and all its units are
+    dummies, so an array may have two rings of dummies.
     """
     if not units:
         return {}, {}, []
@@ -60,4 +62,16 @@ def array_ring(units, view):
             x = (columns[column][0] + columns[column][1]) // 2
             y = (rows[row][0] + rows[row][1]) // 2
             empty.append(view.place(db.Box(x, y, x, y)))
+
+    # Add each further ring inwards that is whole and holds dummies only
+    depth = 1
+    while depth <= last_column - depth and depth <= last_row - depth:
+        inner = [place for place in ((column, row) for column in range(depth, last_column - depth + 1)
+                                     for row in range(depth, last_row - depth + 1))
+                 if min(place[0] - depth, place[1] - depth,
+                        last_column - depth - place[0], last_row - depth - place[1]) == 0]
+        if not all(place in places and places[place].dummy() for place in inner):
+            break
+        ring += [places[place] for place in inner]
+        depth += 1
     return {0: tuple(ring)}, {0: empty}, []

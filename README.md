@@ -249,7 +249,8 @@ never counts as a member.
 The MiM units of a cell form one array, and so do its PNP units. A column is
 a run of units whose x extents overlap, and a row a run whose y extents
 overlap. The array's dummy ring is every unit in its first or last row or
-column. A ring dummy may sit on ground, as a dummy gate may sit on its body
+column, and each further ring inwards that is whole and holds dummies only.
+A ring dummy may sit on ground, as a dummy gate may sit on its body
 net. So a MiM dummy may have a plate on the net of the substrate under it,
 where the plate adds nothing to a member. A PNP dummy may have its emitter
 on its own base or on its collector, and its base and collector on a member's
