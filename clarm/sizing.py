@@ -55,6 +55,13 @@ SCHEMA = {
         "units": _count(2, 8, step=2),
         "connection": _choice("series", "parallel"),
     },
+    # unit_side is the side of each square capm unit; array_side counts the
+    # active units along each side of the array, inside its ring of dummies
+    "mim_array": {
+        "unit_side": _number(2.0, 10.0),
+        "array_side": _count(4, 8, step=4),
+        "capacitors": _count(2, 4),
+    },
 }
 
 
@@ -85,14 +92,18 @@ def check_value(cell, key, value, rule):
 
 
 # Terminals that declare a matched group's member, by device kind, and the form of a net name
-KIND_TERMINALS = {"transistor": ("gate", "source", "drain"), "resistor": ("plus", "minus")}
-TERMINALS = KIND_TERMINALS["transistor"] + KIND_TERMINALS["resistor"]
+KIND_TERMINALS = {"transistor": ("gate", "source", "drain"), "resistor": ("plus", "minus"),
+                  "capacitor": ("top", "bottom")}
+TERMINALS = sum(KIND_TERMINALS.values(), ())
 NET_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 
 def member_kind(member):
-    """The device kind whose terminals a member names, transistor or resistor."""
-    return "resistor" if set(member) <= set(KIND_TERMINALS["resistor"]) else "transistor"
+    """The device kind whose terminals a member names, transistor, resistor or capacitor."""
+    for kind in ("resistor", "capacitor"):
+        if set(member) <= set(KIND_TERMINALS[kind]):
+            return kind
+    return "transistor"
 
 
 def check_groups(cell, groups):
@@ -100,7 +111,8 @@ def check_groups(cell, groups):
 
     Each group lists two or more members of one device kind. A transistor
     member maps one to three of gate, source and drain to the net names of
-    its terminals, and a resistor member one or both of plus and minus.
+    its terminals, a resistor member one or both of plus and minus, and a
+    capacitor member one or both of top and bottom.
     """
     if not isinstance(groups, dict) or not groups:
         raise SizingError(f"cell {cell}: key groups is not a mapping of groups")
@@ -118,18 +130,20 @@ def check_groups(cell, groups):
             unknown = sorted(str(key) for key in set(member) - set(TERMINALS))
             if unknown:
                 raise SizingError(f"{where}: member {member} has key {unknown[0]}, not one of {list(TERMINALS)}")
-            mixed = [sorted(set(member) & set(keys)) for keys in KIND_TERMINALS.values()]
-            if all(mixed):
-                raise SizingError(f"{where}: member {member} mixes transistor terminals {', '.join(mixed[0])}"
-                                  f" and resistor terminals {', '.join(mixed[1])}")
+            mixed = [f"{kind} terminals {', '.join(sorted(set(member) & set(keys)))}"
+                     for kind, keys in KIND_TERMINALS.items() if set(member) & set(keys)]
+            if len(mixed) > 1:
+                raise SizingError(f"{where}: member {member} mixes {' and '.join(mixed)}")
             for terminal, net in member.items():
                 if not isinstance(net, str) or not NET_NAME.fullmatch(net):
                     raise SizingError(f"{where}: member {member} names {terminal} {net!r}, not a net name")
             if member in found:
                 raise SizingError(f"{where}: member {member} is listed twice")
             found.append(dict(member))
-        if len({member_kind(member) for member in found}) > 1:
-            raise SizingError(f"{where} mixes transistor and resistor members")
+        kinds = {member_kind(member) for member in found}
+        if len(kinds) > 1:
+            named = [kind for kind in KIND_TERMINALS if kind in kinds]
+            raise SizingError(f"{where} mixes {' and '.join(named)} members")
         checked[group] = found
     return checked
 
@@ -160,6 +174,11 @@ def check_cell(cell, entry):
         if (checked["fingers"] // 2 - 1) % 2 + len(odd) > 1:
             raise SizingError(f"cell {cell}: key ratios {checked['ratios']} with {checked['fingers']} fingers"
                               " leaves two devices with an odd count of two-finger units, which no symmetric row holds")
+
+    # Refuse a MiM array whose units split into no common-centroid capacitors
+    if primitive == "mim_array" and checked["capacitors"] % 2:
+        raise SizingError(f"cell {cell}: key capacitors is {checked['capacitors']}, an odd count, which no"
+                          " common-centroid split holds, since each capacitor pairs with its image under a half turn")
 
     # Keep the matched groups that the layout checker proves
     if "groups" in entry:

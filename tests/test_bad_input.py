@@ -24,6 +24,7 @@ BAD_SIZING = [
     ("unknown_key.yaml", ["spaced_ring", "spacing", "not a key of guard_ring"]),
     ("mirror_order.yaml", ["lopsided_mirror", "ratios", "no symmetric row"]),
     ("odd_units.yaml", ["odd_resistors", "units", "not a multiple of 2"]),
+    ("odd_capacitors.yaml", ["three_capacitors", "capacitors", "no common-centroid split"]),
 ]
 GENERATORS = [
     ["-m", "clarm.layout.build"],
@@ -58,7 +59,8 @@ def test_good_sizing_builds(generator, tmp_path):
     result = run_generator(generator, "good.yaml", tmp_path)
     print(result.stdout.strip())
     assert result.returncode == 0, result.stderr
-    for cell in ("small_pair", "small_quad", "small_ring", "small_mirror", "small_resistors"):
+    for cell in ("small_pair", "small_quad", "small_ring", "small_mirror", "small_resistors",
+                 "small_capacitors"):
         assert cell in result.stdout
 
 

@@ -16,7 +16,7 @@ CASES = ROOT / "tests" / "cases" / "benches"
 SUPPLY = "1.8"
 TIMEOUT_SECONDS = 60
 FIGURE_NAMES = ("balance_pct", "offset_mv", "input_gate_ohm", "switch_gate_ohm", "quasi_gate_ohm",
-                "twin_mismatch_pct", "res_match_pct", "ratio_error_pct")
+                "twin_mismatch_pct", "res_match_pct", "ratio_error_pct", "cap_match_pct")
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 
 
@@ -253,6 +253,34 @@ def test_res_dc_plain_resistors(tmp_path):
     print(f"res_dc plain resistors: {matches}")
 
 
+def test_mim_ac_plain_capacitors(tmp_path):
+    # List the stand-in capacitors in fF in the deck's print order
+    arrays = [
+        ("mixer", (1000, 1010.1)),
+        ("min", (2019.9, 2000)),
+        ("max", (1000, 990, 1004, 1006)),
+    ]
+
+    # Run the bench
+    figures, output = run_bench("mim_ac", CASES / "mim_plain.sp", tmp_path)
+    matches = figures["cap_match_pct"]
+    assert len(matches) == len(arrays), f"expected {len(arrays)} cap_match_pct figures, got {matches}"
+
+    # Compare each figure and each capacitance with its hand value
+    for (cell, values), printed in zip(arrays, matches):
+        assert printed == pytest.approx(match_pct(values), rel=1e-4, abs=1e-9), cell
+    read = [tuple(float(value) for value in found.split())
+            for found in re.findall(r"capacitances ((?:\S+ )+)fF", output)]
+    assert read == [pytest.approx(values, rel=1e-4) for _cell, values in arrays]
+
+    # Check the cases either side of the 0.5 % row, with the larger capacitor second and first
+    assert matches[1] < 0.5 < matches[0]
+
+    # Check that the worst of four is the second capacitor, below the mean
+    assert matches[2] == pytest.approx(1.0, rel=1e-4)
+    print(f"mim_ac plain capacitors: {matches}")
+
+
 def test_mirror_dc_linear_sources(tmp_path):
     # List each stand-in's output factors and ratios in the deck's print order
     mirrors = [
@@ -293,6 +321,7 @@ MISSING_CELLS = [
     ("twin_ac", "gate_rc.sp", "diff_pair_cs_min"),
     ("res_dc", "res_missing_cell.sp", "res_array_max"),
     ("mirror_dc", "mirror_missing_cell.sp", "cascode_mirror_p_max"),
+    ("mim_ac", "mim_missing_cell.sp", "mim_array_max"),
 ]
 
 

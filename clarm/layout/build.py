@@ -16,6 +16,7 @@ from clarm.layout.cascode_mirror import cascode_mirror
 from clarm.layout.diff_pair import diff_pair
 from clarm.layout.guard_ring import guard_ring
 from clarm.layout.magic import LayoutError, run_magic
+from clarm.layout.mim_array import mim_array
 from clarm.layout.res_array import res_array
 from clarm.layout.switch_quad import switch_quad
 
@@ -41,6 +42,8 @@ def generate(cell, sizes):
     if primitive == "res_array":
         return res_array(cell, nm(sizes["unit_width"]), nm(sizes["unit_length"]), sizes["resistors"],
                          sizes["units"], sizes["connection"])
+    if primitive == "mim_array":
+        return mim_array(cell, nm(sizes["unit_side"]), sizes["array_side"], sizes["capacitors"])
     raise LayoutError(f"cell {cell}: no generator for primitive {primitive}")
 
 

@@ -99,7 +99,7 @@ class Layout:
 
     # Paint wells and diffusion first and contacts last, since Magic's paint order matters
     ORDER = ["nwell", "ndiff", "pdiff", "psd", "nsd", "poly", "xpolyres", "ndc", "pdc", "psc", "nsc", "pc", "xpc",
-             "li", "mcon", "metal1", "via1", "metal2", "via2", "metal3"]
+             "li", "mcon", "metal1", "via1", "metal2", "via2", "metal3", "mimcap", "mimcc", "via3", "metal4"]
 
     def to_tcl(self, gds_path, lef_path):
         """Render the Magic Tcl script that draws and writes the cell."""

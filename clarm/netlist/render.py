@@ -32,6 +32,13 @@ def context(cell, sizes):
 
         # Name the model by its width, as in sky130_fd_pr__res_xhigh_po_5p73
         values["model_width"] = f"{sizes['unit_width']:.2f}".replace(".", "p")
+    if "unit_side" in sizes:
+        values["w"] = f"{sizes['unit_side']:g}"
+
+        # Share the active units among the capacitors and count the dummy ring
+        side = sizes["array_side"]
+        values["units"] = side * side // sizes["capacitors"]
+        values["dummies"] = 4 * side + 4
     return values
 
 

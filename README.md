@@ -4,7 +4,7 @@ Clarm is a Python library that draws SKY130 analog layout primitives and builds
 signed-off blocks from them. The first block is a 915 MHz zero-IF mixer with a
 common-mode remover Gm stage, then the PTAT bias that feeds it. Today the
 library holds its first primitives: the differential pair, the switching quad,
-the cascoded mirror, the resistor array and the guard ring.
+the cascoded mirror, the resistor array, the MiM array and the guard ring.
 
 Each cell starts from a sizing file in `sizing/`. The netlist generator renders
 the cell's schematic from a Jinja2 template in `templates/`, and the layout
@@ -36,6 +36,7 @@ list `signoff/pending`, which is not signed off.
 | `cascode_mirror`, nfet | a reference and one to three outputs of nfet_01v8, each a mirror device under its cascode | mirror devices interleaved on one island, cascodes in mirrored islands, common centroid for both | DREF D1 .. G GC REF OUT1 .. VSS |
 | `cascode_mirror`, pfet | the same in pfet_01v8, on an n-well | the same | DREF D1 .. G GC REF OUT1 .. VSS VDD |
 | `res_array` | two to four resistors of res_xhigh_po units | one row of interdigitated units, each resistor in series or parallel, a dummy unit at each row end | R1_A R1_B R2_A R2_B ... VSS |
+| `mim_array` | two or four capacitors of cap_mim_m3_1 units | a square array in common centroid, each capacitor paired with its half-turn image, inside a full ring of dummy units | C1_TOP C2_TOP ... BOTTOM VSS |
 | `guard_ring` | none | closed p-tap ring, with an n-tap ring on an n-well inside it when asked | VSS, and VDD on metal 2 for the n-well ring |
 
 The transistor primitives are drawn for 915 MHz. Every gate finger runs from
@@ -133,6 +134,47 @@ the body. The kit's KLayout deck that the sign-off runs has no rule on poly
 resistor contacts and passes it. Magic also writes no licon into such a head,
 yet extracts the head as a contact, so LVS passes it too.
 
+### MiM array
+
+The `mim_array` units are squares of capm, each the bottom plate's metal 3
+under a top plate of metal 4, and they stand in a square array of
+`array_side` units a side. The capacitors share the units equally. Every row
+holds the units of one pair of capacitors, half each, in the mirror-symmetric
+order of the resistor array, swapped from one row to the next. Each
+capacitor's partner is its image under a half turn about the array's centre,
+and the whole drawing, wiring included, turns into itself with the partners
+swapped. So every capacitor has its centroid at the centre, and the two
+capacitors of a pair see the same parasitics. A full ring of dummy units at
+the same pitch closes the array, with both plates on VSS.
+
+| Port | Description |
+| --- | --- |
+| C1_TOP to C4_TOP | top plates, one a capacitor, on metal 4 spines beside the array |
+| BOTTOM | the shared bottom plate, a metal 3 sheet under all active units, taken out on metal 2 |
+| VSS | p-tap ring, and both plates of every dummy unit |
+
+All capacitors share one bottom sheet, so that no bottom-plate wiring has to
+thread between the interleaved units, and the bottom plate's larger parasitic
+to the substrate lies on one net, which you tie to a quiet supply. The first
+capacitor of a pair reaches up from each of its units to a metal 4 lane in
+the row gap above and runs right to its spine, the second reaches down and
+runs left. With four capacitors the first pair takes the outer quarters of
+the rows and the second pair the middle half, so that the spines nest
+without crossing. The dummies share one metal 3 band, which reaches the ring
+through via stacks at its corners. The generator refuses an odd count of
+capacitors, which cannot pair under a half turn, and an array side that is
+not a multiple of 4. Units stop at 10 um, since at 915 MHz the lanes of
+larger units part the two pairs of a four-capacitor array by several percent.
+
+The capacitance in the table is each capacitor's at tt, as `mim_ac` reads it
+on the extracted cell, parasitics of its plate and wiring included.
+
+| Cell | Unit | Array | Capacitors | Capacitance at tt |
+| --- | --- | --- | --- | --- |
+| `mim_array_mixer` | 10 um x 10 um | 4 x 4 | 2 of 8 units | 1.78 pF |
+| `mim_array_min` | 2 um x 2 um | 4 x 4 | 2 of 8 units | 96.4 fF |
+| `mim_array_max` | 10 um x 10 um | 8 x 8 | 4 of 16 units | 3.53 pF |
+
 ## Layout checker
 
 Extraction cannot see a matched group drawn off-centre, a missing dummy or a
@@ -157,7 +199,9 @@ pair is `{pair: [{gate: GA}, {gate: GB}]}`, the common-gate pair
 `{pair: [{source: SA}, {source: SB}]}`, and each switch pair of the quad names
 a gate and a source. A resistor member names its two ends as `plus` and
 `minus`, in either order, as in
-`{pair: [{plus: R1_A, minus: R1_B}, {plus: R2_A, minus: R2_B}]}`. A member
+`{pair: [{plus: R1_A, minus: R1_B}, {plus: R2_A, minus: R2_B}]}`. A MiM
+member names its top plate as `top`, and a bottom plate of its own as
+`bottom`, as in `{pair: [{top: C1_TOP}, {top: C2_TOP}]}`. A member
 names terminals of one device kind, and a group holds members of one kind. A
 declaration file for one GDS holds the same mapping under
 `cells: {CELL: {groups: ...}}`.
@@ -211,7 +255,7 @@ as unknown.
 
 `signoff run signoff/primitives.toml` runs DRC in the kit's KLayout deck and in
 Magic, LVS with sizes, extraction, the LEF check, the planted faults
-`lo_gate_open`, `ring_gap` and `res_contact_spacing` and six benches on the
+`lo_gate_open`, `ring_gap` and `res_contact_spacing` and seven benches on the
 extracted cells at the blocks' operating points.
 
 | Bench | What it runs |
@@ -222,6 +266,7 @@ extracted cells at the blocks' operating points.
 | `benches/twin_ac.sp` | every cell with its devices off, one port net driven at 915 MHz |
 | `benches/mirror_dc.sp` | each mirror with REF and every output at one voltage, G driven by a servo to 10 uA of reference in the bias's pfet mirror and 100 uA in the mixer's nfet sinks, the smallest and largest cells at the same current a square of W/L |
 | `benches/res_dc.sp` | each resistor at its block's current, 1 mA in the mixer loads and 10 uA in the bias resistors, ends held as in the block |
+| `benches/mim_ac.sp` | each capacitor's top plate driven at 915 MHz, BOTTOM on the supply and every other port at AC ground |
 
 | Row | Figure | Limit |
 | --- | --- | --- |
@@ -232,6 +277,7 @@ extracted cells at the blocks' operating points.
 | `twin_capacitance` | capacitance difference of a net and its twin over their mean | at most 3 % |
 | `mirror_ratio` | largest difference of an output's current from its ratio times the reference's | at most 1 % |
 | `resistor_match` | largest difference of a resistor from its array's mean over the mean | at most 0.2 % |
+| `capacitor_match` | largest difference of a capacitor from its array's mean over the mean | at most 0.5 % |
 
 These rows are the project's own. The locked primitives specification holds
 corners only. `gate_ac` also prints `quasi_gate_ohm` for the common-gate pair,
