@@ -55,6 +55,13 @@ SCHEMA = {
         "units": _count(2, 8, step=2),
         "connection": _choice("series", "parallel"),
     },
+    # unit_side is the side of each square capm unit; array_side counts the
+    # active units along each side of the array, inside its ring of dummies
+    "mim_array": {
+        "unit_side": _number(2.0, 10.0),
+        "array_side": _count(4, 8, step=4),
+        "capacitors": _count(2, 4),
+    },
     # Nine pnp_05v5_W3p40L3p40 units in one or two rings of dummies; unit_gap is
     # the space between neighbouring wells, at least nwell.2a
     "pnp_array": {
@@ -175,6 +182,11 @@ def check_cell(cell, entry):
         if (checked["fingers"] // 2 - 1) % 2 + len(odd) > 1:
             raise SizingError(f"cell {cell}: key ratios {checked['ratios']} with {checked['fingers']} fingers"
                               " leaves two devices with an odd count of two-finger units, which no symmetric row holds")
+
+    # Refuse a MiM array whose units split into no common-centroid capacitors
+    if primitive == "mim_array" and checked["capacitors"] % 2:
+        raise SizingError(f"cell {cell}: key capacitors is {checked['capacitors']}, an odd count, which no"
+                          " common-centroid split holds, since each capacitor pairs with its image under a half turn")
 
     # Keep the matched groups that the layout checker proves
     if "groups" in entry:

@@ -17,6 +17,7 @@ from clarm.layout.diff_pair import diff_pair
 from clarm.layout.guard_ring import guard_ring
 from clarm.layout.magic import LayoutError, run_magic
 from clarm.layout.pnp_array import pnp_array
+from clarm.layout.mim_array import mim_array
 from clarm.layout.res_array import res_array
 from clarm.layout.switch_quad import switch_quad
 
@@ -44,6 +45,8 @@ def generate(cell, sizes):
                          sizes["units"], sizes["connection"])
     if primitive == "pnp_array":
         return pnp_array(cell, sizes["dummy_rings"], nm(sizes["unit_gap"]))
+    if primitive == "mim_array":
+        return mim_array(cell, nm(sizes["unit_side"]), sizes["array_side"], sizes["capacitors"])
     raise LayoutError(f"cell {cell}: no generator for primitive {primitive}")
 
 
