@@ -18,31 +18,36 @@ common-gate, ABBA diffusion islands each closed by a dummy gate at both ends,
 separate source nets), ``switch_quad`` (two rows A B B A over B A A B),
 ``cascode_mirror`` (nfet and pfet, mirror devices interleaved on one island,
 cascodes in mirrored islands), ``res_array`` (one row of interdigitated
-res_xhigh_po units, series or parallel, a dummy unit at each end) and
-``guard_ring`` (a p-tap ring, and an n-tap ring on an n-well inside it).
-Each is drawn at the size a block will roughly use and at the generator's
-smallest and largest size. Every gate finger is contacted at both ends
-through bars strapped in metal 1, and each net and its twin cross the same
-wires. ``mim_array`` and ``pnp_array`` are not drawn yet.
+res_xhigh_po units, series or parallel, a dummy unit at each end),
+``mim_array`` (square cap_mim_m3_1 units in common centroid inside a ring of
+dummy units), ``pnp_array`` (nine 3.40 um PNP units, the single one in the
+centre, inside one or two rings of dummy units) and ``guard_ring`` (a p-tap
+ring, and an n-tap ring on an n-well inside it). Each is drawn at the size a
+block will roughly use and at the generator's smallest and largest size.
+Every gate finger is contacted at both ends through bars strapped in metal
+1, and each net and its twin cross the same wires.
 
 ``signoff run signoff/primitives.toml`` runs DRC (the KLayout deck and Magic),
-LVS with sizes, extraction, and six benches on the extracted cells at the
+LVS with sizes, extraction, and eight benches on the extracted cells at the
 blocks' operating points: pair balance at about 1 mA a device, switch-pair
 offset at the LO crossing with a 500 uA tail, gate resistance at 915 MHz,
 twin-net capacitance at 915 MHz, mirror ratio at the bias's and the mixer's
-mirror currents, and resistor match at the loads' and the bias resistors'
-currents. Its planted fault ``lo_gate_open`` leaves one LO gate group of the
-quad unconnected, and LVS must catch it. Its planted fault ``ring_gap``
-leaves one side out of every guard ring, and the layout checker must catch
-it. Its planted fault ``res_contact_spacing`` draws one resistor head too
-short for its contact, and Magic's DRC must catch it.
+mirror currents, resistor match at the loads' and the bias resistors'
+currents, capacitor match at 915 MHz, and the 1:8 PNP arrays' delta-VBE
+ratio at 10 uA. Its planted fault ``lo_gate_open`` leaves one LO gate group
+of the quad unconnected, and LVS must catch it. Its planted fault
+``ring_gap`` leaves one side out of every guard ring, and the layout checker
+must catch it. Its planted fault ``res_contact_spacing`` draws one resistor
+head too short for its contact, and Magic's DRC must catch it.
 
 The layout checker ``clarm.check`` reads each built GDS. It finds gate
-regions and resistor bodies (poly under poly.res), and requires one common
+regions, resistor bodies (poly under poly.res), MiM top plates (capm) and
+PNP emitters (p+ diffusion in an n-well under pnpid), and requires one common
 centroid on the 5 nm grid for the members of each matched group of the
 sizing file, a dummy at both ends of each island or row that holds a member,
-and a closed p-tap ring on VSS around each cell's devices. The tests in
-``tests/test_check.py`` run it on small layouts, each just past one rule.
+a full ring of dummies around each MiM or PNP array, and a closed p-tap ring
+on VSS around each cell's devices. The tests in ``tests/test_check.py`` run
+it on small layouts, each just past one rule.
 
 The test in ``tests/test_generators.py`` builds the guard rings in Magic and
 checks that they extract no device and keep VDD and VSS apart. It stands in
@@ -176,8 +181,11 @@ Findings of the design review
      - The unit test of one 1:8 pair at 10 uA:
        ``test_pnp_3p40_ratio_at_10_ua`` in ``tests/test_kit.py`` at 27 C,
        125 C and -40 C, beside ``test_pnp_0p68_ratio_above_band`` for the
-       0.68 um unit. not built yet: the bias rows ``dvbe_ratio`` and
-       ``dvbe_ratio_mc`` (part 5)
+       0.68 um unit. The ``pnp_array`` primitive draws only 3.40 um units,
+       and its ``pnp_dc`` bench holds the extracted 1:8 arrays at 10 uA to
+       the same band in the row ``pnp_ratio`` of
+       ``signoff/primitives.toml``. not built yet: the bias rows
+       ``dvbe_ratio`` and ``dvbe_ratio_mc`` (part 5)
    * - DR3
      - ABBA fingers in one diffusion row join the sources of A and B, so
        layout merges the separate sources that the input pair and the quasi
