@@ -468,10 +468,9 @@ What this page rests on
 The rows come from reading "Clarm architecture", "Design review of the plan"
 and issue 9. The runs behind the DR3, DR5 and DR14 rows are the unit tests,
 ``make check`` and the ``signoff run signoff/primitives.toml`` of ``.ci/run``
-on a clean clone of the commit that added the cascoded mirror, the resistor
-array and their checker rules. In that run
-the layout checker was clean on all 25 primitive cells, LVS matched all 19
-cells with devices with sizes, the seven rows of ``signoff/primitives.toml``
+on a clean clone of commit 3dd7f59, which holds every primitive. In that run
+the layout checker was clean on all 31 primitive cells, LVS matched all 25
+cells with devices with sizes, the nine rows of ``signoff/primitives.toml``
 were met at all three corners, ``lo_gate_open`` was caught by LVS,
 ``res_contact_spacing`` by DRC and ``ring_gap`` by the layout
 checker. The DR9 figures come from ``python3 -m pytest -q tests/test_kit.py``

@@ -356,13 +356,12 @@ which no row holds. LO_P, LO_N and G each feed two equal devices, so the bench
 gives twice the real part at that net as the resistance of one device.
 
 The figures below come from the `signoff run signoff/primitives.toml` that
-`.ci/run` ran on a clean clone of the commit that added this table, on
-8 cores.
+`.ci/run` ran on a clean clone of commit 3dd7f59, on 8 cores.
 
 | Item | Result |
 | --- | --- |
-| DRC, KLayout deck and Magic | 25 of 25 cells clean |
-| LVS with sizes | 19 of 19 cells with devices match |
+| DRC, KLayout deck and Magic | 31 of 31 cells clean |
+| LVS with sizes | 25 of 25 cells with devices match |
 | `pair_balance` | worst 0.626 %, `diff_pair_cs_max` and `diff_pair_cg_max` at ff_cold_high |
 | `switch_offset` | worst 0.101 mV, `switch_quad_max` at ff_cold_high |
 | `input_gate_resistance` | worst 6.54 ohm at ss_hot_low |
@@ -370,10 +369,12 @@ The figures below come from the `signoff run signoff/primitives.toml` that
 | `twin_capacitance` | worst 2.38 %, LO_P and LO_N of `switch_quad_min` at ss_hot_low |
 | `mirror_ratio` | worst 0.283 %, `cascode_mirror_n_max` at ff_cold_high |
 | `resistor_match` | worst 0.0263 %, `res_array_mixer` at ff_cold_high |
+| `capacitor_match` | worst 0.0957 %, `mim_array_max` at ss_hot_low |
+| `pnp_ratio` | 2.1198 at ff_cold_high to 2.1330 at ss_hot_low, all three arrays |
 | `lo_gate_open` | caught by LVS |
 | `ring_gap` | caught by the layout checker, `FAIL ring_open` |
 | `res_contact_spacing` | caught by DRC, Magic's licon.1c + li.5 |
-| Layout checker, `make check` in the same run | 25 of 25 cells clean |
+| Layout checker, `make check` in the same run | 31 of 31 cells clean |
 | Verdict | `SIGNOFF OPEN`, with the guard rings' LVS as the only open item |
 
 The worst pair balance comes from the metal 3 source buses of the largest
@@ -389,7 +390,10 @@ cascode gates at 0.3 V left the mirror devices in triode there. The
 resistor figure comes from the longer metal 3 runs of the outer resistor's
 units. The resistances at tt are 845.7 and 845.3 ohm in `res_array_mixer`,
 5.468 and 5.466 kohm in `res_array_bias`, 1.793 kohm in `res_array_min` and
-113.04 kohm in `res_array_max`.
+113.04 kohm in `res_array_max`. The capacitances at tt are 1.782 pF in
+`mim_array_mixer`, 96.39 fF in `mim_array_min`, and 3.527 and 3.533 pF for
+the two pairs of `mim_array_max`, whose outer and inner pairs reach their
+spines through lanes of different length.
 
 ### Open item
 
