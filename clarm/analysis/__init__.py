@@ -1,0 +1,1 @@
+"""Hand analysis: the reference paper's equations and the budgets built on them."""

@@ -403,6 +403,35 @@ reason. In their place the test `test_guard_ring_extracts_ports_only` extracts
 each ring with Magic and requires no device and the template's ports, with VDD
 and VSS apart.
 
+## Hand analysis
+
+`clarm.analysis.equations` holds the reference paper's equations and the
+square-law relations that the budgets use, as plain functions in SI units.
+Each function checks its input and raises ValueError with a one-line reason
+for a value that the relation cannot take. You run its tests with
+`python3 -m pytest -q tests/test_equations.py`.
+
+| Function | Relation |
+| --- | --- |
+| `common_mode_ratio` | eq. 1, 3 sigma_Vth / (2 Vov) |
+| `leakage_gain`, `lo_slope` | eq. 2, L = 2 Vos / (S T_LO), with S = 2 pi f A of a sine LO |
+| `im2_output` | eq. 3, the IM2 output current |
+| `degenerated_gm`, `input_resistance` | eq. 6 and eq. 8 |
+| `intermediate_noise`, `noise_penalty_db` | eq. 10 to 12, the noise of the intermediate devices |
+| `square_law_current`, `square_law_gm`, `square_term_attenuation` | I = k/2 Vov^2, gm = k Vov, the (1 + gm Rs)^3 cut of a degenerated square term |
+| `iip3_degenerated_pair` | intercept of a degenerated square-law pair, with a tail or without |
+| `cm_im2_current`, `cm_im2_ratio`, `cancellation_current` | the Gm stage's common-mode IM2 current from the square terms of its two paths |
+| `conversion_gain_db`, `iip2_dbm` | 2/pi Gm RL of a Gilbert cell, and IIP2 from an IM2 current |
+| `available_power_dbm`, `emf_amplitude` | P = Vs^2 / (8 x 50 ohm) |
+
+The noise penalty follows the paper's count by default, one term of eq. 12
+for each side, which gives 1.76 dB when g1 = g3 = gq. Eq. 10 and 11 give
+each of the four intermediate devices that same term, and counting all four
+(`devices=4`) gives 3.01 dB there. The common-mode IM2 ratio compares by
+default with a pair of the input devices alone, as eq. 6 and 7 do. A budget
+that sizes its plain Gilbert pair for equal gain passes that pair's
+square-law coefficient as `reference`.
+
 ## Layout
 
 | Path | Contents |
@@ -410,6 +439,7 @@ and VSS apart.
 | `clarm/layout/` | Magic Tcl writer, rule values, one module per primitive |
 | `clarm/netlist/` | template rendering |
 | `clarm/check/` | layout checker of matched groups and guard rings |
+| `clarm/analysis/` | the paper's equations and the square-law relations of the budgets |
 | `clarm/sizing.py` | sizing file reader and its checks |
 | `templates/` | SPICE templates of the primitives |
 | `benches/` | ngspice decks that `signoff` runs |
