@@ -1,0 +1,71 @@
+"""Smooth device curves from the device table.
+
+The table holds ID/W and gm/ID every 50 mV of VGS. A budget needs the
+current and its first three derivatives between those points, so each
+curve interpolates the logarithm of ID/W with cubic Hermite pieces whose
+slopes are the table's gm/ID. The current is then smooth to its second
+derivative, which the Gm stage's square and cube terms need.
+"""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from clarm.analysis.devices import DeviceError, key_of, label
+
+
+@dataclass
+class Curve:
+    """ID per um of width against VGS (VSG for a pfet) of one device at one corner."""
+
+    name: str
+    vgs: np.ndarray
+    log_id_w: np.ndarray
+    slope: np.ndarray
+
+    @classmethod
+    def of(cls, table, device, section, temperature, length):
+        key = key_of(device, section, temperature, length)
+        if key not in table.curves:
+            raise DeviceError(f"{table.path}: no rows for {label(device, section, temperature, length)}")
+        rows = table.curves[key]
+        return cls(label(device, section, temperature, length), rows[:, 0], np.log(rows[:, 1]), rows[:, 2])
+
+    def id_w(self, vgs):
+        """Current per um of width at one VGS, in A/um."""
+        if not self.vgs[0] <= vgs <= self.vgs[-1]:
+            raise DeviceError(f"VGS {vgs:.4f} V is outside the table of {self.name}")
+        index = min(int(np.searchsorted(self.vgs, vgs, side="right")) - 1, len(self.vgs) - 2)
+        step = self.vgs[index + 1] - self.vgs[index]
+        t = (vgs - self.vgs[index]) / step
+
+        # Blend the two ends with cubic Hermite weights
+        h00 = 2 * t ** 3 - 3 * t ** 2 + 1
+        h10 = t ** 3 - 2 * t ** 2 + t
+        h01 = -2 * t ** 3 + 3 * t ** 2
+        h11 = t ** 3 - t ** 2
+        value = (h00 * self.log_id_w[index] + h10 * step * self.slope[index]
+                 + h01 * self.log_id_w[index + 1] + h11 * step * self.slope[index + 1])
+        return math.exp(value)
+
+    def vgs_at(self, id_w):
+        """VGS that gives a current per um of width, by bisection."""
+        low, high = float(self.vgs[0]), float(self.vgs[-1])
+        if not self.id_w(low) <= id_w <= self.id_w(high):
+            raise DeviceError(f"ID/W {id_w:.4g} A/um is outside the table of {self.name}")
+        for _step in range(80):
+            middle = (low + high) / 2
+            if self.id_w(middle) < id_w:
+                low = middle
+            else:
+                high = middle
+        return (low + high) / 2
+
+    def gm_w(self, vgs, delta=1e-3):
+        """Transconductance per um of width, by a central difference."""
+        return (self.id_w(vgs + delta) - self.id_w(vgs - delta)) / (2 * delta)
+
+    def gm_id(self, vgs):
+        """gm/ID read back from the smooth curve, for checks against the table."""
+        return self.gm_w(vgs) / self.id_w(vgs)
