@@ -11,7 +11,7 @@ define stage
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all netlists layouts check signoff test unit clean
+.PHONY: all netlists layouts check signoff test unit devices clean
 
 all: check signoff
 
@@ -31,6 +31,10 @@ signoff: netlists layouts
 	  signoff run $$config || exit 1; \
 	  echo "stage signoff $$config: $$(( $$(date +%s) - start )) s"; \
 	done
+
+# Regenerate the committed device table; slow, so make test leaves it out
+devices:
+	$(call stage,devices,$(PYTHON) -m clarm.analysis.devices generate clarm/analysis/data/devices.csv --workers $(JOBS) --runs build/devices)
 
 unit:
 	$(call stage,unit tests,$(PYTHON) -m pytest -v -s tests)

@@ -1,0 +1,1 @@
+"""Hand analysis: paper equations, device data, budgets and sizing writers."""

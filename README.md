@@ -21,6 +21,7 @@ the sign-off command `signoff`, which this project needs and does not ship.
 | --- | --- |
 | `make` | builds every netlist and layout from source and runs the sign-off |
 | `make test` | runs the unit tests, then everything `make` does |
+| `make devices` | regenerates the device table `clarm/analysis/data/devices.csv`, which `make test` only reads |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last
 line of `SIGNOFF OPEN` means that everything that failed is on the pending
@@ -218,6 +219,41 @@ well's 5.38 um plus the gap. You declare the ratio group as
 | `pnp_array_min` | 1 | 1.27 um | 6.65 um | 34.20 um square |
 | `pnp_array_max` | 2 | 4.0 um | 9.38 um | 63.88 um square |
 
+## Device data
+
+The hand analysis sizes devices from a table of ngspice DC sweeps of the
+kit's models, which `make devices` writes and the repository holds. Each
+sweep runs one device of W = 5 um and nf = 1 at VDS = 0.9 V, with VGS from
+0.20 V to 1.50 V in 50 mV steps. The pfet rows hold VSG and VSD.
+
+| Axis | Values |
+| --- | --- |
+| Device | nfet_01v8, nfet_01v8_lvt, pfet_01v8 |
+| Section | tt, ss, ff |
+| Temperature | -40, 27, 125 C |
+| Length | 0.15, 0.5, 1.0 um |
+
+| Column | Contents |
+| --- | --- |
+| `device`, `section`, `temperature_c`, `length_um`, `vds_v` | the combination and its drain voltage |
+| `vgs_v` | gate voltage of the point |
+| `id_w_a_per_um` | drain current over width, in A/um |
+| `gm_id_per_v`, `gds_id_per_v` | gm/ID and gds/ID, in 1/V |
+
+gm and gds are differences of the terminal current over 1 mV, so they
+include the diffusion resistances of the kit's subcircuit. You read the
+table with `DeviceTable.load`, and `at(device, section, temperature, length,
+gm_id=...)` or `vgs=...` interpolates along one sweep. A gm/ID outside the
+sweep's range, or a combination that the table lacks, fails.
+
+```
+python3 -m clarm.analysis.devices generate OUT.csv --workers N
+```
+
+The generator runs the 27 combinations of device, section and temperature as
+one ngspice run each, on N workers. A failed or timed-out run, or a missing
+or garbled value, stops it and writes no table.
+
 ## Layout checker
 
 Extraction cannot see a matched group drawn off-centre, a missing dummy or a
@@ -409,6 +445,7 @@ and VSS apart.
 | --- | --- |
 | `clarm/layout/` | Magic Tcl writer, rule values, one module per primitive |
 | `clarm/netlist/` | template rendering |
+| `clarm/analysis/` | device table, its generator and lookup |
 | `clarm/check/` | layout checker of matched groups and guard rings |
 | `clarm/sizing.py` | sizing file reader and its checks |
 | `templates/` | SPICE templates of the primitives |
