@@ -1,1 +1,1 @@
-"""Hand analysis: the reference paper's equations and the budgets built on them."""
+"""Hand analysis: paper equations, device data, budgets and sizing writers."""
