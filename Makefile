@@ -11,7 +11,7 @@ define stage
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all netlists layouts check signoff test unit devices clean
+.PHONY: all netlists layouts check signoff test unit devices sizing clean
 
 all: check signoff
 
@@ -35,6 +35,9 @@ signoff: netlists layouts
 # Regenerate the committed device table; slow, so make test leaves it out
 devices:
 	$(call stage,devices,$(PYTHON) -m clarm.analysis.devices generate clarm/analysis/data/devices.csv --workers $(JOBS) --runs build/devices)
+
+sizing:
+	$(call stage,sizing,$(PYTHON) -m clarm.analysis)
 
 unit:
 	$(call stage,unit tests,$(PYTHON) -m pytest -v -s tests)

@@ -144,9 +144,13 @@ its own band below. This is why the bias uses only the 3.40 um unit.
      - 2.4370
      - 2.4350 to 2.4390
 
-The bias, the mixer, the hand analysis, the measurement
-scripts, the benches of the bias and the mixer, the crossings study and the
-pending consistency check don't exist yet.
+The hand analysis ``python3 -m clarm.analysis`` sizes the mixer's Gm stage
+on a table of ngspice DC sweeps, prints its budgets into
+``doc/design_notes/mixer.md`` and ``doc/design_notes/bias.md``, and writes
+``sizing/mixer.yaml`` and ``sizing/bias.yaml``. Its model is first order,
+and simulation of the blocks must confirm every figure. The bias, the mixer,
+the measurement scripts, the benches of the bias and the mixer, the
+crossings study and the pending consistency check don't exist yet.
 
 Findings of the design review
 -----------------------------
@@ -169,9 +173,10 @@ Findings of the design review
        no PMOS diode over an emitter. The amplifier inputs work from 0.54 V
        to 0.85 V, and the headroom budget is taken at 1.62 V and -40 C on
        the slow corner.
-     - not built yet: the headroom budget of the hand analysis (part 4), the
-       bias ``dc`` bench with ``line_reg_pct`` at every corner (part 5), and
-       the crossings study at slow, -40 C and 1.62 V (part 9)
+     - The headroom budgets of ``python3 -m clarm.analysis`` at 1.62 V,
+       -40 C and ss, in the mixer's and the bias's design notes. not built
+       yet: the bias ``dc`` bench with ``line_reg_pct`` at every corner
+       (part 5), and the crossings study at slow, -40 C and 1.62 V (part 9)
    * - DR2
      - A 1:8 pair of 0.68 um PNP units gives a delta-VBE ratio outside its
        band at every usable current.
@@ -277,8 +282,10 @@ Findings of the design review
      - Budget IIP2 for the clean and the halved design. Keep an uncaught
        fault in the configuration and list its item, and never weaken the
        design.
-     - not built yet: the IIP2 budget of the hand analysis (part 4) and the
-       ``quasi_pair_half`` fault (parts 6 and 7)
+     - The IIP2 budget of ``python3 -m clarm.analysis``, worst of 40
+       samples for the clean design and for half the quasi width, in the
+       mixer's design notes. not built yet: the ``quasi_pair_half`` fault
+       (parts 6 and 7)
    * - DR8
      - Counting second- and third-order bins as the numerical floor lifts it
        close to a real IM2 tone, so IIP2 reads 3 to 4 dB low.
@@ -310,8 +317,9 @@ Findings of the design review
      - Budget the gain over the 3 x 3 grid of supply and temperature at each
        corner before choosing the bias law. Use heavy degeneration or a
        constant-gm law, so that gain follows a resistor ratio.
-     - not built yet: the spread budget of the hand analysis (part 4) and
-       the ``gain_spread`` row (parts 6 and 7)
+     - The gain grid and spread budget of ``python3 -m clarm.analysis`` at
+       tt, ss and ff under the PTAT law, in the mixer's design notes. not
+       built yet: the ``gain_spread`` row (parts 6 and 7)
    * - DR11
      - A bias that settles before the supply reaches 90% gives a negative
        settle time, which fails a row with a lone maximum.
@@ -458,8 +466,10 @@ part must follow when it is built.
      - The supply-current budget is taken at low resistance, 125 C and
        1.98 V with the card's temperature coefficient. The resistor study
        adds that point, and high resistance at -40 C and 1.62 V.
-     - not built yet: the current budget of the hand analysis (part 4) and
-       the resistor temperature coefficient study (part 9)
+     - The current budget of ``python3 -m clarm.analysis`` at low
+       resistance and 125 C by the card, which it misses
+       (``clarm:miss:budget.highest_current``). not built yet: the resistor
+       temperature coefficient study (part 9)
      - not built yet
 
 What this page rests on

@@ -178,7 +178,11 @@ def iip2_samples(table, design, corner, quasi_scale=1.0, samples=SAMPLES, seed=S
 
 
 def headroom(table, design, supply=1.62, temperature=-40.0, section="ss"):
-    """Voltage left in each branch of the mixer at a corner, in V, with saturation as 2 / (gm/ID)."""
+    """Voltage left in each branch of the mixer at a corner, in V, with saturation as 2 / (gm/ID).
+
+    The RF inputs are AC-coupled on chip, so the follower's gate has a DC
+    bias of its own and needs only to stay above VSS.
+    """
     resistor_corner = SECTIONS[section]
     factor = current_factor(design.law, resistor_corner, temperature)
     currents = design.currents.scaled(factor)
@@ -202,8 +206,8 @@ def headroom(table, design, supply=1.62, temperature=-40.0, section="ss"):
             supply - (currents.tail * r_load + switch_sat + tail_node),
         "cascoded pfet source, quasi device, input device, degeneration":
             supply - (2 * source_sat + quasi_vsg + tail_node),
-        "cascoded pfet source, follower from its gate at the input bias":
-            supply - (2 * source_sat + follower_vsg + input_vgs + currents.input * sizes.degeneration),
+        "cascoded pfet source, follower, its own gate bias above VSS":
+            supply - (2 * source_sat + follower_vsg),
         "switch gate bias above the tail": supply - (tail_node + switch_vgs),
     }
 
@@ -212,7 +216,7 @@ def headroom(table, design, supply=1.62, temperature=-40.0, section="ss"):
 QUASI_LEAST_VSG = 0.55
 
 
-def solve_quasi(table, design, step=5e-6):
+def solve_quasi(table, design, step=1e-6):
     """Quasi current and width that cancel the linear common-mode term and least leave the square term.
 
     For each quasi current on a grid of step the width that cancels the
@@ -234,22 +238,30 @@ def solve_quasi(table, design, step=5e-6):
         common = [side.input_current(side.input_bias + v) - side.quasi_current(v) for v in (-delta, delta)]
         return (common[1] - common[0]) / (2 * delta)
 
-    best = None
-    current = 0.2 * design.currents.input
-    while current <= 3 * design.currents.input:
+    def square_at(current):
         low = current / quasi.id_w(float(quasi.vgs[-1]) - 0.05)
         high = current / quasi.id_w(QUASI_LEAST_VSG)
         try:
-            width = bisect(lambda w: linear_residue(current, w), low, high, count=60)
+            width = bisect(lambda w: linear_residue(current, w), low, high, count=50)
         except NoRoot:
-            current += step
-            continue
+            return None
         currents, sizes = with_quasi(current, width)
         side = Side(nfet, quasi, follower, sizes, currents)
-        square = abs(response(side, side).square)
-        if best is None or square < best[0]:
-            best = (square, currents, sizes)
-        current += step
+        return abs(response(side, side).square), currents, sizes
+
+    # Scan coarsely, then finely around the best coarse point
+    best = None
+    for grid in (20 * step, step):
+        if best is None:
+            start, stop = 0.2 * design.currents.input, 3 * design.currents.input
+        else:
+            start, stop = best[1].quasi - 20 * step, best[1].quasi + 20 * step
+        current = start
+        while current <= stop:
+            found = square_at(current)
+            if found is not None and (best is None or found[0] < best[0]):
+                best = found
+            current += grid
     if best is None:
         raise NoRoot("no quasi current cancels the linear common-mode term")
     return best[1], best[2]

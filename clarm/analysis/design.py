@@ -15,36 +15,37 @@ DEGENERATION = 100.0
 
 # Follower: pfet at gm/ID 12, near the top of the short pfet's moderate inversion, so that its gm is large
 QUASI_DEVICE = "pfet_01v8"
-FOLLOWER_CURRENT = 600e-6
+FOLLOWER_CURRENT = 520e-6
 FOLLOWER_GM_ID = 12.0
 FOLLOWER_LENGTH = 0.15
 QUASI_LENGTH = 0.15
 
-# Quad: 300 uA a tail through 80 um switches and the 845 ohm loads of res_array_mixer
-TAIL_CURRENT = 300e-6
+# Quad: 260 uA a tail through 80 um switches and the 845 ohm loads of res_array_mixer
+TAIL_CURRENT = 260e-6
 SWITCH_WIDTH = 80.0
 SWITCH_LENGTH = 0.15
 LOAD_OHM = 845.5
 LOAD_UNIT = (5.73, 9.5)
 LOAD_UNITS = 4
 
-# Bias: PTAT core at 10 uA a branch, replicas 1:16 of the devices they bias
+# Bias: PTAT core at 10 uA a branch, replicas 1:16 of the devices they bias, mirror references 1:8
 LAW = "ptat"
 BIAS_CURRENT = 10e-6
 REPLICA_RATIO = 16
+MIRROR_RATIO = 8
 
 
 def bias_block_ratio(currents):
     """The bias block's supply current over its branch current.
 
     Two core branches and an amplifier of two branches, then the replicas
-    of the input device, the quasi device and a switch, and the references
-    of the sink and source mirrors, each 1:16 of what it biases and shared
-    by both sides.
+    of the input device, the quasi device and a switch at 1:16, and the
+    references of the sink and source mirrors at 1:8, each shared by both
+    sides.
     """
-    replicas = (currents.input + currents.quasi + currents.tail / 2 + currents.sink
-                + currents.quasi + currents.follower) / REPLICA_RATIO
-    return 4 + replicas / BIAS_CURRENT
+    replicas = (currents.input + currents.quasi + currents.tail / 2) / REPLICA_RATIO
+    references = (currents.sink + currents.quasi + currents.follower) / MIRROR_RATIO
+    return 4 + (replicas + references) / BIAS_CURRENT
 
 
 def size_mixer(table):

@@ -170,7 +170,7 @@ class Response:
 
 
 FIT_SPAN = 0.04
-FIT_POINTS = 41
+FIT_POINTS = 21
 
 
 def fit(function, degree):

@@ -1,0 +1,175 @@
+"""Sizing files and design notes written by the hand analysis."""
+
+import math
+
+import yaml
+
+from clarm.analysis import budgets, design
+
+HEADER = "# Written by python3 -m clarm.analysis from clarm/analysis/data/devices.csv; do not edit.\n"
+NOTE_HEADER = "<!-- Written by python3 -m clarm.analysis; do not edit. -->\n"
+
+
+def micrometres(value):
+    """A size rounded to the 10 nm that keeps every centroid on the 5 nm grid."""
+    return round(round(value * 100) / 100, 2)
+
+
+def pfet_fingers(width, finger=5.0):
+    count = max(1, math.ceil(width / finger - 1e-9))
+    return {"finger_width": micrometres(width / count), "fingers": count}
+
+
+def mixer_sizing(mixer):
+    """The mixer's sizing file as a mapping."""
+    sizes, currents = mixer.sizes, mixer.currents
+    input_finger, input_count = design.fingers(sizes.input_width)
+    switch_finger, switch_count = design.fingers(mixer.switch_width, islands=4)
+    quad = {"pair_1": [{"gate": "LO_P", "source": "TAIL_P"}, {"gate": "LO_N", "source": "TAIL_P"}],
+            "pair_2": [{"gate": "LO_N", "source": "TAIL_N"}, {"gate": "LO_P", "source": "TAIL_N"}],
+            "switches": [{"gate": "LO_P", "source": "TAIL_P"}, {"gate": "LO_N", "source": "TAIL_P"},
+                         {"gate": "LO_N", "source": "TAIL_N"}, {"gate": "LO_P", "source": "TAIL_N"}]}
+    mirror_groups = {"mirror": [{"gate": "G", "drain": "DREF"}, {"gate": "G", "drain": "D1"},
+                                {"gate": "G", "drain": "D2"}],
+                     "cascode": [{"gate": "GC", "source": "DREF"}, {"gate": "GC", "source": "D1"},
+                                 {"gate": "GC", "source": "D2"}]}
+    cells = {
+        "mixer_input_pair": {"primitive": "diff_pair", "common": "source", "finger_width": input_finger,
+                             "length": sizes.input_length, "fingers": input_count,
+                             "groups": {"pair": [{"gate": "GA"}, {"gate": "GB"}]}},
+        "mixer_switches": {"primitive": "switch_quad", "finger_width": switch_finger,
+                           "length": mixer.switch_length, "fingers": switch_count, "groups": quad},
+        "mixer_loads": {"primitive": "res_array", "unit_width": design.LOAD_UNIT[0],
+                        "unit_length": design.LOAD_UNIT[1], "resistors": 2, "units": design.LOAD_UNITS,
+                        "connection": "parallel",
+                        "groups": {"pair": [{"plus": "R1_A", "minus": "R1_B"}, {"plus": "R2_A", "minus": "R2_B"}]}},
+        "mixer_baseband": {"primitive": "mim_array", "unit_side": 10.0, "array_side": 4, "capacitors": 2,
+                           "groups": {"pair": [{"top": "C1_TOP"}, {"top": "C2_TOP"}]}},
+        "mixer_sinks": {"primitive": "cascode_mirror", "polarity": "n", "finger_width": 2.0, "length": 0.5,
+                        "fingers": 2, "ratios": [design.MIRROR_RATIO, design.MIRROR_RATIO], "groups": mirror_groups},
+        "mixer_sources": {"primitive": "cascode_mirror", "polarity": "p", "finger_width": 5.0, "length": 0.5,
+                          "fingers": 2, "ratios": [design.MIRROR_RATIO, design.MIRROR_RATIO],
+                          "groups": mirror_groups},
+    }
+    devices = {
+        "quasi_pair": {"model": "sky130_fd_pr__pfet_01v8", "length": sizes.quasi_length, "per_side": 1,
+                       **pfet_fingers(sizes.quasi_width),
+                       "groups": {"pair": [{"source": "SQ_P"}, {"source": "SQ_N"}]}},
+        "followers": {"model": "sky130_fd_pr__pfet_01v8", "length": sizes.follower_length, "per_side": 1,
+                      **pfet_fingers(sizes.follower_width),
+                      "groups": {"pair": [{"gate": "RFB_P"}, {"gate": "RFB_N"}]}},
+    }
+    return {
+        "kit": "sky130A",
+        "block": "mixer",
+        "law": mixer.law,
+        "cells": cells,
+        "devices": devices,
+        "resistors_ohm": {"degeneration": sizes.degeneration, "load": mixer.load_ohm},
+        "currents_ua": {"input": round(1e6 * currents.input, 1), "quasi": round(1e6 * currents.quasi, 1),
+                        "follower": round(1e6 * currents.follower, 1), "sink": round(1e6 * currents.sink, 1),
+                        "tail": round(1e6 * currents.tail, 1), "bias_branch": round(1e6 * mixer.bias_current, 1)},
+        "widths_um": {"input": micrometres(sizes.input_width), "quasi": micrometres(sizes.quasi_width),
+                      "follower": micrometres(sizes.follower_width), "switch": mixer.switch_width},
+    }
+
+
+def bias_sizing(mixer, bias_figures):
+    """The bias block's sizing file as a mapping."""
+    return {
+        "kit": "sky130A",
+        "block": "bias",
+        "law": mixer.law,
+        "cells": {
+            "bias_pnp": {"primitive": "pnp_array", "dummy_rings": 1, "unit_gap": 1.5,
+                         "groups": {"ratio": [{"emitter": "E1"}, {"emitter": "E8"}]}},
+            "bias_resistor": {"primitive": "res_array", "unit_width": 5.73, "unit_length": 7.65, "resistors": 2,
+                              "units": 2, "connection": "series",
+                              "groups": {"pair": [{"plus": "R1_A", "minus": "R1_B"},
+                                                  {"plus": "R2_A", "minus": "R2_B"}]}},
+            "bias_sources": {"primitive": "cascode_mirror", "polarity": "p", "finger_width": 2.0, "length": 1.0,
+                             "fingers": 4, "ratios": [1, 2],
+                             "groups": {"mirror": [{"gate": "G", "drain": "DREF"}, {"gate": "G", "drain": "D1"},
+                                                   {"gate": "G", "drain": "D2"}],
+                                        "cascode": [{"gate": "GC", "source": "DREF"}, {"gate": "GC", "source": "D1"},
+                                                    {"gate": "GC", "source": "D2"}]}},
+        },
+        "resistors_ohm": {"ptat": round(bias_figures["resistor"], 1)},
+        "currents_ua": {"branch": round(1e6 * design.BIAS_CURRENT, 1)},
+    }
+
+
+def table_lines(found):
+    return ["| Budget | Figure | Row | Margin | Verdict |", "| --- | --- | --- | --- | --- |"] + [b.row() for b in found]
+
+
+def mixer_note(mixer, figures, found):
+    sizes, currents = mixer.sizes, mixer.currents
+    lines = [NOTE_HEADER, "# Mixer design notes", "",
+             "You read here the hand analysis of the mixer. `python3 -m clarm.analysis` sizes the Gm stage at tt",
+             "and 27 C on the device table, follows the PTAT law to every corner, and writes this page. The",
+             "model solves each device on its table curve with ideal current sources, ideal replica bias and",
+             "square-wave switching; it leaves out output resistance, body effect, capacitance and the",
+             "switches' own distortion, so simulation must confirm every figure.", "",
+             "## Design at tt and 27 C", "",
+             "| Device | Width | Length | Current |", "| --- | --- | --- | --- |",
+             f"| input nfet_01v8 | {sizes.input_width:.2f} um | {sizes.input_length} um | {1e6 * currents.input:.0f} uA |",
+             f"| quasi pfet_01v8 | {sizes.quasi_width:.2f} um | {sizes.quasi_length} um | {1e6 * currents.quasi:.0f} uA |",
+             f"| follower pfet_01v8 | {sizes.follower_width:.2f} um | {sizes.follower_length} um | {1e6 * currents.follower:.0f} uA |",
+             f"| sink | | | {1e6 * currents.sink:.0f} uA |",
+             f"| quad tail | {mixer.switch_width:.0f} um switches | {mixer.switch_length} um | {1e6 * currents.tail:.0f} uA |",
+             "", f"Degeneration {sizes.degeneration:.0f} ohm, loads {mixer.load_ohm:.1f} ohm. The quasi current and width",
+             "cancel the linear common-mode term and leave the least square term that the table allows.", "",
+             "## Budgets", ""] + table_lines(found)
+    lines += ["", "## Gain grid, sign-off", "",
+              "The law sets the currents, so the model's gain is the same at 1.62, 1.80 and 1.98 V.", "",
+              "| Section | Temperature | Gain | IIP3 | Square term over a plain Gilbert's | Supply current |",
+              "| --- | --- | --- | --- | --- | --- |"]
+    for section, points in figures["grid"].items():
+        for point in points:
+            lines.append(f"| {section} | {point.temperature:g} C | {point.gain_db:.2f} dB | {point.iip3_dbm:.2f} dBm "
+                         f"| {point.square_ratio:.3f} | {point.current_ma:.3f} mA |")
+    lines += ["", "## Supply current at the corners", "", "| Corner | Sign-off | By the card |", "| --- | --- | --- |"]
+    for corner in budgets.CORNERS:
+        lines.append(f"| {corner} | {figures['currents'][(corner, False)]:.3f} mA | {figures['currents'][(corner, True)]:.3f} mA |")
+    lines += ["", f"At low resistance and 125 C, where the PTAT current is highest, the card gives {figures['highest_current']:.3f} mA."]
+    lines += ["", f"## IIP2, worst of {budgets.SAMPLES} mismatch samples (seed {budgets.SEED})", "",
+              "The leakage model of eq. 2 and 3 takes the switch offsets, the load mismatch and each tail's",
+              "square term. It leaves out the switches' own second-order products, which the architecture puts",
+              "near 59 dBm, so these figures are upper bounds. Half the quasi width stays far above 35 dBm, so",
+              "the `quasi_pair_half` fault is not expected to break the row (design review DR7).", "",
+              "| Corner | Clean design | Half the quasi width |", "| --- | --- | --- |"]
+    for corner in budgets.CORNERS:
+        lines.append(f"| {corner} | {figures['iip2'][(corner, 1.0)]:.1f} dBm | {figures['iip2'][(corner, 0.5)]:.1f} dBm |")
+    lines += ["", "## Core time", "",
+              f"The mixer's netlist holds about {figures['devices']} instances, fingers and dummies counted. At the",
+              "26.5 s of one core that a 74-device schematic cell took (design review DR6), one two-tone run needs",
+              f"about {figures['devices'] * 26.5 / 74:.0f} s before extraction adds its parasitics.", ""]
+    return "\n".join(lines)
+
+
+def bias_note(mixer, bias_figures, bias_found):
+    lines = [NOTE_HEADER, "# Bias design notes", "",
+             "You read here the hand analysis of the bias block, which `python3 -m clarm.analysis` writes. The",
+             f"PTAT core runs {1e6 * design.BIAS_CURRENT:.0f} uA a branch at 27 C through a res_xhigh_po resistor of",
+             f"{bias_figures['resistor']:.0f} ohm, delta-VBE of a 1:8 pair of 3.40 um PNP units over the current. The law",
+             "is PTAT because the mixer's gain then follows the loads and the degeneration, which the bias",
+             "current sets together, and the spread stays inside the row; a constant current loses gain at",
+             "the hot corner, and a constant-gm loop draws more by the card (design review DR15).", "",
+             "## Budgets", ""] + table_lines(bias_found)
+    lines += ["", f"The pfet sources of 8 um and 1.0 um need {bias_figures['source_vsg']:.3f} V of VSG and",
+              f"{bias_figures['source_saturation']:.3f} V to stay saturated at ss and -40 C. VEB is the kit test's at tt",
+              "and 10 uA, 0.851 V at -40 C, so the amplifier's input pair must work from 0.566 V (125 C) to",
+              "0.851 V.", ""]
+    return "\n".join(lines)
+
+
+def write_all(out, mixer, figures, found, bias_figures, bias_found):
+    """Write both sizing files and both design notes under out."""
+    (out / "sizing").mkdir(parents=True, exist_ok=True)
+    (out / "doc" / "design_notes").mkdir(parents=True, exist_ok=True)
+    (out / "sizing" / "mixer.yaml").write_text(HEADER + yaml.safe_dump(mixer_sizing(mixer), sort_keys=False))
+    (out / "sizing" / "bias.yaml").write_text(HEADER + yaml.safe_dump(bias_sizing(mixer, bias_figures),
+                                                                      sort_keys=False))
+    (out / "doc" / "design_notes" / "mixer.md").write_text(mixer_note(mixer, figures, found))
+    (out / "doc" / "design_notes" / "bias.md").write_text(bias_note(mixer, bias_figures, bias_found))

@@ -468,6 +468,30 @@ default with a pair of the input devices alone, as eq. 6 and 7 do. A budget
 that sizes its plain Gilbert pair for equal gain passes that pair's
 square-law coefficient as `reference`.
 
+### Budgets and sizing files
+
+`make sizing` runs `python3 -m clarm.analysis`. It sizes the mixer's Gm
+stage at tt and 27 C on the device table, follows the PTAT bias law to the
+specification's corners, prints every budget with its margin, and writes
+`sizing/mixer.yaml`, `sizing/bias.yaml`, `doc/design_notes/mixer.md` and
+`doc/design_notes/bias.md`. Each written file names its generator in its
+first line, and `test_analysis_rewrites_the_committed_files` holds the
+committed files equal to what the analysis writes. A sizing file's `cells`
+are primitive instances that `clarm.sizing` checks, and its `devices` are
+the pfet quasi pair and followers, whose primitive form comes with the
+mixer. The design notes give the model's limits and every figure.
+
+| Budget | Where you read it |
+| --- | --- |
+| headroom at 1.62 V, -40 C, ss | both design notes |
+| gain over the 3 x 3 grid at tt, ss and ff, and its spread | mixer notes |
+| supply current at ss_hot_low in sign-off and by the card, and at low resistance and 125 C by the card | mixer notes, bias notes for the bias block |
+| IIP3 at each corner, IIP2 worst of 40 samples clean and at half the quasi width | mixer notes |
+| core time of one two-tone run | mixer notes |
+
+A budget that misses its row stays in the notes as MISSED and has a
+`clarm:miss:budget.*` row in `signoff/pending`.
+
 ## Layout
 
 | Path | Contents |

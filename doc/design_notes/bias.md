@@ -1,0 +1,23 @@
+<!-- Written by python3 -m clarm.analysis; do not edit. -->
+
+# Bias design notes
+
+You read here the hand analysis of the bias block, which `python3 -m clarm.analysis` writes. The
+PTAT core runs 10 uA a branch at 27 C through a res_xhigh_po resistor of
+5378 ohm, delta-VBE of a 1:8 pair of 3.40 um PNP units over the current. The law
+is PTAT because the mixer's gain then follows the loads and the degeneration, which the bias
+current sets together, and the spread stays inside the row; a constant current loses gain at
+the hot corner, and a constant-gm loop draws more by the card (design review DR15).
+
+## Budgets
+
+| Budget | Figure | Row | Margin | Verdict |
+| --- | --- | --- | --- | --- |
+| headroom, emitter under two pfet sources, 1.62 V, -40 C, ss | 0.464 V | at least 0 V | +0.464 | met |
+| bias supply current, ss_hot_low, sign-off | 285.487 uA | at most 500 uA | +214.513 | met |
+| bias supply current, ss_hot_low, by the card | 371.346 uA | at most 500 uA | +128.654 | met |
+
+The pfet sources of 8 um and 1.0 um need 1.250 V of VSG and
+0.152 V to stay saturated at ss and -40 C. VEB is the kit test's at tt
+and 10 uA, 0.851 V at -40 C, so the amplifier's input pair must work from 0.566 V (125 C) to
+0.851 V.
