@@ -28,6 +28,11 @@ LOAD_OHM = 845.5
 LOAD_UNIT = (5.73, 9.5)
 LOAD_UNITS = 4
 
+# Couple the RF and LO gates through 2 pF and bias each through 20 kohm of res_xhigh_po. The
+# capacitor is 87 ohm at 915 MHz, and the corner of the pair lies at 4 MHz, far below the RF and LO
+COUPLING_PF = 2.0
+GATE_BIAS_OHM = 20e3
+
 # Bias: PTAT core at 10 uA a branch, replicas 1:16 of the devices they bias, mirror references 1:8
 LAW = "ptat"
 BIAS_CURRENT = 10e-6
