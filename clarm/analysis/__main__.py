@@ -69,6 +69,11 @@ def check_table(table):
                             minimum=budgets.GAIN_MIN_DB))
         found.append(Budget(f"gain spread, {section}", budgets.spread_db(points), "dB",
                             maximum=budgets.SPREAD_MAX_DB))
+
+        # Hold the Gm stage's common-mode square term to a quarter of a plain Gilbert's (DR13)
+        found.append(Budget(f"common-mode square term over a plain Gilbert's, {section}",
+                            max(abs(point.square_ratio) for point in points), "",
+                            maximum=budgets.SQUARE_RATIO_MAX))
     return grid, found
 
 

@@ -33,6 +33,9 @@ IIP2_MIN_DBM = 35.0
 CURRENT_MAX_MA = 4.0
 SPREAD_MAX_DB = 3.0
 
+# The Gm-stage study's bound on the common-mode square term against a plain Gilbert pair of equal gm
+SQUARE_RATIO_MAX = 0.25
+
 # Test signals of the measurement conventions
 TONE_DBM = -30.0
 LO_DBM = -2.0
