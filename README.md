@@ -485,6 +485,7 @@ mixer. The design notes give the model's limits and every figure.
 | --- | --- |
 | headroom at 1.62 V, -40 C, ss | both design notes |
 | gain over the 3 x 3 grid at tt, ss and ff, and its spread | mixer notes |
+| the Gm stage's common-mode square term over a plain Gilbert pair's of equal gm, at most a quarter | mixer notes |
 | supply current at ss_hot_low in sign-off and by the card, and at low resistance and 125 C by the card | mixer notes, bias notes for the bias block |
 | IIP3 at each corner, IIP2 worst of 40 samples clean and at half the quasi width | mixer notes |
 | core time of one two-tone run | mixer notes |
