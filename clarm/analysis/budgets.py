@@ -197,7 +197,7 @@ def headroom(table, design, supply=1.62, temperature=-40.0, section="ss"):
         vgs = curve.vgs_at(current / width)
         return vgs, 2 / curve.gm_id(vgs)
 
-    input_vgs, input_sat = saturation(nfet, currents.input, sizes.input_width)
+    _input_vgs, input_sat = saturation(nfet, currents.input, sizes.input_width)
     switch_vgs, switch_sat = saturation(switch, currents.tail / 2, design.switch_width)
     quasi_vsg, quasi_sat = saturation(quasi, currents.quasi, sizes.quasi_width)
     follower_vsg, _follower_sat = saturation(follower, currents.follower, sizes.follower_width)

@@ -17,11 +17,10 @@ currents are the law's, and the gate biases follow. Output resistance,
 body effect and capacitance are left out.
 """
 
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
 import numpy as np
 
-from clarm.analysis.curves import Curve
 
 
 @dataclass(frozen=True)
@@ -190,6 +189,3 @@ def response(positive, negative):
     return Response(gm=differential[1], cube=differential[3], square_positive=square_positive,
                     square_negative=square_negative, gilbert_gm=gilbert[1], gilbert_square=gilbert_square)
 
-
-def with_quasi_scale(sizes, scale):
-    return replace(sizes, quasi_width=sizes.quasi_width * scale)

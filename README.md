@@ -165,8 +165,9 @@ the rows and the second pair the middle half, so that the spines nest
 without crossing. The dummies share one metal 3 band, which reaches the ring
 through via stacks at its corners. The generator refuses an odd count of
 capacitors, which cannot pair under a half turn, and an array side that is
-not a multiple of 4. Units stop at 10 um, since at 915 MHz the lanes of
-larger units part the two pairs of a four-capacitor array by several percent.
+not a multiple of 4. Units stop at 10 um, since in a `signoff run
+signoff/primitives.toml` of a first generator with 30 um units the lanes
+parted the two pairs of the four-capacitor array by 7.6 to 10 % at 915 MHz.
 
 | Cell | Unit | Array | Capacitors |
 | --- | --- | --- | --- |
