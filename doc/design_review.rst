@@ -148,9 +148,15 @@ The hand analysis ``python3 -m clarm.analysis`` sizes the mixer's Gm stage
 on a table of ngspice DC sweeps, prints its budgets into
 ``doc/design_notes/mixer.md`` and ``doc/design_notes/bias.md``, and writes
 ``sizing/mixer.yaml`` and ``sizing/bias.yaml``. Its model is first order,
-and simulation of the blocks must confirm every figure. The bias, the mixer,
-the measurement scripts, the benches of the bias and the mixer, the
-crossings study and the pending consistency check don't exist yet.
+and simulation of the blocks must confirm every figure.
+
+The mixer's benches ``twotone``, ``drive``, ``spread`` and ``isolation``
+and their post script ``python3 -m clarm.measure`` exist, and wait for the
+mixer cell. ``tests/test_mixer_benches.py`` runs each deck in ngspice on a
+behavioural stand-in whose figures follow from its coefficients in closed
+form, and ``tests/test_measure.py`` runs the script on waveforms written by
+numpy. The bias, the mixer, the start-up script, the benches of the bias,
+the crossings study and the pending consistency check don't exist yet.
 
 Findings of the design review
 -----------------------------
@@ -272,8 +278,10 @@ Findings of the design review
      - Write the run count into the plan and hold one extracted two-tone run
        to 20 s of one core. Allow a longer time step only where the figures
        agree within 0.1 dB, and print the time of each CI stage.
-     - ``.ci/run`` prints the time of each stage. not built yet: the core
-       time recorded in the issue of each mixer bench (parts 6 and 7)
+     - ``.ci/run`` prints the time of each stage. One ``twotone`` run on
+       the behavioural stand-in took 0.81 to 1.06 s of one core in
+       ``tests/test_mixer_benches.py``, which times nothing of the mixer.
+       not built yet: the core time of the mixer's own runs (parts 6 and 7)
    * - DR7
      - With the kit's mismatch, half the quasi-pair width may still leave
        IIP2 above its limit, so the ``quasi_pair_half`` fault goes
@@ -292,8 +300,11 @@ Findings of the design review
      - high
      - Take the floor as the median of the 2, 3, 8, 9, 13, 14, 19 and 20 MHz
        bins, and print it as ``floor_dbc``.
-     - not built yet: the measurement test with a strong 11 MHz product
-       (part 6)
+     - ``test_twotone_floor_ignores_a_strong_11_mhz_product`` in
+       ``tests/test_measure.py``, where a 10 mV product at 11 MHz leaves
+       ``floor_dbc`` at its hand value, and
+       ``test_twotone_iip2_at_the_floor_prints_its_bound``, where an IM2
+       tone 6 dB above the floor prints the bound and its flag
    * - DR9
      - ngspice drops the temperature coefficient of res_xhigh_po, so a
        mixer at 3.1 mA in sign-off draws about 4.0 mA at ss_hot_low by the
@@ -307,9 +318,17 @@ Findings of the design review
      - The unit test of R(125 C) / R(27 C):
        ``test_res_xhigh_po_over_temperature`` in ``tests/test_kit.py``,
        which sweeps in the fixed order and checks the drive and the
-       temperature at each point. not built yet: the sweep checks of the
-       ``spread`` script (part 6), the datasheet (part 8) and the resistor
-       temperature coefficient study (part 9)
+       temperature at each point. The sweep checks of the ``spread``
+       script: ``test_spread_deck_variant_fails`` in
+       ``tests/test_mixer_benches.py`` runs the real deck in ngspice without
+       ``reset`` and without ``option temp`` and requires the script to
+       fail, ``test_spread_gives_the_hand_gains`` holds the nine gains of a
+       stand-in that follows supply and temperature, and
+       ``test_spread_refuses_a_supply_not_asked`` and
+       ``test_spread_refuses_one_current_at_both_temperatures`` in
+       ``tests/test_measure.py`` hold the checks on written waveforms. not
+       built yet: the datasheet (part 8) and the resistor temperature
+       coefficient study (part 9)
    * - DR10
      - A PTAT-biased Gilbert cell spreads its gain by 4.6 dB to 5.6 dB over
        supply and temperature at the fast corner, against a 3 dB limit.

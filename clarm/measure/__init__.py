@@ -1,0 +1,1 @@
+"""Figures of the mixer benches, read from the waveforms that their decks write."""

@@ -440,6 +440,95 @@ reason. In their place the test `test_guard_ring_extracts_ports_only` extracts
 each ring with Magic and requires no device and the template's ports, with VDD
 and VSS apart.
 
+## Mixer benches
+
+Four decks in `benches/` measure the mixer. Each instantiates the cell
+`mixer` with the ports VDD VSS RF_P RF_N LO_P LO_N IF_P IF_N, drives every
+port from an EMF behind its source resistance, writes its waveforms with
+`wrdata` into the run folder, and leaves the figures to the post script
+`python3 -m clarm.measure BENCH`, which reads that folder from
+`$SIGNOFF_DIR`. The decks set `.options klu` and a 20 ps maximum step. They
+wait for the mixer cell and `signoff/mixer.toml`, so no sign-off runs them
+yet.
+
+| Drive | Source |
+| --- | --- |
+| RF, one tone | 920 MHz, -30 dBm available, EMFs of 10 mV and -10 mV each behind 25 ohm |
+| RF, two tones | 920 and 921 MHz, each as above, in series |
+| RF, single-ended | one EMF of 20 mV behind 50 ohm on RF_P, RF_N through 50 ohm to ground |
+| LO | 915 MHz, -2 dBm available, EMFs of 0.251 V and -0.251 V each behind 25 ohm |
+
+| Bench | Run | Figures |
+| --- | --- | --- |
+| `twotone` | two RF tones, 1.2 us, spectrum from 0.2 us to 1.2 us in 1 MHz bins | `gain_db`, `iip3_dbm`, `iip3_floor_limited`, `iip2_dbm`, `iip2_floor_limited`, `idd_ma`, `floor_dbc` |
+| `drive` | one RF tone, differential and then single-ended in one run | `gain_diff_db`, `gain_se_db`, `se_penalty_db` |
+| `spread` | one RF tone at 1.62, 1.80 and 1.98 V and -40, 27 and 125 C, 0.4 us a point, spectrum from 0.2 us in 5 MHz bins | `gain_1v62_m40c_db` and the eight other points, `gain_spread_db` |
+| `isolation` | the LO alone, the RF pins on 25 ohm each | `lo_rf_db`, `lo_rf_floor_limited` |
+
+The script resamples each waveform onto a 10 ps grid, takes a rectangular
+FFT of the window, and reads each tone in its own bin. The conversion gain
+is the differential IF at 5 MHz over the differential RF at the pins at
+920 MHz. IIP3 is the lower of the (5, 4) MHz and (6, 7) MHz pairs, IIP2
+comes from the mean of the 5 and 6 MHz tones and the 1 MHz tone, and both
+refer to the -30 dBm of a tone. The floor is the median of the 2, 3, 8, 9,
+13, 14, 19 and 20 MHz bins, which hold fourth- and fifth-order products
+only. Where an IM2 or IM3 tone lies less than 10 dB above the floor, the
+script prints the intercept for a tone 10 dB above the floor, which is lower
+than the true one, and sets the flag. The drive bench divides the IF
+amplitude by the EMF in both runs, so that its penalty compares the two
+outputs at equal available power. The isolation bench sums the 915 MHz
+power into both source resistors and bounds it in the same way by the floor
+of the bins from 905 to 925 MHz.
+
+The spread deck runs each point as `alterparam`, `reset`, `option temp`,
+`tran`, since in ngspice-45 `alterparam` without `reset` leaves the supply
+unchanged and `reset` discards an earlier `option temp`. The script fails
+unless each point's supply is within 1 mV of the one asked for and the
+supply currents at -40 C and 125 C differ at every supply.
+
+The script exits 1 with a one-line reason, so that the run is void, on a
+missing or empty file, a header other than the deck's, a garbled or
+non-finite value, a time that does not rise, a window that the waveform does
+not cover, a step above 20 ps inside the window, an RF tone at the pins
+below 1 % of its EMF, or an IF tone below a thousandth of the RF at the pins.
+
+### Proof on behavioural stand-ins
+
+`tests/test_mixer_benches.py` runs each deck in ngspice on a behavioural
+mixer of B-sources in `tests/cases/benches/`, in a run folder laid out as
+signoff lays it, and runs the post script as signoff runs it. Each stand-in
+has the mixer's ports and a 20 MHz IF pole, and its figures follow from its
+coefficients in closed form. Its powers are products, since ngspice-45
+evaluates `x**3` of a negative x as |x|^3.
+
+| Stand-in | What it holds | Bench |
+| --- | --- | --- |
+| `mixer_poly.sp` | a linear and a cubic term commutated by the LO, and a square term added uncommutated | `twotone` |
+| `mixer_leak_positive.sp`, `mixer_leak_negative.sp` | a common-mode leak of either sign | `drive` |
+| `mixer_law.sp` | a gain that follows supply and temperature, and a supply current that follows temperature | `spread` |
+| `mixer_coupling.sp` | unequal LO-to-RF couplings on the two sides | `isolation` |
+
+The figures below come from `python3 -m pytest -v -s
+tests/test_mixer_benches.py` on the commit that added the benches.
+
+| Figure | Closed form | Measured |
+| --- | --- | --- |
+| `gain_db` | 9.8971 dB | 9.9079 dB |
+| `iip3_dbm` | -4.7890 dBm | -4.7889 dBm |
+| `iip2_dbm` | 20.2070 dBm | 20.2049 dBm |
+| `idd_ma` | 2 mA | 2.0000 mA |
+| `se_penalty_db`, positive leak | 0.3407 dB | 0.3407 dB |
+| `se_penalty_db`, negative leak | 3.0346 dB | 3.0346 dB |
+| `gain_spread_db` | 3.2022 dB | 3.2022 dB |
+| `lo_rf_db` | 30.0000 dB | 30.0107 dB |
+
+The 0.011 dB of the gain and the isolation is the linear interpolation of
+a 920 MHz or 915 MHz tone sampled every 20 ps, which reads its amplitude
+low by that much. The same deck with twice the RF EMF reads IIP3 6.14 dB and
+IIP2 6.26 dB below the closed form, so a factor of 2 in the drive fails
+the test. One `twotone` run on the stand-in took 0.81 to 1.06 s of one
+core in that run.
+
 ## Hand analysis
 
 `clarm.analysis.equations` holds the reference paper's equations and the
@@ -502,6 +591,7 @@ A budget that misses its row stays in the notes as MISSED and has a
 | `clarm/netlist/` | template rendering |
 | `clarm/analysis/` | device table, its generator and lookup |
 | `clarm/check/` | layout checker of matched groups and guard rings |
+| `clarm/measure/` | figures of the mixer benches from their waveforms |
 | `clarm/analysis/` | the paper's equations and the square-law relations of the budgets |
 | `clarm/sizing.py` | sizing file reader and its checks |
 | `templates/` | SPICE templates of the primitives |
