@@ -4,7 +4,7 @@ Known faults of the plan
 This page is the project's record of the known faults in the plan for the
 915 MHz zero-IF mixer and its PTAT bias, and of how each one is covered. The
 first table holds the findings DR1 to DR12 of "Design review of the plan", the
-second its later findings DR13 to DR18, and the third the four cases of
+second its later findings DR13 to DR21, and the third the four cases of
 issue 9. A part is one step of the order of
 work in "Clarm architecture" (section Order of work). Where the test or run
 that covers a row belongs to a later part, the row says "not built yet" and
@@ -251,7 +251,7 @@ Findings of the design review
        ``test_mim_ring_with_empty_place_fails``,
        ``test_mim_dummy_on_member_top_fails``,
        ``test_mim_dummies_on_ground_pass_when_members_share_it``,
-       ``test_mim_unit_in_no_group_fails``,
+       ``test_mim_units_in_no_group_fail``,
        ``test_mim_dummy_is_never_a_member`` and
        ``test_mim_units_without_groups_fail``. PNP emitters:
        ``test_clean_pnp_array_passes_at_hand_centroid``,
@@ -363,7 +363,7 @@ Findings of the design review
 Later findings
 --------------
 
-.. list-table:: Later findings DR13 to DR18 of "Design review of the plan"
+.. list-table:: Later findings DR13 to DR21 of "Design review of the plan"
    :header-rows: 1
    :widths: 6 30 8 30 26
 
@@ -421,6 +421,48 @@ Later findings
      - Compare each path's own square term within about 30 % and with its
        sign, and hold the net only as a bound.
      - not built yet: the hand-analysis unit test (parts 4 and 6)
+   * - DR19
+     - One RC-extracted two-tone run of the mixer takes far more than the
+       plan's 20 s of a core, so the mixer's sign-off cannot fit CI.
+     - high
+     - Set ``.options klu`` in every mixer deck, use the 40 ps step only
+       where it agrees with 20 ps within 0.1 dB, and budget the mixer's
+       instance count for about 190 s of a core a run.
+     - The mixer benches ``twotone``, ``drive``, ``spread`` and
+       ``isolation`` set ``.options klu``. not built yet: the instance count
+       and a timed schematic run of the sized stage in the hand analysis
+       (issue 19), and the mixer's sign-off stage time (part 7)
+   * - DR20
+     - The hand analysis's figures are not reproduced by a schematic run of
+       its own design, since its devices were solved at VDS = 0.9 V.
+     - high
+     - Take device data over VDS, solve each device at its own drain
+       voltage, bias each branch to hold its current at its operating VDS,
+       and print every budget beside one schematic run.
+     - not built yet: the hand-versus-schematic test and run (issue 19)
+   * - DR21
+     - The layout checker passed a MiM array whose capacitors keep their
+       centroids but are not each other's half-turn images, a guard ring
+       tied to VSS only through a long strip of li, and a gate bar with all
+       its metal 1 contacts removed.
+     - medium
+     - Prove each MiM capacitor the half-turn image of its partner, the
+       ring's tie to VSS through metal along its whole outline, and both
+       gate bars of every member finger on the gate's metal 1. The README
+       claims no more than the checker proves.
+     - ``tests/test_check.py``:
+       ``test_mim_partner_not_image_fails_in_both_orders`` (the first row
+       given the second row's order, both member orders),
+       ``test_mim_images_on_two_other_members_fail`` and
+       ``test_mim_member_in_dummy_ring_fails`` for ``partner_not_image``;
+       ``test_ring_tied_through_li_only_fails`` (100 um of li 170 nm wide,
+       and a label on li), ``test_unstrapped_stretch_just_past_reach_fails``
+       and ``test_unstrapped_stretch_within_reach_passes`` for
+       ``ring_not_tied`` and ``ring_unstrapped``;
+       ``test_gate_bar_without_metal_contact_fails``,
+       ``test_gate_bars_on_two_metal_nets_fail`` and
+       ``test_gate_bars_on_metal_without_the_gate_label_fail`` for
+       ``gate_bar_open``. Every primitive stays clean under ``make check``.
 
 Cases from the second review
 ----------------------------

@@ -284,29 +284,51 @@ def test_gate_under_resistor_marker_fails(tmp_path, capsys):
     assert "under the poly resistor marker" in line
 
 
-# MiM groups: top plates 4 um square at a 6 um pitch from (0, 0), C1 at places (1, 1) and (2, 2)
+# Gate bars: A's first finger in the first island spans x = 1.15 um to 1.30 um
+
+def test_gate_bar_without_metal_contact_fails(tmp_path, capsys):
+    # The upper bar with its finger's stub above the island spans (1.090, 1.000) to (1.360, 1.600) um
+    line, _output = single_failure(layouts.bare_gate_bar(), tmp_path, capsys)
+    assert line.startswith("FAIL gate_bar_open pair at (1.225, 1.300) um")
+    assert "a gate bar of the gate on GA between DA and SA reaches no metal 1 through contacts" in line
+
+
+def test_gate_bars_on_two_metal_nets_fail(tmp_path, capsys):
+    line, _output = single_failure(layouts.split_gate_strip(), tmp_path, capsys)
+    assert line.startswith("FAIL gate_bar_open pair at (1.225, 0.500) um")
+    assert "reach metal 1 on 2 nets that metal does not join" in line
+
+
+def test_gate_bars_on_metal_without_the_gate_label_fail(tmp_path, capsys):
+    line, _output = single_failure(layouts.gate_labelled_on_li(), tmp_path, capsys)
+    assert line.startswith("FAIL gate_bar_open pair at (1.225, 0.500) um")
+    assert "reach metal 1 on a net of no label, not on GA" in line
+
+
+# MiM groups: top plates 4 um square at a 6 um pitch from (0, 0), a 4 x 4 array of C1 and C2 in rows
+# ABBA and BAAB inside a ring of dummies, C1 at place (1, 1)
 
 @pytest.mark.parametrize("members", [
     [{"top": "C1_TOP"}, {"top": "C2_TOP"}],
     [{"top": "C1_TOP", "bottom": "CB"}, {"top": "C2_TOP", "bottom": "CB"}],
 ])
 def test_clean_mim_array_passes_at_hand_centroid(members, tmp_path, capsys):
-    # Expect both capacitors at the centre of the 4 x 4 array, 1.5 pitches plus half a plate
+    # Expect both capacitors at the centre of the 6 x 6 array, 2.5 pitches plus half a plate
     sheet, top, _groups = layouts.mim_array()
     code, output = run_case((sheet, top, {top: {"pair": members}}), tmp_path, capsys)
     assert code == 0
     assert failures(output) == []
     terminals = ["top C1_TOP", "top C2_TOP"] if len(members[0]) == 1 else [
         "top C1_TOP bottom CB", "top C2_TOP bottom CB"]
-    assert (f"mim group pair: {terminals[0]} at (11.0000, 11.0000), {terminals[1]} at (11.0000, 11.0000) um,"
-            " 2/2 units, 1 arrays") in output
+    assert (f"mim group pair: {terminals[0]} at (17.0000, 17.0000), {terminals[1]} at (17.0000, 17.0000) um,"
+            " 8/8 units, 1 arrays") in output
     assert "mim: ring closed" in output
 
 
-@pytest.mark.parametrize("order, place", [("C1 first", "(11.005, 11.000)"), ("C2 first", "(11.000, 11.000)")])
+@pytest.mark.parametrize("order, place", [("C1 first", "(17.005, 17.000)"), ("C2 first", "(17.000, 17.000)")])
 def test_mim_centroid_one_step_apart_fails_in_both_orders(order, place, tmp_path, capsys):
-    # Move C1's unit at (2, 2) 10 nm right, so C1's centroid moves one 5 nm step
-    sheet, top, _groups = layouts.mim_array(moves={(2, 2): (10, 0)})
+    # Move C1's unit at (1, 1) 40 nm right, so C1's centroid of eight units moves one 5 nm step
+    sheet, top, _groups = layouts.mim_array(moves={(1, 1): (40, 0)})
     members = layouts.CAPACITORS["pair"]
     groups = {top: {"pair": members if order == "C1 first" else members[::-1]}}
     line, _output = single_failure((sheet, top, groups), tmp_path, capsys)
@@ -314,10 +336,10 @@ def test_mim_centroid_one_step_apart_fails_in_both_orders(order, place, tmp_path
     assert "5 nm apart" in line
 
 
-@pytest.mark.parametrize("order, place", [("C1 first", "(11.005, 11.000)"), ("C2 first", "(11.000, 11.010)")])
+@pytest.mark.parametrize("order, place", [("C1 first", "(17.005, 17.000)"), ("C2 first", "(17.000, 17.010)")])
 def test_mim_centroids_apart_report_the_worst_in_both_orders(order, place, tmp_path, capsys):
     # Move C1 5 nm right and C2 10 nm up, so the worst spread is 10 nm in y
-    sheet, top, _groups = layouts.mim_array(moves={(2, 2): (10, 0), (1, 2): (0, 20)})
+    sheet, top, _groups = layouts.mim_array(moves={(1, 1): (40, 0), (2, 1): (0, 80)})
     members = layouts.CAPACITORS["pair"]
     groups = {top: {"pair": members if order == "C1 first" else members[::-1]}}
     line, _output = single_failure((sheet, top, groups), tmp_path, capsys)
@@ -328,36 +350,69 @@ def test_mim_centroids_apart_report_the_worst_in_both_orders(order, place, tmp_p
 def test_mim_centroid_off_grid_fails(tmp_path, capsys):
     # Move every unit 1 nm right and up, so the common centroid leaves the grid
     line, _output = single_failure(layouts.mim_array(shift=1), tmp_path, capsys)
-    assert line.startswith("FAIL centroid_off_grid mim at (11.001, 11.001) um")
+    assert line.startswith("FAIL centroid_off_grid mim at (17.001, 17.001) um")
 
 
 @pytest.mark.parametrize("pattern, centroid, place", [
-    (["DDDD", "AABD", "DBAD", "DDDD"], "(8.000, 10.000)", "(2.000, 8.000)"),
-    (["DDDD", "DABD", "DBAD", "DDAD"], "(12.000, 14.000)", "(14.000, 20.000)"),
+    (["DDDDDD", "AABBAD", "DBAABD", "DABBAD", "DBAABD", "DDDDDD"], "(15.333, 16.000)", "(2.000, 8.000)"),
+    (["DDDDDD", "DABBAD", "DBAABD", "DABBAD", "DBAABD", "DDDADD"], "(17.333, 18.667)", "(20.000, 32.000)"),
 ])
 def test_mim_member_in_dummy_ring_fails(pattern, centroid, place, tmp_path, capsys):
-    # Make a ring unit on the left or on the top a unit of C1, which also moves C1's centroid 3 um
+    # Make a ring unit on the left or on the top a ninth unit of C1, which moves C1's centroid
+    # by 2/3 of a pitch in x or y and 1/3 in the other, and whose image is a dummy
     code, output = run_case(layouts.mim_array(pattern), tmp_path, capsys)
     assert code == 1
     found = failures(output)
     assert [line.split(":")[0] for line in found] == [f"FAIL centroid_apart mim at {centroid} um",
+                                                      f"FAIL partner_not_image mim at {place} um",
                                                       f"FAIL dummy_missing mim at {place} um"]
-    assert "3000 nm apart" in found[0]
-    assert "top C1_TOP" in found[1]
+    assert "1666.67 nm apart" in found[0]
+    assert "land on a place of no member and top C2_TOP" in found[1]
+    assert "top C1_TOP" in found[2]
+
+
+@pytest.mark.parametrize("order", ["C1 first", "C2 first"])
+def test_mim_partner_not_image_fails_in_both_orders(order, tmp_path, capsys):
+    # Give the first row of C1 and C2 the second row's order, which keeps both centroids at the centre
+    # while C1's units at (2, 1) and (3, 1) turn onto C1's own units at (3, 4) and (2, 4)
+    sheet, top, _groups = layouts.mim_array(["DDDDDD", "DBAABD", "DBAABD", "DABBAD", "DBAABD", "DDDDDD"])
+    members = layouts.CAPACITORS["pair"]
+    groups = {top: {"pair": members if order == "C1 first" else members[::-1]}}
+    code, output = run_case((sheet, top, groups), tmp_path, capsys)
+    assert code == 1
+    found = sorted(failures(output))
+    assert [line.split(":")[0] for line in found] == ["FAIL partner_not_image mim at (14.000, 8.000) um",
+                                                      "FAIL partner_not_image mim at (8.000, 8.000) um"]
+    assert "units of top C1_TOP land on its own units and top C2_TOP" in found[0]
+    assert "units of top C2_TOP land on its own units and top C1_TOP" in found[1]
+
+
+def test_mim_images_on_two_other_members_fail(tmp_path, capsys):
+    # Turn C2's unit at (1, 2) into the lone unit of a third member C3, so that C1's unit at (4, 3)
+    # turns onto C3 and its other units onto C2
+    sheet, top, _groups = layouts.mim_array(["DDDDDD", "DABBAD", "DXAABD", "DABBAD", "DBAABD", "DDDDDD"])
+    members = [*layouts.CAPACITORS["pair"], {"top": "C3_TOP"}]
+    code, output = run_case((sheet, top, {top: {"pair": members}}), tmp_path, capsys)
+    assert code == 1
+    found = failures(output)
+    assert [line.split(" at ")[0] for line in found] == ["FAIL centroid_apart mim", "FAIL partner_not_image mim"]
+    assert found[1].startswith("FAIL partner_not_image mim at (26.000, 20.000) um")
+    assert "units of top C1_TOP land on top C2_TOP and top C3_TOP" in found[1]
 
 
 def test_mim_ring_with_empty_place_fails(tmp_path, capsys):
     # Leave the ring unit at (0, 1) out
     line, _output = single_failure(layouts.mim_array([
-        "DDDD", ".ABD", "DBAD", "DDDD"]), tmp_path, capsys)
+        "DDDDDD", ".ABBAD", "DBAABD", "DABBAD", "DBAABD", "DDDDDD"]), tmp_path, capsys)
     assert line.startswith("FAIL dummy_missing mim at (2.000, 8.000) um")
     assert "has no unit here" in line
 
 
 def test_mim_dummy_on_member_top_fails(tmp_path, capsys):
-    # Put both plates of the ring unit at (3, 2) on C1_TOP
-    line, _output = single_failure(layouts.mim_array(["DDDD", "DABD", "DBAT", "DDDD"]), tmp_path, capsys)
-    assert line.startswith("FAIL dummy_tied mim at (20.000, 14.000) um")
+    # Put both plates of the ring unit at (5, 2) on C1_TOP
+    line, _output = single_failure(layouts.mim_array([
+        "DDDDDD", "DABBAD", "DBAABT", "DABBAD", "DBAABD", "DDDDDD"]), tmp_path, capsys)
+    assert line.startswith("FAIL dummy_tied mim at (32.000, 14.000) um")
     assert "top plate is on C1_TOP" in line
 
 
@@ -368,12 +423,16 @@ def test_mim_dummies_on_ground_pass_when_members_share_it(tmp_path, capsys):
     assert failures(output) == []
 
 
-def test_mim_unit_in_no_group_fails(tmp_path, capsys):
-    # Put a unit of C3 at the centre of a 5 x 5 array, where it is no ring dummy
-    line, _output = single_failure(layouts.mim_array([
-        "DDDDD", "DABAD", "DBXBD", "DABAD", "DDDDD"]), tmp_path, capsys)
-    assert line.startswith("FAIL device_unassigned mim at (14.000, 14.000) um")
-    assert "top plate C3_TOP" in line and "lies in no dummy ring" in line
+def test_mim_units_in_no_group_fail(tmp_path, capsys):
+    # Put four units of C3 inside the array, where they are no ring dummies. They stand in two
+    # half-turn pairs, so that C1 and C2 stay each other's images with one centroid.
+    code, output = run_case(layouts.mim_array([
+        "DDDDDD", "DXAXBD", "DBABAD", "DBABAD", "DAXBXD", "DDDDDD"]), tmp_path, capsys)
+    assert code == 1
+    found = failures(output)
+    places = ["(8.000, 8.000)", "(14.000, 26.000)", "(20.000, 8.000)", "(26.000, 26.000)"]
+    assert [line.split(":")[0] for line in found] == [f"FAIL device_unassigned mim at {place} um" for place in places]
+    assert all("top plate C3_TOP" in line and "lies in no dummy ring" in line for line in found)
 
 
 def test_mim_dummy_is_never_a_member(tmp_path, capsys):
@@ -388,7 +447,7 @@ def test_mim_units_without_groups_fail(tmp_path, capsys):
     sheet, top, _groups = layouts.mim_array()
     line, _output = single_failure((sheet, top, {}), tmp_path, capsys)
     assert line.startswith("FAIL groups_missing mim at (2.000, 2.000) um")
-    assert "16 MiM units" in line
+    assert "36 MiM units" in line
 
 
 # PNP groups: 3.4 um emitters at an 8 um pitch from (0, 0), E1 at place (2, 2) and E8 around it
@@ -606,6 +665,26 @@ def test_bare_stretch_just_past_reach_fails(tmp_path, capsys):
 def test_bare_stretch_within_reach_passes(tmp_path, capsys):
     code, output = run_case(layouts.bare_stretch(1700), tmp_path, capsys)
     assert code == 0
+
+
+@pytest.mark.parametrize("case", ["ring_tied_through_li", "ring_labelled_on_li"])
+def test_ring_tied_through_li_only_fails(case, tmp_path, capsys):
+    # The ring's metal 1 spans (-1.910, -1.910) to (17.310, 3.410) um and reaches no VSS label through metal
+    line, output = single_failure(getattr(layouts, case)(), tmp_path, capsys)
+    assert line.startswith("FAIL ring_not_tied pair at (7.700, 0.750) um")
+    assert "the ring's metal 1 reaches no label through metal, not VSS" in line
+    assert "on VSS through metal" not in output
+
+
+def test_unstrapped_stretch_just_past_reach_fails(tmp_path, capsys):
+    line, _output = single_failure(layouts.unstrapped_stretch(2060), tmp_path, capsys)
+    assert line.startswith("FAIL ring_unstrapped pair")
+
+
+def test_unstrapped_stretch_within_reach_passes(tmp_path, capsys):
+    code, output = run_case(layouts.unstrapped_stretch(1700), tmp_path, capsys)
+    assert code == 0
+    assert "on VSS through metal" in output
 
 
 def test_ring_with_two_holes_fails(tmp_path, capsys):

@@ -46,10 +46,13 @@ def array_ring(units, view):
                                     "units of the array do not stand one to a place on one grid")]
         places[place] = unit
         unit.array = 0
+        unit.place = place
 
     # Take the first and last row and column as the ring
     last_column = len(columns) - 1
     last_row = len(rows) - 1
+    for unit in units:
+        unit.grid = (last_column, last_row)
     ring = []
     empty = []
     for column in range(len(columns)):

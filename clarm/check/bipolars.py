@@ -24,6 +24,8 @@ class Emitter:
     collector: str
     own: bool
     array: int = -1
+    place: tuple = ()
+    grid: tuple = ()
 
     def terminals(self):
         return {self.emitter, self.base, self.collector}

@@ -14,8 +14,8 @@ class Plate:
 
     The top net is traced from capm through via3 to metal 4, and the bottom
     net is the metal 3 under the plate. body is the net of the substrate or
-    n-well under the plate, which a dummy may sit on. array is set once the
-    array is found.
+    n-well under the plate, which a dummy may sit on. array, place (column,
+    row) and grid (last column, last row) are set once the array is found.
     """
 
     polygon: db.Polygon
@@ -24,6 +24,8 @@ class Plate:
     own: bool
     body: str = ""
     array: int = -1
+    place: tuple = ()
+    grid: tuple = ()
 
     def terminals(self):
         return {self.top, self.bottom}
@@ -86,3 +88,36 @@ def matches(plate, member):
     if plate.dummy():
         return False
     return all(getattr(plate, key) == member[key] for key in ("top", "bottom") if key in member)
+
+
+def check_partners(view, group, members, regions, describe):
+    """Require each member's units to be the half-turn images of one other member's units; return the failures.
+
+    The half turn about the array's centre takes the place (column, row) to
+    (last column - column, last row - row). Every unit of a member must land
+    on a unit of one and the same other member, so that each capacitor and
+    its partner see the same surroundings turned round.
+    """
+    if not all(unit.grid for units in regions for unit in units):
+        return []
+    owner = {unit.place: position for position, units in enumerate(regions) for unit in units}
+    failures = []
+    for position, units in enumerate(regions):
+        images = []
+        for unit in units:
+            column, row = unit.place
+            last_column, last_row = unit.grid
+            images.append(owner.get((last_column - column, last_row - row)))
+        partners = set(images)
+        if len(partners) == 1 and None not in partners and position not in partners:
+            continue
+
+        # Report at the first unit that lands on no other member, or else on a second one
+        wrong = next((index for index, other in enumerate(images) if other is None or other == position),
+                     next(index for index, other in enumerate(images) if other != images[0]))
+        words = sorted("a place of no member" if other is None else "its own units" if other == position
+                       else describe(members[other]) for other in partners)
+        failures.append(Failure("partner_not_image", view.name, view.place(units[wrong].polygon.bbox()),
+                                f"group {group}: the half-turn images of the units of {describe(members[position])}"
+                                f" land on {' and '.join(words)}, not on one other member"))
+    return failures

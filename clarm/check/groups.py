@@ -9,6 +9,7 @@ import klayout.db as db
 from clarm import sizing
 from clarm.check import Failure
 from clarm.check import bipolars, capacitors, resistors
+from clarm.check.bars import BarTracer, check_bars
 from clarm.check.arrays import array_ring
 from clarm.check.layout import body_net, tap_nets
 from clarm.layout.rules import GRID
@@ -266,6 +267,7 @@ def check_groups(view, groups, devices):
         ends[name_of_kind] = ring
         empty[name_of_kind] = holes
         failures += found_ring
+    tracer = BarTracer(view)
     for group, members in groups.items():
         kind = KINDS[kinds[group]]
         regions = [found[(group, position)] for position in range(len(members))]
@@ -284,6 +286,13 @@ def check_groups(view, groups, devices):
         elif any((value * scale / GRID).denominator != 1 for value in first):
             failures.append(Failure("centroid_off_grid", name, place,
                                     f"group {group} has its centroid off the {GRID} nm grid: {shown} um"))
+
+        # Require MiM partners to be half-turn images, and both bars of every finger on the gate's metal
+        if kinds[group] == "capacitor":
+            failures += capacitors.check_partners(view, group, members, regions, describe)
+        if kinds[group] == "transistor":
+            for part in regions:
+                failures += check_bars(view, group, part, tracer)
 
         # Require a dummy at both ends of every island or row, and all around every array, that holds a member
         containers = sorted({device.container() for part in regions for device in part})

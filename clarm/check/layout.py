@@ -38,6 +38,11 @@ CUTS = [
 ]
 CONDUCTORS = ("sd", "tap", "poly", "li", "met1", "met2", "met3", "met4", "met5", "capm")
 
+# Metals and their cuts alone, for the ties that must not lean on li or poly
+METALS = ("met1", "met2", "met3", "met4", "met5")
+METAL_CUTS = [("via", "met1", "met2"), ("via2", "met2", "met3"), ("via3", "met3_free", "met4"),
+              ("via4", "met4", "met5")]
+
 
 def micron(point, dbu):
     """A point in database units as (x, y) in um."""
@@ -168,6 +173,29 @@ class CellView:
             self.names |= {shape.text.string for shape in self.top.shapes(index).each(db.Shapes.STexts)}
         self.l2n.extract_netlist()
         self.layers = layers
+        self._extract_metal()
+
+    def _extract_metal(self):
+        """Trace the metals through their vias alone and name their nets by the metal labels."""
+        self.metal_l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(self.flat, self.top, []))
+        layers = {name: self.metal_l2n.make_polygon_layer(self.flat.layer(*DRAWN[name]))
+                  for name in METALS + ("capm",) + tuple(cut for cut, _low, _high in METAL_CUTS)}
+
+        # Keep metal 3 under a MiM top plate off via3, as in the full tracing
+        layers["met3_free"] = layers["met3"] - layers["capm"]
+        self.metal_l2n.register(layers["met3_free"], "met3_free")
+        for name in METALS:
+            self.metal_l2n.connect(layers[name])
+        self.metal_l2n.connect(layers["met3"], layers["met3_free"])
+        for cut, low, high in METAL_CUTS:
+            self.metal_l2n.connect(layers[cut])
+            self.metal_l2n.connect(layers[low], layers[cut])
+            self.metal_l2n.connect(layers[cut], layers[high])
+        for conductor in METALS:
+            text = self.metal_l2n.make_text_layer(self.flat.layer(*LABELS[conductor]), f"{conductor}_label")
+            self.metal_l2n.connect(layers[conductor], text)
+        self.metal_l2n.extract_netlist()
+        self.metal_layers = layers
 
     def labels(self):
         """The names of the cell's own labels."""
@@ -176,6 +204,10 @@ class CellView:
     def net(self, layer, polygon):
         """The net of a conductor polygon, or None."""
         return self.l2n.probe_net(self.layers[layer], inner_point(polygon))
+
+    def metal_net(self, layer, polygon):
+        """The net of a metal polygon traced through metal and vias alone, or None."""
+        return self.metal_l2n.probe_net(self.metal_layers[layer], inner_point(polygon))
 
     def net_name(self, net):
         """A net's label, '' for a net of no label; several labels are joined by commas."""

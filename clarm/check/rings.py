@@ -71,5 +71,39 @@ def check_ring(view):
         seen = f"net {net}" if net else "a net of no label"
         failures.append(Failure("ring_not_vss", name, view.place(ring.bbox()),
                                 f"the outer p-tap ring is on {seen}, not {RING_NET}"))
-    summary = f"ring closed, {contacts.count()} contacts, on {net or 'no label'}"
+        return failures, None
+    found, straps = check_tie(view, own_ring)
+    failures += found
+    tie = "" if found else " through metal"
+    summary = f"ring closed, {contacts.count()} contacts, {straps} metal 1 contacts, on {net}{tie}"
     return failures, summary
+
+
+def check_tie(view, own_ring):
+    """Require metal 1 contacts along the whole ring, on metal that reaches VSS through metal alone.
+
+    The ring's tap reaches its li through the contacts above, and its li
+    reaches metal 1 through mcon, so with mcon within 1 um of every point
+    the ring's only path through li is a local one. A tie that runs through
+    li or poly anywhere else fails, since a 0.17 um strip of li has about
+    12.8 ohm a square.
+    """
+    name = view.name
+    failures = []
+
+    # Require mcon along the whole ring
+    cuts = view.regions["mcon"] & own_ring
+    bare = own_ring - cuts.sized(CONTACT_REACH)
+    for piece in bare.each():
+        failures.append(Failure("ring_unstrapped", name, view.place(piece.bbox()),
+                                f"the ring runs more than {CONTACT_REACH / 1000:g} um from its nearest metal 1"
+                                " contact"))
+
+    # Require every metal 1 piece over the ring's mcon on VSS through metal alone
+    for piece in view.regions["met1"].overlapping(cuts).each():
+        net = view.net_name(view.metal_net("met1", piece))
+        if net != RING_NET:
+            seen = f"only net {net}" if net else "no label"
+            failures.append(Failure("ring_not_tied", name, view.place(piece.bbox()),
+                                    f"the ring's metal 1 reaches {seen} through metal, not {RING_NET}"))
+    return failures, cuts.count()

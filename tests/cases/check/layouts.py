@@ -2,8 +2,12 @@
 
 Each case function returns a Sheet, whose write() gives a GDS file, and the
 matched groups that the case declares. Sizes are in nanometres. The devices
-are toy nfets: islands of diffusion crossed by poly fingers, each source,
-drain and gate tied through licon to a labelled li patch. The resistors are
+are toy nfets: islands of diffusion crossed by poly fingers, each source and
+drain tied through licon to a labelled li patch. Each finger runs between a
+poly bar below the island and one above it, and each bar reaches a metal 1
+patch through licon, li and mcon. A metal 1 strip joins the two patches and
+carries the gate's label, as the generators' gate buses do. Each ring
+carries mcon and metal 1 over its contacts, with its label on metal 1. The resistors are
 toy res_xhigh_po units in one row, with the layers that Magic writes and
 metal 1 labels on their ends. The MiM and PNP cases are toy arrays of
 units, one character of a pattern for each unit, with a label on each
@@ -88,8 +92,22 @@ def contact(sheet, cell, net, x, y):
         sheet.label(cell, net, x, y)
 
 
-def island(sheet, cell, x, gates, sides):
-    """One island at x: gates lists the gate net of each finger, sides the diffusion nets between."""
+def strap(sheet, cell, x, y):
+    """An mcon at (x, y) under a metal 1 patch, over an li patch of contact()."""
+    half = CONTACT // 2
+    sheet.box(cell, "mcon", x - half, y - half, x + half, y + half)
+    sheet.box(cell, "met1", x - half, y - half - 80, x + half, y + half + 80)
+
+
+def island(sheet, cell, x, gates, sides, bare_bar=None, split=None, li_label=None):
+    """One island at x: gates lists the gate net of each finger, sides the diffusion nets between.
+
+    bare_bar = (finger, side) leaves the mcon of that finger's bar below or
+    above out, so that the bar reaches its metal 1 only through the finger.
+    split cuts the metal 1 strip of that finger in two, and li_label puts
+    that finger's gate label on an li patch of its upper bar in place of its
+    metal 1.
+    """
     assert len(sides) == len(gates) + 1
     right = x + 2 * END + len(gates) * LENGTH + (len(gates) - 1) * SD
     sheet.box(cell, "diff", x, 0, right, WIDTH)
@@ -99,18 +117,32 @@ def island(sheet, cell, x, gates, sides):
         contact(sheet, cell, net, left + span // 2, WIDTH // 2)
     for index, net in enumerate(gates):
         left = x + END + index * (LENGTH + SD)
+        centre = left + LENGTH // 2
         sheet.box(cell, "poly", left, -300, left + LENGTH, WIDTH + 300)
-        sheet.box(cell, "poly", left - 60, WIDTH + 300, left + LENGTH + 60, WIDTH + 600)
-        contact(sheet, cell, net, left + LENGTH // 2, WIDTH + 450)
+
+        # Contact a bar at each end, and join the two on metal 1
+        for side, (low, high) in (("below", (-600, -300)), ("above", (WIDTH + 300, WIDTH + 600))):
+            sheet.box(cell, "poly", left - 60, low, left + LENGTH + 60, high)
+            contact(sheet, cell, None, centre, (low + high) // 2)
+            if bare_bar != (index, side):
+                strap(sheet, cell, centre, (low + high) // 2)
+        if index == split:
+            sheet.box(cell, "met1", centre - CONTACT // 2, -535, centre + CONTACT // 2, WIDTH // 2 - 100)
+            sheet.box(cell, "met1", centre - CONTACT // 2, WIDTH // 2 + 100, centre + CONTACT // 2, WIDTH + 535)
+        else:
+            sheet.box(cell, "met1", centre - CONTACT // 2, -535, centre + CONTACT // 2, WIDTH + 535)
+        sheet.label(cell, net, centre, WIDTH + 450, "li_label" if index == li_label else "met1_label")
     return right
 
 
-def ring(sheet, cell, x0, y0, x1, y1, net="VSS", gap=None, bare=None):
-    """A p-tap ring around the box, contacted on its centre line.
+def ring(sheet, cell, x0, y0, x1, y1, net="VSS", gap=None, bare=None, unstrapped=None, metal_label=True):
+    """A p-tap ring around the box, contacted on its centre line, under a metal 1 strap.
 
     gap = (side, start, end) leaves that stretch of a side out; bare = (side,
-    start, end) leaves its contacts out. Sides are bottom, top, left and right,
-    and start and end run along the side from its lower or left end.
+    start, end) leaves its licon contacts out, and unstrapped its mcon. Sides
+    are bottom, top, left and right, and start and end run along the side
+    from its lower or left end. metal_label puts the net's label on metal 1,
+    or on li when false.
     """
     w = RING_WIDTH
     sides = {
@@ -131,6 +163,7 @@ def ring(sheet, cell, x0, y0, x1, y1, net="VSS", gap=None, bare=None):
             sheet.box(cell, "tap", *piece)
             sheet.box(cell, "psdm", *piece)
             sheet.box(cell, "li", *piece)
+            sheet.box(cell, "met1", *piece)
 
         # Contact the side along its centre line, but in a gap or a bare stretch
         horizontal = name in ("bottom", "top")
@@ -138,25 +171,27 @@ def ring(sheet, cell, x0, y0, x1, y1, net="VSS", gap=None, bare=None):
         along = low + CONTACT_PITCH // 2
         while along + CONTACT // 2 <= high:
             offset = along - low
-            skipped = [cut for cut in (gap, bare) if cut and cut[0] == name
-                       and cut[1] - CONTACT // 2 < offset < cut[2] + CONTACT // 2]
-            if not skipped:
-                middle = (b + d) // 2 if horizontal else (a + c) // 2
-                point = (along, middle) if horizontal else (middle, along)
-                half = CONTACT // 2
-                sheet.box(cell, "licon", point[0] - half, point[1] - half, point[0] + half, point[1] + half)
+            middle = (b + d) // 2 if horizontal else (a + c) // 2
+            point = (along, middle) if horizontal else (middle, along)
+            half = CONTACT // 2
+            for layer, cuts in (("licon", (gap, bare)), ("mcon", (gap, unstrapped))):
+                skipped = [cut for cut in cuts if cut and cut[0] == name
+                           and cut[1] - CONTACT // 2 < offset < cut[2] + CONTACT // 2]
+                if not skipped:
+                    sheet.box(cell, layer, point[0] - half, point[1] - half, point[0] + half, point[1] + half)
             along += CONTACT_PITCH
     if net:
         a, b, c, d = sides["bottom"]
-        sheet.label(cell, net, (a + c) // 2, (b + d) // 2)
+        sheet.label(cell, net, (a + c) // 2, (b + d) // 2, "met1_label" if metal_label else "li_label")
 
 
-def abba(sheet, cell, shift=0, last_a=None, sources=("SA", "SB")):
+def abba(sheet, cell, shift=0, last_a=None, sources=("SA", "SB"), first=None):
     """A common-source pair in ABBA islands; return its right edge.
 
     shift moves the whole array right, last_a gives the last A island's
-    (x offset, gates, sides) in place of the clean one, and sources names
-    the source nets of A and B.
+    (x offset, gates, sides) in place of the clean one, sources names
+    the source nets of A and B, and first holds options of island() for
+    the first island.
     """
     source_a, source_b = sources
     a = (["VSS", "GA", "GA", "VSS"], [source_a, source_a, "DA", source_a, source_a])
@@ -168,14 +203,14 @@ def abba(sheet, cell, shift=0, last_a=None, sources=("SA", "SB")):
         offset = 0
         if index == 3 and last_a:
             offset, gates, sides = last_a
-        right = island(sheet, cell, x + offset, gates, sides)
+        right = island(sheet, cell, x + offset, gates, sides, **((first or {}) if index == 0 else {}))
         x += width + ISLAND_GAP
     return right
 
 
-def pair_cell(sheet, cell="pair", shift=0, last_a=None, **ring_options):
-    """The ABBA pair in its own ring."""
-    right = abba(sheet, cell, shift, last_a)
+def pair_cell(sheet, cell="pair", shift=0, last_a=None, first=None, **ring_options):
+    """The ABBA pair in its own ring, first holding options of island() for its first island."""
+    right = abba(sheet, cell, shift, last_a, first=first)
     ring(sheet, cell, -1500, -1500, right + 1500, WIDTH + 2000, **ring_options)
     return sheet
 
@@ -230,6 +265,44 @@ def outer_gap():
 
 def ring_not_vss(net):
     return pair_cell(Sheet(), net=net), "pair", {"pair": PAIR}
+
+
+def ring_tied_through_li():
+    """The pair's ring with no label of its own, tied to a VSS pad through 100 um of li 170 nm wide.
+
+    The strip has about 590 squares, several kilohms of li.
+    """
+    sheet = pair_cell(Sheet(), net=None)
+    start = 16900 + RING_WIDTH
+    middle = WIDTH // 2
+    sheet.box("pair", "li", start - 100, middle - CONTACT // 2, start + 100000, middle + CONTACT // 2)
+    end_label(sheet, "pair", "VSS", start + 100000, middle)
+    return sheet, "pair", {"pair": PAIR}
+
+
+def ring_labelled_on_li():
+    # Put the ring's VSS label on li, so its metal 1 carries no label
+    return pair_cell(Sheet(), metal_label=False), "pair", {"pair": PAIR}
+
+
+def unstrapped_stretch(length):
+    # Leave the mcon out of a stretch of the bottom side, keeping its licon
+    return pair_cell(Sheet(), unstrapped=("bottom", 4000, 4000 + length)), "pair", {"pair": PAIR}
+
+
+def bare_gate_bar():
+    # Leave the mcon out of the bar above A's first finger in the first island
+    return pair_cell(Sheet(), first={"bare_bar": (1, "above")}), "pair", {"pair": PAIR}
+
+
+def split_gate_strip():
+    # Cut the metal 1 strip of A's first finger, so its bars reach two metal nets
+    return pair_cell(Sheet(), first={"split": 1}), "pair", {"pair": PAIR}
+
+
+def gate_labelled_on_li():
+    # Move the label of A's first finger from metal 1 to li
+    return pair_cell(Sheet(), first={"li_label": 1}), "pair", {"pair": PAIR}
 
 
 def bare_stretch(length):
@@ -450,8 +523,9 @@ TOP_PATCH = 1000
 
 CAPACITORS = {"pair": [{"top": "C1_TOP"}, {"top": "C2_TOP"}]}
 
-# Two capacitors A and B in common centroid inside a full ring of dummies D, bottom row first
-MIM_PATTERN = ["DDDD", "DABD", "DBAD", "DDDD"]
+# Two capacitors A and B in common centroid inside a full ring of dummies D, bottom row first.
+# The half turn about the centre takes each unit of A onto a unit of B.
+MIM_PATTERN = ["DDDDDD", "DABBAD", "DBAABD", "DABBAD", "DBAABD", "DDDDDD"]
 
 
 def mim_unit(sheet, cell, x, y, top, bottom):

@@ -142,12 +142,14 @@ The `mim_array` units are squares of capm, each the bottom plate's metal 3
 under a top plate of metal 4, and they stand in a square array of
 `array_side` units a side. The capacitors share the units equally. Every row
 holds the units of one pair of capacitors, half each, in the mirror-symmetric
-order of the resistor array, swapped from one row to the next. Each
-capacitor's partner is its image under a half turn about the array's centre,
-and the whole drawing, wiring included, turns into itself with the partners
-swapped. So every capacitor has its centroid at the centre, and the two
-capacitors of a pair see the same parasitics. A full ring of dummy units at
-the same pitch closes the array, with both plates on VSS.
+order of the resistor array, swapped from one row to the next. The units
+of each capacitor are the images of its partner's units under a half turn
+about the array's centre, which the layout checker proves. So every
+capacitor has its centroid at the centre. The generator draws the wiring so
+that it too turns into itself with the partners swapped, which the checker
+does not prove. The `capacitor_match` row holds the result at 915 MHz. A
+full ring of dummy units at the same pitch closes the array, with both
+plates on VSS.
 
 | Port | Description |
 | --- | --- |
@@ -293,6 +295,14 @@ and its two diffusion sides through licon, li, the metals and their vias to
 the labels of the checked cell, and takes a member's gates from those nets
 alone. A gate whose source and drain are one net never counts as a member.
 
+A finger's gate bars are the pieces of poly outside the diffusion that touch
+its two ends. Both bars of every finger of a member must reach metal 1
+through licon, li and mcon. All the metal 1 that they reach must be one net
+when traced through metal and vias alone, and that net must carry the
+gate's label where the gate has one. LVS passes a bar that hangs on its
+fingers alone, since the fingers join it to the other bar in poly, but the
+checker fails it.
+
 A gate's body net is the net of the n-tap inside its n-well, or of the
 p-tap outside every n-well. A dummy gate on its body net is off whatever its
 diffusion does, so it may sit on a member's terminal, as the dummies of a
@@ -331,6 +341,20 @@ where the plate adds nothing to a member. A PNP dummy may have its emitter
 on its own base or on its collector, and its base and collector on a member's
 base or collector net, since an array with one common n-well shares its base.
 
+In a MiM group the half turn about the array's centre takes the place
+(column, row) to (last column - column, last row - row). Every unit of a
+member must land on a unit of one other member, its partner, so a capacitor
+that lands on its own units, on a dummy or on two members fails. The
+checker compares places on the array's grid, and the centroid rule holds the
+exact geometry.
+
+The ring's tie to VSS must not lean on li or poly. An mcon must lie on the
+ring within 1 um of every point of it, in x and in y, and every piece of
+metal 1 over those mcons must reach a VSS label when traced through metal
+and vias alone. The ring's li then carries current only over the short way
+from a contact to its nearest mcon. A ring that reaches VSS only through a
+strip of li, at about 12.8 ohm a square, fails.
+
 | Rule | Fails when |
 | --- | --- |
 | `centroid_apart` | the area centroids of a group's members, over gates, resistor bodies, MiM top plates or PNP emitters, differ at all |
@@ -341,6 +365,10 @@ base or collector net, since an array with one common n-well shares its base.
 | `device_outside_ring` | diffusion, tap, poly, n-well or a MiM top plate of the cell's tree lies outside that hole |
 | `ring_uncontacted` | a point of the ring lies more than 1 um from a contact on it, in x or in y |
 | `ring_not_vss` | the ring's net carries no label VSS of the cell |
+| `ring_unstrapped` | a point of the ring lies more than 1 um from an mcon on it, in x or in y |
+| `ring_not_tied` | a piece of metal 1 over the ring's mcons reaches no VSS label through metal and vias alone |
+| `gate_bar_open` | a finger of a member has not two gate bars, a bar reaches no metal 1 through licon, li and mcon, or the metal 1 of a finger's bars is more than one net through metal alone or lacks the gate's label |
+| `partner_not_image` | the half-turn images of a MiM member's units are not all units of one other member |
 | `net_unlabelled`, `member_missing`, `member_ambiguous`, `member_overlap` | a declared net has no label, or a member matches no gate or unit, those of two devices, or one of another member |
 | `label_short` | a terminal net of a gate or a unit carries two labels |
 | `device_unassigned`, `groups_missing` | a gate has not two diffusion sides or lies under poly.res or in diffusion under pnpid, a resistor body has not two heads at opposite ends, a top plate has no metal 3 under all of it, diffusion under pnpid is no p+ emitter in one n-well, an emitter's well or substrate has not one net, an array's units do not stand one to a place, a gate or unit is in no group and ends no island or row or lies in no dummy ring, or a cell holds gates or units and declares no group |
