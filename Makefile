@@ -11,7 +11,7 @@ define stage
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all netlists layouts check signoff test unit devices sizing clean
+.PHONY: all netlists layouts check signoff test unit devices sizing sizing-check clean
 
 all: check signoff
 
@@ -38,6 +38,10 @@ devices:
 
 sizing:
 	$(call stage,sizing,$(PYTHON) -m clarm.analysis)
+
+# Run the sized mixer core on the schematic beside the hand model; then run make sizing again
+sizing-check:
+	$(call stage,sizing-check,$(PYTHON) -m clarm.analysis.schematic --workers $(JOBS))
 
 unit:
 	$(call stage,unit tests,$(PYTHON) -m pytest -v -s tests)

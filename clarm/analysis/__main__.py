@@ -15,11 +15,13 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from clarm.analysis import budgets, design
+from clarm import sizing
+from clarm.analysis import budgets, design, schematic
 from clarm.analysis.curves import Curve
 from clarm.analysis.devices import DeviceError, DeviceTable
 from clarm.analysis.law import current_factor, ptat_resistor
 from clarm.analysis.stage import NoRoot
+from clarm.netlist.render import render
 
 TABLE = Path("clarm/analysis/data/devices.csv")
 GENERATOR = "python3 -m clarm.analysis"
@@ -27,9 +29,9 @@ GENERATOR = "python3 -m clarm.analysis"
 # VEB of one 3.40 um PNP unit at 10 uA, tt models, from the kit test of tests/test_kit.py
 VEB = {-40.0: 0.8512, 27.0: 0.7403, 125.0: 0.5655}
 
-# Core time of a two-tone run: 26.5 s of one core for a 74-device schematic cell (design review DR6)
-SECONDS_PER_DEVICE = 26.5 / 74
-CORE_BUDGET_S = 20.0
+# One extracted two-tone run may take 190 s of a core, about 270 instances with RC extraction (design review DR19)
+CORE_BUDGET_S = 190.0
+INSTANCE_BUDGET = 270
 
 
 @dataclass(frozen=True)
@@ -87,14 +89,36 @@ def table_design(table):
     return _DESIGNS[id(table)]
 
 
-def device_count(mixer):
-    """Instances of the mixer's netlist, fingers and dummies counted, for the core-time estimate."""
-    input_finger, input_count = design.fingers(mixer.sizes.input_width)
-    switch_finger, switch_count = design.fingers(mixer.switch_width, islands=4)
-    quasi = math.ceil(mixer.sizes.quasi_width / 5.0)
-    follower = math.ceil(mixer.sizes.follower_width / 5.0)
-    return (2 * 2 * (input_count + 2) + 4 * 4 * switch_count + 16 + 2 * (quasi + 2) + 2 * (follower + 2)
-            + 10 + 36 + 2 * 40 + 40)
+def instance_count(found):
+    """Instances of the mixer, fingers and dummies counted: the study cell, the mirrors and the bias cells."""
+    mixer_cells = sizing.load(schematic.SIZING)
+    bias_cells = sizing.load(schematic.SIZING.with_name("bias.yaml"))
+    texts = [render(name, mixer_cells[name]) for name in ("mixer_sinks", "mixer_sources")]
+    texts += [render(name, sizes) for name, sizes in bias_cells.items()]
+    return int(found[("all", "instances")][1]) + schematic.instance_count(texts)
+
+
+def schematic_budgets(mixer):
+    """Budgets from the committed schematic run of this design; return (figures, budgets, reason)."""
+    try:
+        found = schematic.read_results()
+    except schematic.CheckError as error:
+        return None, [], str(error)
+    budgets_found = []
+    for corner in budgets.CORNERS:
+        budgets_found += [
+            Budget(f"conversion gain, {corner}, schematic", found[(corner, "gain_db")][1], "dB",
+                   minimum=budgets.GAIN_MIN_DB),
+            Budget(f"IIP3, {corner}, schematic", found[(corner, "iip3_dbm")][1], "dBm", minimum=budgets.IIP3_MIN_DBM),
+            Budget(f"IIP2 with fixed offsets, {corner}, schematic", found[(corner, "iip2_offsets_dbm")][1], "dBm",
+                   minimum=budgets.IIP2_MIN_DBM)]
+    core = max(found[(corner, "core_seconds")][1] for corner in budgets.CORNERS)
+    count = instance_count(found)
+    budgets_found += [Budget("core time of one schematic two-tone run, worst corner", core, "s",
+                             maximum=CORE_BUDGET_S),
+                      Budget("instances of the mixer, fingers and dummies, bias included", count, "",
+                             maximum=INSTANCE_BUDGET)]
+    return {"results": found, "core_seconds": core, "instances": count}, budgets_found, ""
 
 
 def mixer_budgets(table):
@@ -143,11 +167,14 @@ def mixer_budgets(table):
     for branch, value in room.items():
         found.append(Budget(f"headroom, {branch}", value, "V", minimum=0.0))
 
-    # Core time of one extracted two-tone run, estimated from the schematic rate
-    count = device_count(mixer)
-    figures["devices"] = count
-    found.append(Budget("core time of one two-tone run, schematic rate", count * SECONDS_PER_DEVICE, "s",
-                        maximum=CORE_BUDGET_S))
+    # IIP2 with the fixed offsets of the feasibility runs, for the comparison with the schematic
+    figures["iip2_fixed"] = {corner: budgets.iip2_fixed(table, mixer, corner) for corner in budgets.CORNERS}
+
+    # Hold the budgets to the schematic run of the same design, its core time and its instance count
+    figures["schematic"], schematic_found, figures["schematic_missing"] = schematic_budgets(mixer)
+    found += schematic_found
+    if figures["schematic_missing"]:
+        found.append(Budget("schematic run of this sizing file", 0, "runs", minimum=1))
     return mixer, figures, found
 
 

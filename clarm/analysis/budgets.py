@@ -146,9 +146,32 @@ def leakage(offset):
                                   1 / LO_HZ) * (1 if offset >= 0 else -1)
 
 
-def iip2_samples(table, design, corner, quasi_scale=1.0, samples=SAMPLES, seed=SEED):
-    """IIP2 of mismatch samples at a specification corner, from eq. 2 and 3 and the stage's square terms."""
+def iip2_point(table, design, corner, offsets, pair_offsets, loads, quasi_scale=1.0):
+    """IIP2 at a specification corner for given offsets, from eq. 2 and 3 and the stage's square terms.
+
+    offsets are the two sides' device offsets, pair_offsets the threshold
+    offsets of the two switches of each pair in the sizing file's order, and
+    loads the two loads' shares off their value.
+    """
     section, resistor_corner, _supply, temperature = CORNERS[corner]
+    amplitude = equations.emf_amplitude(TONE_DBM)
+    r_load = load(design, resistor_corner, temperature)
+
+    # Take each tail's square term and leak it through its switch pair and the loads
+    positive, negative = sides(table, design, section, resistor_corner, temperature, offsets=offsets,
+                               quasi_scale=quasi_scale)
+    fitted = response(positive, negative)
+    first = leakage(pair_offsets[0][0] - pair_offsets[0][1])
+    second = leakage(pair_offsets[1][0] - pair_offsets[1][1])
+    mismatch = loads[0] - loads[1]
+    im2 = abs(first * fitted.square_positive - second * fitted.square_negative
+              + mismatch * (fitted.square_positive + fitted.square_negative) / 2) * amplitude ** 2 * r_load
+    fundamental = 2 / math.pi * abs(fitted.gm) * amplitude * r_load
+    return TONE_DBM + 20 * math.log10(fundamental / im2)
+
+
+def iip2_samples(table, design, corner, quasi_scale=1.0, samples=SAMPLES, seed=SEED):
+    """IIP2 of mismatch samples at a specification corner."""
     sizes = design.sizes
     generator = np.random.default_rng(seed)
     sigma_input = AVT[design.input_device] / math.sqrt(sizes.input_width * sizes.input_length)
@@ -156,8 +179,6 @@ def iip2_samples(table, design, corner, quasi_scale=1.0, samples=SAMPLES, seed=S
     sigma_follower = AVT[design.quasi_device] / math.sqrt(sizes.follower_width * sizes.follower_length)
     sigma_switch = AVT["nfet_01v8"] / math.sqrt(design.switch_width * design.switch_length)
     sigma_load = RESISTOR_MISMATCH / math.sqrt(design.load_unit_area * design.load_units)
-    amplitude = equations.emf_amplitude(TONE_DBM)
-    r_load = load(design, resistor_corner, temperature)
     found = []
     for _sample in range(samples):
         # Draw the offsets of every device, the switch pairs and the loads
@@ -165,19 +186,21 @@ def iip2_samples(table, design, corner, quasi_scale=1.0, samples=SAMPLES, seed=S
                    for _side in range(2)]
         pair_offsets = generator.normal(0, sigma_switch, size=(2, 2))
         loads = generator.normal(0, sigma_load, size=2)
-
-        # Take each tail's square term and leak it through its switch pair and the loads
-        positive, negative = sides(table, design, section, resistor_corner, temperature, offsets=offsets,
-                                   quasi_scale=quasi_scale)
-        fitted = response(positive, negative)
-        first = leakage(pair_offsets[0, 0] - pair_offsets[0, 1])
-        second = leakage(pair_offsets[1, 0] - pair_offsets[1, 1])
-        mismatch = loads[0] - loads[1]
-        im2 = abs(first * fitted.square_positive - second * fitted.square_negative
-                  + mismatch * (fitted.square_positive + fitted.square_negative) / 2) * amplitude ** 2 * r_load
-        fundamental = 2 / math.pi * abs(fitted.gm) * amplitude * r_load
-        found.append(TONE_DBM + 20 * math.log10(fundamental / im2))
+        found.append(iip2_point(table, design, corner, offsets, pair_offsets, loads, quasi_scale))
     return found
+
+
+# Fixed offsets of the feasibility runs: 3 mV on the LO_P gates, which drive one switch of each pair,
+# 2 mV on the RF_P input gate, and 1 % on the IF_P load
+FIXED_OFFSETS = (3e-3, 2e-3, 0.01)
+
+
+def iip2_fixed(table, design, corner):
+    """IIP2 with the fixed offsets, a gate raised by a volt being a threshold lowered by one."""
+    switch, gate, share = FIXED_OFFSETS
+    offsets = (Offsets(input=-gate), Offsets())
+    pair_offsets = ((-switch, 0.0), (0.0, -switch))
+    return iip2_point(table, design, corner, offsets, pair_offsets, (share, 0.0))
 
 
 def headroom(table, design, supply=1.62, temperature=-40.0, section="ss"):

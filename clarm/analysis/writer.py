@@ -4,7 +4,7 @@ import math
 
 import yaml
 
-from clarm.analysis import budgets, design
+from clarm.analysis import budgets, design, schematic
 
 HEADER = "# Written by python3 -m clarm.analysis from clarm/analysis/data/devices.csv; do not edit.\n"
 NOTE_HEADER = "<!-- Written by python3 -m clarm.analysis; do not edit. -->\n"
@@ -153,11 +153,37 @@ def mixer_note(mixer, figures, found):
               "| Corner | Clean design | Half the quasi width |", "| --- | --- | --- |"]
     for corner in budgets.CORNERS:
         lines.append(f"| {corner} | {figures['iip2'][(corner, 1.0)]:.1f} dBm | {figures['iip2'][(corner, 0.5)]:.1f} dBm |")
-    lines += ["", "## Core time", "",
-              f"The mixer's netlist holds about {figures['devices']} instances, fingers and dummies counted. At the",
-              "26.5 s of one core that a 74-device schematic cell took (design review DR6), one two-tone run needs",
-              f"about {figures['devices'] * 26.5 / 74:.0f} s before extraction adds its parasitics.", ""]
+    fixed = ", ".join(f"{figures['iip2_fixed'][corner]:.1f}" for corner in budgets.CORNERS)
+    lines += ["", "With the fixed offsets of the feasibility runs (3 mV on the LO_P gates, one switch of each pair,",
+              "2 mV on the RF_P input gate and 1 % on the IF_P load) the same model gives",
+              f"{fixed} dBm at tt, ss_hot_low and ff_cold_high. It also leaves out the switches' own products."]
+    lines += schematic_section(figures)
     return "\n".join(lines)
+
+
+def schematic_section(figures):
+    """The schematic run of the same design beside the hand's figures."""
+    lines = ["", "## Schematic run of this design", ""]
+    if figures["schematic"] is None:
+        return lines + [f"No schematic run of this sizing file is committed: {figures['schematic_missing']}.", ""]
+    found = figures["schematic"]["results"]
+    lines += ["`make sizing-check` (`python3 -m clarm.analysis.schematic`) netlisted this sizing file as one cell",
+              "from the primitives' templates, biased it as the model prescribes, and ran its operating point and",
+              "the real `twotone` bench at each corner, clean and with the fixed offsets. It wrote",
+              "`clarm/analysis/data/schematic.csv`, which names the sizing file it ran by its SHA-256. The",
+              "branch currents are those of the P side. The study cell's bias references, sinks and sources are",
+              "ideal current sources, and its degeneration, gate-bias resistors and couplings ideal R and C.", ""]
+    lines += schematic.table_lines(found, list(budgets.CORNERS))
+    floors = [found[(corner, "floor_dbc")][1] for corner in budgets.CORNERS]
+    lines += ["", "An IIP2 marked at least is the bound that the floor allows, where the 1 MHz tone lay within",
+              f"10 dB of the floor. The floor of the clean runs lay at {min(floors):.1f} to {max(floors):.1f} dBc."]
+    tails = ", ".join(f"{found[(corner, 'tail_v')][1]:.3f}" for corner in budgets.CORNERS)
+    supplies = ", ".join(f"{found[(corner, 'supply_ma')][1]:.3f}" for corner in budgets.CORNERS)
+    lines += ["", f"The tail node sat at {tails} V, and the study cell drew {supplies} mA without the bias core.",
+              f"One two-tone run took at most {figures['schematic']['core_seconds']:.0f} s of one core with `.options klu`.",
+              f"The mixer holds {figures['schematic']['instances']} instances, fingers and dummies counted: the study cell,",
+              "the sink and source mirrors of the sizing file, and the cells of sizing/bias.yaml.", ""]
+    return lines
 
 
 def bias_note(mixer, bias_figures, bias_found):

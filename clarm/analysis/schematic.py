@@ -1,0 +1,468 @@
+"""Schematic check of the hand analysis.
+
+    python3 -m clarm.analysis.schematic [--table clarm/analysis/data/devices.csv] [--runs build/sizing_check]
+
+The check netlists the sized mixer core as one cell `mixer` with the ports
+of the mixer block: the input pair, the switching quad, the loads and the
+baseband capacitors from the primitives' templates, and the quasi devices
+and followers as kit pfets, each finger its own instance. It biases them as
+the hand model prescribes, and runs two decks at tt, ss_hot_low and
+ff_cold_high: a DC operating point that reads every branch current, and the
+real two-tone bench benches/twotone.sp with its post script clarm.measure.
+It prints each figure of the hand analysis beside the schematic's.
+
+What the study cell leaves ideal, since those parts have no primitive or
+no block yet:
+
+| Part | In the study cell |
+| --- | --- |
+| bias block | ideal current references that follow the law's sign-off form |
+| sinks and the sources of the follower nodes | ideal current sources, as the hand model has them |
+| degeneration, gate-bias resistors, coupling capacitors | ideal R and C |
+| quasi devices and followers | kit pfets, n-well on their shared source node |
+
+The input device's gate is biased from a 1:16 replica with 16 times the
+degeneration. The follower gates sit at 0 V. A follower replica with its
+gate at 0 V and a diode-connected quasi replica share a node fed by 1:16
+of the two currents, and the quasi replica's current is drawn off its
+drain, so the quasi gate sits one quasi VSG below the follower's source.
+The LO gates are biased from a diode-connected 1:16 switch replica whose
+source sits at the hand model's tail node, 2 / (gm/ID) + I1 Rs, held by an
+ideal source.
+
+Each run has its own folder under --runs with a .spiceinit that pins
+ngspice to one thread, and the corners run side by side, one a core. A run
+that fails, times out or prints no figure stops the check with exit 1.
+"""
+
+import argparse
+import hashlib
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from clarm import sizing
+from clarm.analysis import budgets
+from clarm.analysis.curves import Curve
+from clarm.analysis.devices import DeviceError, DeviceTable
+from clarm.analysis.law import current_factor
+from clarm.analysis.stage import Currents
+from clarm.netlist.render import render
+
+ROOT = Path(__file__).resolve().parents[2]
+TABLE = ROOT / "clarm" / "analysis" / "data" / "devices.csv"
+SIZING = ROOT / "sizing" / "mixer.yaml"
+TWOTONE = ROOT / "benches" / "twotone.sp"
+RESULTS = ROOT / "clarm" / "analysis" / "data" / "schematic.csv"
+GENERATOR = "python3 -m clarm.analysis.schematic"
+
+# Kit files of each corner, as signoff includes them
+FET = {"tt": "tt", "ss": "ss", "ff": "ff"}
+RESCAP = {"typical": ("nom", "res_typical__cap_typical"), "high": ("high", "res_high__cap_high"),
+          "low": ("low", "res_low__cap_low")}
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+TIMEOUT_SECONDS = 1800
+
+# Replica ratio and the passives of the study cell
+REPLICA = 16
+COUPLING = "2p"
+GATE_BIAS = "20k"
+
+# Agreement of the hand model with the schematic: DC branch currents and gain
+CURRENT_TOLERANCE = 0.05
+GAIN_TOLERANCE_DB = 1.0
+
+# Branch currents that the operating point prints, by ammeter
+AMMETERS = ("input_p", "input_n", "quasi_p", "quasi_n", "follower_p", "follower_n")
+
+
+class CheckError(Exception):
+    """A run that failed, timed out or printed no figure."""
+
+
+def model_header(section, resistor_corner, supply, temperature):
+    """Model includes, supply and temperature of one corner."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise CheckError("PDK_ROOT is not set")
+    combined = Path(root) / "sky130A" / "libs.tech" / "combined"
+    if not combined.is_dir():
+        raise CheckError(f"kit folder {combined} is missing")
+    res, rescap = RESCAP[resistor_corner]
+    cap = res if res != "nom" else "nom"
+    lines = [f"* {section}, {supply:g} V, {temperature:g} C, res {resistor_corner}"]
+    lines += [f".param {name}={value}" for name, value in (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0),
+                                                           ("corner_factor", 1), ("process_mc_factor", 1),
+                                                           ("mismatch_factor", 1))]
+    files = [f"continuous/parameters_fet_{FET[section]}.spice", f"continuous/parameters_res_{res}.spice",
+             f"continuous/parameters_cap_{cap}.spice", "continuous/models_global.spice",
+             "continuous/models_fet.spice", "continuous/models_bjt.spice", "continuous/models_diodes.spice",
+             "continuous/models_resistors.spice", "continuous/models_capacitors.spice",
+             f"corners/{section}.spice", f"corners/{section}/specialized_cells.spice",
+             f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
+    lines += [f".include {combined / name}" for name in files]
+    lines += [".option seed=1", f".temp {temperature:g}", f".param vdd={supply:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def pfets(name, count, drain, gate, source, finger, length):
+    """count kit pfet fingers of one device, each its own instance, n-well on the source."""
+    return [f"X{name}_{index} {drain} {gate} {source} {source} sky130_fd_pr__pfet_01v8 W={finger:g} L={length:g}"
+            for index in range(count)]
+
+
+def bias_point(table, document, section, temperature, factor):
+    """The bias of one corner from the sizing file: currents in A and the hand model's tail node in V."""
+    values = document["currents_ua"]
+    currents = Currents(*(1e-6 * values[name] for name in ("input", "quasi", "follower", "sink"))).scaled(factor)
+    length = document["cells"]["mixer_input_pair"]["length"]
+    nfet = Curve.of(table, "nfet_01v8", section, temperature, length)
+    vgs = nfet.vgs_at(currents.input / document["widths_um"]["input"])
+    tail_node = 2 / nfet.gm_id(vgs) + currents.input * document["resistors_ohm"]["degeneration"]
+    return currents, tail_node
+
+
+def corner_cell(table, document, corner, offsets=None):
+    """The study cell of one corner with the law's currents, and those currents."""
+    section, resistor_corner, _supply, temperature = budgets.CORNERS[corner]
+    factor = current_factor(document["law"], resistor_corner, temperature)
+    currents, tail_node = bias_point(table, document, section, temperature, factor)
+    cells = sizing.load(SIZING)
+    cell = study_cell(cells, document["devices"], document["replicas"], document["resistors_ohm"], currents,
+                      tail_node, offsets)
+    return cell, currents
+
+
+def disagreements(hand, found):
+    """Where the hand model's DC branch currents or gain leave the schematic's by more than the tolerance."""
+    lines = []
+    for key in ("input_ua", "quasi_ua", "follower_ua", "switch_ua"):
+        share = abs(hand[key] - found[key]) / abs(found[key])
+        if share > CURRENT_TOLERANCE:
+            lines.append(f"{key} hand {hand[key]:.2f}, schematic {found[key]:.2f}, {100 * share:.2f} % apart")
+    if abs(hand["gain_db"] - found["gain_db"]) > GAIN_TOLERANCE_DB:
+        lines.append(f"gain_db hand {hand['gain_db']:.2f}, schematic {found['gain_db']:.2f}")
+    return lines
+
+
+def study_cell(cells, devices, replicas, resistors, currents, tail_node, offsets=None):
+    """The subcircuit mixer of the study with its bias, as text.
+
+    offsets = (switch, input, load) adds a DC offset in V on the LO_P gates,
+    which are one switch of each pair, one in V on the RF_P input gate, and a
+    share of the P load in series with it.
+    """
+    switch_offset, input_offset, load_share = offsets or (0.0, 0.0, 0.0)
+    quasi, followers = devices["quasi_pair"], devices["followers"]
+    lines = [".subckt mixer VDD VSS RF_P RF_N LO_P LO_N IF_P IF_N"]
+
+    # Input pair, degenerated, with an ammeter at each drain
+    lines += ["XINPUT IN_P IN_N GATE_P GATE_N SRC_P SRC_N VSS mixer_input_pair",
+              f"RDEGENERATION_P SRC_P VSS {resistors['degeneration']:g}",
+              f"RDEGENERATION_N SRC_N VSS {resistors['degeneration']:g}",
+              "VINPUT_P TAIL_P IN_P 0", "VINPUT_N TAIL_N IN_N 0",
+              f"CRF_P RF_P GATE_P {COUPLING}", f"CRF_N RF_N GATE_N {COUPLING}",
+              f"RGATE_P GATE_P GATE_P_BIAS {GATE_BIAS}", f"RGATE_N GATE_N B1 {GATE_BIAS}",
+              f"VINPUT_OFFSET GATE_P_BIAS B1 {input_offset:.6g}"]
+
+    # Quasi devices and followers of the opposite input, sharing node S of their side
+    for side, other in (("P", "N"), ("N", "P")):
+        lines += pfets(f"QUASI_{side}", quasi["fingers"], f"QD_{side}", "BQ", f"S_{side}",
+                       quasi["finger_width"], quasi["length"])
+        lines += pfets(f"FOLLOWER_{side}", followers["fingers"], f"FD_{side}", f"FGATE_{side}", f"S_{side}",
+                       followers["finger_width"], followers["length"])
+        lines += [f"VQUASI_{side} QD_{side} TAIL_{side} 0", f"VFOLLOWER_{side} FD_{side} VSS 0",
+                  f"CFOLLOWER_{side} RF_{other} FGATE_{side} {COUPLING}",
+                  f"RFOLLOWER_{side} FGATE_{side} VSS {GATE_BIAS}",
+                  f"ISOURCE_{side} VDD S_{side} {currents.quasi + currents.follower:.6g}",
+                  f"ISINK_{side} TAIL_{side} VSS {currents.sink:.6g}"]
+
+    # Quad, loads and baseband capacitors
+    load = resistors["load"] * load_share
+    lines += ["XQUAD LO_NG LO_PG IF_N IF_P TAIL_N TAIL_P VSS mixer_switches",
+              f"CLO_P LO_P LO_PG {COUPLING}", f"CLO_N LO_N LO_NG {COUPLING}",
+              f"RLO_P LO_PG LO_P_BIAS {GATE_BIAS}", f"RLO_N LO_NG LOB {GATE_BIAS}",
+              f"VLO_OFFSET LO_P_BIAS LOB {switch_offset:.6g}",
+              "XLOADS VDD LOAD_P VDD IF_N VSS mixer_loads",
+              f"RLOAD_SHARE LOAD_P IF_P {max(load, 1e-3):.6g}",
+              "XBASEBAND IF_P IF_N VSS VSS mixer_baseband"]
+
+    # Input replica at 1:16 with 16 times the degeneration
+    input_replica = replicas["input"]
+    lines += [f"XREPLICA_INPUT B1 B1 B1_SOURCE VSS {input_replica['model']} W={input_replica['width']:g} "
+              f"L={input_replica['length']:g}",
+              f"RREPLICA_INPUT B1_SOURCE VSS {input_replica['degeneration_ohm']:g}",
+              f"IREPLICA_INPUT VDD B1 {currents.input / REPLICA:.6g}"]
+
+    # Follower and quasi replicas on one node, the quasi gate one VSG below it
+    quasi_replica = replicas["quasi"]
+    follower_width = followers["finger_width"] * followers["fingers"] / REPLICA
+    lines += [f"XREPLICA_FOLLOWER VSS VSS SR SR sky130_fd_pr__pfet_01v8 W={follower_width:.4g} "
+              f"L={followers['length']:g}",
+              f"XREPLICA_QUASI BQ BQ SR SR {quasi_replica['model']} W={quasi_replica['width']:g} "
+              f"L={quasi_replica['length']:g}",
+              f"IREPLICA_SOURCE VDD SR {(currents.quasi + currents.follower) / REPLICA:.6g}",
+              f"IREPLICA_QUASI BQ VSS {currents.quasi / REPLICA:.6g}"]
+
+    # Switch replica over the hand model's tail node
+    switch_replica = replicas["switch"]
+    lines += [f"XREPLICA_SWITCH LOB LOB TAIL_TARGET VSS {switch_replica['model']} W={switch_replica['width']:g} "
+              f"L={switch_replica['length']:g}",
+              f"IREPLICA_SWITCH VDD LOB {currents.tail / 2 / REPLICA:.6g}",
+              f"VTAIL_TARGET TAIL_TARGET VSS {tail_node:.6g}",
+              ".ends mixer"]
+    return "\n".join(lines) + "\n"
+
+
+def primitives_text(cells):
+    """The rendered subcircuits of the mixer's primitive cells that the study cell uses."""
+    names = ("mixer_input_pair", "mixer_switches", "mixer_loads", "mixer_baseband")
+    return "".join(render(name, cells[name]) for name in names)
+
+
+OPERATING_POINT = """\
+* Operating point of the study cell
+VDD vdd 0 {{vdd}}
+XDUT vdd 0 rf_p rf_n lo_p lo_n if_p if_n mixer
+RRFP rf_p 0 25
+RRFN rf_n 0 25
+RLOP lo_p 0 25
+RLON lo_n 0 25
+.options klu
+.control
+op
+{prints}
+echo "tail_p_v = $&v(xdut.tail_p)"
+echo "s_p_v = $&v(xdut.s_p)"
+let supply = -i(vdd)
+echo "supply_a = $&supply"
+.endc
+.end
+"""
+
+
+def operating_point_deck():
+    prints = "\n".join(f'let {name} = i(v.xdut.v{name})\necho "{name}_a = $&{name}"' for name in AMMETERS)
+    return OPERATING_POINT.format(prints=prints)
+
+
+def run_deck(folder, deck, timeout=TIMEOUT_SECONDS):
+    """Run one deck in its own folder; return its output and core seconds."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise CheckError("ngspice is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "run.sp").write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder), SPICE_USERINIT_DIR=str(folder))
+    command = ["/usr/bin/time", "-f", "core_seconds %U %S", ngspice, "-b", "run.sp"]
+    try:
+        result = subprocess.run(command, cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                                capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise CheckError(f"ngspice ran past {timeout} s in {folder}") from None
+    output = result.stdout + result.stderr
+    (folder / "run.log").write_text(output)
+    if result.returncode != 0 or re.search(r"^\s*error\b", output, re.IGNORECASE | re.MULTILINE):
+        raise CheckError(f"ngspice failed in {folder}, see run.log")
+    match = re.search(r"core_seconds ([\d.]+) ([\d.]+)", output)
+    return output, float(match.group(1)) + float(match.group(2)) if match else math.nan
+
+
+def figures_of(output, names):
+    """Every printed "name = number" of the names, which must all be there."""
+    found = {}
+    for name in names:
+        match = re.search(rf"^{name} = (\S+)\s*$", output, re.MULTILINE)
+        if not match:
+            raise CheckError(f"no figure {name} in the output")
+        try:
+            found[name] = float(match.group(1))
+        except ValueError:
+            raise CheckError(f"figure {name} is not a number: {match.group(1)!r}") from None
+    return found
+
+
+def run_operating_point(folder, header, library, cell):
+    """The operating point of the study cell; return its branch currents and nodes."""
+    output, _core = run_deck(folder, header + library + cell + operating_point_deck())
+    return figures_of(output, [f"{name}_a" for name in AMMETERS] + ["tail_p_v", "s_p_v", "supply_a"])
+
+
+def run_corner(folder, header, library, cell):
+    """The operating point and the two-tone run of one corner; return their figures."""
+    figures = run_operating_point(folder / "op", header, library, cell)
+
+    # Run the two-tone bench as signoff would, then its post script
+    bench = TWOTONE.read_text().split("\n", 1)[1]
+    output, core = run_deck(folder / "twotone", header + library + cell + bench)
+    post = subprocess.run([sys.executable, "-m", "clarm.measure", "twotone", str(folder / "twotone")], cwd=ROOT,
+                          capture_output=True, text=True, timeout=300)
+    (folder / "twotone" / "post.log").write_text(post.stdout + post.stderr)
+    if post.returncode != 0:
+        raise CheckError(f"clarm.measure twotone failed in {folder / 'twotone'}: {post.stderr.strip()}")
+    figures.update(figures_of(post.stdout, ["gain_db", "iip3_dbm", "iip2_dbm", "iip2_floor_limited", "idd_ma",
+                                            "floor_dbc"]))
+    figures["core_seconds"] = core
+    return figures
+
+
+def hand_figures(table, mixer, corner):
+    """The hand model's figures at one corner of the specification."""
+    section, resistor_corner, _supply, temperature = budgets.CORNERS[corner]
+    factor = current_factor(mixer.law, resistor_corner, temperature)
+    currents = mixer.currents.scaled(factor)
+    point = budgets.corner_point(table, mixer, section, temperature)
+    return {"input_ua": 1e6 * currents.input, "quasi_ua": 1e6 * currents.quasi,
+            "follower_ua": 1e6 * currents.follower, "switch_ua": 1e6 * currents.tail / 2,
+            "gain_db": point.gain_db, "iip3_dbm": point.iip3_dbm,
+            "iip2_offsets_dbm": budgets.iip2_fixed(table, mixer, corner)}
+
+
+def schematic_figures(clean, offset, sink):
+    """Branch currents of the P side, gain, IIP3 and IIP2 with offsets, from one corner's runs."""
+    switch = (clean["input_p_a"] + sink - clean["quasi_p_a"]) / 2
+    return {"input_ua": 1e6 * clean["input_p_a"], "quasi_ua": 1e6 * clean["quasi_p_a"],
+            "follower_ua": 1e6 * clean["follower_p_a"], "switch_ua": 1e6 * switch,
+            "gain_db": clean["gain_db"], "iip3_dbm": clean["iip3_dbm"], "iip2_offsets_dbm": offset["iip2_dbm"],
+            "iip2_offsets_floor_limited": offset["iip2_floor_limited"], "floor_dbc": clean["floor_dbc"],
+            "tail_v": clean["tail_p_v"], "supply_ma": clean["idd_ma"], "core_seconds": clean["core_seconds"]}
+
+
+def instance_count(texts):
+    """Kit device instances in netlist texts, fingers and dummies counted."""
+    return sum(1 for text in texts for line in text.splitlines()
+               if line[:1].upper() == "X" and "sky130_fd_pr__" in line)
+
+
+def check(table, mixer, document, runs, workers):
+    """Run every corner of the study clean and with fixed offsets; return {corner: (hand, schematic)}."""
+    cells = sizing.load(SIZING)
+    library = primitives_text(cells)
+    jobs = {}
+    for corner, (section, resistor_corner, supply, temperature) in budgets.CORNERS.items():
+        header = model_header(section, resistor_corner, supply, temperature)
+        for case, offsets in (("clean", None), ("offsets", budgets.FIXED_OFFSETS)):
+            cell, currents = corner_cell(table, document, corner, offsets)
+            jobs[(corner, case)] = (Path(runs) / corner / case, header, cell, currents)
+
+    # Run every corner and case side by side, one thread a run
+    print(f"clarm.analysis.schematic: {len(jobs)} runs on {workers} workers", flush=True)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {key: pool.submit(run_corner, folder, header, library, cell)
+                   for key, (folder, header, cell, _currents) in jobs.items()}
+        raw = {}
+        for key, future in futures.items():
+            raw[key] = future.result()
+            print(f"{key[0]} {key[1]}: done, two-tone run {raw[key]['core_seconds']:.1f} s of one core", flush=True)
+    cell = jobs[("tt", "clean")][2]
+    count = instance_count([library, cell])
+    return {corner: (hand_figures(table, mixer, corner),
+                     schematic_figures(raw[(corner, "clean")], raw[(corner, "offsets")], jobs[(corner, "clean")][3].sink))
+            for corner in budgets.CORNERS}, count
+
+
+def digest(path):
+    """SHA-256 of a file's bytes, which ties a results file to its sizing file."""
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def write_results(path, results, count):
+    """Write the figures of every corner, hand beside schematic, with the sizing file's digest."""
+    lines = [f"# Written by {GENERATOR}; do not edit.",
+             f"# sizing {SIZING.relative_to(ROOT)} sha256 {digest(SIZING)}",
+             "corner,figure,hand,schematic"]
+    for corner, (hand, found) in results.items():
+        for figure, value in found.items():
+            lines.append(f"{corner},{figure},{hand[figure]:.6g},{value:.6g}" if figure in hand
+                         else f"{corner},{figure},,{value:.6g}")
+    lines.append(f"all,instances,,{count}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_results(path=RESULTS, sizing_path=SIZING):
+    """The committed results by (corner, figure) as (hand, schematic), hand None where the hand gives none.
+
+    Refuses a missing or garbled file, and one written for another sizing file.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"schematic results {path} are missing; run make sizing-check")
+    lines = path.read_text().splitlines()
+    match = re.fullmatch(r"# sizing (\S+) sha256 ([0-9a-f]{64})", lines[1] if len(lines) > 1 else "")
+    if not match:
+        raise CheckError(f"{path}: no sizing digest on line 2")
+    if match.group(2) != digest(sizing_path):
+        raise CheckError(f"{path} belongs to another {match.group(1)}; run make sizing-check")
+    if len(lines) < 4 or lines[2] != "corner,figure,hand,schematic":
+        raise CheckError(f"{path}: no header corner,figure,hand,schematic on line 3")
+    found = {}
+    for number, line in enumerate(lines[3:], start=4):
+        fields = line.split(",")
+        try:
+            if len(fields) != 4:
+                raise ValueError
+            hand = float(fields[2]) if fields[2] else None
+            value = float(fields[3])
+        except ValueError:
+            raise CheckError(f"{path} line {number}: unparsed line {line!r}") from None
+        if not math.isfinite(value) or (hand is not None and not math.isfinite(hand)):
+            raise CheckError(f"{path} line {number}: value not finite")
+        found[(fields[0], fields[1])] = (hand, value)
+    return found
+
+
+ROWS = (("input device current", "input_ua", "uA"), ("quasi device current", "quasi_ua", "uA"),
+        ("follower current", "follower_ua", "uA"), ("switch current", "switch_ua", "uA"),
+        ("conversion gain", "gain_db", "dB"), ("IIP3", "iip3_dbm", "dBm"),
+        ("IIP2, fixed offsets", "iip2_offsets_dbm", "dBm"))
+
+
+def table_lines(found, corners):
+    """Markdown rows of hand against schematic at each corner, from read_results()."""
+    lines = ["| Figure | " + " | ".join(f"{corner} hand | {corner} schematic" for corner in corners) + " |",
+             "| --- |" + " --- | --- |" * len(corners)]
+    for label, key, unit in ROWS:
+        cells = []
+        for corner in corners:
+            hand, value = found[(corner, key)]
+            bound = "at least " if found.get((corner, f"{key.removesuffix('_dbm')}_floor_limited"), (0, 0))[1] else ""
+            cells += [f"{hand:.2f} {unit}", f"{bound}{value:.2f} {unit}"]
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the sized mixer core on the schematic beside the hand model.")
+    parser.add_argument("--table", default=str(TABLE))
+    parser.add_argument("--runs", default="build/sizing_check")
+    parser.add_argument("--out", default=str(RESULTS))
+    parser.add_argument("--workers", type=int, default=min(6, os.cpu_count() or 1))
+    args = parser.parse_args(argv)
+    from clarm.analysis.__main__ import table_design
+    started = time.time()
+    try:
+        table = DeviceTable.load(args.table)
+        mixer = table_design(table)
+        document = sizing.read_yaml(SIZING, "sizing file")
+        results, count = check(table, mixer, document, args.runs, args.workers)
+        write_results(args.out, results, count)
+        found = read_results(args.out)
+        args.out = Path(args.out).resolve().relative_to(ROOT) if Path(args.out).resolve().is_relative_to(ROOT) else args.out
+    except (DeviceError, CheckError, sizing.SizingError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for line in table_lines(found, list(budgets.CORNERS)):
+        print(line)
+    print(f"clarm.analysis.schematic: {count} instances, wrote {args.out} in {time.time() - started:.0f} s", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

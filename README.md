@@ -605,11 +605,42 @@ mixer. The design notes give the model's limits and every figure.
 | gain over the 3 x 3 grid at tt, ss and ff, and its spread | mixer notes |
 | the Gm stage's common-mode square term over a plain Gilbert pair's of equal gm, at most a quarter | mixer notes |
 | supply current at ss_hot_low in sign-off and by the card, and at low resistance and 125 C by the card | mixer notes, bias notes for the bias block |
-| IIP3 at each corner, IIP2 worst of 40 samples clean and at half the quasi width | mixer notes |
-| core time of one two-tone run | mixer notes |
+| IIP3 at each corner, IIP2 worst of 40 samples clean and at half the quasi width, IIP2 with fixed offsets | mixer notes |
+| gain, IIP3 and IIP2 with fixed offsets of the schematic run at each corner | mixer notes |
+| core time of one schematic two-tone run, and the mixer's instance count | mixer notes |
 
 A budget that misses its row stays in the notes as MISSED and has a
 `clarm:miss:budget.*` row in `signoff/pending`.
+
+### Schematic check
+
+The hand model leaves out output resistance, capacitance and the drain
+voltage that each device really sees, so every budget stands beside one
+schematic run of the same design. You run it with `make sizing-check`
+(`python3 -m clarm.analysis.schematic`), then run `make sizing` again to put
+its figures into the design notes.
+
+The check netlists the sizing file as one cell `mixer` with the mixer's
+ports. The input pair, the quad, the loads and the baseband capacitors come
+from the primitives' templates, and the quasi devices and followers are kit
+pfets, one instance a finger, each side's n-well on its own source node.
+The gates are biased from 1:16 replicas as the hand model prescribes. The
+bias references, the sinks and the follower nodes' sources are ideal
+current sources that follow the law's sign-off form, and the degeneration,
+gate-bias resistors and couplings are ideal R and C, since those parts have
+no primitive or no block yet. At tt, ss_hot_low and ff_cold_high it runs the
+cell's operating point and the real `twotone` bench with `clarm.measure`,
+once clean and once with the fixed offsets of the feasibility runs (3 mV on
+the LO_P gates, which drive one switch of each pair, 2 mV on the RF_P
+input gate and 1 % on the IF_P load). Its six runs go side by side, one
+thread a run, and take about four minutes on six cores.
+
+It writes `clarm/analysis/data/schematic.csv`, whose second line names the
+sizing file it ran by its SHA-256. The analysis refuses figures of another
+sizing file, and then prints the missing run as a MISSED budget. The tests
+in `tests/test_schematic.py` run the tt operating point live and hold the
+committed currents to it within 0.2 %, and hold the hand model's DC branch
+currents within 5 % and its gain within 1 dB of the schematic's at tt.
 
 ## Layout
 
