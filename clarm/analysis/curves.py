@@ -1,10 +1,17 @@
 """Smooth device curves from the device table.
 
-The table holds ID/W and gm/ID every 50 mV of VGS. A budget needs the
-current and its first three derivatives between those points, so each
-curve interpolates the logarithm of ID/W with cubic Hermite pieces whose
-slopes are the table's gm/ID. The current is then smooth to its second
-derivative, which the Gm stage's square and cube terms need.
+The table holds ID/W, gm/ID and gds/ID every 50 mV of VGS at each of its
+drain voltages. A budget needs the current and its first three derivatives
+between those points, so each curve interpolates the logarithm of ID/W with
+cubic Hermite pieces whose slopes are the table's gm/ID. The current is then
+smooth to its second derivative, which the Gm stage's square and cube terms
+need.
+
+A curve holds one drain voltage, 0.9 V unless the caller gives one. Between
+two table drain voltages its points blend the two neighbours linearly in
+VDS, with ID/W in its logarithm, as DeviceTable.at does. The blended gm/ID
+is then the slope of the blended logarithm, so the Hermite pieces
+stay consistent. gds/ID is linear between the VGS points.
 """
 
 import math
@@ -12,25 +19,26 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from clarm.analysis.devices import DeviceError, key_of, label
+from clarm.analysis.devices import DEFAULT_VDS, DeviceError, label
 
 
 @dataclass
 class Curve:
-    """ID per um of width against VGS (VSG for a pfet) of one device at one corner."""
+    """ID per um of width against VGS (VSG for a pfet) of one device at one corner and drain voltage."""
 
     name: str
+    vds: float
     vgs: np.ndarray
     log_id_w: np.ndarray
     slope: np.ndarray
+    gds_id: np.ndarray
 
     @classmethod
-    def of(cls, table, device, section, temperature, length):
-        key = key_of(device, section, temperature, length)
-        if key not in table.curves:
-            raise DeviceError(f"{table.path}: no rows for {label(device, section, temperature, length)}")
-        rows = table.curves[key]
-        return cls(label(device, section, temperature, length), rows[:, 0], np.log(rows[:, 1]), rows[:, 2])
+    def of(cls, table, device, section, temperature, length, vds=DEFAULT_VDS):
+        """Curve of one device at a given VDS (VSD for a pfet), blended between the table's drain voltages."""
+        rows = table.sweep(device, section, temperature, length, vds)
+        name = f"{label(device, section, temperature, length)} at VDS = {vds:g} V"
+        return cls(name, vds, rows[:, 0], np.log(rows[:, 1]), rows[:, 2], rows[:, 3])
 
     def id_w(self, vgs):
         """Current per um of width at one VGS, in A/um."""
@@ -48,6 +56,10 @@ class Curve:
         value = (h00 * self.log_id_w[index] + h10 * step * self.slope[index]
                  + h01 * self.log_id_w[index + 1] + h11 * step * self.slope[index + 1])
         return math.exp(value)
+
+    def gds_w(self, vgs):
+        """Output conductance per um of width at one VGS, gds/ID linear between the table points."""
+        return float(np.interp(vgs, self.vgs, self.gds_id)) * self.id_w(vgs)
 
     def vgs_at(self, id_w):
         """VGS that gives a current per um of width, by bisection."""

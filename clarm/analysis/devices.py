@@ -6,10 +6,12 @@ The generator sweeps sky130_fd_pr__nfet_01v8, sky130_fd_pr__nfet_01v8_lvt
 and sky130_fd_pr__pfet_01v8 at the process sections tt, ss and ff of the
 kit's library, each at -40, 27 and 125 C. One ngspice run covers one device
 at one section and temperature, with one instance of W = 5 um (nf = 1) at
-each gate length of 0.15, 0.5 and 1.0 um. Source and bulk sit at the rail
-and the drain at VDS = 0.9 V (pfet VSD = 0.9 V). The table holds VGS (pfet
-VSG) from 0.20 V to 1.50 V in 50 mV steps, and for each point ID/W in A/um,
-gm/ID and gds/ID in 1/V.
+each gate length of 0.15, 0.5 and 1.0 um. Source and bulk sit at the rail.
+The run sweeps the gate at each drain voltage VDS (pfet VSD) of 0.10, 0.15,
+0.20, 0.25, 0.30, 0.40, 0.50, 0.70, 0.90, 1.20 and 1.50 V, and 1 mV above
+and below each. The table holds VGS (pfet VSG) from 0.20 V to 1.50 V in
+50 mV steps at each drain voltage, and for each point ID/W in A/um, gm/ID
+and gds/ID in 1/V, written to 7 significant digits.
 
 The rail is ground for the pfet too, with its gate and drain below it. The
 model has no node to the substrate, so only the differences count, and a
@@ -29,14 +31,18 @@ read at the source, so that the drain junction's gmin and GIDL stay out of it.
 
 Each run has its own folder with a .spiceinit that pins ngspice to one
 thread, HOME in that folder, a fixed seed and a time-out. A run that fails,
-times out, or writes a missing, non-finite or unparsed value stops the
-generator with a one-line reason, and no table is written.
+times out, writes a missing, non-finite or unparsed value, or sweeps at the
+wrong temperature or drain voltage stops the generator with a one-line
+reason, and no table is written.
 
 DeviceTable.load reads a table back and refuses a missing file, a missing
-column, a garbled or non-finite value and a missing combination. Its method
-at() returns ID/W, gm/ID, gds/ID and VGS at a given VGS or gm/ID by linear
-interpolation along the sweep, with ID/W interpolated in its logarithm,
-since it grows exponentially below threshold. A gm/ID lookup refuses a
+column, a garbled or non-finite value, a missing combination and a
+combination that lacks one of the drain voltages. Its method at() returns
+ID/W, gm/ID, gds/ID and VGS at a given VGS or gm/ID and a given VDS, 0.9 V
+unless the caller gives one. It interpolates linearly between the two
+neighbouring drain voltages and then along the sweep, with ID/W
+interpolated in its logarithm, since it grows exponentially below
+threshold. A VDS outside 0.10 to 1.50 V fails. A gm/ID lookup refuses a
 value outside the sweep's range of gm/ID. Where the sweep passes the value
 more than once, it returns the point at the highest VGS. gm/ID does not fall
 steadily in every curve. In the short pfet leakage lifts it at the low end
@@ -66,10 +72,13 @@ SECTIONS = ("tt", "ss", "ff")
 TEMPERATURES = (-40.0, 27.0, 125.0)
 LENGTHS = (0.15, 0.5, 1.0)
 
-# Device size and bias in um and V
+# Device size in um
 WIDTH = 5.0
 FINGERS = 1
-VDS = 0.9
+
+# Table drain voltages in V, and the one that a lookup takes unless told
+VDS_POINTS = (0.10, 0.15, 0.20, 0.25, 0.30, 0.40, 0.50, 0.70, 0.90, 1.20, 1.50)
+DEFAULT_VDS = 0.9
 
 # Table points, VGS from 0.20 V to 1.50 V in 50 mV steps
 VGS_POINTS = tuple(round(0.20 + 0.05 * index, 2) for index in range(27))
@@ -91,8 +100,8 @@ SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 TIMEOUT_SECONDS = 600
 DONE = "DEVICES_DONE"
 
-# Sweep files of one run, by drain voltage
-SWEEP_FILES = {"low": VDS - STEP, "middle": VDS, "high": VDS + STEP}
+# Drain voltage offsets of the three sweeps at each table drain voltage
+OFFSETS = {"low": -STEP, "middle": 0.0, "high": STEP}
 
 
 class DeviceError(Exception):
@@ -151,14 +160,19 @@ def deck_head(device, section, temperature, title):
         ""])
 
 
+def sweep_file(vds, offset):
+    """Name of the sweep file at one table drain voltage and offset, such as vds_250mv_low.txt."""
+    return f"vds_{round(vds * 1e3):d}mv_{offset}.txt"
+
+
 def sweep_deck(device, section, temperature):
-    """Deck of one run: every length at one section and temperature, three fine sweeps."""
+    """Deck of one run: every length at one section and temperature, three fine sweeps a drain voltage."""
     lines = [deck_head(device, section, temperature,
                        f"{label(device, section, temperature)}: DC sweeps for clarm.analysis.devices")]
 
     # Gate and drain drives
     lines.append(drive(device, "GATE", "gate", "rail", 0))
-    lines.append(drive(device, "DRAIN", "drain", "rail", VDS))
+    lines.append(drive(device, "DRAIN", "drain", "rail", DEFAULT_VDS))
 
     # One device a length, each with an ammeter at its source
     for index, length in enumerate(LENGTHS):
@@ -166,16 +180,19 @@ def sweep_deck(device, section, temperature):
         lines.append(f"X{index} drain gate source{index} rail sky130_fd_pr__{device} "
                      f"W={WIDTH:g} L={length:g} nf={FINGERS}")
 
-    # Sweep the gate at each drain voltage
+    # Sweep the gate at each drain voltage and 1 mV either side
     currents = " ".join(f"current{index}" for index in range(len(LENGTHS)))
+    sign = "-1" if is_pfet(device) else "1"
     lines += ["", ".control", "set numdgt=12", "set wr_vecnames", "set wr_singlescale"]
-    for name, drain in SWEEP_FILES.items():
-        lines.append(f"alter VDRAIN dc = {drain:.4f}")
-        lines.append(f"dc VGATE {FINE_START:.4f} {FINE_STOP:.4f} {STEP}")
-        lines.append("let temperature_c = v(temperature)")
-        for index in range(len(LENGTHS)):
-            lines.append(f"let current{index} = i(vsource{index})")
-        lines.append(f"wrdata {name}.txt temperature_c {currents}")
+    for vds in VDS_POINTS:
+        for offset, step in OFFSETS.items():
+            lines.append(f"alter VDRAIN dc = {vds + step:.4f}")
+            lines.append(f"dc VGATE {FINE_START:.4f} {FINE_STOP:.4f} {STEP}")
+            lines.append("let temperature_c = v(temperature)")
+            lines.append(f"let drain_v = {sign} * (v(drain) - v(rail))")
+            for index in range(len(LENGTHS)):
+                lines.append(f"let current{index} = i(vsource{index})")
+            lines.append(f"wrdata {sweep_file(vds, offset)} temperature_c drain_v {currents}")
     lines += [f"echo {DONE}", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -260,29 +277,37 @@ def sweep_rows(device, section, temperature, folder, timeout=TIMEOUT_SECONDS):
     name = label(device, section, temperature)
     run_ngspice(folder, sweep_deck(device, section, temperature), name, timeout)
 
-    # Read the three sweeps
-    names = ["temperature_c", *(f"current{index}" for index in range(len(LENGTHS)))]
-    sweeps = {key: read_sweep(folder / f"{key}.txt", names) for key in SWEEP_FILES}
-    for key, sweep in sweeps.items():
-        if np.max(np.abs(sweep["temperature_c"] - temperature)) > 1e-9:
-            raise DeviceError(f"{name}: {key} sweep ran at {sweep['temperature_c'][0]:g} C")
+    # Read the three sweeps at each drain voltage and check their bias
+    names = ["temperature_c", "drain_v", *(f"current{index}" for index in range(len(LENGTHS)))]
+    sweeps = {}
+    for vds in VDS_POINTS:
+        for offset, step in OFFSETS.items():
+            path = folder / sweep_file(vds, offset)
+            sweep = read_sweep(path, names)
+            if np.max(np.abs(sweep["temperature_c"] - temperature)) > 1e-9:
+                raise DeviceError(f"{name}: {path.name} ran at {sweep['temperature_c'][0]:g} C")
+            if np.max(np.abs(sweep["drain_v"] - (vds + step))) > 1e-9:
+                raise DeviceError(f"{name}: {path.name} ran at VDS {sweep['drain_v'][0]:.6f} V")
+            sweeps[vds, offset] = sweep
 
     # Take the table points and their neighbours
     points = 1 + FINE_SPACING * np.arange(len(VGS_POINTS))
-    vgs = sweeps["middle"]["v-sweep"]
     rows = []
     for index, length in enumerate(LENGTHS):
-        current = {key: sweep[f"current{index}"] for key, sweep in sweeps.items()}
-        if np.min(current["middle"]) <= 0:
-            raise DeviceError(f"{label(device, section, temperature, length)}: current is not positive")
+        for vds in VDS_POINTS:
+            current = {offset: sweeps[vds, offset][f"current{index}"] for offset in OFFSETS}
+            if np.min(current["middle"]) <= 0:
+                raise DeviceError(f"{label(device, section, temperature, length)} VDS {vds:g} V: "
+                                  "current is not positive")
 
-        # Differentiate the terminal current
-        drain = current["middle"][points]
-        gm = (current["middle"][points + 1] - current["middle"][points - 1]) / (vgs[points + 1] - vgs[points - 1])
-        gds = (current["high"][points] - current["low"][points]) / (SWEEP_FILES["high"] - SWEEP_FILES["low"])
-        for vgs_point, value, gm_value, gds_value in zip(VGS_POINTS, drain, gm, gds):
-            rows.append((device, section, temperature, length, VDS, vgs_point,
-                         value / WIDTH, gm_value / value, gds_value / value))
+            # Differentiate the terminal current
+            vgs = sweeps[vds, "middle"]["v-sweep"]
+            drain = current["middle"][points]
+            gm = (current["middle"][points + 1] - current["middle"][points - 1]) / (vgs[points + 1] - vgs[points - 1])
+            gds = (current["high"][points] - current["low"][points]) / (OFFSETS["high"] - OFFSETS["low"])
+            for vgs_point, value, gm_value, gds_value in zip(VGS_POINTS, drain, gm, gds):
+                rows.append((device, section, temperature, length, vds, vgs_point,
+                             value / WIDTH, gm_value / value, gds_value / value))
     return rows
 
 
@@ -290,7 +315,7 @@ def format_row(row):
     """Text fields of one table row."""
     device, section, temperature, length, vds, vgs, id_w, gm_id, gds_id = row
     return [device, section, f"{temperature:g}", f"{length:g}", f"{vds:g}", f"{vgs:.2f}",
-            f"{id_w:.6e}", f"{gm_id:.6f}", f"{gds_id:.6f}"]
+            f"{id_w:.6e}", f"{gm_id:.7g}", f"{gds_id:.7g}"]
 
 
 def generate(out, workers, timeout=TIMEOUT_SECONDS, runs=Path("build/devices")):
@@ -298,8 +323,8 @@ def generate(out, workers, timeout=TIMEOUT_SECONDS, runs=Path("build/devices")):
     if workers < 1:
         raise DeviceError(f"worker count {workers} is not a positive count")
     combinations = list(itertools.product(DEVICES, SECTIONS, TEMPERATURES))
-    print(f"sweeping {len(combinations)} runs of {len(LENGTHS)} lengths on {workers} workers, runs in {runs}",
-          flush=True)
+    print(f"sweeping {len(combinations)} runs of {len(LENGTHS)} lengths at {len(VDS_POINTS)} drain voltages "
+          f"on {workers} workers, runs in {runs}", flush=True)
 
     # Run the sweeps, each in its own folder, and stop at the first failure
     results = {}
@@ -330,6 +355,7 @@ def generate(out, workers, timeout=TIMEOUT_SECONDS, runs=Path("build/devices")):
         stream.write(f"# Generated by clarm.analysis.devices: python3 -m clarm.analysis.devices generate {out}\n")
         stream.write(f"# W = {WIDTH:g} um, nf = {FINGERS}, gm and gds are central differences over "
                      f"{STEP * 1e3:g} mV, pfet rows hold VSG, VSD and the current out of the drain\n")
+        stream.write(f"# VDS {', '.join(f'{vds:.2f}' for vds in VDS_POINTS)} V\n")
         writer = csv.writer(stream, lineterminator="\n")
         writer.writerow(COLUMNS)
         count = 0
@@ -348,15 +374,16 @@ def key_of(device, section, temperature, length):
 
 
 class DeviceTable:
-    """Device data of a table written by the generator, with lookups along each sweep."""
+    """Device data of a table written by the generator, with lookups along each sweep and between drain voltages."""
 
     def __init__(self, curves, path):
+        # Each curve is an array of drain voltage, VGS point and column VGS, ID/W, gm/ID, gds/ID
         self.curves = curves
         self.path = path
 
     @classmethod
     def load(cls, path):
-        """Read and check a table; every combination of the generator must be there."""
+        """Read and check a table; every combination of the generator must be there at every drain voltage."""
         path = Path(path)
         if not path.is_file():
             raise DeviceError(f"{path}: table is missing")
@@ -375,7 +402,7 @@ class DeviceTable:
         if len(header) != len(set(header)) or len(header) != len(COLUMNS):
             raise DeviceError(f"{path}: header is not {','.join(COLUMNS)}")
 
-        # Read the rows
+        # Read the rows, grouped by combination and drain voltage
         rows = {}
         for number, fields in enumerate(csv.reader(lines[first + 1:]), start=first + 2):
             if len(fields) != len(header):
@@ -383,39 +410,66 @@ class DeviceTable:
             row = dict(zip(header, fields))
             values = {name: parse_number(row[name], f"{path} line {number} {name}") for name in NUMBER_COLUMNS}
             key = key_of(row["device"], row["section"], values["temperature_c"], values["length_um"])
-            if abs(values["vds_v"] - VDS) > 1e-9:
-                raise DeviceError(f"{path} line {number}: VDS {values['vds_v']:g} V, expected {VDS:g} V")
+            vds = values["vds_v"]
+            if not any(abs(vds - point) <= 1e-9 for point in VDS_POINTS):
+                raise DeviceError(f"{path} line {number}: VDS {vds:g} V is not one of the table's drain voltages")
             for name in ("id_w_a_per_um", "gm_id_per_v", "gds_id_per_v"):
                 if values[name] <= 0:
                     raise DeviceError(f"{path} line {number}: {name} {values[name]:g} is not positive")
-            rows.setdefault(key, []).append(
+            rows.setdefault(key, {}).setdefault(round(vds, 6), []).append(
                 (values["vgs_v"], values["id_w_a_per_um"], values["gm_id_per_v"], values["gds_id_per_v"]))
 
-        # Require every combination with the whole sweep
+        # Require every combination with the whole sweep at every drain voltage
         curves = {}
         for device, section, temperature, length in itertools.product(DEVICES, SECTIONS, TEMPERATURES, LENGTHS):
             key = key_of(device, section, temperature, length)
             name = label(device, section, temperature, length)
             if key not in rows:
                 raise DeviceError(f"{path}: no rows for {name}")
-            curve = np.array(sorted(rows.pop(key)))
-            if len(curve) != len(VGS_POINTS) or np.max(np.abs(curve[:, 0] - VGS_POINTS)) > 1e-9:
-                raise DeviceError(f"{path}: {name} does not hold the VGS points 0.20 to 1.50 V once each")
-
-            curves[key] = curve
+            sweeps = rows.pop(key)
+            stack = []
+            for vds in VDS_POINTS:
+                if round(vds, 6) not in sweeps:
+                    raise DeviceError(f"{path}: {name} lacks VDS = {vds:g} V")
+                curve = np.array(sorted(sweeps[round(vds, 6)]))
+                if len(curve) != len(VGS_POINTS) or np.max(np.abs(curve[:, 0] - VGS_POINTS)) > 1e-9:
+                    raise DeviceError(f"{path}: {name} at VDS = {vds:g} V does not hold the VGS points "
+                                      "0.20 to 1.50 V once each")
+                stack.append(curve)
+            curves[key] = np.stack(stack)
         if rows:
             extra = sorted(rows)[0]
             raise DeviceError(f"{path}: unexpected combination {label(*extra)}")
         return cls(curves, path)
 
-    def at(self, device, section, temperature, length, *, gm_id=None, vgs=None):
-        """Point of one device at a given gm/ID or VGS, interpolated along its sweep."""
+    def sweep(self, device, section, temperature, length, vds=DEFAULT_VDS):
+        """Points of one device along VGS at a given VDS, interpolated between the neighbouring drain voltages."""
+        name = label(device, section, temperature, length)
+        curves = self.curves.get(key_of(device, section, temperature, length))
+        if curves is None:
+            raise DeviceError(f"{self.path}: no rows for {name}")
+        low, high = VDS_POINTS[0], VDS_POINTS[-1]
+        if not (math.isfinite(vds) and low <= vds <= high):
+            raise DeviceError(f"VDS {vds:g} V is outside {low:g} to {high:g} V for {name}")
+
+        # Return a table drain voltage as written
+        if vds in VDS_POINTS:
+            return curves[VDS_POINTS.index(vds)].copy()
+
+        # Blend the two neighbours, with ID/W in its logarithm
+        index = int(np.searchsorted(VDS_POINTS, vds, side="right")) - 1
+        fraction = (vds - VDS_POINTS[index]) / (VDS_POINTS[index + 1] - VDS_POINTS[index])
+        below, above = curves[index], curves[index + 1]
+        blend = below + fraction * (above - below)
+        blend[:, 1] = np.exp(np.log(below[:, 1]) + fraction * (np.log(above[:, 1]) - np.log(below[:, 1])))
+        return blend
+
+    def at(self, device, section, temperature, length, *, gm_id=None, vgs=None, vds=DEFAULT_VDS):
+        """Point of one device at a given gm/ID or VGS and a given VDS, interpolated along its sweep."""
         if (gm_id is None) == (vgs is None):
             raise DeviceError("give exactly one of gm_id and vgs")
-        name = label(device, section, temperature, length)
-        curve = self.curves.get(key_of(device, section, temperature, length))
-        if curve is None:
-            raise DeviceError(f"{self.path}: no rows for {name}")
+        curve = self.sweep(device, section, temperature, length, vds)
+        name = f"{label(device, section, temperature, length)} at VDS = {vds:g} V"
 
         # Find the segment and the fraction along it
         if vgs is not None:
@@ -445,27 +499,36 @@ class DeviceTable:
         return Point(vgs=between(0), id_w=id_w, gm_id=between(2), gds_id=between(3))
 
 
-def direct_deck(device, section, temperature, length, current):
-    """Deck of one operating point at a given drain current, with its neighbours for differences."""
+def direct_deck(device, section, temperature, length, *, current=None, vgs=None, vds=DEFAULT_VDS):
+    """Deck of one operating point at a given drain current or VGS, with its neighbours for differences."""
+    if (current is None) == (vgs is None):
+        raise DeviceError("give exactly one of current and vgs")
+    bias = f"{current:g} A" if vgs is None else f"VGS = {vgs:g} V"
     lines = [deck_head(device, section, temperature,
-                       f"{label(device, section, temperature, length)}: one operating point at {current:g} A")]
+                       f"{label(device, section, temperature, length)}: one operating point at {bias}, "
+                       f"VDS = {vds:g} V")]
     model = f"sky130_fd_pr__{device} W={WIDTH:g} L={length:g} nf={FINGERS}"
 
-    # Servo the gate so that the drain of A sits at VDS with the given current
-    lines.append(drive(device, "REFERENCE", "reference", "rail", VDS))
-    if is_pfet(device):
-        lines.append(f"IDRAIN drainservo 0 {current:.12e}")
+    # Hold the gate, or servo it so that the drain of A sits at VDS with the given current
+    if vgs is not None:
+        lines.append(drive(device, "GATEFIXED", "gate", "rail", vgs))
+        drain_a = "drain"
     else:
-        lines.append(f"IDRAIN 0 drainservo {current:.12e}")
-    lines.append("EGATE gate 0 drainservo reference 1e6")
+        lines.append(drive(device, "REFERENCE", "reference", "rail", vds))
+        if is_pfet(device):
+            lines.append(f"IDRAIN drainservo 0 {current:.12e}")
+        else:
+            lines.append(f"IDRAIN 0 drainservo {current:.12e}")
+        lines.append("EGATE gate 0 drainservo reference 1e6")
+        drain_a = "drainservo"
 
-    # Device A at the servo, B and C 1 mV up and down in gate, D and E 1 mV up and down in drain
-    lines.append(drive(device, "DRAIN", "drain", "rail", VDS))
+    # Device A at the bias, B and C 1 mV up and down in gate, D and E 1 mV up and down in drain
+    lines.append(drive(device, "DRAIN", "drain", "rail", vds))
     lines.append(drive(device, "GATEUP", "gateup", "gate", STEP))
     lines.append(drive(device, "GATEDOWN", "gatedown", "gate", -STEP))
     lines.append(drive(device, "DRAINUP", "drainup", "drain", STEP))
     lines.append(drive(device, "DRAINDOWN", "draindown", "drain", -STEP))
-    for name, drain, gate in (("A", "drainservo", "gate"), ("B", "drain", "gateup"), ("C", "drain", "gatedown"),
+    for name, drain, gate in (("A", drain_a, "gate"), ("B", "drain", "gateup"), ("C", "drain", "gatedown"),
                               ("D", "drainup", "gate"), ("E", "draindown", "gate")):
         lines.append(drive(device, f"SOURCE{name}", f"source{name}", "rail", 0))
         lines.append(f"X{name} {drain} {gate} source{name} rail {model}")
@@ -475,7 +538,7 @@ def direct_deck(device, section, temperature, length, current):
     sign = "-1" if is_pfet(device) else "1"
     lines += ["", ".control", "set numdgt=12", "op",
               f"let vgs_v = {sign} * (v(gate) - v(rail))",
-              f"let vds_v = {sign} * (v(drainservo) - v(rail))",
+              f"let vds_v = {sign} * (v({drain_a}) - v(rail))",
               "let temperature_c = v(temperature)",
               "let id_a = i(vsourcea)",
               f"let op_id_a = abs({instance}[id])",
@@ -513,18 +576,22 @@ def parse_printed(output, fields):
     return values
 
 
-def operating_point(device, section, temperature, length, current, folder, timeout=120):
-    """One device at a given drain current and VDS: op values of the BSIM instance and terminal differences."""
+def operating_point(device, section, temperature, length, folder, *, current=None, vgs=None, vds=DEFAULT_VDS,
+                    timeout=120):
+    """One device at a given current or VGS and a given VDS: op values of the instance and terminal differences."""
     name = label(device, section, temperature, length)
-    output = run_ngspice(Path(folder), direct_deck(device, section, temperature, length, current), name, timeout)
+    deck = direct_deck(device, section, temperature, length, current=current, vgs=vgs, vds=vds)
+    output = run_ngspice(Path(folder), deck, name, timeout)
     values = parse_printed(output, DIRECT_FIELDS)
 
     # Check that the point ran where it was asked
     if abs(values["temperature_c"] - temperature) > 1e-9:
         raise DeviceError(f"{name}: ran at {values['temperature_c']:g} C")
-    if abs(values["vds_v"] - VDS) > 1e-5:
-        raise DeviceError(f"{name}: VDS {values['vds_v']:.6f} V, expected {VDS:g} V")
-    if not math.isclose(values["id_a"], current, rel_tol=1e-6):
+    if abs(values["vds_v"] - vds) > 1e-5:
+        raise DeviceError(f"{name}: VDS {values['vds_v']:.6f} V, expected {vds:g} V")
+    if vgs is not None and abs(values["vgs_v"] - vgs) > 1e-9:
+        raise DeviceError(f"{name}: VGS {values['vgs_v']:.6f} V, expected {vgs:g} V")
+    if current is not None and not math.isclose(values["id_a"], current, rel_tol=1e-6):
         raise DeviceError(f"{name}: drain current {values['id_a']:.6e} A, expected {current:.6e} A")
     return values
 

@@ -226,8 +226,8 @@ well's 5.38 um plus the gap. You declare the ratio group as
 
 The hand analysis sizes devices from a table of ngspice DC sweeps of the
 kit's models, which `make devices` writes and the repository holds. Each
-sweep runs one device of W = 5 um and nf = 1 at VDS = 0.9 V, with VGS from
-0.20 V to 1.50 V in 50 mV steps. The pfet rows hold VSG and VSD.
+sweep runs one device of W = 5 um and nf = 1 at one drain voltage, with VGS
+from 0.20 V to 1.50 V in 50 mV steps. The pfet rows hold VSG and VSD.
 
 | Axis | Values |
 | --- | --- |
@@ -235,6 +235,7 @@ sweep runs one device of W = 5 um and nf = 1 at VDS = 0.9 V, with VGS from
 | Section | tt, ss, ff |
 | Temperature | -40, 27, 125 C |
 | Length | 0.15, 0.5, 1.0 um |
+| Drain voltage | 0.10, 0.15, 0.20, 0.25, 0.30, 0.40, 0.50, 0.70, 0.90, 1.20, 1.50 V |
 
 | Column | Contents |
 | --- | --- |
@@ -244,18 +245,28 @@ sweep runs one device of W = 5 um and nf = 1 at VDS = 0.9 V, with VGS from
 | `gm_id_per_v`, `gds_id_per_v` | gm/ID and gds/ID, in 1/V |
 
 gm and gds are differences of the terminal current over 1 mV, so they
-include the diffusion resistances of the kit's subcircuit. You read the
-table with `DeviceTable.load`, and `at(device, section, temperature, length,
-gm_id=...)` or `vgs=...` interpolates along one sweep. A gm/ID outside the
-sweep's range, or a combination that the table lacks, fails.
+include the diffusion resistances of the kit's subcircuit. The table holds
+7 significant digits. You read it with `DeviceTable.load`, which refuses a
+combination that lacks any of the drain voltages. Then
+`at(device, section, temperature, length, gm_id=..., vds=...)`, or `vgs=...`
+in place of `gm_id`, interpolates along one sweep. It takes VDS = 0.9 V
+unless you give `vds`. Between two table drain voltages it interpolates
+linearly in VDS, with ID/W in its logarithm as along VGS.
+`Curve.of(table, device, section, temperature, length, vds=...)` gives the
+smooth curve of `clarm.analysis.curves` at a drain voltage in the same way,
+and its `gds_w(vgs)` the output conductance per um. A VDS outside 0.10 to
+1.50 V, a gm/ID outside the sweep's range, or a combination that the table
+lacks, fails.
 
 ```
 python3 -m clarm.analysis.devices generate OUT.csv --workers N
 ```
 
 The generator runs the 27 combinations of device, section and temperature as
-one ngspice run each, on N workers. A failed or timed-out run, or a missing
-or garbled value, stops it and writes no table.
+one ngspice run each, on N workers. Each run sweeps the gate at every drain
+voltage and 1 mV above and below it. A failed or timed-out run, or a missing
+or garbled value, stops it and writes no table. `make devices` took 37 s on
+8 workers and wrote 24057 points, 1.5 MB.
 
 ## Layout checker
 
