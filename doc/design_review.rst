@@ -429,9 +429,12 @@ Later findings
        where it agrees with 20 ps within 0.1 dB, and budget the mixer's
        instance count for about 190 s of a core a run.
      - The mixer benches ``twotone``, ``drive``, ``spread`` and
-       ``isolation`` set ``.options klu``. not built yet: the instance count
-       and a timed schematic run of the sized stage in the hand analysis
-       (issue 19), and the mixer's sign-off stage time (part 7)
+       ``isolation`` set ``.options klu``. ``make sizing-check`` times one
+       schematic two-tone run of the sized mixer core, up to 194.9 s of one
+       core, and the hand analysis counts 1079 instances, fingers and
+       dummies, bias included. Both miss their budget and are listed as
+       ``clarm:miss:budget.core_time`` and ``clarm:miss:budget.instances``.
+       not built yet: the mixer's sign-off stage time (part 7)
    * - DR20
      - The hand analysis's figures are not reproduced by a schematic run of
        its own design, since its devices were solved at VDS = 0.9 V.
@@ -439,7 +442,18 @@ Later findings
      - Take device data over VDS, solve each device at its own drain
        voltage, bias each branch to hold its current at its operating VDS,
        and print every budget beside one schematic run.
-     - not built yet: the hand-versus-schematic test and run (issue 19)
+     - The device table holds eleven drain voltages from 0.10 V to 1.50 V,
+       and ``clarm.analysis.operating`` solves each device at its own drain
+       voltage under a scheme whose replicas sit at their devices' drain
+       voltages. ``make sizing-check`` runs the sized core on the schematic
+       at the three corners, and the design notes print every budget beside
+       it. ``test_committed_results_match_a_live_operating_point`` and
+       ``test_hand_matches_schematic_at_tt`` in ``tests/test_schematic.py``
+       hold them together. The second fails on the quasi and switch currents
+       and the gain, and is listed as
+       ``clarm:miss:test_hand_matches_schematic``. The saturation margins
+       missed at ff and 125 C and at ss and -40 C are listed as
+       ``clarm:miss:budget.margin_*``.
    * - DR21
      - The layout checker passed a MiM array whose capacitors keep their
        centroids but are not each other's half-turn images, a guard ring

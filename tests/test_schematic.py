@@ -12,7 +12,6 @@ import shutil
 import pytest
 
 from clarm.analysis import budgets, schematic
-from clarm.analysis.devices import DeviceTable
 from clarm import sizing
 from conftest import ROOT
 
@@ -76,9 +75,8 @@ def live_tt(tmp_path_factory):
     """The tt study cell's operating point, run now."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    table = DeviceTable.load(schematic.TABLE)
     document = sizing.read_yaml(schematic.SIZING, "sizing file")
-    cell, currents = schematic.corner_cell(table, document, "tt")
+    cell, currents = schematic.corner_cell(document, "tt")
     section, resistor_corner, supply, temperature = budgets.CORNERS["tt"]
     header = schematic.model_header(section, resistor_corner, supply, temperature)
     library = schematic.primitives_text(sizing.load(schematic.SIZING))

@@ -10,7 +10,6 @@ row, and exits with 1 on a missing or garbled table.
 """
 
 import argparse
-import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -100,8 +99,10 @@ def instance_count(found):
 
 def schematic_budgets(mixer):
     """Budgets from the committed schematic run of this design; return (figures, budgets, reason)."""
+    # Hold the results to the sizing file that this analysis writes, not to the one on disk
+    from clarm.analysis.writer import mixer_sizing_text
     try:
-        found = schematic.read_results()
+        found = schematic.read_results(sizing_text=mixer_sizing_text(mixer))
     except schematic.CheckError as error:
         return None, [], str(error)
     budgets_found = []
@@ -161,11 +162,12 @@ def mixer_budgets(table):
                             minimum=budgets.IIP2_MIN_DBM))
     figures["iip2"] = iip2
 
-    # Headroom at 1.62 V, -40 C on the slow corner
-    room = budgets.headroom(table, mixer)
-    figures["headroom"] = room
-    for branch, value in room.items():
-        found.append(Budget(f"headroom, {branch}", value, "V", minimum=0.0))
+    # Margin above saturation of every device at every grid point (design review DR20)
+    least = budgets.least_margins(table, mixer)
+    figures["margins"] = least
+    for branch, (margin, section, temperature, supply) in least.items():
+        found.append(Budget(f"saturation margin, {branch}, least at {section} {temperature:g} C {supply:g} V",
+                            margin, "V", minimum=budgets.SATURATION_MARGIN))
 
     # IIP2 with the fixed offsets of the feasibility runs, for the comparison with the schematic
     figures["iip2_fixed"] = {corner: budgets.iip2_fixed(table, mixer, corner) for corner in budgets.CORNERS}

@@ -3,8 +3,9 @@
 The mixer is sized at tt and 27 C, and every budget then follows the bias
 law to the specification's corners: tt with typical resistors, ss with high
 resistors and ff with low ones, each at -40, 27 and 125 C and at 1.62, 1.80
-and 1.98 V. The law sets the currents, so the model's gain does not move
-with the supply; the supply enters through the headroom budget only.
+and 1.98 V. The law sets the currents, and the operating point of
+clarm.analysis.operating puts each device at its own drain voltage, which
+the supply moves through the switches' drains.
 """
 
 import math
@@ -12,8 +13,9 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from clarm.analysis import equations
+from clarm.analysis import equations, operating
 from clarm.analysis.curves import Curve
+from clarm.analysis.devices import DeviceError
 from clarm.analysis.law import current_factor, resistance_factor
 from clarm.analysis.stage import Currents, NoRoot, Offsets, Side, Sizes, bisect, response
 
@@ -21,6 +23,7 @@ from clarm.analysis.stage import Currents, NoRoot, Offsets, Side, Sizes, bisect,
 SECTIONS = {"tt": "typical", "ss": "high", "ff": "low"}
 TEMPERATURES = (-40.0, 27.0, 125.0)
 SUPPLIES = (1.62, 1.80, 1.98)
+NOMINAL_SUPPLY = 1.80
 
 # Corners of the specification: section, resistor corner, supply, temperature
 CORNERS = {"tt": ("tt", "typical", 1.80, 27.0), "ss_hot_low": ("ss", "high", 1.62, 125.0),
@@ -65,23 +68,18 @@ class Design:
     bias_current: float
     bias_block_ratio: float
     law: str
-
-
-def curves(table, design, section, temperature):
-    """The three device curves of a side at one corner."""
-    sizes = design.sizes
-    return (Curve.of(table, design.input_device, section, temperature, sizes.input_length),
-            Curve.of(table, design.quasi_device, section, temperature, sizes.quasi_length),
-            Curve.of(table, design.quasi_device, section, temperature, sizes.follower_length))
+    tail_target: float = 0.45
+    follower_gate: float = 0.1
 
 
 def sides(table, design, section, resistor_corner, temperature, card=False, offsets=(Offsets(), Offsets()),
-          quasi_scale=1.0):
-    """Both sides of the stage at a corner, with the law's currents."""
+          quasi_scale=1.0, supply=NOMINAL_SUPPLY):
+    """Both sides of the stage at a corner and supply, with the law's currents, at their operating point."""
     factor = current_factor(design.law, resistor_corner, temperature, card)
     currents = design.currents.scaled(factor)
-    nfet, quasi, follower = curves(table, design, section, temperature)
-    return tuple(Side(nfet, quasi, follower, design.sizes, currents, offset, quasi_scale) for offset in offsets)
+    found, _point = operating.sides(table, design, section, temperature, supply, currents,
+                                    load(design, resistor_corner, temperature, card), offsets, quasi_scale)
+    return found
 
 
 def load(design, resistor_corner, temperature, card=False):
@@ -108,6 +106,7 @@ class CornerPoint:
     iip3_dbm: float
     square_ratio: float
     current_ma: float
+    supply: float = NOMINAL_SUPPLY
 
 
 def supply_current_ma(design, factor):
@@ -116,22 +115,22 @@ def supply_current_ma(design, factor):
     return 1e3 * (2 * side + design.bias_current * design.bias_block_ratio * factor)
 
 
-def corner_point(table, design, section, temperature, card=False):
+def corner_point(table, design, section, temperature, card=False, supply=NOMINAL_SUPPLY):
     """Gain, IIP3 and the common-mode square term against a plain pair, at one grid point."""
     resistor_corner = SECTIONS[section]
-    positive, negative = sides(table, design, section, resistor_corner, temperature, card)
+    positive, negative = sides(table, design, section, resistor_corner, temperature, card, supply=supply)
     fitted = response(positive, negative)
     reference = fitted.gilbert_square * abs(fitted.gm / fitted.gilbert_gm)
     factor = current_factor(design.law, resistor_corner, temperature, card)
     return CornerPoint(section, temperature, gain_db(fitted, load(design, resistor_corner, temperature, card)),
                        iip3_dbm(fitted), fitted.square / reference if reference else math.inf,
-                       supply_current_ma(design, factor))
+                       supply_current_ma(design, factor), supply)
 
 
 def gain_grid(table, design, card=False):
-    """Every grid point by section; the gain is the same at each supply in this model."""
-    return {section: [corner_point(table, design, section, temperature, card) for temperature in TEMPERATURES]
-            for section in SECTIONS}
+    """Every point of the 3 x 3 grid of temperature and supply, by section."""
+    return {section: [corner_point(table, design, section, temperature, card, supply)
+                      for temperature in TEMPERATURES for supply in SUPPLIES] for section in SECTIONS}
 
 
 def spread_db(points):
@@ -153,13 +152,13 @@ def iip2_point(table, design, corner, offsets, pair_offsets, loads, quasi_scale=
     offsets of the two switches of each pair in the sizing file's order, and
     loads the two loads' shares off their value.
     """
-    section, resistor_corner, _supply, temperature = CORNERS[corner]
+    section, resistor_corner, supply, temperature = CORNERS[corner]
     amplitude = equations.emf_amplitude(TONE_DBM)
     r_load = load(design, resistor_corner, temperature)
 
     # Take each tail's square term and leak it through its switch pair and the loads
     positive, negative = sides(table, design, section, resistor_corner, temperature, offsets=offsets,
-                               quasi_scale=quasi_scale)
+                               quasi_scale=quasi_scale, supply=supply)
     fitted = response(positive, negative)
     first = leakage(pair_offsets[0][0] - pair_offsets[0][1])
     second = leakage(pair_offsets[1][0] - pair_offsets[1][1])
@@ -203,65 +202,100 @@ def iip2_fixed(table, design, corner):
     return iip2_point(table, design, corner, offsets, pair_offsets, (share, 0.0))
 
 
-def headroom(table, design, supply=1.62, temperature=-40.0, section="ss"):
-    """Voltage left in each branch of the mixer at a corner, in V, with saturation as 2 / (gm/ID).
+# Least margin above saturation of every device at every grid point, in V (design review DR20)
+SATURATION_MARGIN = 0.15
 
-    The RF inputs are AC-coupled on chip, so the follower's gate has a DC
-    bias of its own and needs only to stay above VSS.
-    """
+# Sinks and sources of the follower nodes: cascoded mirrors of L = 0.5 um, as in the sizing file
+MIRROR_LENGTH = 0.5
+SINK_WIDTH = 64.0
+SOURCE_WIDTH = 320.0
+
+
+def saturation(curve, current, width):
+    """VDS at the edge of saturation, 2 / (gm/ID), of a device carrying current."""
+    return 2 / curve.gm_id(curve.vgs_at(current / width))
+
+
+def margins(table, design, section, temperature, supply):
+    """Each device's VDS above its saturation edge at one grid point, in V, by branch."""
     resistor_corner = SECTIONS[section]
     factor = current_factor(design.law, resistor_corner, temperature)
     currents = design.currents.scaled(factor)
+    point = operating.solve(table, design, section, temperature, supply, currents,
+                            load(design, resistor_corner, temperature))
+    devices = operating.Devices(table, design, section, temperature)
     sizes = design.sizes
-    nfet, quasi, follower = curves(table, design, section, temperature)
-    switch = Curve.of(table, "nfet_01v8", section, temperature, design.switch_length)
-
-    def saturation(curve, current, width):
-        vgs = curve.vgs_at(current / width)
-        return vgs, 2 / curve.gm_id(vgs)
-
-    _input_vgs, input_sat = saturation(nfet, currents.input, sizes.input_width)
-    switch_vgs, switch_sat = saturation(switch, currents.tail / 2, design.switch_width)
-    quasi_vsg, quasi_sat = saturation(quasi, currents.quasi, sizes.quasi_width)
-    follower_vsg, _follower_sat = saturation(follower, currents.follower, sizes.follower_width)
-    source_sat = quasi_sat
-    r_load = load(design, resistor_corner, temperature)
-    tail_node = input_sat + currents.input * sizes.degeneration
+    quasi_vsd = point.source_node - point.tail
+    switch_current = point.tail_current / 2
+    sink = Curve.of(table, "nfet_01v8", section, temperature, MIRROR_LENGTH, vds=0.3)
+    source = Curve.of(table, design.quasi_device, section, temperature, MIRROR_LENGTH, vds=0.3)
     return {
-        "load, switch, input device, degeneration":
-            supply - (currents.tail * r_load + switch_sat + tail_node),
-        "cascoded pfet source, quasi device, input device, degeneration":
-            supply - (2 * source_sat + quasi_vsg + tail_node),
-        "cascoded pfet source, follower, its own gate bias above VSS":
-            supply - (2 * source_sat + follower_vsg),
-        "switch gate bias above the tail": supply - (tail_node + switch_vgs),
+        "input device": point.input_vds - saturation(devices.input(point.input_vds), point.input, sizes.input_width),
+        "switch": point.switch_drain - point.tail - saturation(
+            devices.switch(point.switch_drain - point.tail), switch_current, design.switch_width),
+        "quasi device": quasi_vsd - saturation(devices.quasi(quasi_vsd), point.quasi, sizes.quasi_width),
+        "follower": point.source_node - saturation(devices.follower(point.source_node), point.follower,
+                                                   sizes.follower_width),
+        "cascoded sink": point.tail - 2 * saturation(sink, point.sink, SINK_WIDTH),
+        "cascoded source of the follower node": supply - point.source_node - 2 * saturation(
+            source, currents.quasi + currents.follower, SOURCE_WIDTH),
     }
+
+
+def least_margins(table, design):
+    """The least margin of each device over every grid point of every section, and where it lies."""
+    least = {}
+    for section in SECTIONS:
+        for temperature in TEMPERATURES:
+            for supply in SUPPLIES:
+                for branch, margin in margins(table, design, section, temperature, supply).items():
+                    if branch not in least or margin < least[branch][0]:
+                        least[branch] = (margin, section, temperature, supply)
+    return least
 
 
 # Keep the quasi device at 0.55 V of VSG or more, out of deep weak inversion
 QUASI_LEAST_VSG = 0.55
 
 
-def solve_quasi(table, design, step=1e-6):
+def solve_quasi(table, design, step=1e-6, passes=3):
     """Quasi current and width that cancel the linear common-mode term and least leave the square term.
 
     For each quasi current on a grid of step the width that cancels the
     linear term is found by bisection, and the current whose square term is
-    smallest is kept. On the table's curves the square term falls towards
-    the least current that can still cancel the linear term, so the best
-    point often lies at that edge.
+    smallest is kept. Each device's curve is taken at its drain voltage in
+    the operating point of the last pass's design, and the passes repeat
+    with the new design's drain voltages. The replicas set every gate bias.
     """
-    nfet, quasi, follower = curves(table, design, "tt", 27.0)
+    devices = operating.Devices(table, design, "tt", 27.0)
+    drains = (design.tail_target - design.currents.input * design.sizes.degeneration, 0.4, 0.9)
+    best = None
+    for _pass in range(passes):
+        nfet, quasi, follower = devices.input(drains[0]), devices.quasi(drains[1]), devices.follower(drains[2])
+        best = scan_quasi(devices, design, nfet, quasi, follower, step)
+        trial = Design(**{**design.__dict__, "sizes": best[2], "currents": best[1]})
+        point = operating.solve(table, trial, "tt", 27.0, NOMINAL_SUPPLY, best[1], load(trial, "typical", 27.0))
+        drains = (point.input_vds, point.source_node - point.tail, point.source_node)
+    return best[1], best[2]
 
+
+def scan_quasi(devices, design, nfet, quasi, follower, step):
+    """The best (square term, currents, sizes) on fixed curves."""
     def with_quasi(current, width):
         currents = Currents(design.currents.input, current, design.currents.follower, design.currents.sink)
         return currents, Sizes(**{**design.sizes.__dict__, "quasi_width": width})
 
-    def linear_residue(current, width):
+    def side_for(current, width):
         currents, sizes = with_quasi(current, width)
-        side = Side(nfet, quasi, follower, sizes, currents)
+        b1, _lo_gate, quasi_gate = operating.replica_biases(devices, sizes, currents, design.switch_width,
+                                                            design.tail_target, design.follower_gate)
+        return Side(nfet, quasi, follower, sizes, currents, biases=(b1, quasi_gate, design.follower_gate))
+
+    def linear_residue(current, width):
+        side = side_for(current, width)
         delta = 1e-3
-        common = [side.input_current(side.input_bias + v) - side.quasi_current(v) for v in (-delta, delta)]
+        common = [side.input_current(side.input_bias + v) - side.quasi_current(side.follower_bias + v)
+                  for v in (-delta, delta)]
         return (common[1] - common[0]) / (2 * delta)
 
     def square_at(current):
@@ -269,10 +303,10 @@ def solve_quasi(table, design, step=1e-6):
         high = current / quasi.id_w(QUASI_LEAST_VSG)
         try:
             width = bisect(lambda w: linear_residue(current, w), low, high, count=50)
-        except NoRoot:
+            side = side_for(current, width)
+        except (NoRoot, DeviceError):
             return None
         currents, sizes = with_quasi(current, width)
-        side = Side(nfet, quasi, follower, sizes, currents)
         return abs(response(side, side).square), currents, sizes
 
     # Scan coarsely, then finely around the best coarse point
@@ -290,4 +324,4 @@ def solve_quasi(table, design, step=1e-6):
             current += grid
     if best is None:
         raise NoRoot("no quasi current cancels the linear common-mode term")
-    return best[1], best[2]
+    return best

@@ -33,6 +33,13 @@ LOAD_UNITS = 4
 COUPLING_PF = 2.0
 GATE_BIAS_OHM = 20e3
 
+# Tail target and follower gate bias from the bias block, in V. The tail at 0.5 V splits what the
+# input device and the cascoded sink need below it from what the quasi device and the cascoded source
+# need above, and the follower gate at 0.25 V sets the follower node between them. A scan of both on
+# the sized design put the least saturation margin highest near these values
+TAIL_TARGET = 0.5
+FOLLOWER_GATE = 0.25
+
 # Bias: PTAT core at 10 uA a branch, replicas 1:16 of the devices they bias, mirror references 1:8
 LAW = "ptat"
 BIAS_CURRENT = 10e-6
@@ -48,30 +55,34 @@ def bias_block_ratio(currents):
     references of the sink and source mirrors at 1:8, each shared by both
     sides.
     """
-    replicas = (currents.input + currents.quasi + currents.tail / 2) / REPLICA_RATIO
+    replicas = (currents.input + currents.quasi + currents.follower + currents.tail / 2) / REPLICA_RATIO
     references = (currents.sink + currents.quasi + currents.follower) / MIRROR_RATIO
     return 4 + (replicas + references) / BIAS_CURRENT
 
 
 def size_mixer(table):
     """Width of every device at tt and 27 C from the targets, the quasi device by cancellation."""
-    input_width = INPUT_CURRENT / table.at(INPUT_DEVICE, "tt", 27.0, INPUT_LENGTH, gm_id=INPUT_GM_ID).id_w
+    # Size the input device at its drain voltage under the tail target, and the follower near the follower node
+    input_vds = TAIL_TARGET - INPUT_CURRENT * DEGENERATION
+    input_width = INPUT_CURRENT / table.at(INPUT_DEVICE, "tt", 27.0, INPUT_LENGTH, gm_id=INPUT_GM_ID,
+                                           vds=input_vds).id_w
     follower_width = FOLLOWER_CURRENT / table.at(QUASI_DEVICE, "tt", 27.0, FOLLOWER_LENGTH,
-                                                 gm_id=FOLLOWER_GM_ID).id_w
+                                                 gm_id=FOLLOWER_GM_ID, vds=0.9).id_w
 
     # Start from the square-law quasi current, then cancel on the curves
     currents = Currents(INPUT_CURRENT, INPUT_CURRENT, FOLLOWER_CURRENT, TAIL_CURRENT)
     sizes = Sizes(input_width, INPUT_LENGTH, input_width, QUASI_LENGTH, follower_width, FOLLOWER_LENGTH,
                   DEGENERATION)
     draft = Design(INPUT_DEVICE, QUASI_DEVICE, sizes, currents, LOAD_OHM, SWITCH_WIDTH, SWITCH_LENGTH,
-                   LOAD_UNIT[0] * LOAD_UNIT[1], LOAD_UNITS, BIAS_CURRENT, 0.0, LAW)
+                   LOAD_UNIT[0] * LOAD_UNIT[1], LOAD_UNITS, BIAS_CURRENT, 0.0, LAW, TAIL_TARGET, FOLLOWER_GATE)
     currents, sizes = solve_quasi(table, draft)
 
     # Give the quad its tail current from the sinks
     sink = TAIL_CURRENT + currents.quasi - currents.input
     currents = Currents(currents.input, currents.quasi, currents.follower, sink)
     return Design(INPUT_DEVICE, QUASI_DEVICE, sizes, currents, LOAD_OHM, SWITCH_WIDTH, SWITCH_LENGTH,
-                  LOAD_UNIT[0] * LOAD_UNIT[1], LOAD_UNITS, BIAS_CURRENT, bias_block_ratio(currents), LAW)
+                  LOAD_UNIT[0] * LOAD_UNIT[1], LOAD_UNITS, BIAS_CURRENT, bias_block_ratio(currents), LAW,
+                  TAIL_TARGET, FOLLOWER_GATE)
 
 
 def fingers(width, finger_widths=(0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 5.0), islands=2, most=16):

@@ -16,19 +16,19 @@ no block yet:
 
 | Part | In the study cell |
 | --- | --- |
-| bias block | ideal current references that follow the law's sign-off form |
+| bias block | ideal current references that follow the law's sign-off form, the tail target and the follower gate bias as ideal sources, and each replica loop as an amplifier of gain 1000 |
 | sinks and the sources of the follower nodes | ideal current sources, as the hand model has them |
 | degeneration, gate-bias resistors, coupling capacitors | ideal R and C |
 | quasi devices and followers | kit pfets, n-well on their shared source node |
 
-The input device's gate is biased from a 1:16 replica with 16 times the
-degeneration. The follower gates sit at 0 V. A follower replica with its
-gate at 0 V and a diode-connected quasi replica share a node fed by 1:16
-of the two currents, and the quasi replica's current is drawn off its
-drain, so the quasi gate sits one quasi VSG below the follower's source.
-The LO gates are biased from a diode-connected 1:16 switch replica whose
-source sits at the hand model's tail node, 2 / (gm/ID) + I1 Rs, held by an
-ideal source.
+The replicas follow the bias scheme of clarm.analysis.operating. A
+diode-connected 1:16 switch replica on the tail target gives the LO bias.
+The 1:16 input replica carries its share of the input current into a node
+that a loop holds at the tail target by driving the input gates. A follower
+replica with its gate on the follower bias and a quasi replica share a node
+fed with their share of the two currents, and a loop drives the quasi gates
+until the quasi replica's drain, which carries its share of the quasi
+current, sits at the tail target.
 
 Each run has its own folder under --runs with a .spiceinit that pins
 ngspice to one thread, and the corners run side by side, one a core. A run
@@ -48,8 +48,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from clarm import sizing
-from clarm.analysis import budgets
-from clarm.analysis.curves import Curve
+from clarm.analysis import budgets, operating
 from clarm.analysis.devices import DeviceError, DeviceTable
 from clarm.analysis.law import current_factor
 from clarm.analysis.stage import Currents
@@ -69,8 +68,9 @@ RESCAP = {"typical": ("nom", "res_typical__cap_typical"), "high": ("high", "res_
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 TIMEOUT_SECONDS = 1800
 
-# Replica ratio and the passives of the study cell
+# Replica ratio, the gain of the bias loops, and the passives of the study cell
 REPLICA = 16
+LOOP_GAIN = 1000
 COUPLING = "2p"
 GATE_BIAS = "20k"
 
@@ -117,25 +117,18 @@ def pfets(name, count, drain, gate, source, finger, length):
             for index in range(count)]
 
 
-def bias_point(table, document, section, temperature, factor):
-    """The bias of one corner from the sizing file: currents in A and the hand model's tail node in V."""
+def bias_point(document, resistor_corner, temperature):
+    """The law's currents in A at one corner, from the sizing file."""
     values = document["currents_ua"]
-    currents = Currents(*(1e-6 * values[name] for name in ("input", "quasi", "follower", "sink"))).scaled(factor)
-    length = document["cells"]["mixer_input_pair"]["length"]
-    nfet = Curve.of(table, "nfet_01v8", section, temperature, length)
-    vgs = nfet.vgs_at(currents.input / document["widths_um"]["input"])
-    tail_node = 2 / nfet.gm_id(vgs) + currents.input * document["resistors_ohm"]["degeneration"]
-    return currents, tail_node
-
-
-def corner_cell(table, document, corner, offsets=None):
-    """The study cell of one corner with the law's currents, and those currents."""
-    section, resistor_corner, _supply, temperature = budgets.CORNERS[corner]
     factor = current_factor(document["law"], resistor_corner, temperature)
-    currents, tail_node = bias_point(table, document, section, temperature, factor)
-    cells = sizing.load(SIZING)
-    cell = study_cell(cells, document["devices"], document["replicas"], document["resistors_ohm"], currents,
-                      tail_node, offsets)
+    return Currents(*(1e-6 * values[name] for name in ("input", "quasi", "follower", "sink"))).scaled(factor)
+
+
+def corner_cell(document, corner, offsets=None):
+    """The study cell of one corner with the law's currents, and those currents."""
+    _section, resistor_corner, _supply, temperature = budgets.CORNERS[corner]
+    currents = bias_point(document, resistor_corner, temperature)
+    cell = study_cell(document, currents, offsets)
     return cell, currents
 
 
@@ -151,15 +144,21 @@ def disagreements(hand, found):
     return lines
 
 
-def study_cell(cells, devices, replicas, resistors, currents, tail_node, offsets=None):
+def study_cell(document, currents, offsets=None, gates=None):
     """The subcircuit mixer of the study with its bias, as text.
 
     offsets = (switch, input, load) adds a DC offset in V on the LO_P gates,
     which are one switch of each pair, one in V on the RF_P input gate, and a
-    share of the P load in series with it.
+    share of the P load in series with it. gates = (B1, BQ) holds the input
+    and quasi gate biases at the values that the replica loops found in the
+    operating point, in place of the loops. The loops have no dynamics of
+    their own here, and in a transient an instantaneous loop of gain 1000
+    rings or stops the time step, so the two-tone run takes the fixed values.
     """
     switch_offset, input_offset, load_share = offsets or (0.0, 0.0, 0.0)
+    devices, replicas, resistors = document["devices"], document["replicas"], document["resistors_ohm"]
     quasi, followers = devices["quasi_pair"], devices["followers"]
+    tail_target, follower_gate = document["bias_v"]["tail_target"], document["bias_v"]["follower_gate"]
     lines = [".subckt mixer VDD VSS RF_P RF_N LO_P LO_N IF_P IF_N"]
 
     # Input pair, degenerated, with an ammeter at each drain
@@ -179,7 +178,7 @@ def study_cell(cells, devices, replicas, resistors, currents, tail_node, offsets
                        followers["finger_width"], followers["length"])
         lines += [f"VQUASI_{side} QD_{side} TAIL_{side} 0", f"VFOLLOWER_{side} FD_{side} VSS 0",
                   f"CFOLLOWER_{side} RF_{other} FGATE_{side} {COUPLING}",
-                  f"RFOLLOWER_{side} FGATE_{side} VSS {GATE_BIAS}",
+                  f"RFOLLOWER_{side} FGATE_{side} BF {GATE_BIAS}",
                   f"ISOURCE_{side} VDD S_{side} {currents.quasi + currents.follower:.6g}",
                   f"ISINK_{side} TAIL_{side} VSS {currents.sink:.6g}"]
 
@@ -193,29 +192,35 @@ def study_cell(cells, devices, replicas, resistors, currents, tail_node, offsets
               f"RLOAD_SHARE LOAD_P IF_P {max(load, 1e-3):.6g}",
               "XBASEBAND IF_P IF_N VSS VSS mixer_baseband"]
 
-    # Input replica at 1:16 with 16 times the degeneration
-    input_replica = replicas["input"]
-    lines += [f"XREPLICA_INPUT B1 B1 B1_SOURCE VSS {input_replica['model']} W={input_replica['width']:g} "
-              f"L={input_replica['length']:g}",
-              f"RREPLICA_INPUT B1_SOURCE VSS {input_replica['degeneration_ohm']:g}",
-              f"IREPLICA_INPUT VDD B1 {currents.input / REPLICA:.6g}"]
+    # Tail target and follower gate bias, which the bias block gives
+    lines += [f"VTAIL_TARGET TT VSS {tail_target:g}", f"VFOLLOWER_GATE BF VSS {follower_gate:g}"]
 
-    # Follower and quasi replicas on one node, the quasi gate one VSG below it
-    quasi_replica = replicas["quasi"]
-    follower_width = followers["finger_width"] * followers["fingers"] / REPLICA
-    lines += [f"XREPLICA_FOLLOWER VSS VSS SR SR sky130_fd_pr__pfet_01v8 W={follower_width:.4g} "
-              f"L={followers['length']:g}",
-              f"XREPLICA_QUASI BQ BQ SR SR {quasi_replica['model']} W={quasi_replica['width']:g} "
+    # Switch replica, diode-connected on the tail target
+    switch = replicas["switch"]
+    lines += [f"XREPLICA_SWITCH LOB LOB TT VSS {switch['model']} W={switch['width']:g} L={switch['length']:g}",
+              f"IREPLICA_SWITCH VDD LOB {currents.tail / 2 / REPLICA:.6g}"]
+
+    # Hold the gate biases that the loops found, for a transient
+    if gates is not None:
+        lines += [f"VINPUT_GATE B1 VSS {gates[0]:.9g}", f"VQUASI_GATE BQ VSS {gates[1]:.9g}", ".ends mixer"]
+        return "\n".join(lines) + "\n"
+
+    # Input replica, whose gate a loop drives until its drain sits at the tail target
+    replica = replicas["input"]
+    lines += [f"XREPLICA_INPUT RD B1 B1_SOURCE VSS {replica['model']} W={replica['width']:g} L={replica['length']:g}",
+              f"RREPLICA_INPUT B1_SOURCE VSS {replica['degeneration_ohm']:g}",
+              f"IREPLICA_INPUT VDD RD {currents.input / REPLICA:.6g}",
+              f"EINPUT_LOOP B1 VSS RD TT {LOOP_GAIN:g}"]
+
+    # Follower and quasi replicas on one node, the quasi gate driven until its drain sits at the tail target
+    quasi_replica, follower_replica = replicas["quasi"], replicas["follower"]
+    lines += [f"IREPLICA_SOURCE VDD SR {(currents.quasi + currents.follower) / REPLICA:.6g}",
+              f"XREPLICA_FOLLOWER VSS BF SR SR {follower_replica['model']} W={follower_replica['width']:g} "
+              f"L={follower_replica['length']:g}",
+              f"XREPLICA_QUASI RQ BQ SR SR {quasi_replica['model']} W={quasi_replica['width']:g} "
               f"L={quasi_replica['length']:g}",
-              f"IREPLICA_SOURCE VDD SR {(currents.quasi + currents.follower) / REPLICA:.6g}",
-              f"IREPLICA_QUASI BQ VSS {currents.quasi / REPLICA:.6g}"]
-
-    # Switch replica over the hand model's tail node
-    switch_replica = replicas["switch"]
-    lines += [f"XREPLICA_SWITCH LOB LOB TAIL_TARGET VSS {switch_replica['model']} W={switch_replica['width']:g} "
-              f"L={switch_replica['length']:g}",
-              f"IREPLICA_SWITCH VDD LOB {currents.tail / 2 / REPLICA:.6g}",
-              f"VTAIL_TARGET TAIL_TARGET VSS {tail_node:.6g}",
+              f"IREPLICA_QUASI RQ VSS {currents.quasi / REPLICA:.6g}",
+              f"EQUASI_LOOP BQ VSS RQ TT {LOOP_GAIN:g}",
               ".ends mixer"]
     return "\n".join(lines) + "\n"
 
@@ -239,6 +244,8 @@ RLON lo_n 0 25
 op
 {prints}
 echo "tail_p_v = $&v(xdut.tail_p)"
+echo "b1_v = $&v(xdut.b1)"
+echo "bq_v = $&v(xdut.bq)"
 echo "s_p_v = $&v(xdut.s_p)"
 let supply = -i(vdd)
 echo "supply_a = $&supply"
@@ -292,16 +299,19 @@ def figures_of(output, names):
 def run_operating_point(folder, header, library, cell):
     """The operating point of the study cell; return its branch currents and nodes."""
     output, _core = run_deck(folder, header + library + cell + operating_point_deck())
-    return figures_of(output, [f"{name}_a" for name in AMMETERS] + ["tail_p_v", "s_p_v", "supply_a"])
+    return figures_of(output, [f"{name}_a" for name in AMMETERS] + ["tail_p_v", "s_p_v", "supply_a", "b1_v",
+                                                                   "bq_v"])
 
 
-def run_corner(folder, header, library, cell):
+def run_corner(folder, header, library, document, currents, offsets):
     """The operating point and the two-tone run of one corner; return their figures."""
+    cell = study_cell(document, currents, offsets)
     figures = run_operating_point(folder / "op", header, library, cell)
 
-    # Run the two-tone bench as signoff would, then its post script
+    # Run the two-tone bench as signoff would on the loops' gate biases, then its post script
+    fixed = study_cell(document, currents, offsets, gates=(figures["b1_v"], figures["bq_v"]))
     bench = TWOTONE.read_text().split("\n", 1)[1]
-    output, core = run_deck(folder / "twotone", header + library + cell + bench)
+    output, core = run_deck(folder / "twotone", header + library + fixed + bench)
     post = subprocess.run([sys.executable, "-m", "clarm.measure", "twotone", str(folder / "twotone")], cwd=ROOT,
                           capture_output=True, text=True, timeout=300)
     (folder / "twotone" / "post.log").write_text(post.stdout + post.stderr)
@@ -314,15 +324,15 @@ def run_corner(folder, header, library, cell):
 
 
 def hand_figures(table, mixer, corner):
-    """The hand model's figures at one corner of the specification."""
-    section, resistor_corner, _supply, temperature = budgets.CORNERS[corner]
+    """The hand model's figures at one corner of the specification, currents from its operating point."""
+    section, resistor_corner, supply, temperature = budgets.CORNERS[corner]
     factor = current_factor(mixer.law, resistor_corner, temperature)
-    currents = mixer.currents.scaled(factor)
-    point = budgets.corner_point(table, mixer, section, temperature)
-    return {"input_ua": 1e6 * currents.input, "quasi_ua": 1e6 * currents.quasi,
-            "follower_ua": 1e6 * currents.follower, "switch_ua": 1e6 * currents.tail / 2,
-            "gain_db": point.gain_db, "iip3_dbm": point.iip3_dbm,
-            "iip2_offsets_dbm": budgets.iip2_fixed(table, mixer, corner)}
+    point = operating.solve(table, mixer, section, temperature, supply, mixer.currents.scaled(factor),
+                            budgets.load(mixer, resistor_corner, temperature))
+    found = budgets.corner_point(table, mixer, section, temperature, supply=supply)
+    return {"input_ua": 1e6 * point.input, "quasi_ua": 1e6 * point.quasi, "follower_ua": 1e6 * point.follower,
+            "switch_ua": 1e6 * point.tail_current / 2, "tail_v": point.tail, "gain_db": found.gain_db,
+            "iip3_dbm": found.iip3_dbm, "iip2_offsets_dbm": budgets.iip2_fixed(table, mixer, corner)}
 
 
 def schematic_figures(clean, offset, sink):
@@ -349,14 +359,14 @@ def check(table, mixer, document, runs, workers):
     for corner, (section, resistor_corner, supply, temperature) in budgets.CORNERS.items():
         header = model_header(section, resistor_corner, supply, temperature)
         for case, offsets in (("clean", None), ("offsets", budgets.FIXED_OFFSETS)):
-            cell, currents = corner_cell(table, document, corner, offsets)
-            jobs[(corner, case)] = (Path(runs) / corner / case, header, cell, currents)
+            cell, currents = corner_cell(document, corner, offsets)
+            jobs[(corner, case)] = (Path(runs) / corner / case, header, cell, currents, offsets)
 
     # Run every corner and case side by side, one thread a run
     print(f"clarm.analysis.schematic: {len(jobs)} runs on {workers} workers", flush=True)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {key: pool.submit(run_corner, folder, header, library, cell)
-                   for key, (folder, header, cell, _currents) in jobs.items()}
+        futures = {key: pool.submit(run_corner, folder, header, library, document, currents, offsets)
+                   for key, (folder, header, _cell, currents, offsets) in jobs.items()}
         raw = {}
         for key, future in futures.items():
             raw[key] = future.result()
@@ -368,9 +378,10 @@ def check(table, mixer, document, runs, workers):
             for corner in budgets.CORNERS}, count
 
 
-def digest(path):
-    """SHA-256 of a file's bytes, which ties a results file to its sizing file."""
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+def digest(path=None, text=None):
+    """SHA-256 of a file's bytes or of a text, which ties a results file to its sizing file."""
+    data = text.encode() if text is not None else Path(path).read_bytes()
+    return hashlib.sha256(data).hexdigest()
 
 
 def write_results(path, results, count):
@@ -386,10 +397,11 @@ def write_results(path, results, count):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def read_results(path=RESULTS, sizing_path=SIZING):
+def read_results(path=RESULTS, sizing_path=SIZING, sizing_text=None):
     """The committed results by (corner, figure) as (hand, schematic), hand None where the hand gives none.
 
-    Refuses a missing or garbled file, and one written for another sizing file.
+    Refuses a missing or garbled file, and one written for another sizing
+    file than sizing_path, or than sizing_text where it is given.
     """
     path = Path(path)
     if not path.is_file():
@@ -398,7 +410,7 @@ def read_results(path=RESULTS, sizing_path=SIZING):
     match = re.fullmatch(r"# sizing (\S+) sha256 ([0-9a-f]{64})", lines[1] if len(lines) > 1 else "")
     if not match:
         raise CheckError(f"{path}: no sizing digest on line 2")
-    if match.group(2) != digest(sizing_path):
+    if match.group(2) != digest(sizing_path, sizing_text):
         raise CheckError(f"{path} belongs to another {match.group(1)}; run make sizing-check")
     if len(lines) < 4 or lines[2] != "corner,figure,hand,schematic":
         raise CheckError(f"{path}: no header corner,figure,hand,schematic on line 3")

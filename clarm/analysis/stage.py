@@ -93,7 +93,8 @@ def bisect(function, low, high, count=100):
 class Side:
     """One side of the stage at one corner, biased for its DC currents."""
 
-    def __init__(self, nfet, pfet_quasi, pfet_follower, sizes, currents, offsets=Offsets(), quasi_scale=1.0):
+    def __init__(self, nfet, pfet_quasi, pfet_follower, sizes, currents, offsets=Offsets(), quasi_scale=1.0,
+                 biases=None):
         self.nfet = nfet
         self.quasi_curve = pfet_quasi
         self.follower_curve = pfet_follower
@@ -101,15 +102,17 @@ class Side:
         self.currents = currents
         self.offsets = offsets
 
-        # Bias the input gate for its current, as its replica does, which knows no offset
-        vgs = nfet.vgs_at(currents.input / sizes.input_width)
-        self.input_bias = vgs + currents.input * sizes.degeneration
-
-        # Bias the follower gate at zero and the quasi gate for the quasi current
-        follower_vsg = pfet_follower.vgs_at(currents.follower / sizes.follower_width)
-        quasi_vsg = pfet_quasi.vgs_at(currents.quasi / sizes.quasi_width)
-        self.source_node = follower_vsg
-        self.quasi_bias = self.source_node - quasi_vsg
+        # Take the replicas' gate biases, input, quasi and follower, which know no offset
+        if biases is not None:
+            self.input_bias, self.quasi_bias, self.follower_bias = biases
+        else:
+            # Bias the input gate for its current, the follower gate at zero and the quasi gate for its current
+            vgs = nfet.vgs_at(currents.input / sizes.input_width)
+            self.input_bias = vgs + currents.input * sizes.degeneration
+            follower_vsg = pfet_follower.vgs_at(currents.follower / sizes.follower_width)
+            quasi_vsg = pfet_quasi.vgs_at(currents.quasi / sizes.quasi_width)
+            self.quasi_bias = follower_vsg - quasi_vsg
+            self.follower_bias = 0.0
 
         # Scale the quasi width after biasing, as a fault in the sizing file would
         self.quasi_width = sizes.quasi_width * quasi_scale
@@ -144,7 +147,7 @@ class Side:
     def tail(self, differential):
         """Tail current for a differential input, +v/2 on this side's input, -v/2 on the follower."""
         return (self.currents.sink + self.input_current(self.input_bias + differential / 2)
-                - self.quasi_current(-differential / 2))
+                - self.quasi_current(self.follower_bias - differential / 2))
 
     def input_alone(self, differential):
         """Tail current of the input device alone, as in a plain Gilbert pair."""

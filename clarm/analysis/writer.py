@@ -45,10 +45,12 @@ def mixer_sizing(mixer):
                         "groups": {"pair": [{"plus": "R1_A", "minus": "R1_B"}, {"plus": "R2_A", "minus": "R2_B"}]}},
         "mixer_baseband": {"primitive": "mim_array", "unit_side": 10.0, "array_side": 4, "capacitors": 2,
                            "groups": {"pair": [{"top": "C1_TOP"}, {"top": "C2_TOP"}]}},
-        "mixer_sinks": {"primitive": "cascode_mirror", "polarity": "n", "finger_width": 2.0, "length": 0.5,
-                        "fingers": 2, "ratios": [design.MIRROR_RATIO, design.MIRROR_RATIO], "groups": mirror_groups},
-        "mixer_sources": {"primitive": "cascode_mirror", "polarity": "p", "finger_width": 5.0, "length": 0.5,
-                          "fingers": 2, "ratios": [design.MIRROR_RATIO, design.MIRROR_RATIO],
+        "mixer_sinks": {"primitive": "cascode_mirror", "polarity": "n", "finger_width": 2.0,
+                        "length": budgets.MIRROR_LENGTH,
+                        "fingers": round(budgets.SINK_WIDTH / (2.0 * design.MIRROR_RATIO)), "ratios": [design.MIRROR_RATIO, design.MIRROR_RATIO], "groups": mirror_groups},
+        "mixer_sources": {"primitive": "cascode_mirror", "polarity": "p", "finger_width": 5.0,
+                          "length": budgets.MIRROR_LENGTH,
+                          "fingers": round(budgets.SOURCE_WIDTH / (5.0 * design.MIRROR_RATIO)), "ratios": [design.MIRROR_RATIO, design.MIRROR_RATIO],
                           "groups": mirror_groups},
     }
     devices = {
@@ -71,9 +73,12 @@ def mixer_sizing(mixer):
                       "degeneration_ohm": sizes.degeneration * design.REPLICA_RATIO},
             "quasi": {"model": "sky130_fd_pr__pfet_01v8", "length": sizes.quasi_length,
                       "width": micrometres(sizes.quasi_width / design.REPLICA_RATIO)},
+            "follower": {"model": "sky130_fd_pr__pfet_01v8", "length": sizes.follower_length,
+                         "width": micrometres(sizes.follower_width / design.REPLICA_RATIO)},
             "switch": {"model": "sky130_fd_pr__nfet_01v8", "length": mixer.switch_length,
                        "width": micrometres(mixer.switch_width / design.REPLICA_RATIO)},
         },
+        "bias_v": {"tail_target": mixer.tail_target, "follower_gate": mixer.follower_gate},
         "resistors_ohm": {"degeneration": sizes.degeneration, "load": mixer.load_ohm,
                           "gate_bias": design.GATE_BIAS_OHM},
         "capacitors_pf": {"rf_coupling": design.COUPLING_PF, "lo_coupling": design.COUPLING_PF,
@@ -120,9 +125,13 @@ def mixer_note(mixer, figures, found):
     lines = [NOTE_HEADER, "# Mixer design notes", "",
              "You read here the hand analysis of the mixer. `python3 -m clarm.analysis` sizes the Gm stage at tt",
              "and 27 C on the device table, follows the PTAT law to every corner, and writes this page. The",
-             "model solves each device on its table curve with ideal current sources, ideal replica bias and",
-             "square-wave switching; it leaves out output resistance, body effect, capacitance and the",
-             "switches' own distortion, so simulation must confirm every figure.", "",
+             "model solves the operating point with each device on its table curve at its own drain voltage,",
+             "under the bias scheme of `clarm/analysis/operating.py`: each 1:16 replica has its drain at the",
+             "voltage of the device it copies, and a loop drives its gate. The tail node sits near",
+             f"{mixer.tail_target:g} V and the follower gates at {mixer.follower_gate:g} V, both from the bias block.",
+             "The model takes the sinks and sources as ideal current sources and the switching as a square",
+             "wave, and it leaves out capacitance, body effect and the switches' own distortion. The schematic",
+             "run at the end of this page holds every figure.", "",
              "## Design at tt and 27 C", "",
              "| Device | Width | Length | Current |", "| --- | --- | --- | --- |",
              f"| input nfet_01v8 | {sizes.input_width:.2f} um | {sizes.input_length} um | {1e6 * currents.input:.0f} uA |",
@@ -134,13 +143,13 @@ def mixer_note(mixer, figures, found):
              "cancel the linear common-mode term and leave the least square term that the table allows.", "",
              "## Budgets", ""] + table_lines(found)
     lines += ["", "## Gain grid, sign-off", "",
-              "The law sets the currents, so the model's gain is the same at 1.62, 1.80 and 1.98 V.", "",
-              "| Section | Temperature | Gain | IIP3 | Square term over a plain Gilbert's | Supply current |",
-              "| --- | --- | --- | --- | --- | --- |"]
+              "The law sets the currents, and the supply moves the operating point through the switches' drains.", "",
+              "| Section | Temperature | Supply | Gain | IIP3 | Square term over a plain Gilbert's | Supply current |",
+              "| --- | --- | --- | --- | --- | --- | --- |"]
     for section, points in figures["grid"].items():
         for point in points:
-            lines.append(f"| {section} | {point.temperature:g} C | {point.gain_db:.2f} dB | {point.iip3_dbm:.2f} dBm "
-                         f"| {point.square_ratio:.3f} | {point.current_ma:.3f} mA |")
+            lines.append(f"| {section} | {point.temperature:g} C | {point.supply:g} V | {point.gain_db:.2f} dB "
+                         f"| {point.iip3_dbm:.2f} dBm | {point.square_ratio:.3f} | {point.current_ma:.3f} mA |")
     lines += ["", "## Supply current at the corners", "", "| Corner | Sign-off | By the card |", "| --- | --- | --- |"]
     for corner in budgets.CORNERS:
         lines.append(f"| {corner} | {figures['currents'][(corner, False)]:.3f} mA | {figures['currents'][(corner, True)]:.3f} mA |")
@@ -168,11 +177,13 @@ def schematic_section(figures):
         return lines + [f"No schematic run of this sizing file is committed: {figures['schematic_missing']}.", ""]
     found = figures["schematic"]["results"]
     lines += ["`make sizing-check` (`python3 -m clarm.analysis.schematic`) netlisted this sizing file as one cell",
-              "from the primitives' templates, biased it as the model prescribes, and ran its operating point and",
-              "the real `twotone` bench at each corner, clean and with the fixed offsets. It wrote",
-              "`clarm/analysis/data/schematic.csv`, which names the sizing file it ran by its SHA-256. The",
-              "branch currents are those of the P side. The study cell's bias references, sinks and sources are",
-              "ideal current sources, and its degeneration, gate-bias resistors and couplings ideal R and C.", ""]
+              "from the primitives' templates with the replicas and loops of the model's bias scheme, and ran its",
+              "operating point and the real `twotone` bench at each corner, clean and with the fixed offsets. The",
+              "two-tone runs hold the input and quasi gates at the voltages that the loops found in the operating",
+              "point. It wrote `clarm/analysis/data/schematic.csv`, which names the sizing file it ran by its",
+              "SHA-256. The branch currents are those of the P side. The study cell's bias references, sinks and",
+              "sources are ideal current sources, its tail target and follower gate bias ideal sources, its loops",
+              "amplifiers of gain 1000, and its degeneration, gate-bias resistors and couplings ideal R and C.", ""]
     lines += schematic.table_lines(found, list(budgets.CORNERS))
     floors = [found[(corner, "floor_dbc")][1] for corner in budgets.CORNERS]
     lines += ["", "An IIP2 marked at least is the bound that the floor allows, where the 1 MHz tone lay within",
@@ -202,11 +213,16 @@ def bias_note(mixer, bias_figures, bias_found):
     return "\n".join(lines)
 
 
+def mixer_sizing_text(mixer):
+    """The text of the mixer's sizing file."""
+    return HEADER + yaml.safe_dump(mixer_sizing(mixer), sort_keys=False)
+
+
 def write_all(out, mixer, figures, found, bias_figures, bias_found):
     """Write both sizing files and both design notes under out."""
     (out / "sizing").mkdir(parents=True, exist_ok=True)
     (out / "doc" / "design_notes").mkdir(parents=True, exist_ok=True)
-    (out / "sizing" / "mixer.yaml").write_text(HEADER + yaml.safe_dump(mixer_sizing(mixer), sort_keys=False))
+    (out / "sizing" / "mixer.yaml").write_text(mixer_sizing_text(mixer))
     (out / "sizing" / "bias.yaml").write_text(HEADER + yaml.safe_dump(bias_sizing(mixer, bias_figures),
                                                                       sort_keys=False))
     (out / "doc" / "design_notes" / "mixer.md").write_text(mixer_note(mixer, figures, found))

@@ -612,7 +612,7 @@ mixer. The design notes give the model's limits and every figure.
 
 | Budget | Where you read it |
 | --- | --- |
-| headroom at 1.62 V, -40 C, ss | both design notes |
+| margin above saturation of every device at every point of the 3 x 3 grid of every section, and the bias core's headroom at 1.62 V, -40 C, ss | mixer notes, bias notes |
 | gain over the 3 x 3 grid at tt, ss and ff, and its spread | mixer notes |
 | the Gm stage's common-mode square term over a plain Gilbert pair's of equal gm, at most a quarter | mixer notes |
 | supply current at ss_hot_low in sign-off and by the card, and at low resistance and 125 C by the card | mixer notes, bias notes for the bias block |
@@ -622,6 +622,26 @@ mixer. The design notes give the model's limits and every figure.
 
 A budget that misses its row stays in the notes as MISSED and has a
 `clarm:miss:budget.*` row in `signoff/pending`.
+
+### Operating point and bias scheme
+
+`clarm.analysis.operating` solves the stage's operating point with each
+device on its table curve at its own drain voltage, since the short devices
+carry far less current near saturation than at the table's old 0.9 V. Each
+1:16 replica has its drain at the voltage of the device that it copies, so
+that the stage's branch currents follow the law at every corner.
+
+| Gate or node | Set by |
+| --- | --- |
+| tail node | the LO gates, from a diode-connected switch replica on the tail target of 0.5 V |
+| input gates | a loop that holds the input replica's drain at the tail target with its share of the input current |
+| follower gates | a bias of 0.25 V |
+| quasi gates | a loop that holds the quasi replica's drain at the tail target, its source on a node that it shares with a follower replica |
+
+The analysis budgets each device's margin above saturation, 2 / (gm/ID),
+at every point of the 3 x 3 grid of supply and temperature at each
+section, at least 0.15 V. The tail target and the follower gate bias come
+from the bias block, which must also close the two loops.
 
 ### Schematic check
 

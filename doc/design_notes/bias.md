@@ -14,8 +14,8 @@ the hot corner, and a constant-gm loop draws more by the card (design review DR1
 | Budget | Figure | Row | Margin | Verdict |
 | --- | --- | --- | --- | --- |
 | headroom, emitter under two pfet sources, 1.62 V, -40 C, ss | 0.464 V | at least 0 V | +0.464 | met |
-| bias supply current, ss_hot_low, sign-off | 265.301 uA | at most 500 uA | +234.699 | met |
-| bias supply current, ss_hot_low, by the card | 345.089 uA | at most 500 uA | +154.911 | met |
+| bias supply current, ss_hot_low, sign-off | 309.277 uA | at most 500 uA | +190.723 | met |
+| bias supply current, ss_hot_low, by the card | 402.291 uA | at most 500 uA | +97.709 | met |
 
 The pfet sources of 8 um and 1.0 um need 1.250 V of VSG and
 0.152 V to stay saturated at ss and -40 C. VEB is the kit test's at tt
