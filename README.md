@@ -226,8 +226,8 @@ well's 5.38 um plus the gap. You declare the ratio group as
 
 The hand analysis sizes devices from a table of ngspice DC sweeps of the
 kit's models, which `make devices` writes and the repository holds. Each
-sweep runs one device of W = 5 um and nf = 1 at VDS = 0.9 V, with VGS from
-0.20 V to 1.50 V in 50 mV steps. The pfet rows hold VSG and VSD.
+sweep runs one device of W = 5 um and nf = 1 at one drain voltage, with VGS
+from 0.20 V to 1.50 V in 50 mV steps. The pfet rows hold VSG and VSD.
 
 | Axis | Values |
 | --- | --- |
@@ -235,6 +235,7 @@ sweep runs one device of W = 5 um and nf = 1 at VDS = 0.9 V, with VGS from
 | Section | tt, ss, ff |
 | Temperature | -40, 27, 125 C |
 | Length | 0.15, 0.5, 1.0 um |
+| Drain voltage | 0.10, 0.15, 0.20, 0.25, 0.30, 0.40, 0.50, 0.70, 0.90, 1.20, 1.50 V |
 
 | Column | Contents |
 | --- | --- |
@@ -244,18 +245,28 @@ sweep runs one device of W = 5 um and nf = 1 at VDS = 0.9 V, with VGS from
 | `gm_id_per_v`, `gds_id_per_v` | gm/ID and gds/ID, in 1/V |
 
 gm and gds are differences of the terminal current over 1 mV, so they
-include the diffusion resistances of the kit's subcircuit. You read the
-table with `DeviceTable.load`, and `at(device, section, temperature, length,
-gm_id=...)` or `vgs=...` interpolates along one sweep. A gm/ID outside the
-sweep's range, or a combination that the table lacks, fails.
+include the diffusion resistances of the kit's subcircuit. The table holds
+7 significant digits. You read it with `DeviceTable.load`, which refuses a
+combination that lacks any of the drain voltages. Then
+`at(device, section, temperature, length, gm_id=..., vds=...)`, or `vgs=...`
+in place of `gm_id`, interpolates along one sweep. It takes VDS = 0.9 V
+unless you give `vds`. Between two table drain voltages it interpolates
+linearly in VDS, with ID/W in its logarithm as along VGS.
+`Curve.of(table, device, section, temperature, length, vds=...)` gives the
+smooth curve of `clarm.analysis.curves` at a drain voltage in the same way,
+and its `gds_w(vgs)` the output conductance per um. A VDS outside 0.10 to
+1.50 V, a gm/ID outside the sweep's range, or a combination that the table
+lacks, fails.
 
 ```
 python3 -m clarm.analysis.devices generate OUT.csv --workers N
 ```
 
 The generator runs the 27 combinations of device, section and temperature as
-one ngspice run each, on N workers. A failed or timed-out run, or a missing
-or garbled value, stops it and writes no table.
+one ngspice run each, on N workers. Each run sweeps the gate at every drain
+voltage and 1 mV above and below it. A failed or timed-out run, or a missing
+or garbled value, stops it and writes no table. `make devices` took 37 s on
+8 workers and wrote 24057 points, 1.5 MB.
 
 ## Layout checker
 
@@ -601,15 +612,66 @@ mixer. The design notes give the model's limits and every figure.
 
 | Budget | Where you read it |
 | --- | --- |
-| headroom at 1.62 V, -40 C, ss | both design notes |
+| margin above saturation of every device at every point of the 3 x 3 grid of every section, and the bias core's headroom at 1.62 V, -40 C, ss | mixer notes, bias notes |
 | gain over the 3 x 3 grid at tt, ss and ff, and its spread | mixer notes |
 | the Gm stage's common-mode square term over a plain Gilbert pair's of equal gm, at most a quarter | mixer notes |
 | supply current at ss_hot_low in sign-off and by the card, and at low resistance and 125 C by the card | mixer notes, bias notes for the bias block |
-| IIP3 at each corner, IIP2 worst of 40 samples clean and at half the quasi width | mixer notes |
-| core time of one two-tone run | mixer notes |
+| IIP3 at each corner, IIP2 worst of 40 samples clean and at half the quasi width, IIP2 with fixed offsets | mixer notes |
+| gain, IIP3 and IIP2 with fixed offsets of the schematic run at each corner | mixer notes |
+| core time of one schematic two-tone run, and the mixer's instance count | mixer notes |
 
 A budget that misses its row stays in the notes as MISSED and has a
 `clarm:miss:budget.*` row in `signoff/pending`.
+
+### Operating point and bias scheme
+
+`clarm.analysis.operating` solves the stage's operating point with each
+device on its table curve at its own drain voltage, since the short devices
+carry far less current near saturation than at the table's old 0.9 V. Each
+1:16 replica has its drain at the voltage of the device that it copies, so
+that the stage's branch currents follow the law at every corner.
+
+| Gate or node | Set by |
+| --- | --- |
+| tail node | the LO gates, from a diode-connected switch replica on the tail target of 0.5 V |
+| input gates | a loop that holds the input replica's drain at the tail target with its share of the input current |
+| follower gates | a bias of 0.25 V |
+| quasi gates | a loop that holds the quasi replica's drain at the tail target, its source on a node that it shares with a follower replica |
+
+The analysis budgets each device's margin above saturation, 2 / (gm/ID),
+at every point of the 3 x 3 grid of supply and temperature at each
+section, at least 0.15 V. The tail target and the follower gate bias come
+from the bias block, which must also close the two loops.
+
+### Schematic check
+
+The hand model leaves out output resistance, capacitance and the drain
+voltage that each device really sees, so every budget stands beside one
+schematic run of the same design. You run it with `make sizing-check`
+(`python3 -m clarm.analysis.schematic`), then run `make sizing` again to put
+its figures into the design notes.
+
+The check netlists the sizing file as one cell `mixer` with the mixer's
+ports. The input pair, the quad, the loads and the baseband capacitors come
+from the primitives' templates, and the quasi devices and followers are kit
+pfets, one instance a finger, each side's n-well on its own source node.
+The gates are biased from 1:16 replicas as the hand model prescribes. The
+bias references, the sinks and the follower nodes' sources are ideal
+current sources that follow the law's sign-off form, and the degeneration,
+gate-bias resistors and couplings are ideal R and C, since those parts have
+no primitive or no block yet. At tt, ss_hot_low and ff_cold_high it runs the
+cell's operating point and the real `twotone` bench with `clarm.measure`,
+once clean and once with the fixed offsets of the feasibility runs (3 mV on
+the LO_P gates, which drive one switch of each pair, 2 mV on the RF_P
+input gate and 1 % on the IF_P load). Its six runs go side by side, one
+thread a run, and take about four minutes on six cores.
+
+It writes `clarm/analysis/data/schematic.csv`, whose second line names the
+sizing file it ran by its SHA-256. The analysis refuses figures of another
+sizing file, and then prints the missing run as a MISSED budget. The tests
+in `tests/test_schematic.py` run the tt operating point live and hold the
+committed currents to it within 0.2 %, and hold the hand model's DC branch
+currents within 5 % and its gain within 1 dB of the schematic's at tt.
 
 ## Layout
 
