@@ -449,8 +449,9 @@ Later findings
        at the three corners, and the design notes print every budget beside
        it. ``test_committed_results_match_a_live_operating_point`` and
        ``test_hand_matches_schematic_at_tt`` in ``tests/test_schematic.py``
-       hold them together. The second fails on the quasi and switch currents
-       and the gain, and is listed as
+       hold them together. The branch currents agree within 2.2 % at the
+       three corners, and the second test fails on the gain alone, 9.79 dB
+       by hand against 7.37 dB at tt, and is listed as
        ``clarm:miss:test_hand_matches_schematic``. The saturation margins
        missed at ff and 125 C and at ss and -40 C are listed as
        ``clarm:miss:budget.margin_*``.

@@ -1,13 +1,13 @@
 """Operating point of the Gm stage and its replicas, each device at its own drain voltage.
 
 The bias scheme holds every branch current at the drain voltage that the
-branch really sees. Each 1:16 replica has its drain at the voltage of the
+branch really sees. Each replica of about 1:16 has its drain at the voltage of the
 device it copies, and a loop drives its gate until it carries its share:
 
 | Node | Set by | So that |
 | --- | --- | --- |
 | tail target VT | the bias block, a design voltage | the input devices, the quasi devices and the sinks keep their margins |
-| LO gates | a diode-connected 1:16 switch replica whose source sits on VT | the tail node sits at VT |
+| LO gates | a diode-connected switch replica of about 1:16 whose source sits on VT | the tail node sits at VT |
 | B1, input gates | a loop that holds the input replica's drain at VT with its share of the input current | the input device carries its replica's current at the replica's VDS |
 | BF, follower gates | the bias block, a design voltage | the source node sits one follower VSG above it |
 | BQ, quasi gates | a loop that holds the quasi replica's drain at VT with its share of the quasi current, its source on a node shared with a follower replica whose gate is on BF and drain on VSS | the quasi device and the follower carry their replicas' currents at their replicas' drain voltages |

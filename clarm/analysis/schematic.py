@@ -197,8 +197,8 @@ def study_cell(document, currents, offsets=None, gates=None):
 
     # Switch replica, diode-connected on the tail target
     switch = replicas["switch"]
-    lines += [f"XREPLICA_SWITCH LOB LOB TT VSS {switch['model']} W={switch['width']:g} L={switch['length']:g}",
-              f"IREPLICA_SWITCH VDD LOB {currents.tail / 2 / REPLICA:.6g}"]
+    lines += replica_fingers("SWITCH", switch, "LOB", "LOB", "TT", "VSS")
+    lines += [f"IREPLICA_SWITCH VDD LOB {currents.tail / 2 * switch['share']:.6g}"]
 
     # Hold the gate biases that the loops found, for a transient
     if gates is not None:
@@ -207,22 +207,27 @@ def study_cell(document, currents, offsets=None, gates=None):
 
     # Input replica, whose gate a loop drives until its drain sits at the tail target
     replica = replicas["input"]
-    lines += [f"XREPLICA_INPUT RD B1 B1_SOURCE VSS {replica['model']} W={replica['width']:g} L={replica['length']:g}",
-              f"RREPLICA_INPUT B1_SOURCE VSS {replica['degeneration_ohm']:g}",
-              f"IREPLICA_INPUT VDD RD {currents.input / REPLICA:.6g}",
+    lines += replica_fingers("INPUT", replica, "RD", "B1", "B1_SOURCE", "VSS")
+    lines += [f"RREPLICA_INPUT B1_SOURCE VSS {replica['degeneration_ohm']:g}",
+              f"IREPLICA_INPUT VDD RD {currents.input * replica['share']:.6g}",
               f"EINPUT_LOOP B1 VSS RD TT {LOOP_GAIN:g}"]
 
     # Follower and quasi replicas on one node, the quasi gate driven until its drain sits at the tail target
     quasi_replica, follower_replica = replicas["quasi"], replicas["follower"]
-    lines += [f"IREPLICA_SOURCE VDD SR {(currents.quasi + currents.follower) / REPLICA:.6g}",
-              f"XREPLICA_FOLLOWER VSS BF SR SR {follower_replica['model']} W={follower_replica['width']:g} "
-              f"L={follower_replica['length']:g}",
-              f"XREPLICA_QUASI RQ BQ SR SR {quasi_replica['model']} W={quasi_replica['width']:g} "
-              f"L={quasi_replica['length']:g}",
-              f"IREPLICA_QUASI RQ VSS {currents.quasi / REPLICA:.6g}",
+    lines += replica_fingers("FOLLOWER", follower_replica, "VSS", "BF", "SR", "SR")
+    lines += replica_fingers("QUASI", quasi_replica, "RQ", "BQ", "SR", "SR")
+    lines += [f"IREPLICA_SOURCE VDD SR "
+              f"{currents.quasi * quasi_replica['share'] + currents.follower * follower_replica['share']:.6g}",
+              f"IREPLICA_QUASI RQ VSS {currents.quasi * quasi_replica['share']:.6g}",
               f"EQUASI_LOOP BQ VSS RQ TT {LOOP_GAIN:g}",
               ".ends mixer"]
     return "\n".join(lines) + "\n"
+
+
+def replica_fingers(name, replica, drain, gate, source, body):
+    """The fingers of one replica, each its own instance."""
+    return [f"XREPLICA_{name}_{index} {drain} {gate} {source} {body} {replica['model']} "
+            f"W={replica['finger_width']:g} L={replica['length']:g}" for index in range(replica["fingers"])]
 
 
 def primitives_text(cells):
@@ -404,16 +409,17 @@ def read_results(path=RESULTS, sizing_path=SIZING, sizing_text=None):
     file than sizing_path, or than sizing_text where it is given.
     """
     path = Path(path)
+    shown = path.relative_to(ROOT) if path.is_absolute() and path.is_relative_to(ROOT) else path
     if not path.is_file():
-        raise CheckError(f"schematic results {path} are missing; run make sizing-check")
+        raise CheckError(f"schematic results {shown} are missing; run make sizing-check")
     lines = path.read_text().splitlines()
     match = re.fullmatch(r"# sizing (\S+) sha256 ([0-9a-f]{64})", lines[1] if len(lines) > 1 else "")
     if not match:
-        raise CheckError(f"{path}: no sizing digest on line 2")
+        raise CheckError(f"{shown}: no sizing digest on line 2")
     if match.group(2) != digest(sizing_path, sizing_text):
-        raise CheckError(f"{path} belongs to another {match.group(1)}; run make sizing-check")
+        raise CheckError(f"{shown} belongs to another {match.group(1)}; run make sizing-check")
     if len(lines) < 4 or lines[2] != "corner,figure,hand,schematic":
-        raise CheckError(f"{path}: no header corner,figure,hand,schematic on line 3")
+        raise CheckError(f"{shown}: no header corner,figure,hand,schematic on line 3")
     found = {}
     for number, line in enumerate(lines[3:], start=4):
         fields = line.split(",")
@@ -423,9 +429,9 @@ def read_results(path=RESULTS, sizing_path=SIZING, sizing_text=None):
             hand = float(fields[2]) if fields[2] else None
             value = float(fields[3])
         except ValueError:
-            raise CheckError(f"{path} line {number}: unparsed line {line!r}") from None
+            raise CheckError(f"{shown} line {number}: unparsed line {line!r}") from None
         if not math.isfinite(value) or (hand is not None and not math.isfinite(hand)):
-            raise CheckError(f"{path} line {number}: value not finite")
+            raise CheckError(f"{shown} line {number}: value not finite")
         found[(fields[0], fields[1])] = (hand, value)
     return found
 

@@ -20,6 +20,23 @@ def pfet_fingers(width, finger=5.0):
     return {"finger_width": micrometres(width / count), "fingers": count}
 
 
+def replica_fingers(device_fingers):
+    """Fingers of a replica of about 1:16, at least one."""
+    return max(1, round(device_fingers / design.REPLICA_RATIO))
+
+
+def replica(model, length, finger, device_fingers):
+    """A replica of the device's own fingers, about 1:16, with its exact share of the device's width.
+
+    A replica drawn as one wide finger carries another current density than
+    the device's fingers at the same bias, since narrow and wide fingers
+    differ in threshold, so the replica repeats the device's finger.
+    """
+    fingers = replica_fingers(device_fingers)
+    return {"model": model, "length": length, "finger_width": finger, "fingers": fingers,
+            "share": round(fingers / device_fingers, 6)}
+
+
 def mixer_sizing(mixer):
     """The mixer's sizing file as a mapping."""
     sizes, currents = mixer.sizes, mixer.currents
@@ -68,15 +85,14 @@ def mixer_sizing(mixer):
         "cells": cells,
         "devices": devices,
         "replicas": {
-            "input": {"model": "sky130_fd_pr__nfet_01v8", "length": sizes.input_length,
-                      "width": micrometres(sizes.input_width / design.REPLICA_RATIO),
-                      "degeneration_ohm": sizes.degeneration * design.REPLICA_RATIO},
-            "quasi": {"model": "sky130_fd_pr__pfet_01v8", "length": sizes.quasi_length,
-                      "width": micrometres(sizes.quasi_width / design.REPLICA_RATIO)},
-            "follower": {"model": "sky130_fd_pr__pfet_01v8", "length": sizes.follower_length,
-                         "width": micrometres(sizes.follower_width / design.REPLICA_RATIO)},
-            "switch": {"model": "sky130_fd_pr__nfet_01v8", "length": mixer.switch_length,
-                       "width": micrometres(mixer.switch_width / design.REPLICA_RATIO)},
+            "input": {**replica("sky130_fd_pr__nfet_01v8", sizes.input_length, input_finger, 2 * input_count),
+                      "degeneration_ohm": round(sizes.degeneration * 2 * input_count
+                                                / replica_fingers(2 * input_count), 1)},
+            "quasi": replica("sky130_fd_pr__pfet_01v8", sizes.quasi_length, devices["quasi_pair"]["finger_width"],
+                             devices["quasi_pair"]["fingers"]),
+            "follower": replica("sky130_fd_pr__pfet_01v8", sizes.follower_length,
+                                devices["followers"]["finger_width"], devices["followers"]["fingers"]),
+            "switch": replica("sky130_fd_pr__nfet_01v8", mixer.switch_length, switch_finger, 4 * switch_count),
         },
         "bias_v": {"tail_target": mixer.tail_target, "follower_gate": mixer.follower_gate},
         "resistors_ohm": {"degeneration": sizes.degeneration, "load": mixer.load_ohm,

@@ -628,8 +628,11 @@ A budget that misses its row stays in the notes as MISSED and has a
 `clarm.analysis.operating` solves the stage's operating point with each
 device on its table curve at its own drain voltage, since the short devices
 carry far less current near saturation than at the table's old 0.9 V. Each
-1:16 replica has its drain at the voltage of the device that it copies, so
-that the stage's branch currents follow the law at every corner.
+replica, about 1:16, repeats the fingers of the device that it copies and
+has its drain at that device's drain voltage, so that the stage's branch
+currents follow the law at every corner. A replica drawn as one wide finger
+carried 7 % more quasi current in the `make sizing-check` of commit f2da2b4, since wide
+and narrow fingers differ in threshold.
 
 | Gate or node | Set by |
 | --- | --- |
@@ -664,7 +667,7 @@ cell's operating point and the real `twotone` bench with `clarm.measure`,
 once clean and once with the fixed offsets of the feasibility runs (3 mV on
 the LO_P gates, which drive one switch of each pair, 2 mV on the RF_P
 input gate and 1 % on the IF_P load). Its six runs go side by side, one
-thread a run, and take about four minutes on six cores.
+thread a run, and take about six minutes on six cores.
 
 It writes `clarm/analysis/data/schematic.csv`, whose second line names the
 sizing file it ran by its SHA-256. The analysis refuses figures of another

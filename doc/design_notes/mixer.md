@@ -53,17 +53,17 @@ cancel the linear common-mode term and leave the least square term that the tabl
 | saturation margin, follower, least at ff 125 C 1.62 V | 0.531 V | at least 0.15 V | +0.381 | met |
 | saturation margin, cascoded sink, least at ff 125 C 1.62 V | 0.134 V | at least 0.15 V | -0.016 | MISSED |
 | saturation margin, cascoded source of the follower node, least at ss -40 C 1.62 V | 0.080 V | at least 0.15 V | -0.070 | MISSED |
-| conversion gain, tt, schematic | 7.446 dB | at least 6 dB | +1.446 | met |
-| IIP3, tt, schematic | -3.824 dBm | at least -10 dBm | +6.176 | met |
-| IIP2 with fixed offsets, tt, schematic | 59.791 dBm | at least 35 dBm | +24.791 | met |
-| conversion gain, ss_hot_low, schematic | 7.612 dB | at least 6 dB | +1.612 | met |
-| IIP3, ss_hot_low, schematic | -2.231 dBm | at least -10 dBm | +7.769 | met |
-| IIP2 with fixed offsets, ss_hot_low, schematic | 70.316 dBm | at least 35 dBm | +35.316 | met |
-| conversion gain, ff_cold_high, schematic | 6.871 dB | at least 6 dB | +0.871 | met |
-| IIP3, ff_cold_high, schematic | -4.215 dBm | at least -10 dBm | +5.785 | met |
-| IIP2 with fixed offsets, ff_cold_high, schematic | 52.469 dBm | at least 35 dBm | +17.469 | met |
-| core time of one schematic two-tone run, worst corner | 194.930 s | at most 190 s | -4.930 | MISSED |
-| instances of the mixer, fingers and dummies, bias included | 1079.000  | at most 270  | -809.000 | MISSED |
+| conversion gain, tt, schematic | 7.365 dB | at least 6 dB | +1.365 | met |
+| IIP3, tt, schematic | -3.212 dBm | at least -10 dBm | +6.788 | met |
+| IIP2 with fixed offsets, tt, schematic | 65.643 dBm | at least 35 dBm | +30.643 | met |
+| conversion gain, ss_hot_low, schematic | 7.550 dB | at least 6 dB | +1.550 | met |
+| IIP3, ss_hot_low, schematic | -2.043 dBm | at least -10 dBm | +7.957 | met |
+| IIP2 with fixed offsets, ss_hot_low, schematic | 70.998 dBm | at least 35 dBm | +35.998 | met |
+| conversion gain, ff_cold_high, schematic | 6.725 dB | at least 6 dB | +0.725 | met |
+| IIP3, ff_cold_high, schematic | -3.117 dBm | at least -10 dBm | +6.883 | met |
+| IIP2 with fixed offsets, ff_cold_high, schematic | 62.171 dBm | at least 35 dBm | +27.171 | met |
+| core time of one schematic two-tone run, worst corner | 255.290 s | at most 190 s | -65.290 | MISSED |
+| instances of the mixer, fingers and dummies, bias included | 1087.000  | at most 270  | -817.000 | MISSED |
 
 ## Gain grid, sign-off
 
@@ -139,18 +139,18 @@ amplifiers of gain 1000, and its degeneration, gate-bias resistors and couplings
 
 | Figure | tt hand | tt schematic | ss_hot_low hand | ss_hot_low schematic | ff_cold_high hand | ff_cold_high schematic |
 | --- | --- | --- | --- | --- | --- | --- |
-| input device current | 403.14 uA | 405.72 uA | 462.44 uA | 470.05 uA | 374.23 uA | 368.33 uA |
-| quasi device current | 343.59 uA | 369.45 uA | 400.94 uA | 415.61 uA | 306.16 uA | 353.26 uA |
-| follower current | 565.41 uA | 539.55 uA | 647.58 uA | 632.90 uA | 524.54 uA | 477.44 uA |
-| switch current | 129.28 uA | 117.64 uA | 145.52 uA | 141.99 uA | 124.96 uA | 98.46 uA |
-| conversion gain | 9.79 dB | 7.45 dB | 10.35 dB | 7.61 dB | 9.08 dB | 6.87 dB |
-| IIP3 | 2.85 dBm | -3.82 dBm | 4.74 dBm | -2.23 dBm | 1.27 dBm | -4.21 dBm |
-| IIP2, fixed offsets | 118.23 dBm | 59.79 dBm | 91.77 dBm | at least 70.32 dBm | 80.36 dBm | 52.47 dBm |
+| input device current | 403.14 uA | 402.28 uA | 462.44 uA | 461.99 uA | 374.23 uA | 370.17 uA |
+| quasi device current | 343.59 uA | 344.56 uA | 400.94 uA | 401.56 uA | 306.16 uA | 307.62 uA |
+| follower current | 565.41 uA | 564.44 uA | 647.58 uA | 646.95 uA | 524.54 uA | 523.07 uA |
+| switch current | 129.28 uA | 128.36 uA | 145.52 uA | 144.98 uA | 124.96 uA | 122.20 uA |
+| conversion gain | 9.79 dB | 7.37 dB | 10.35 dB | 7.55 dB | 9.08 dB | 6.73 dB |
+| IIP3 | 2.85 dBm | -3.21 dBm | 4.74 dBm | -2.04 dBm | 1.27 dBm | -3.12 dBm |
+| IIP2, fixed offsets | 118.23 dBm | 65.64 dBm | 91.77 dBm | at least 71.00 dBm | 80.36 dBm | 62.17 dBm |
 
 An IIP2 marked at least is the bound that the floor allows, where the 1 MHz tone lay within
-10 dB of the floor. The floor of the clean runs lay at -109.6 to -100.0 dBc.
+10 dB of the floor. The floor of the clean runs lay at -110.5 to -108.2 dBc.
 
-The tail node sat at 0.508, 0.503, 0.502 V, and the study cell drew 2.395, 2.741, 2.221 mA without the bias core.
-One two-tone run took at most 195 s of one core with `.options klu`.
-The mixer holds 1079 instances, fingers and dummies counted: the study cell,
+The tail node sat at 0.513, 0.505, 0.520 V, and the study cell drew 2.436, 2.753, 2.311 mA without the bias core.
+One two-tone run took at most 255 s of one core with `.options klu`.
+The mixer holds 1087 instances, fingers and dummies counted: the study cell,
 the sink and source mirrors of the sizing file, and the cells of sizing/bias.yaml.
