@@ -113,6 +113,11 @@ def schematic_budgets(mixer):
             Budget(f"IIP3, {corner}, schematic", found[(corner, "iip3_dbm")][1], "dBm", minimum=budgets.IIP3_MIN_DBM),
             Budget(f"IIP2 with fixed offsets, {corner}, schematic", found[(corner, "iip2_offsets_dbm")][1], "dBm",
                    minimum=budgets.IIP2_MIN_DBM)]
+    # Add the hand's bias block to the study cell's supply current, which holds no bias core
+    section, resistor, _supply, temperature = budgets.CORNERS["ss_hot_low"]
+    bias_ma = 1e3 * mixer.bias_current * mixer.bias_block_ratio * current_factor(mixer.law, resistor, temperature)
+    budgets_found.append(Budget("supply current, ss_hot_low, schematic with the hand's bias block",
+                                found[("ss_hot_low", "supply_ma")][1] + bias_ma, "mA", maximum=budgets.CURRENT_MAX_MA))
     core = max(found[(corner, "core_seconds")][1] for corner in budgets.CORNERS)
     count = instance_count(found)
     budgets_found += [Budget("core time of one schematic two-tone run, worst corner", core, "s",

@@ -209,7 +209,9 @@ def schematic_section(figures):
     lines += ["", f"The tail node sat at {tails} V, and the study cell drew {supplies} mA without the bias core.",
               f"One two-tone run took at most {figures['schematic']['core_seconds']:.0f} s of one core with `.options klu`.",
               f"The mixer holds {figures['schematic']['instances']} instances, fingers and dummies counted: the study cell,",
-              "the sink and source mirrors of the sizing file, and the cells of sizing/bias.yaml.", ""]
+              "the sink and source mirrors of the sizing file, and the cells of sizing/bias.yaml.", "",
+              "The check does not run the gain spread over the 3 x 3 grid, the common-mode square term or the",
+              "saturation margins, so those budgets stand on the hand model alone.", ""]
     return lines
 
 

@@ -617,7 +617,7 @@ mixer. The design notes give the model's limits and every figure.
 | the Gm stage's common-mode square term over a plain Gilbert pair's of equal gm, at most a quarter | mixer notes |
 | supply current at ss_hot_low in sign-off and by the card, and at low resistance and 125 C by the card | mixer notes, bias notes for the bias block |
 | IIP3 at each corner, IIP2 worst of 40 samples clean and at half the quasi width, IIP2 with fixed offsets | mixer notes |
-| gain, IIP3 and IIP2 with fixed offsets of the schematic run at each corner | mixer notes |
+| gain, IIP3 and IIP2 with fixed offsets of the schematic run at each corner, and its supply current at ss_hot_low with the hand's bias block | mixer notes |
 | core time of one schematic two-tone run, and the mixer's instance count | mixer notes |
 
 A budget that misses its row stays in the notes as MISSED and has a
