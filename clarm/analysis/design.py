@@ -35,8 +35,10 @@ GATE_BIAS_OHM = 20e3
 
 # Tail target and follower gate bias from the bias block, in V. The tail at 0.5 V splits what the
 # input device and the cascoded sink need below it from what the quasi device and the cascoded source
-# need above, and the follower gate at 0.25 V sets the follower node between them. A scan of both on
-# the sized design put the least saturation margin highest near these values
+# need above, and the follower gate at 0.25 V sets the follower node between them. A scan of the tail
+# from 0.45 to 0.55 V and the follower gate from 0 to 0.3 V on the sized design found no setting with
+# every margin at 0.15 V. This pair keeps the input device and the sink near 0.13 V, and its least
+# margin lies within 5 mV of the scan's best
 TAIL_TARGET = 0.5
 FOLLOWER_GATE = 0.25
 

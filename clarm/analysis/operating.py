@@ -152,7 +152,6 @@ def solve(table, design, section, temperature, supply, currents, load_ohm, sizes
         return node, quasi.id_w(node - quasi_gate) * sizes.quasi_width
 
     # Settle the tail node, where the switches take what the input, quasi and sink leave them
-    drain = supply
     state = {}
 
     def tail_from(tail):
