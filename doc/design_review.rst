@@ -562,5 +562,10 @@ were met at all three corners, ``lo_gate_open`` was caught by LVS,
 checker. The DR9 figures come from ``python3 -m pytest -q tests/test_kit.py``
 with ngspice-45 and the kit's tt library, on the commit that added the test.
 The DR2 figures come from the same command on the commit that added the
-PNP test.
-Nothing was simulated for the other rows or for C1 to C4.
+PNP test. The DR8 row and the sweep part of DR9 rest on
+``tests/test_measure.py`` and ``tests/test_mixer_benches.py``, and the DR21
+row on ``tests/test_check.py`` and ``make check``, each run in the ``.ci/run``
+of the commit that merged it. The DR19 and DR20 figures come from ``make
+sizing-check`` and ``make sizing`` on the commit that drew the replicas from
+their devices' fingers. Nothing was simulated for the other rows or for C1
+to C4.
