@@ -68,8 +68,8 @@ class Design:
     bias_current: float
     bias_block_ratio: float
     law: str
-    tail_target: float = 0.45
-    follower_gate: float = 0.1
+    tail_target: float
+    follower_gate: float
 
 
 def sides(table, design, section, resistor_corner, temperature, card=False, offsets=(Offsets(), Offsets()),

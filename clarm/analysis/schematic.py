@@ -95,13 +95,12 @@ def model_header(section, resistor_corner, supply, temperature):
     if not combined.is_dir():
         raise CheckError(f"kit folder {combined} is missing")
     res, rescap = RESCAP[resistor_corner]
-    cap = res if res != "nom" else "nom"
     lines = [f"* {section}, {supply:g} V, {temperature:g} C, res {resistor_corner}"]
     lines += [f".param {name}={value}" for name, value in (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0),
                                                            ("corner_factor", 1), ("process_mc_factor", 1),
                                                            ("mismatch_factor", 1))]
     files = [f"continuous/parameters_fet_{FET[section]}.spice", f"continuous/parameters_res_{res}.spice",
-             f"continuous/parameters_cap_{cap}.spice", "continuous/models_global.spice",
+             f"continuous/parameters_cap_{res}.spice", "continuous/models_global.spice",
              "continuous/models_fet.spice", "continuous/models_bjt.spice", "continuous/models_diodes.spice",
              "continuous/models_resistors.spice", "continuous/models_capacitors.spice",
              f"corners/{section}.spice", f"corners/{section}/specialized_cells.spice",
@@ -284,7 +283,9 @@ def run_deck(folder, deck, timeout=TIMEOUT_SECONDS):
     if result.returncode != 0 or re.search(r"^\s*error\b", output, re.IGNORECASE | re.MULTILINE):
         raise CheckError(f"ngspice failed in {folder}, see run.log")
     match = re.search(r"core_seconds ([\d.]+) ([\d.]+)", output)
-    return output, float(match.group(1)) + float(match.group(2)) if match else math.nan
+    if not match:
+        raise CheckError(f"no core time of ngspice in {folder}, see run.log")
+    return output, float(match.group(1)) + float(match.group(2))
 
 
 def figures_of(output, names):
@@ -363,23 +364,22 @@ def check(table, mixer, document, runs, workers):
     jobs = {}
     for corner, (section, resistor_corner, supply, temperature) in budgets.CORNERS.items():
         header = model_header(section, resistor_corner, supply, temperature)
+        currents = bias_point(document, resistor_corner, temperature)
         for case, offsets in (("clean", None), ("offsets", budgets.FIXED_OFFSETS)):
-            cell, currents = corner_cell(document, corner, offsets)
-            jobs[(corner, case)] = (Path(runs) / corner / case, header, cell, currents, offsets)
+            jobs[(corner, case)] = (Path(runs) / corner / case, header, currents, offsets)
 
     # Run every corner and case side by side, one thread a run
     print(f"clarm.analysis.schematic: {len(jobs)} runs on {workers} workers", flush=True)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {key: pool.submit(run_corner, folder, header, library, document, currents, offsets)
-                   for key, (folder, header, _cell, currents, offsets) in jobs.items()}
+                   for key, (folder, header, currents, offsets) in jobs.items()}
         raw = {}
         for key, future in futures.items():
             raw[key] = future.result()
             print(f"{key[0]} {key[1]}: done, two-tone run {raw[key]['core_seconds']:.1f} s of one core", flush=True)
-    cell = jobs[("tt", "clean")][2]
-    count = instance_count([library, cell])
+    count = instance_count([library, study_cell(document, jobs[("tt", "clean")][2])])
     return {corner: (hand_figures(table, mixer, corner),
-                     schematic_figures(raw[(corner, "clean")], raw[(corner, "offsets")], jobs[(corner, "clean")][3].sink))
+                     schematic_figures(raw[(corner, "clean")], raw[(corner, "offsets")], jobs[(corner, "clean")][2].sink))
             for corner in budgets.CORNERS}, count
 
 

@@ -667,7 +667,7 @@ cell's operating point and the real `twotone` bench with `clarm.measure`,
 once clean and once with the fixed offsets of the feasibility runs (3 mV on
 the LO_P gates, which drive one switch of each pair, 2 mV on the RF_P
 input gate and 1 % on the IF_P load). Its six runs go side by side, one
-thread a run, and take about six minutes on six cores.
+thread a run. They took 358 s on six cores in the `make sizing-check` of commit 2fc38e2.
 
 It writes `clarm/analysis/data/schematic.csv`, whose second line names the
 sizing file it ran by its SHA-256. The analysis refuses figures of another
