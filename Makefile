@@ -11,7 +11,7 @@ define stage
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all netlists layouts check signoff test unit devices sizing sizing-check clean
+.PHONY: all netlists layouts check signoff test unit devices sizing sizing-check gm-study clean
 
 all: check signoff
 
@@ -42,6 +42,10 @@ sizing:
 # Run the sized mixer core on the schematic beside the hand model; then run make sizing again
 sizing-check:
 	$(call stage,sizing-check,$(PYTHON) -m clarm.analysis.schematic --workers $(JOBS))
+
+# Run the Gm-stage study of the mixer on the schematic; slow, so make test leaves it out
+gm-study:
+	$(call stage,gm-study,$(PYTHON) -m clarm.analysis.gm_study --workers $(JOBS))
 
 unit:
 	$(call stage,unit tests,$(PYTHON) -m pytest -v -s tests)

@@ -379,7 +379,11 @@ Later findings
      - Compare quasi-pair polarities and predistortion in a Gm-stage study,
        and reach at most a quarter of the plain Gilbert's common-mode IM2
        current at every corner.
-     - not built yet: the Gm-stage study (part 6)
+     - The Gm-stage study, ``make gm-study``, in the Gm-stage design notes:
+       the PMOS quasi pair reaches 0.037 to 0.153 of the plain pair's
+       common-mode IM2 current, the NMOS one 0.736 to 0.765.
+       ``tests/test_gm_study.py`` holds the study's figures to closed forms
+       on a stand-in
    * - DR14
      - MOS fingers fed from one end through a narrow strap give about 160 ohm
        of gate resistance on the extracted input pair. The quad's DC bench
@@ -399,7 +403,9 @@ Later findings
      - high
      - Run every Gm-stage candidate under its own law, with the gain grid and
        the ss_hot_low current in sign-off and by the card.
-     - not built yet: the Gm-stage study (part 6)
+     - The Gm-stage study: the PMOS stage's gain spread is 0.25 to 0.67 dB
+       and the whole mixer draws 2.952 mA at ss_hot_low, 3.832 mA by the
+       card. The study ran the PTAT law only
    * - DR16
      - Replicas sized as in the feasibility run leave the bias block near its
        500 uA row before its core.
@@ -413,14 +419,17 @@ Later findings
      - medium
      - Compare Gm-stage output noise at 905 and 925 MHz with the 25 ohm
        sources in place.
-     - not built yet: the Gm-stage study (part 6)
+     - The Gm-stage study's noise rows at 905 and 925 MHz, and
+       ``test_noise_current_matches_the_closed_form``
    * - DR18
      - The PMOS stage's net common-mode IM2 current is a small difference
        that a hand check on the net can't hold within a factor of 2.
      - medium
      - Compare each path's own square term within about 30 % and with its
        sign, and hold the net only as a bound.
-     - not built yet: the hand-analysis unit test (parts 4 and 6)
+     - ``tests/test_gm_study.py::test_each_path_matches_its_simulation``.
+       The quasi path agrees within 21 %, the input path misses at tt and
+       ss_hot_low (``clarm:miss:test_path_square_terms``)
    * - DR19
      - One RC-extracted two-tone run of the mixer takes far more than the
        plan's 20 s of a core, so the mixer's sign-off cannot fit CI.
@@ -567,5 +576,6 @@ PNP test. The DR8 row and the sweep part of DR9 rest on
 row on ``tests/test_check.py`` and ``make check``, each run in the ``.ci/run``
 of the commit that merged it. The DR19 and DR20 figures come from ``make
 sizing-check`` and ``make sizing`` on the commit that drew the replicas from
-their devices' fingers. Nothing was simulated for the other rows or for C1
+their devices' fingers. The DR13, DR15, DR17 and DR18 figures come from
+``make gm-study`` on the commit that added the study. Nothing was simulated for the other rows or for C1
 to C4.

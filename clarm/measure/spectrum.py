@@ -13,8 +13,12 @@ from clarm.measure.waveform import MeasureError
 BIN_SLACK = 1e-6
 
 
-def amplitudes(samples, step, frequencies):
-    """Return the peak amplitude at each frequency, each on a bin of the window."""
+def phasors(samples, step, frequencies):
+    """Return the complex peak amplitude at each frequency, each on a bin of the window.
+
+    A tone A cos(2 pi f t + phi) reads A exp(j phi), with t = 0 at the
+    window's first sample.
+    """
     count = len(samples)
     if count < 2:
         raise MeasureError(f"spectrum of {count} samples")
@@ -31,5 +35,10 @@ def amplitudes(samples, step, frequencies):
         if index >= len(spectrum):
             raise MeasureError(f"{frequency / 1e6:.6g} MHz is above the grid's highest frequency")
         scale = 1.0 if index == 0 else 2.0
-        found.append(scale * abs(spectrum[index]))
+        found.append(scale * spectrum[index])
     return np.array(found)
+
+
+def amplitudes(samples, step, frequencies):
+    """Return the peak amplitude at each frequency, each on a bin of the window."""
+    return np.abs(phasors(samples, step, frequencies))

@@ -676,6 +676,34 @@ in `tests/test_schematic.py` run the tt operating point live and hold the
 committed currents to it within 0.2 %, and hold the hand model's DC branch
 currents within 5 % and its gain within 1 dB of the schematic's at tt.
 
+### Gm-stage study
+
+`make gm-study` (`python3 -m clarm.analysis.gm_study`) runs each candidate
+Gm stage of the mixer on the schematic, and the design notes of the Gm stage
+(`doc/design_notes/mixer_gm_stage.md`) hold its tables, the choice and its
+reason. The candidates are the PMOS quasi pair of `sizing/mixer.yaml`, the
+same with half its quasi fingers, an NMOS quasi pair sized by the hand
+analysis, and the plain Gilbert pair at the same differential
+transconductance. Each runs under the PTAT law with its input pair from
+`diff_pair`, its degeneration and loads from `res_array`, and the quad and
+baseband capacitors from their templates.
+
+| Deck | Figures |
+| --- | --- |
+| stage alone, drains held at the tail target | common-mode rejection at 920 MHz, differential and single-ended transconductance, noise at 905 and 925 MHz, IIP3, 1 MHz common-mode IM2 current, each path's square term |
+| stage alone at ss, 1.62 V, -40 C | each device's margin above 2 ID / gm, the room left for the node's source |
+| `benches/spread.sp` with the quad and loads | the 3 x 3 gain grid and its spread |
+| `benches/twotone.sp` with fixed offsets | gain, IIP3, IIP2 |
+| operating point at ss_hot_low | the whole mixer's current in sign-off and by the card |
+
+The study runs 45 decks, one thread each, side by side on the cores, and
+writes `clarm/analysis/data/gm_study.csv`, tied to the sizing file by its
+SHA-256. `tests/test_gm_study.py` runs the stage deck on a behavioural
+stand-in and holds each figure to its closed form, and compares the hand
+model's square term of each path with the committed simulation. When you
+change the hand model alone, `python3 -m clarm.analysis.gm_study --hand-only`
+writes the hand column anew and keeps the simulation column.
+
 ## Layout
 
 | Path | Contents |
