@@ -3,7 +3,9 @@
 PYTHON ?= python3
 JOBS ?= $(shell getconf _NPROCESSORS_ONLN)
 SIZING := sizing/primitives.yaml
-CONFIGS := signoff/primitives.toml
+BLOCKS := sizing/bias.yaml
+CHECKED := signoff/primitives.toml
+CONFIGS := signoff/primitives.toml signoff/bias.toml
 
 # Run a stage and print its time; keep its exit status
 define stage
@@ -16,13 +18,13 @@ endef
 all: check signoff
 
 netlists:
-	$(call stage,netlists,$(PYTHON) -m clarm.netlist.render $(SIZING) build/netlist)
+	$(call stage,netlists,for file in $(SIZING) $(BLOCKS); do $(PYTHON) -m clarm.netlist.render $$file build/netlist || exit 1; done)
 
 layouts:
 	$(call stage,layouts,$(PYTHON) -m clarm.layout.build $(SIZING) --build build --jobs $(JOBS))
 
 check: layouts
-	$(call stage,check,$(PYTHON) -m clarm.check $(CONFIGS))
+	$(call stage,check,$(PYTHON) -m clarm.check $(CHECKED))
 
 signoff: netlists layouts
 	@for config in $(CONFIGS); do \

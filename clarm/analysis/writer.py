@@ -126,9 +126,37 @@ def bias_sizing(mixer, bias_figures):
                                                    {"gate": "G", "drain": "D2"}],
                                         "cascode": [{"gate": "GC", "source": "DREF"}, {"gate": "GC", "source": "D1"},
                                                     {"gate": "GC", "source": "D2"}]}},
+            "bias_outputs": mirror("p", [2, 2, 6]),
+            "bias_feeds": mirror("p", [2]),
+            "bias_sinks": mirror("n", [6, 1]),
         },
+        "devices": bias_devices(),
         "resistors_ohm": {"ptat": round(bias_figures["resistor"], 1)},
         "currents_ua": {"branch": round(1e6 * design.BIAS_CURRENT, 1)},
+        "outputs_ua": {name: round(ratio * 1e6 * design.BIAS_CURRENT, 1) for name, ratio in design.BIAS_OUTPUTS.items()},
+    }
+
+
+def mirror(polarity, ratios, finger_width=2.0, length=1.0, fingers=4):
+    """A cascode_mirror cell of the bias with its matched groups."""
+    drains = ["DREF"] + [f"D{index}" for index in range(1, len(ratios) + 1)]
+    return {"primitive": "cascode_mirror", "polarity": polarity, "finger_width": finger_width, "length": length,
+            "fingers": fingers, "ratios": list(ratios),
+            "groups": {"mirror": [{"gate": "G", "drain": drain} for drain in drains],
+                       "cascode": [{"gate": "GC", "source": drain} for drain in drains]}}
+
+
+def bias_devices():
+    """Kit devices of the bias's amplifier, cascode biases and start-up, W and L in um."""
+    def part(model, width, length):
+        return {"model": model, "width": width, "length": length}
+    return {
+        "input_pair": part("nfet_01v8_lvt", 8.0, 2.0), "load": part("pfet_01v8_lvt", 8.0, 2.0),
+        "tail": part("nfet_01v8", 2.0, 1.0), "stage": part("pfet_01v8_lvt", 4.0, 2.0),
+        "stage_mirror": part("nfet_01v8", 2.0, 1.0), "gate_diode": part("pfet_01v8", 2.0, 1.0),
+        "compensation": {"model": "cap_mim_m3_1", "side": design.BIAS_COMPENSATION_SIDE},
+        "start_pull": part("pfet_01v8", 0.42, 8.0), "start_sense": part("nfet_01v8", 2.0, 1.0),
+        "start": part("nfet_01v8", 0.42, 1.0), "sink_cascode_diode": part("nfet_01v8", 1.0, 4.0),
     }
 
 

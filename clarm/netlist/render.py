@@ -2,7 +2,9 @@
 
 Each primitive has a Jinja2 SPICE template in templates/. The renderer reads
 the sizing file, fills the template with the cell's sizes in micrometres and
-writes build/netlist/CELL.spice.
+writes build/netlist/CELL.spice. A sizing file that names a block with a
+template of its own, such as templates/bias.spice.j2, also gives
+build/netlist/BLOCK.spice: the block's cells, then the block itself.
 """
 
 import sys
@@ -48,6 +50,18 @@ def render(cell, sizes, env=None):
     return template.render(**context(cell, sizes)).rstrip() + "\n"
 
 
+def render_block(document, cells, env=None):
+    """The netlist of a block: its cells' subcircuits, then the block's own from its template."""
+    env = env or environment()
+    block = document["block"]
+    try:
+        template = env.get_template(f"{block}.spice.j2")
+    except jinja2.TemplateNotFound:
+        return None
+    text = "".join(render(cell, sizes, env) for cell, sizes in cells.items())
+    return text + template.render(**document).rstrip() + "\n"
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 2:
@@ -65,6 +79,15 @@ def main(argv=None):
         path = outdir / f"{cell}.spice"
         path.write_text(render(cell, sizes, env))
         print(f"netlist {cell}: {path}")
+
+    # Render the block that the sizing file describes, where it has a template
+    document = sizing.read_yaml(argv[0], "sizing file")
+    if "block" in document:
+        text = render_block(document, cells, env)
+        if text is not None:
+            path = outdir / f"{document['block']}.spice"
+            path.write_text(text)
+            print(f"netlist {document['block']}: {path}")
     return 0
 
 

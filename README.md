@@ -704,6 +704,53 @@ model's square term of each path with the committed simulation. When you
 change the hand model alone, `python3 -m clarm.analysis.gm_study --hand-only`
 writes the hand column anew and keeps the simulation column.
 
+## Bias block
+
+The bias block is a delta-VBE PTAT reference on the 1:8 `pnp_array` of
+3.40 um units. Its cascoded pfet sources from `cascode_mirror` feed the
+single emitter E1 directly and the eight emitters E8 through the
+res_xhigh_po resistor of `res_array`. A two-stage amplifier holds the two
+branch tops equal, so the resistor carries kT/q ln 8 and the branch current
+of 10 uA at 27 C is PTAT. Its first stage is an nfet_01v8_lvt pair with an
+lvt pfet mirror load, which works from 0.54 V to 0.85 V of input. Its second
+stage is an lvt pfet at the load's voltage, so that the amplifier's
+systematic offset does not follow the supply, into an nfet mirror that pulls
+on a pfet diode whose gate is the sources' gate. No diode-connected pfet sits
+above an emitter. A weak pfet holds the start-up node high until the
+amplifier's tail mirror conducts, and that node pulls the sources' gate down
+from the zero-current state. The pfet cascodes take their gates on VSS,
+since a self-biased cascode gate held a second zero-current state in a
+supply ramp.
+
+`make netlists` renders the block from `sizing/bias.yaml` and
+`templates/bias.spice.j2` into `build/netlist/bias.spice`, with its cells'
+subcircuits ahead of it.
+
+| Port | Direction | Current at 27 C | Load in the mixer |
+| --- | --- | --- | --- |
+| VDD, VSS | supply | | |
+| IB_SINKS | sourced | 20 uA | reference of the sink mirror |
+| IB_INPUT | sourced | 20 uA | drain of the input replica |
+| IB_NODE | sourced | 60 uA | node of the follower and quasi replicas |
+| IB_SWITCH | sourced | 10 uA | diode-connected switch replica, the LO bias |
+| IB_SOURCES | sunk | 120 uA | reference of the follower nodes' source mirror |
+| IB_QUASI | sunk | 20 uA | drain of the quasi replica |
+
+Each output is a whole multiple of the branch current (`BIAS_OUTPUTS` in
+`clarm/analysis/design.py`), so the mixer's replica shares and mirror
+ratios take the nearest whole multiple. The block gives no voltage yet: the
+tail target of 0.5 V and the follower gate bias of 0.25 V that the mixer's
+hand analysis assumes are listed in `signoff/pending`.
+
+`signoff run signoff/bias.toml` holds the block to its limits on the
+schematic, since its layout is not drawn yet. The `dc` bench
+(`benches/bias_dc.sp`) loads every output as the mixer does and runs the
+operating point at the corner's supply and at 1.62, 1.80 and 1.98 V, and
+the `startup` bench (`benches/bias_startup.sp`) ramps the supply in 1 us
+and in 100 us. `tests/test_bias_block.py` runs the dc bench at tt and holds
+the branch current within 5 % of kT/q ln 8 over the drawn resistor, and
+each output within 2 % of its ratio.
+
 ## Layout
 
 | Path | Contents |
