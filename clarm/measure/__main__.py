@@ -1,20 +1,25 @@
-"""Print the figures of one mixer bench run.
+"""Print the figures of one bench run.
 
     python3 -m clarm.measure BENCH [FOLDER]
 
-BENCH is twotone, drive, spread or isolation, and FOLDER the run folder,
-by default $SIGNOFF_DIR, where signoff runs a bench's post script. The
-figures are printed as "name = number". A missing, short, garbled or
-non-finite waveform, a missing tone or an unparsed line ends the script
-with exit status 1 and a one-line reason, so the run is void.
+BENCH is twotone, drive, spread or isolation of the mixer, or startup of
+the bias, and FOLDER the run folder, by default $SIGNOFF_DIR, where signoff
+runs a bench's post script. The figures are printed as "name = number". A
+missing, short, garbled or non-finite waveform, a missing tone, an output
+that does not settle or an unparsed line ends the script with exit status 1
+and a one-line reason, so the run is void.
 """
 
 import argparse
 import os
 import sys
 
-from clarm.measure.mixer import BENCHES
+from clarm.measure.bias import startup
+from clarm.measure.mixer import drive, isolation, spread, twotone
 from clarm.measure.waveform import MeasureError
+
+# Post script of each bench
+BENCHES = {"twotone": twotone, "drive": drive, "spread": spread, "isolation": isolation, "startup": startup}
 
 
 def main(arguments=None):

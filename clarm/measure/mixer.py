@@ -277,5 +277,3 @@ def isolation(folder):
              f"floor {10 * math.log10(floor / 1e-3):.4f} dBm"]
     return figures, notes
 
-
-BENCHES = {"twotone": twotone, "drive": drive, "spread": spread, "isolation": isolation}

@@ -1,11 +1,13 @@
-"""Waveform files of the mixer benches.
+"""Waveform files of the benches.
 
 A deck writes its waveforms with ngspice's wrdata under `set wr_singlescale`
 and `set wr_vecnames`, so each file has one header line of vector names,
 time first, and one row of numbers for each time point. read_wrdata
 returns the columns by name and refuses a missing or empty file, a header
 other than the one asked for, a row that does not parse, a value that is
-not finite and a time that does not rise.
+not finite and a time that does not rise. A script that learns its vectors
+from the header, as the start-up script does, uses read_lines, parse_rows,
+require_rows and require_rising, the steps of read_wrdata, on their own.
 
 uniform() takes one column onto the 10 ps grid of a window by linear
 interpolation. It refuses a waveform that does not cover the window and one
@@ -30,46 +32,64 @@ class MeasureError(Exception):
     """A waveform or a spectrum that gives no figure; the run is void."""
 
 
-def read_wrdata(path, names):
-    """Return the columns of a wrdata file as arrays by name, time included."""
+def read_lines(path, kind="waveform file"):
+    """Return the header's vector names and the data lines of a wrdata file."""
     path = Path(path)
     if not path.is_file():
-        raise MeasureError(f"waveform file {path} is missing")
+        raise MeasureError(f"{kind} {path} is missing")
     lines = path.read_text().splitlines()
     if not lines:
-        raise MeasureError(f"waveform file {path} is empty")
+        raise MeasureError(f"{kind} {path} is empty")
+    return lines[0].split(), lines[1:]
 
-    # Check the header against the vectors asked for
-    expected = ["time", *names]
-    header = lines[0].split()
-    if header != expected:
-        raise MeasureError(f"{path.name}: header {' '.join(header)!r}, expected {' '.join(expected)!r}")
 
-    # Parse every row
+def parse_rows(source, lines, width):
+    """Return the data lines, numbered from line 2, as a table of width columns."""
     rows = []
-    for number, line in enumerate(lines[1:], start=2):
+    for number, line in enumerate(lines, start=2):
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != len(expected):
-            raise MeasureError(f"{path.name} line {number}: {len(fields)} columns, expected {len(expected)}")
+        if len(fields) != width:
+            raise MeasureError(f"{source} line {number}: {len(fields)} columns, expected {width}")
         try:
             row = [float(field) for field in fields]
         except ValueError:
-            raise MeasureError(f"{path.name} line {number}: unparsed line {line.strip()!r}") from None
+            raise MeasureError(f"{source} line {number}: unparsed line {line.strip()!r}") from None
         if not all(math.isfinite(value) for value in row):
-            raise MeasureError(f"{path.name} line {number}: value not finite in {line.strip()!r}")
+            raise MeasureError(f"{source} line {number}: value not finite in {line.strip()!r}")
         rows.append(row)
-    if len(rows) < 2:
-        raise MeasureError(f"{path.name}: {len(rows)} data rows, a waveform needs at least 2")
+    return np.array(rows).reshape(len(rows), width)
 
-    # Require a rising time
-    table = np.array(rows)
-    time = table[:, 0]
+
+def require_rows(source, table, minimum=2):
+    """Refuse a waveform of fewer rows than minimum."""
+    if len(table) < minimum:
+        raise MeasureError(f"{source}: {len(table)} data rows, a waveform needs at least {minimum}")
+
+
+def require_rising(source, time):
+    """Refuse a time column that does not rise at every row."""
     falls = np.nonzero(np.diff(time) <= 0)[0]
     if falls.size:
         index = falls[0]
-        raise MeasureError(f"{path.name}: time does not rise after {time[index]:.6g} s (row {index + 2})")
+        raise MeasureError(f"{source}: time does not rise after {time[index]:.6g} s (row {index + 2})")
+
+
+def read_wrdata(path, names):
+    """Return the columns of a wrdata file as arrays by name, time included."""
+    path = Path(path)
+    header, lines = read_lines(path)
+
+    # Check the header against the vectors asked for
+    expected = ["time", *names]
+    if header != expected:
+        raise MeasureError(f"{path.name}: header {' '.join(header)!r}, expected {' '.join(expected)!r}")
+
+    # Parse every row, and require a rising time
+    table = parse_rows(path.name, lines, len(expected))
+    require_rows(path.name, table)
+    require_rising(path.name, table[:, 0])
     return {name: table[:, column] for column, name in enumerate(expected)}
 
 

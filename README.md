@@ -568,6 +568,86 @@ IIP2 6.26 dB below the closed form, so a factor of 2 in the drive fails
 the test. One `twotone` run on the stand-in took 0.81 to 1.06 s of one
 core in that run.
 
+## Bias start-up bench
+
+The bench `startup` ramps the bias's supply from 0 V and measures how long
+each output current takes to settle. Its deck is not written yet. Its post
+script `python3 -m clarm.measure startup` fixes the two files that the deck
+must write into the run folder, each by `wrdata` under `set wr_singlescale`
+and `set wr_vecnames`.
+
+| File | Written after | Columns | Rows |
+| --- | --- | --- | --- |
+| `startup.txt` | `tran` | `time`, `v(vdd)`, then `i(vib_NAME)` for each output | one a time point |
+| `startup_live.txt` | `op` at the final supply, then `setscale vdd` | `vdd`, then the same `i(vib_NAME)` in the same order | one |
+
+Put an ammeter `VIB_NAME`, a 0 V source, in series with the load of each
+output `IB_NAME`, so that `i(vib_NAME)` is its current. The script finds
+the outputs in the header of `startup.txt`. Give the supply its final value
+as its dc value and the ramp as its transient, as in `VDD vdd 0 dc {vdd}
+pwl(0 0 {ramp} {vdd})`, since ngspice-45's `op` takes the dc value while
+`tran` starts from the ramp's 0 V. Run `setscale vdd` after the `op`, since
+`wrdata` writes the plot's scale as the first column and the scale of an op
+plot is the netlist's first node.
+
+| Figure | Meaning |
+| --- | --- |
+| `settle_us` | the largest settle time of the outputs |
+| `settle_NAME_us` | the settle time of output `IB_NAME` |
+
+The clock starts where the supply first reaches 90 % of the op's supply. An
+output's final value is its last sample, and its settle time runs until it
+last enters the band of 2 % around that value, with crossings interpolated
+linearly between samples. A settle time is zero where the output is inside
+its band at the 90 % point already. The script takes each current in the
+direction of its live current from the op, so an ammeter of either sign
+works.
+
+The script exits 1 with a one-line reason, so that the run is void, on
+
+- a missing or empty file, a garbled or non-finite value, or a time that does not rise,
+- a `startup.txt` without `v(vdd)` as its second column, without an `i(vib_NAME)` column or with another column,
+- a `startup_live.txt` whose outputs differ from those of `startup.txt`, or that holds more or fewer than one row,
+- a supply that starts at its 90 % level or above, or never reaches it,
+- a supply whose last sample lies more than 1 mV from the op's,
+- a live current of exactly zero,
+- a final current more than 2 % from its live current, which is what a start-up stuck in the zero-current state gives,
+- an output that leaves its band in the last half of the time after the 90 % point, or fewer than ten samples there.
+
+The last rule makes the hold at least as long as the settle time, so that a
+first-order settle from zero ends within 0.04 % of its true final value and
+its last sample serves as the final value.
+
+### Proof on synthetic and real waveforms
+
+`tests/test_bias_measure.py` writes both files with numpy for currents whose
+settle time is known, and runs the deck `tests/cases/benches/startup_rc.sp`
+in ngspice. That deck stands in for the bench and the cell together. Its
+outputs `IB_REF` and `IB_CASC` are transconductances on RC low-passes of the
+supply with time constants of 1 us and 0.5 us, and `IB_CASC` sinks its
+current, so that its ammeter reads negative. For a ramp of length T and a
+time constant tau, an output that is still outside its band at the ramp's
+end settles at T + tau ln(tau / T (1 - exp(-T / tau)) / 0.02) - 0.9 T, and
+one that enters its band during the ramp settles where 1 - t / T + tau / T
+(1 - exp(-t / tau)) falls to 0.02, less 0.9 T.
+
+The figures below come from `python3 -m pytest -v -s
+tests/test_bias_measure.py` on the commit that added the script.
+
+| Case | Closed form | Measured |
+| --- | --- | --- |
+| numpy, exponential of 1 us from zero, tau ln 50 | 3.912023 us | 3.912023 us |
+| numpy, exponential of 1 us from half the final current, tau ln 25 | 3.218876 us | 3.218876 us |
+| ngspice, 1 us ramp, `IB_REF` | 3.553348 us | 3.553344 us |
+| ngspice, 1 us ramp, `IB_CASC` | 1.636731 us | 1.636723 us |
+| ngspice, 100 us ramp, `IB_REF` | 9.000000 us | 9.000000 us |
+| ngspice, 100 us ramp, `IB_CASC` | 8.500000 us | 8.500000 us |
+
+The ngspice runs agree within 10 ps on a 5 ns time step. The numpy cases
+also place a current 2.1 % off its final value until 3 us, which reads
+2.099048 us, the step less the 90 % point less the interpolation inside its
+last 1 ns step, and one 1.9 % off, which reads zero.
+
 ## Hand analysis
 
 `clarm.analysis.equations` holds the reference paper's equations and the
@@ -684,7 +764,7 @@ currents within 5 % and its gain within 1 dB of the schematic's at tt.
 | `clarm/netlist/` | template rendering |
 | `clarm/analysis/` | device table, its generator and lookup |
 | `clarm/check/` | layout checker of matched groups and guard rings |
-| `clarm/measure/` | figures of the mixer benches from their waveforms |
+| `clarm/measure/` | figures of the mixer benches and the bias's start-up bench from their waveforms |
 | `clarm/analysis/` | the paper's equations and the square-law relations of the budgets |
 | `clarm/sizing.py` | sizing file reader and its checks |
 | `templates/` | SPICE templates of the primitives |
