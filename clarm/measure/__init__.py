@@ -1,1 +1,1 @@
-"""Figures of the mixer benches and of the bias's start-up bench, read from the waveforms that their decks write."""
+"""Figures of the mixer benches and of the bias's start-up and dc benches, from the files of their decks."""

@@ -2,24 +2,26 @@
 
     python3 -m clarm.measure BENCH [FOLDER]
 
-BENCH is twotone, drive, spread or isolation of the mixer, or startup of
-the bias, and FOLDER the run folder, by default $SIGNOFF_DIR, where signoff
-runs a bench's post script. The figures are printed as "name = number". A
-missing, short, garbled or non-finite waveform, a missing tone, an output
-that does not settle or an unparsed line ends the script with exit status 1
-and a one-line reason, so the run is void.
+BENCH is twotone, drive, spread or isolation of the mixer, or startup or dc
+of the bias, and FOLDER the run folder, by default $SIGNOFF_DIR, where
+signoff runs a bench's post script. The figures are printed as "name =
+number". A missing, short, garbled or non-finite waveform, a missing tone,
+an output that does not settle or that sits at zero current, or an unparsed
+line ends the script with exit status 1 and a one-line reason, so the run is
+void.
 """
 
 import argparse
 import os
 import sys
 
-from clarm.measure.bias import startup
+from clarm.measure.bias import dc, startup
 from clarm.measure.mixer import drive, isolation, spread, twotone
 from clarm.measure.waveform import MeasureError
 
 # Post script of each bench
-BENCHES = {"twotone": twotone, "drive": drive, "spread": spread, "isolation": isolation, "startup": startup}
+BENCHES = {"twotone": twotone, "drive": drive, "spread": spread, "isolation": isolation,
+           "startup": startup, "dc": dc}
 
 
 def main(arguments=None):

@@ -568,27 +568,33 @@ IIP2 6.26 dB below the closed form, so a factor of 2 in the drive fails
 the test. One `twotone` run on the stand-in took 0.81 to 1.06 s of one
 core in that run.
 
-## Bias start-up bench
+## Bias benches
 
-The bench `startup` ramps the bias's supply from 0 V and measures how long
-each output current takes to settle. Its deck is not written yet. Its post
-script `python3 -m clarm.measure startup` fixes the two files that the deck
-must write into the run folder, each by `wrdata` under `set wr_singlescale`
-and `set wr_vecnames`.
+Two benches measure the bias block. `startup` ramps its supply from 0 V and
+measures how long each output current takes to settle, and `dc` measures
+its delta-VBE, supply current and line regulation at operating points.
+Neither deck is in `benches/` yet. The post scripts `python3 -m
+clarm.measure startup` and `python3 -m clarm.measure dc` fix the files that
+each deck must write into the run folder, each by `wrdata` under `set
+wr_singlescale` and `set wr_vecnames`.
+
+Put an ammeter `VIB_NAME`, a 0 V source, in series with the load of each
+output `IB_NAME`, so that `i(vib_NAME)` is its current. The scripts find the
+outputs in the headers. Run `setscale vdd` after each `op` and before its
+`wrdata`, since `wrdata` writes the plot's scale as the first column and the
+scale of an op plot is the netlist's first node.
+
+### Start-up bench
 
 | File | Written after | Columns | Rows |
 | --- | --- | --- | --- |
 | `startup.txt` | `tran` | `time`, `v(vdd)`, then `i(vib_NAME)` for each output | one a time point |
 | `startup_live.txt` | `op` at the final supply, then `setscale vdd` | `vdd`, then the same `i(vib_NAME)` in the same order | one |
 
-Put an ammeter `VIB_NAME`, a 0 V source, in series with the load of each
-output `IB_NAME`, so that `i(vib_NAME)` is its current. The script finds
-the outputs in the header of `startup.txt`. Give the supply its final value
-as its dc value and the ramp as its transient, as in `VDD vdd 0 dc {vdd}
-pwl(0 0 {ramp} {vdd})`, since ngspice-45's `op` takes the dc value while
-`tran` starts from the ramp's 0 V. Run `setscale vdd` after the `op`, since
-`wrdata` writes the plot's scale as the first column and the scale of an op
-plot is the netlist's first node.
+The script takes the outputs from the header of `startup.txt`. Give the
+supply its final value as its dc value and the ramp as its transient, as in
+`VDD vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})`, since ngspice-45's `op` takes
+the dc value while `tran` starts from the ramp's 0 V.
 
 | Figure | Meaning |
 | --- | --- |
@@ -618,7 +624,42 @@ The last rule makes the hold at least as long as the settle time, so that a
 first-order settle from zero ends within 0.04 % of its true final value and
 its last sample serves as the final value.
 
-### Proof on synthetic and real waveforms
+### DC bench
+
+The deck runs an `op` at the corner's own supply, then one at each supply S
+of the line sweep after `alterparam supply = S` and `reset`. Run the
+`reset` each time, since in ngspice-45 `alterparam` without it leaves the
+supply unchanged. Feed only the bias block from `VDD` and give the loads of
+the outputs their own supply, so that `-i(vdd)` is the block's supply
+current. Hold a bench node at the circuit's temperature in C with
+`BTEMPERATURE temperature 0 V = temper`.
+
+| File | Written after | Columns | Rows |
+| --- | --- | --- | --- |
+| `dc_point.txt` | `op` at the corner's supply, then `setscale vdd` | `vdd`, `v(xdut.ea)`, `v(xdut.e8)`, `v(temperature)`, `i(vdd)`, then `i(vib_NAME)` for each output | one |
+| `dc_1.62.txt`, `dc_1.80.txt`, `dc_1.98.txt` | `alterparam supply = S`, `reset`, `op`, then `setscale vdd` | `vdd`, `i(vdd)`, then the same `i(vib_NAME)` in the same order | one |
+
+| Figure | Meaning |
+| --- | --- |
+| `dvbe_ratio` | (v(xdut.ea) - v(xdut.e8)) / (k T / q) of `dc_point.txt`, with T = v(temperature) + 273.15 K and k / q = 8.617333262e-5 V/K |
+| `idd_ua` | -i(vdd) of `dc_point.txt`, in uA |
+| `line_reg_pct` | the largest `line_reg_NAME_pct` of the outputs |
+| `line_reg_NAME_pct` | abs(I(1.98 V) - I(1.62 V)) / abs(I(1.80 V)) x 100 of output `IB_NAME` |
+
+The ratio is ln 8 = 2.079 for an ideal 1:8 PNP array at equal currents. The
+script also prints notes of the emitters and of each point's supply, supply
+current and output currents. It exits 1 with a one-line reason, so that the
+run is void, on
+
+- a missing or empty file, a garbled or non-finite value, or a file that holds more or fewer than one row,
+- a `dc_point.txt` whose leading columns differ from the table's, or without an `i(vib_NAME)` column,
+- a sweep file whose outputs differ from those of `dc_point.txt` in name or order,
+- a sweep file whose `vdd` lies more than 1 mV from the supply in its name, which is what a sweep without `reset` gives,
+- an output whose current at any of the four points is zero or of the other sign than at 1.80 V, which is what a bias stuck in its zero-current state gives,
+- a temperature outside -60 C to 200 C,
+- a delta-VBE of zero or below, or a supply current of zero or below.
+
+### Proof of the start-up script
 
 `tests/test_bias_measure.py` writes both files with numpy for currents whose
 settle time is known, and runs the deck `tests/cases/benches/startup_rc.sp`
@@ -647,6 +688,39 @@ The ngspice runs agree within 10 ps on a 5 ns time step. The numpy cases
 also place a current 2.1 % off its final value until 3 us, which reads
 2.099048 us, the step less the 90 % point less the interpolation inside its
 last 1 ns step, and one 1.9 % off, which reads zero.
+
+### Proof of the dc script
+
+`tests/test_bias_dc.py` writes the four files with numpy for figures known
+by hand, and runs the deck `tests/cases/benches/bias_dc_stand_in.sp` in
+ngspice at 1.62 V and 125 C, the supply and temperature of `ss_hot_low`.
+That deck stands in for the bench and the cell together. Its block `XDUT`
+feeds 10 uA from `VDD` into a junction diode of one unit at `EA` and one of
+eight units at `E8`, and draws the rest of its current through a resistor.
+Output `IB_REF` sources 20 uA in parallel with 2.5 Mohm from `VDD` into
+10 kohm to ground. Output `IB_CASC` sinks 10 uA, 0.8 uS times v(vdd) and
+1 Mohm from 10 kohm to the loads' own 1.8 V supply, so that its ammeter
+reads negative. Each node voltage and current then follows in closed form,
+the junctions' with the 1e-12 S that ngspice puts across each of them.
+
+The figures below come from `python3 -m pytest -v -s tests/test_bias_dc.py`
+on the commit that added the script.
+
+| Case | Closed form | Measured |
+| --- | --- | --- |
+| numpy, delta-VBE of 51.703999572 mV at 300 K | 2 | 2.000000000 |
+| numpy, 9.9, 10 and 10.1 uA | 2 % | 2.000000000 % |
+| numpy, the worse of 2.99 % and 3.01 %, in either order | 3.01 % | 3.010000000 % |
+| ngspice, `dvbe_ratio` | 2.079440829 | 2.079440829 |
+| ngspice, `idd_ua` | 48.665737052 | 48.665737052 |
+| ngspice, `line_reg_ref_pct` | 0.694980695 | 0.694980696 |
+| ngspice, `line_reg_casc_pct` and `line_reg_pct` | 2.175226586 | 2.175226587 |
+
+The ngspice voltages and currents agree with their closed form within 1e-9
+of their value. The closed form of each junction takes ngspice-45's k / q
+of 8.6173303e-5 V/K, which lies 3.4e-7 below the script's, so that a deck
+reads a ratio of 2.079440829 where ln 8 is 2.079441542. The same deck
+without its `reset` writes 1.62 V into `dc_1.80.txt` and voids the run.
 
 ## Hand analysis
 
@@ -764,7 +838,7 @@ currents within 5 % and its gain within 1 dB of the schematic's at tt.
 | `clarm/netlist/` | template rendering |
 | `clarm/analysis/` | device table, its generator and lookup |
 | `clarm/check/` | layout checker of matched groups and guard rings |
-| `clarm/measure/` | figures of the mixer benches and the bias's start-up bench from their waveforms |
+| `clarm/measure/` | figures of the mixer benches and the bias's start-up and dc benches from their files |
 | `clarm/analysis/` | the paper's equations and the square-law relations of the budgets |
 | `clarm/sizing.py` | sizing file reader and its checks |
 | `templates/` | SPICE templates of the primitives |
