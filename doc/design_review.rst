@@ -180,9 +180,11 @@ Findings of the design review
        to 0.85 V, and the headroom budget is taken at 1.62 V and -40 C on
        the slow corner.
      - The headroom budgets of ``python3 -m clarm.analysis`` at 1.62 V,
-       -40 C and ss, in the mixer's and the bias's design notes. not built
-       yet: the bias ``dc`` bench with ``line_reg_pct`` at every corner
-       (part 5), and the crossings study at slow, -40 C and 1.62 V (part 9)
+       -40 C and ss, in the mixer's and the bias's design notes. The bias
+       ``dc`` bench of ``signoff run signoff/bias.toml`` on the schematic:
+       ``line_reg_pct`` at most 1.272 % on the worst output, ``dvbe_ratio``
+       2.1151 to 2.1356 at the three corners. not built yet: the bias
+       layout, and the crossings study at slow, -40 C and 1.62 V (part 9)
    * - DR2
      - A 1:8 pair of 0.68 um PNP units gives a delta-VBE ratio outside its
        band at every usable current.
@@ -346,8 +348,10 @@ Findings of the design review
      - Count ``settle_us`` from the supply's 90% point to the last entry
        into the 2% band, print zero where the current is inside the band
        already, and never go negative.
-     - not built yet: the ``startup`` row and the start-up script's test
-       with a waveform that settles early (part 5)
+     - The ``startup`` bench of ``signoff run signoff/bias.toml`` on the
+       schematic, at most 4.881 us at ss_hot_low with the 100 us ramp, and
+       ``tests/test_bias_measure.py``, whose waveform settled before the
+       90 % point reads zero
    * - DR12
      - An unmet stretch row listed under the sign-off command's key has
        nothing failing under it and fails the run, and a listed miss that
@@ -577,5 +581,7 @@ row on ``tests/test_check.py`` and ``make check``, each run in the ``.ci/run``
 of the commit that merged it. The DR19 and DR20 figures come from ``make
 sizing-check`` and ``make sizing`` on the commit that drew the replicas from
 their devices' fingers. The DR13, DR15, DR17 and DR18 figures come from
-``make gm-study`` on the commit that added the study. Nothing was simulated for the other rows or for C1
+``make gm-study`` on the commit that added the study, and the DR1 and DR11
+bench figures from ``signoff run signoff/bias.toml`` on the commit that drew
+the bias block. Nothing was simulated for the other rows or for C1
 to C4.

@@ -905,6 +905,18 @@ and in 100 us. `tests/test_bias_block.py` runs the dc bench at tt and holds
 the branch current within 5 % of kT/q ln 8 over the drawn resistor, and
 each output within 2 % of its ratio.
 
+The last line of `signoff run signoff/bias.toml` is SIGNOFF OPEN while the
+layout is missing, and every row is met on the schematic. These figures
+come from that run on the commit that drew the bias block:
+
+| Row | Limit | Worst on the schematic |
+| --- | --- | --- |
+| `dvbe_ratio` | 1.975 to 2.183 | 2.1151 to 2.1356 over the three corners |
+| `dvbe_ratio_mc` | 1.975 to 2.183 | 2.0462 to 2.1716 over 40 samples at tt |
+| `line_regulation` | at most 3 % | 1.272 % at ss_hot_low |
+| `supply_current` | at most 500 uA | 222.88 uA at ss_hot_low |
+| `startup` | at most 10 us | 4.881 us at ss_hot_low, 100 us ramp |
+
 ## Layout
 
 | Path | Contents |
