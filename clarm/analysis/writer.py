@@ -4,6 +4,8 @@ import math
 
 import yaml
 
+from clarm.netlist.render import render_block
+
 from clarm.analysis import budgets, design, schematic
 
 HEADER = "# Written by python3 -m clarm.analysis from clarm/analysis/data/devices.csv; do not edit.\n"
@@ -256,7 +258,29 @@ def bias_note(mixer, bias_figures, bias_found):
               f"{bias_figures['source_saturation']:.3f} V to stay saturated at ss and -40 C. VEB is the kit test's at tt",
               "and 10 uA, 0.851 V at -40 C, so the amplifier's input pair must work from 0.566 V (125 C) to",
               "0.851 V.", ""]
-    return "\n".join(lines)
+    return "\n".join(lines + crossing_lines(bias_sizing(mixer, bias_figures)))
+
+
+def crossing_lines(document):
+    """The crossings section of the bias's notes, from the committed runs of this sizing."""
+    from clarm.analysis import bias_crossings
+    from clarm.analysis.schematic import CheckError
+    lines = ["## Crossings of the dc bench", "",
+             f"`{bias_crossings.GENERATOR}` runs the real dc bench on the block's schematic where the",
+             "specification's pairing of devices and resistors breaks, all at 1.62 V. It wrote",
+             "`clarm/analysis/data/bias_crossings.csv`, which names the netlist it ran by its SHA-256.", ""]
+    try:
+        found = bias_crossings.read_results(render_block(document, document["cells"]))
+        bounds = bias_crossings.limits()
+    except CheckError as error:
+        return lines + [f"No crossing figures for this design: {error}.", ""]
+    lines += bias_crossings.table_lines(found) + [""]
+    missed = bias_crossings.misses(found, bounds)
+    if missed:
+        lines += [f"MISSED: {figure} {value:.4g} at {name}." for name, figure, value in missed] + [""]
+    else:
+        lines += ["Every crossing meets the rows of dvbe_ratio, line_regulation and supply_current.", ""]
+    return lines
 
 
 def mixer_sizing_text(mixer):
