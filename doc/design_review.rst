@@ -183,8 +183,10 @@ Findings of the design review
        -40 C and ss, in the mixer's and the bias's design notes. The bias
        ``dc`` bench of ``signoff run signoff/bias.toml`` on the schematic:
        ``line_reg_pct`` at most 1.272 % on the worst output, ``dvbe_ratio``
-       2.1151 to 2.1356 at the three corners. not built yet: the bias
-       layout, and the crossings study at slow, -40 C and 1.62 V (part 9)
+       2.1151 to 2.1356 at the three corners. The bias crossings of
+       ``python3 -m clarm.analysis.bias_crossings``, at slow, -40 C and
+       1.62 V among them, in the bias's design notes. not built yet: the
+       bias layout
    * - DR2
      - A 1:8 pair of 0.68 um PNP units gives a delta-VBE ratio outside its
        band at every usable current.
@@ -583,5 +585,6 @@ sizing-check`` and ``make sizing`` on the commit that drew the replicas from
 their devices' fingers. The DR13, DR15, DR17 and DR18 figures come from
 ``make gm-study`` on the commit that added the study, and the DR1 and DR11
 bench figures from ``signoff run signoff/bias.toml`` on the commit that drew
-the bias block. Nothing was simulated for the other rows or for C1
+the bias block and from ``python3 -m clarm.analysis.bias_crossings`` on the
+commit that added its startup runs. Nothing was simulated for the other rows or for C1
 to C4.

@@ -3,8 +3,9 @@
     python3 -m clarm.analysis.bias_crossings [--runs build/bias_crossings] [--workers N]
 
 The specification's corners pair slow devices with high resistors and fast
-devices with low ones. The crossings run the real dc bench on the bias
-block's schematic where the pairing breaks or the supply is lowest:
+devices with low ones. The crossings run the real dc and startup benches on
+the bias block's schematic where the pairing breaks or the supply is
+lowest, the startup bench with the supply ramps of 1 us and 100 us:
 
 | Crossing | Devices | Resistors and capacitors | Supply | Temperature |
 | --- | --- | --- | --- | --- |
@@ -40,6 +41,8 @@ ROOT = Path(__file__).resolve().parents[2]
 SIZING = ROOT / "sizing" / "bias.yaml"
 LIMITS = ROOT / "signoff" / "bias.limits.toml"
 DECK = ROOT / "benches" / "bias_dc.sp"
+STARTUP = ROOT / "benches" / "bias_startup.sp"
+RAMPS = ("1u", "100u")
 RESULTS = ROOT / "clarm" / "analysis" / "data" / "bias_crossings.csv"
 GENERATOR = "python3 -m clarm.analysis.bias_crossings"
 
@@ -47,8 +50,9 @@ CROSSINGS = {"slow_cold": ("ss", "high", 1.62, -40.0), "fast_hot": ("ff", "low",
              "fast_high_cold": ("ff", "high", 1.62, -40.0), "fast_high_hot": ("ff", "high", 1.62, 125.0),
              "slow_low_cold": ("ss", "low", 1.62, -40.0), "slow_low_hot": ("ss", "low", 1.62, 125.0)}
 
-# Figures of the dc bench and the limit rows that hold them
-FIGURES = {"dvbe_ratio": "dvbe_ratio", "line_reg_pct": "line_regulation", "idd_ua": "supply_current"}
+# Figures of the benches and the limit rows that hold them
+FIGURES = {"dvbe_ratio": "dvbe_ratio", "line_reg_pct": "line_regulation", "idd_ua": "supply_current",
+           "settle_1u_us": "startup", "settle_100u_us": "startup"}
 
 
 def limits(path=LIMITS):
@@ -71,24 +75,35 @@ def netlist():
     return text
 
 
-def run_crossing(folder, name, text):
-    """Run the dc bench at one crossing and its post script; return its figures."""
+def run_bench(folder, name, text, bench, deck, names, ramp=None):
+    """Run one bench at one crossing and its post script; return the figures of names."""
     section, resistor_corner, supply, temperature = CROSSINGS[name]
-    deck = model_header(section, resistor_corner, supply, temperature) + text + DECK.read_text().split("\n", 1)[1]
-    run_deck(folder, deck)
-    post = subprocess.run([sys.executable, "-m", "clarm.measure", "dc", str(folder)], cwd=ROOT,
+    header = model_header(section, resistor_corner, supply, temperature)
+    if ramp is not None:
+        header += f".param ramp={ramp}\n"
+    run_deck(folder, header + text + deck.read_text().split("\n", 1)[1])
+    post = subprocess.run([sys.executable, "-m", "clarm.measure", bench, str(folder)], cwd=ROOT,
                           capture_output=True, text=True, timeout=300)
     (folder / "post.log").write_text(post.stdout + post.stderr)
     if post.returncode != 0:
-        raise CheckError(f"clarm.measure dc failed at {name}: {post.stderr.strip()}")
+        raise CheckError(f"clarm.measure {bench} failed at {name}: {post.stderr.strip()}")
     found = {}
     for line in post.stdout.splitlines():
         match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match and match.group(1) in FIGURES:
+        if match and match.group(1) in names:
             found[match.group(1)] = float(match.group(2))
-    missing = sorted(set(FIGURES) - set(found))
+    missing = sorted(set(names) - set(found))
     if missing:
-        raise CheckError(f"clarm.measure dc printed no {', '.join(missing)} at {name}")
+        raise CheckError(f"clarm.measure {bench} printed no {', '.join(missing)} at {name}")
+    return found
+
+
+def run_crossing(folder, name, text):
+    """Run the dc bench and the startup bench at both ramps at one crossing; return their figures."""
+    found = run_bench(folder / "dc", name, text, "dc", DECK, ("dvbe_ratio", "line_reg_pct", "idd_ua"))
+    for ramp in RAMPS:
+        settled = run_bench(folder / f"startup_{ramp}", name, text, "startup", STARTUP, ("settle_us",), ramp)
+        found[f"settle_{ramp}_us"] = settled["settle_us"]
     return found
 
 
@@ -138,12 +153,14 @@ def misses(found, bounds):
 
 
 def table_lines(found):
-    lines = ["| Crossing | Devices | Resistors | Supply | Temperature | dvbe_ratio | line_reg_pct | idd_ua |",
-             "| --- | --- | --- | --- | --- | --- | --- | --- |"]
+    lines = ["| Crossing | Devices | Resistors | Supply | Temperature | dvbe_ratio | line_reg_pct | idd_ua | "
+             "settle_us, 1 us ramp | settle_us, 100 us ramp |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
     for name, (section, resistor_corner, supply, temperature) in CROSSINGS.items():
         lines.append(f"| {name} | {section} | {resistor_corner} | {supply:g} V | {temperature:g} C | "
                      f"{found[(name, 'dvbe_ratio')]:.4f} | {found[(name, 'line_reg_pct')]:.3f} % | "
-                     f"{found[(name, 'idd_ua')]:.2f} uA |")
+                     f"{found[(name, 'idd_ua')]:.2f} uA | {found[(name, 'settle_1u_us')]:.3f} us | "
+                     f"{found[(name, 'settle_100u_us')]:.3f} us |")
     return lines
 
 

@@ -265,9 +265,9 @@ def crossing_lines(document):
     """The crossings section of the bias's notes, from the committed runs of this sizing."""
     from clarm.analysis import bias_crossings
     from clarm.analysis.schematic import CheckError
-    lines = ["## Crossings of the dc bench", "",
-             f"`{bias_crossings.GENERATOR}` runs the real dc bench on the block's schematic where the",
-             "specification's pairing of devices and resistors breaks, all at 1.62 V. It wrote",
+    lines = ["## Crossings of the dc and startup benches", "",
+             f"`{bias_crossings.GENERATOR}` runs the real dc and startup benches on the block's schematic",
+             "where the specification's pairing of devices and resistors breaks, all at 1.62 V. It wrote",
              "`clarm/analysis/data/bias_crossings.csv`, which names the netlist it ran by its SHA-256.", ""]
     try:
         found = bias_crossings.read_results(render_block(document, document["cells"]))
@@ -279,7 +279,7 @@ def crossing_lines(document):
     if missed:
         lines += [f"MISSED: {figure} {value:.4g} at {name}." for name, figure, value in missed] + [""]
     else:
-        lines += ["Every crossing meets the rows of dvbe_ratio, line_regulation and supply_current.", ""]
+        lines += ["Every crossing meets the rows of dvbe_ratio, line_regulation, supply_current and startup.", ""]
     return lines
 
 

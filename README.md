@@ -905,8 +905,9 @@ and in 100 us. `tests/test_bias_block.py` runs the dc bench at tt and holds
 the branch current within 5 % of kT/q ln 8 over the drawn resistor, and
 each output within 2 % of its ratio.
 
-`python3 -m clarm.analysis.bias_crossings` runs the dc bench at six
-crossings of devices, resistors and temperature at 1.62 V, outside CI, and
+`python3 -m clarm.analysis.bias_crossings` runs the dc and startup benches
+at six crossings of devices, resistors and temperature at 1.62 V, outside
+CI, and
 writes `clarm/analysis/data/bias_crossings.csv`. `make sizing` puts its
 table into the bias's design notes, and `tests/test_bias_crossings.py`
 holds every crossing to the rows.
