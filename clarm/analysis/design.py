@@ -45,6 +45,8 @@ FOLLOWER_GATE = 0.25
 # Bias: PTAT core at 10 uA a branch, replicas 1:16 of the devices they bias, mirror references 1:8
 LAW = "ptat"
 BIAS_CURRENT = 10e-6
+REPLICA_RATIO = 16
+MIRROR_RATIO = 8
 
 # Bias outputs in branch currents: sourced into the sink mirror, the input replica, the replica node
 # and the switch replica, sunk from the source mirror and the quasi replica. Whole ratios, so the
@@ -53,8 +55,6 @@ BIAS_OUTPUTS = {"sinks": 2, "input": 2, "node": 6, "switch": 1, "sources": 12, "
 
 # Side of the bias amplifier's MiM compensation capacitor in um
 BIAS_COMPENSATION_SIDE = 20.0
-REPLICA_RATIO = 16
-MIRROR_RATIO = 8
 
 
 def bias_block_ratio(currents):

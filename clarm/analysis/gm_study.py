@@ -58,7 +58,7 @@ from clarm import sizing
 from clarm.analysis import budgets, design, operating
 from clarm.analysis.devices import DeviceError, DeviceTable
 from clarm.analysis.law import current_factor
-from clarm.analysis.schematic import CheckError, digest, figures_of, model_header, run_deck
+from clarm.analysis.schematic import CheckError, digest, figures_of, model_header, results_lines, run_deck
 from clarm.analysis.stage import Currents, Sizes, fit
 from clarm.measure import mixer as benches
 from clarm.measure.spectrum import phasors
@@ -814,19 +814,10 @@ def read_results(path=RESULTS, sizing_path=SIZING):
 
     Refuses a missing or garbled file, and one written for another sizing file.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise StudyError(f"study results {path.name} are missing; run make gm-study")
-    lines = path.read_text().splitlines()
-    match = re.fullmatch(r"# sizing (\S+) sha256 ([0-9a-f]{64})", lines[1] if len(lines) > 1 else "")
-    if not match:
-        raise StudyError(f"{path.name}: no sizing digest on line 2")
-    if match.group(2) != digest(sizing_path):
-        raise StudyError(f"{path.name} belongs to another {match.group(1)}; run make gm-study")
-    if len(lines) < 4 or lines[2] != "candidate,corner,figure,hand,simulation":
-        raise StudyError(f"{path.name}: no header candidate,corner,figure,hand,simulation on line 3")
+    shown, lines = results_lines(path, "sizing", digest(sizing_path), "candidate,corner,figure,hand,simulation",
+                                 "make gm-study", StudyError)
     found = {}
-    for number, line in enumerate(lines[3:], start=4):
+    for number, line in lines:
         fields = line.split(",")
         try:
             if len(fields) != 5:
@@ -834,9 +825,9 @@ def read_results(path=RESULTS, sizing_path=SIZING):
             hand = float(fields[3]) if fields[3] else None
             value = float(fields[4])
         except ValueError:
-            raise StudyError(f"{path.name} line {number}: unparsed line {line!r}") from None
+            raise StudyError(f"{shown} line {number}: unparsed line {line!r}") from None
         if math.isnan(value) or (hand is not None and not math.isfinite(hand)):
-            raise StudyError(f"{path.name} line {number}: value not a number")
+            raise StudyError(f"{shown} line {number}: value not a number")
         found[(fields[0], fields[1], fields[2])] = (hand, value)
     return found
 

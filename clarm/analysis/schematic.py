@@ -402,26 +402,38 @@ def write_results(path, results, count):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def results_lines(path, kind, expected, header, rerun, error=CheckError, other=None):
+    """The shown name and the numbered data lines of a results file tied to its input by a digest.
+
+    Line 2 is "# KIND [NAME] sha256 DIGEST" and line 3 the header. Refuses a
+    missing file, a missing digest, a digest other than expected, which names
+    NAME or other, and another header.
+    """
+    path = Path(path)
+    shown = path.relative_to(ROOT) if path.is_absolute() and path.is_relative_to(ROOT) else path
+    if not path.is_file():
+        raise error(f"results {shown} are missing; run {rerun}")
+    lines = path.read_text().splitlines()
+    match = re.fullmatch(rf"# {kind}(?: (\S+))? sha256 ([0-9a-f]{{64}})", lines[1] if len(lines) > 1 else "")
+    if not match:
+        raise error(f"{shown}: no {kind} digest on line 2")
+    if match.group(2) != expected:
+        raise error(f"{shown} belongs to another {other or match.group(1) or kind}; run {rerun}")
+    if len(lines) < 4 or lines[2] != header:
+        raise error(f"{shown}: no header {header} on line 3")
+    return shown, list(enumerate(lines[3:], start=4))
+
+
 def read_results(path=RESULTS, sizing_path=SIZING, sizing_text=None):
     """The committed results by (corner, figure) as (hand, schematic), hand None where the hand gives none.
 
     Refuses a missing or garbled file, and one written for another sizing
     file than sizing_path, or than sizing_text where it is given.
     """
-    path = Path(path)
-    shown = path.relative_to(ROOT) if path.is_absolute() and path.is_relative_to(ROOT) else path
-    if not path.is_file():
-        raise CheckError(f"schematic results {shown} are missing; run make sizing-check")
-    lines = path.read_text().splitlines()
-    match = re.fullmatch(r"# sizing (\S+) sha256 ([0-9a-f]{64})", lines[1] if len(lines) > 1 else "")
-    if not match:
-        raise CheckError(f"{shown}: no sizing digest on line 2")
-    if match.group(2) != digest(sizing_path, sizing_text):
-        raise CheckError(f"{shown} belongs to another {match.group(1)}; run make sizing-check")
-    if len(lines) < 4 or lines[2] != "corner,figure,hand,schematic":
-        raise CheckError(f"{shown}: no header corner,figure,hand,schematic on line 3")
+    shown, lines = results_lines(path, "sizing", digest(sizing_path, sizing_text), "corner,figure,hand,schematic",
+                                 "make sizing-check")
     found = {}
-    for number, line in enumerate(lines[3:], start=4):
+    for number, line in lines:
         fields = line.split(",")
         try:
             if len(fields) != 4:
