@@ -21,7 +21,7 @@ netlists:
 	$(call stage,netlists,for file in $(SIZING) $(BLOCKS); do $(PYTHON) -m clarm.netlist.render $$file build/netlist || exit 1; done)
 
 layouts:
-	$(call stage,layouts,$(PYTHON) -m clarm.layout.build $(SIZING) --build build --jobs $(JOBS))
+	$(call stage,layouts,for file in $(SIZING) $(BLOCKS); do $(PYTHON) -m clarm.layout.build $$file --build build --jobs $(JOBS) || exit 1; done)
 
 check: layouts
 	$(call stage,check,$(PYTHON) -m clarm.check $(CHECKED))

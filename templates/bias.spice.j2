@@ -7,9 +7,19 @@
 * connected pfet sits above an emitter. The pfet cascodes take their gates on
 * VSS, which leaves each mirror device 0.3 V or more at 1.62 V, since a
 * self-biased cascode gate would hold a second zero-current state.
+* Each transistor of the block is listed finger by finger as the layout draws
+* it, in islands that end in dummy gates on the body, whose drain and source
+* are both on the island's end net.
 {%- set d = devices %}
 {%- macro device(name, drain, gate, source, body, part) -%}
-X{{ name }} {{ drain }} {{ gate }} {{ source }} {{ body }} sky130_fd_pr__{{ part.model }} W={{ part.width }} L={{ part.length }}
+{%- set far = source if part.fingers % 2 == 0 else drain %}
+{%- for island in range(part.islands) %}
+{%- for finger in range(part.fingers) %}
+X{{ name }}_{{ island }}_{{ finger }} {{ drain }} {{ gate }} {{ source }} {{ body }} sky130_fd_pr__{{ part.model }} W={{ part.finger_width }} L={{ part.length }}
+{%- endfor %}
+XDUMMY_{{ name }}_{{ island }}_0 {{ source }} {{ body }} {{ source }} {{ body }} sky130_fd_pr__{{ part.model }} W={{ part.finger_width }} L={{ part.length }}
+XDUMMY_{{ name }}_{{ island }}_1 {{ far }} {{ body }} {{ far }} {{ body }} sky130_fd_pr__{{ part.model }} W={{ part.finger_width }} L={{ part.length }}
+{%- endfor %}
 {%- endmacro %}
 .subckt bias VDD VSS IB_SINKS IB_SOURCES IB_INPUT IB_NODE IB_QUASI IB_SWITCH
 * core: reference into E1, first output through the PTAT resistor into E8, second output to the tail diode

@@ -4,6 +4,7 @@ import math
 
 import yaml
 
+from clarm.layout.bias_devices import layout_declarations
 from clarm.netlist.render import render_block
 
 from clarm.analysis import budgets, design, schematic
@@ -133,6 +134,7 @@ def bias_sizing(mixer, bias_figures):
             "bias_sinks": mirror("n", [6, 1]),
         },
         "devices": bias_devices(),
+        "layout": layout_declarations(),
         "resistors_ohm": {"ptat": round(bias_figures["resistor"], 1)},
         "currents_ua": {"branch": round(1e6 * design.BIAS_CURRENT, 1)},
         "outputs_ua": {name: round(ratio * 1e6 * design.BIAS_CURRENT, 1) for name, ratio in design.BIAS_OUTPUTS.items()},
@@ -149,16 +151,24 @@ def mirror(polarity, ratios, finger_width=2.0, length=1.0, fingers=4):
 
 
 def bias_devices():
-    """Kit devices of the bias's amplifier, cascode biases and start-up, W and L in um."""
-    def part(model, width, length):
-        return {"model": model, "width": width, "length": length}
+    """Kit devices of the bias's amplifier, cascode biases and start-up, W and L in um.
+
+    Each transistor is drawn as islands of fingers of finger_width, two
+    islands for a member of a matched pair and one for a single device.
+    """
+    def part(model, width, length, finger_width, fingers, islands):
+        if abs(finger_width * fingers * islands - width) > 1e-9:
+            raise ValueError(f"{model}: {islands} islands of {fingers} fingers of {finger_width} um are not {width} um")
+        return {"model": model, "width": width, "length": length, "finger_width": finger_width,
+                "fingers": fingers, "islands": islands}
     return {
-        "input_pair": part("nfet_01v8_lvt", 8.0, 2.0), "load": part("pfet_01v8_lvt", 8.0, 2.0),
-        "tail": part("nfet_01v8", 2.0, 1.0), "stage": part("pfet_01v8_lvt", 4.0, 2.0),
-        "stage_mirror": part("nfet_01v8", 2.0, 1.0), "gate_diode": part("pfet_01v8", 2.0, 1.0),
+        "input_pair": part("nfet_01v8_lvt", 8.0, 2.0, 2.0, 2, 2), "load": part("pfet_01v8_lvt", 8.0, 2.0, 2.0, 2, 2),
+        "tail": part("nfet_01v8", 2.0, 1.0, 1.0, 1, 2), "stage": part("pfet_01v8_lvt", 4.0, 2.0, 2.0, 2, 1),
+        "stage_mirror": part("nfet_01v8", 2.0, 1.0, 1.0, 1, 2), "gate_diode": part("pfet_01v8", 2.0, 1.0, 2.0, 1, 1),
         "compensation": {"model": "cap_mim_m3_1", "side": design.BIAS_COMPENSATION_SIDE},
-        "start_pull": part("pfet_01v8", 0.42, 8.0), "start_sense": part("nfet_01v8", 2.0, 1.0),
-        "start": part("nfet_01v8", 0.42, 1.0), "sink_cascode_diode": part("nfet_01v8", 1.0, 4.0),
+        "start_pull": part("pfet_01v8", 0.42, 8.0, 0.42, 1, 1), "start_sense": part("nfet_01v8", 2.0, 1.0, 1.0, 2, 1),
+        "start": part("nfet_01v8", 0.42, 1.0, 0.42, 1, 1),
+        "sink_cascode_diode": part("nfet_01v8", 1.0, 4.0, 1.0, 1, 1),
     }
 
 

@@ -64,6 +64,14 @@ class Layout:
     name: str
     shapes: list = field(default_factory=list)
     labels: list = field(default_factory=list)
+    instances: list = field(default_factory=list)
+
+    def place(self, cell, x, y):
+        """Place a subcell with its origin at (x, y); Magic reads it from CELL.mag beside the script."""
+        for value in (x, y):
+            if value % GRID:
+                raise LayoutError(f"instance {cell} at ({x}, {y}) is off the {GRID} nm grid")
+        self.instances.append((cell, x, y))
 
     def paint(self, layer, rect):
         self.shapes.append((layer, rect))
@@ -98,7 +106,7 @@ class Layout:
                     max(r.x1 for r in rects), max(r.y1 for r in rects))
 
     # Paint wells and diffusion first and contacts last, since Magic's paint order matters
-    ORDER = ["nwell", "pnp", "ndiff", "pdiff", "psd", "nsd", "poly", "xpolyres", "ndc", "pdc", "psc", "nsc", "pc", "xpc",
+    ORDER = ["nwell", "pnp", "ndiff", "pdiff", "psd", "nsd", "poly", "nfetlvt", "pfetlvt", "xpolyres", "ndc", "pdc", "psc", "nsc", "pc", "xpc",
              "li", "mcon", "metal1", "via1", "metal2", "via2", "metal3", "mimcap", "mimcc", "via3", "metal4"]
 
     def to_tcl(self, gds_path, lef_path):
@@ -114,6 +122,12 @@ class Layout:
         for layer, rect in sorted(self.shapes, key=lambda s: rank[s[0]]):
             lines.append(f"box {micron(rect.x0)} {micron(rect.y0)} "
                          f"{micron(rect.x1)} {micron(rect.y1)}; paint {layer}")
+        for cell, x, y in self.instances:
+            lines.append("box 0 0 0 0")
+            lines.append(f"getcell {cell} child 0 0 parent {micron(x)} {micron(y)}")
+        if self.instances:
+            # Drop the last instance's selection, which lef write would take for the cell
+            lines.append("select clear")
         for index, label in enumerate(self.labels, start=1):
             rect = label.rect
             lines.append(f"box {micron(rect.x0)} {micron(rect.y0)} "

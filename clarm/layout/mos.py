@@ -8,6 +8,11 @@ from clarm.layout.magic import Layout, LayoutError, Rect
 # Paint each polarity's diffusion and its contact
 DIFFUSION = {"n": ("ndiff", "ndc"), "p": ("pdiff", "pdc")}
 
+# Paint the gates of a low-threshold row as Magic's lvt devices, dummies too,
+# since lvtn.3a keeps any standard gate 360 nm from the LVTN that Magic grows
+LOW_THRESHOLD = {"n": "nfetlvt", "p": "pfetlvt"}
+THRESHOLDS = ("standard", "low")
+
 # Lay islands along the row
 SD_LENGTH = r.POLY_TO_CONTACT + r.CONTACT + r.POLY_TO_CONTACT
 END_LENGTH = r.DIFF_ENCLOSE_CONTACT + r.CONTACT + r.POLY_TO_CONTACT
@@ -196,15 +201,18 @@ def bar_span(island_left, indices, fingers, length):
     return left - grow_left, right + grow_right
 
 
-def draw_row(name, islands, inner, outer, width, length, polarity="n"):
+def draw_row(name, islands, inner, outer, width, length, polarity="n", threshold="standard"):
     """Draw islands side by side with their risers; buses are left to the cell.
 
     inner and outer list the Bus slots above and below the row, nearest first.
     polarity n draws nfet islands and p draws pfet islands, whose well the
-    cell adds around the row.
+    cell adds around the row. threshold low draws every gate of the row,
+    dummies included, as an nfet_01v8_lvt or pfet_01v8_lvt.
     """
     if polarity not in DIFFUSION:
         raise LayoutError(f"polarity {polarity!r} is neither n nor p")
+    if threshold not in THRESHOLDS:
+        raise LayoutError(f"threshold {threshold!r} is neither standard nor low")
     if width < r.NFET_MIN_WIDTH:
         raise LayoutError(f"finger width {width} nm is below {r.NFET_MIN_WIDTH} nm")
     if length < r.NFET_MIN_LENGTH:
@@ -232,6 +240,8 @@ def draw_row(name, islands, inner, outer, width, length, polarity="n"):
     x = 0
     for island in islands:
         draw_island(layout, island, x, spans, width, length, heads, ring, polarity)
+        if threshold == "low":
+            mark_low_threshold(layout, x, len(island.gates), width, length, polarity)
         x += island_width(len(island.gates), length) + ISLAND_GAP
     reach = CONNECTOR_OFFSET + GATE_RISER_WIDTH // 2 + RISER_MARGIN
     return Row(layout, buses=buses, x0=-reach, x1=x - ISLAND_GAP + reach,
@@ -247,6 +257,13 @@ def centre_rows(rows):
         row.layout = row.layout.shifted_x(offset)
         row.x0 += offset
         row.x1 += offset
+
+
+def mark_low_threshold(layout, x, fingers, width, length, polarity):
+    """Paint the lvt device over every gate of the island at x, both dummies included."""
+    for index in range(fingers + 2):
+        left = x + gate_x(index, length)
+        layout.paint(LOW_THRESHOLD[polarity], Rect(left, 0, left + length, width))
 
 
 def via2_span(bus):

@@ -28,13 +28,4 @@ and 10 uA, 0.851 V at -40 C, so the amplifier's input pair must work from 0.566 
 where the specification's pairing of devices and resistors breaks, all at 1.62 V. It wrote
 `clarm/analysis/data/bias_crossings.csv`, which names the netlist it ran by its SHA-256.
 
-| Crossing | Devices | Resistors | Supply | Temperature | dvbe_ratio | line_reg_pct | idd_ua | settle_us, 1 us ramp | settle_us, 100 us ramp |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| slow_cold | ss | high | 1.62 V | -40 C | 2.1119 | 0.646 % | 140.76 uA | 1.477 us | 3.502 us |
-| fast_hot | ff | low | 1.62 V | 125 C | 2.1452 | 1.627 % | 301.32 uA | 0.350 us | 3.389 us |
-| fast_high_cold | ff | high | 1.62 V | -40 C | 2.1112 | 0.307 % | 141.47 uA | 1.058 us | 0.000 us |
-| fast_high_hot | ff | high | 1.62 V | 125 C | 2.1347 | 0.679 % | 226.45 uA | 0.389 us | 0.000 us |
-| slow_low_cold | ss | low | 1.62 V | -40 C | 2.1158 | 1.095 % | 189.58 uA | 1.133 us | 5.715 us |
-| slow_low_hot | ss | low | 1.62 V | 125 C | 2.1463 | 2.557 % | 296.18 uA | 0.789 us | 7.426 us |
-
-Every crossing meets the rows of dvbe_ratio, line_regulation, supply_current and startup.
+No crossing figures for this design: clarm/analysis/data/bias_crossings.csv belongs to another bias netlist; run python3 -m clarm.analysis.bias_crossings.
