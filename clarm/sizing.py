@@ -114,6 +114,23 @@ def member_kind(member):
     return kinds[0] if len(kinds) == 1 else ""
 
 
+def check_member(where, member):
+    """Check one member's map of terminals to nets; return a copy. where names the member in errors."""
+    if not isinstance(member, dict) or not member:
+        raise SizingError(f"{where} {member!r} is not a mapping of terminals to nets")
+    unknown = sorted(str(key) for key in set(member) - set(TERMINALS))
+    if unknown:
+        raise SizingError(f"{where} {member} has key {unknown[0]}, not one of {list(TERMINALS)}")
+    mixed = [f"{kind} terminals {', '.join(sorted(set(member) & set(keys)))}"
+             for kind, keys in KIND_TERMINALS.items() if set(member) & set(keys)]
+    if len(mixed) > 1:
+        raise SizingError(f"{where} {member} mixes {' and '.join(mixed)}")
+    for terminal, net in member.items():
+        if not isinstance(net, str) or not NET_NAME.fullmatch(net):
+            raise SizingError(f"{where} {member} names {terminal} {net!r}, not a net name")
+    return dict(member)
+
+
 def check_groups(cell, groups):
     """Check a cell's matched-group declarations; return {group: [member]}.
 
@@ -134,25 +151,71 @@ def check_groups(cell, groups):
             raise SizingError(f"{where} needs a list of two or more members")
         found = []
         for member in members:
-            if not isinstance(member, dict) or not member:
-                raise SizingError(f"{where}: member {member!r} is not a mapping of terminals to nets")
-            unknown = sorted(str(key) for key in set(member) - set(TERMINALS))
-            if unknown:
-                raise SizingError(f"{where}: member {member} has key {unknown[0]}, not one of {list(TERMINALS)}")
-            mixed = [f"{kind} terminals {', '.join(sorted(set(member) & set(keys)))}"
-                     for kind, keys in KIND_TERMINALS.items() if set(member) & set(keys)]
-            if len(mixed) > 1:
-                raise SizingError(f"{where}: member {member} mixes {' and '.join(mixed)}")
-            for terminal, net in member.items():
-                if not isinstance(net, str) or not NET_NAME.fullmatch(net):
-                    raise SizingError(f"{where}: member {member} names {terminal} {net!r}, not a net name")
+            member = check_member(f"{where}: member", member)
             if member in found:
                 raise SizingError(f"{where}: member {member} is listed twice")
-            found.append(dict(member))
+            found.append(member)
         kinds = [kind for kind in KIND_TERMINALS if kind in {member_kind(member) for member in found}]
         if len(kinds) > 1:
             raise SizingError(f"{where} mixes {' and '.join(kinds)} members")
         checked[group] = found
+    return checked
+
+
+def check_singles(cell, singles):
+    """Check a cell's single-device declarations; return {single: member}.
+
+    A single is one device that matches nothing, such as a start-up device,
+    named by a plain name and declared by one member of the form a group's
+    members take. The checker requires it to match exactly one device.
+    """
+    if not isinstance(singles, dict) or not singles:
+        raise SizingError(f"cell {cell}: key singles is not a mapping of singles")
+    checked = {}
+    for single, member in singles.items():
+        if not isinstance(single, str) or not NET_NAME.fullmatch(single):
+            raise SizingError(f"cell {cell}: single name {single!r} is not a plain name")
+        checked[single] = check_member(f"cell {cell}: single {single}", member)
+    return checked
+
+
+# Keys of a cell's declarations to the layout checker
+DECLARATIONS = {"groups": check_groups, "singles": check_singles}
+
+
+def check_declarations(cell, entry):
+    """Check a cell's groups and singles; return {"groups": {...}, "singles": {...}}.
+
+    The entry holds groups, singles or both, and nothing else. The missing
+    one comes back empty.
+    """
+    if not isinstance(entry, dict) or not entry:
+        raise SizingError(f"cell {cell}: entry is not a mapping of groups and singles")
+    unknown = sorted(str(key) for key in set(entry) - set(DECLARATIONS))
+    if unknown:
+        raise SizingError(f"cell {cell}: key {unknown[0]} is not one of {list(DECLARATIONS)}")
+    return {key: check(cell, entry[key]) if key in entry else {} for key, check in DECLARATIONS.items()}
+
+
+def check_layout(layout, cells):
+    """Check a block's layout key; return {cell: {"groups": {...}, "singles": {...}}}.
+
+    layout declares the groups and singles of the block's own cells, in the
+    form of a declaration file's cells key. A cell of the sizing file's
+    cells key declares its groups there, so it may not stand here too.
+    """
+    if not isinstance(layout, dict) or not layout:
+        raise SizingError("key layout is not a mapping of cells")
+    checked = {}
+    for cell, entry in layout.items():
+        if not isinstance(cell, str) or not NET_NAME.fullmatch(cell):
+            raise SizingError(f"key layout: cell name {cell!r} is not a plain name")
+        if cell in cells:
+            raise SizingError(f"key layout: cell {cell} is also under key cells, where its groups belong")
+        try:
+            checked[cell] = check_declarations(cell, entry)
+        except SizingError as error:
+            raise SizingError(f"key layout: {error}") from error
     return checked
 
 
@@ -205,14 +268,8 @@ def read_yaml(path, kind):
         raise SizingError(f"{kind} {path} is not YAML: {reason}") from error
 
 
-def load(path):
-    """Read and check a sizing file; return {cell: sizes}.
-
-    Each key is checked against its primitive's schema and the kit's limits,
-    and the first fault stops the reader with one line naming cell and key.
-    A cell may declare its matched groups under the key groups.
-    """
-    path = Path(path)
+def read_sizing(path):
+    """Read a sizing file and check its kit and the form of its cells; return the document."""
     data = read_yaml(path, "sizing file")
     if not isinstance(data, dict):
         raise SizingError(f"sizing file {path}: not a mapping")
@@ -224,4 +281,39 @@ def load(path):
     cells = data.get("cells")
     if not isinstance(cells, dict) or not cells:
         raise SizingError(f"sizing file {path}: key cells is missing or empty")
-    return {cell: check_cell(cell, entry) for cell, entry in cells.items()}
+    return data
+
+
+def layout_of(path, data):
+    """The checked layout key of a sizing document, or {} where it has none."""
+    if "layout" not in data:
+        return {}
+    try:
+        return check_layout(data["layout"], data["cells"])
+    except SizingError as error:
+        raise SizingError(f"sizing file {path}: {error}") from error
+
+
+def load(path):
+    """Read and check a sizing file; return {cell: sizes}.
+
+    Each key is checked against its primitive's schema and the kit's limits,
+    and the first fault stops the reader with one line naming cell and key.
+    A cell may declare its matched groups under the key groups. The key
+    layout is checked too, so that every reader refuses a garbled one, and
+    other top-level keys are left to their own readers.
+    """
+    path = Path(path)
+    data = read_sizing(path)
+    checked = {cell: check_cell(cell, entry) for cell, entry in data["cells"].items()}
+    layout_of(path, data)
+    return checked
+
+
+def load_layout(path):
+    """Read a sizing file's layout key; return {cell: {"groups": {...}, "singles": {...}}}.
+
+    A file without the key gives {}.
+    """
+    path = Path(path)
+    return layout_of(path, read_sizing(path))

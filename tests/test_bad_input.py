@@ -6,6 +6,7 @@ import sys
 
 import pytest
 
+from clarm import sizing
 from clarm.layout.magic import LayoutError, run_magic
 from conftest import CASES, ROOT
 
@@ -27,6 +28,8 @@ BAD_SIZING = [
     ("odd_capacitors.yaml", ["three_capacitors", "capacitors", "no common-centroid split"]),
     ("pnp_rings.yaml", ["wide_pnp", "dummy_rings", "above the generator's maximum"]),
     ("pnp_gap.yaml", ["tight_pnp", "unit_gap", "below the kit's minimum"]),
+    ("garbled_layout.yaml", ["key layout", "single start",
+                             "mixes transistor terminals gate and resistor terminals plus"]),
 ]
 GENERATORS = [
     ["-m", "clarm.layout.build"],
@@ -64,6 +67,62 @@ def test_good_sizing_builds(generator, tmp_path):
     for cell in ("small_pair", "small_quad", "small_ring", "small_mirror", "small_resistors",
                  "small_capacitors", "small_pnp"):
         assert cell in result.stdout
+
+
+# A block's layout key, garbled one way each, and words the one-line error must hold
+SMALL_PAIR = "{primitive: diff_pair, common: source, finger_width: 0.42, length: 0.15, fingers: 1}"
+BAD_LAYOUTS = [
+    ("[lone]", ["key layout is not a mapping of cells"]),
+    ("{}", ["key layout is not a mapping of cells"]),
+    ("{lone: {}}", ["cell lone", "not a mapping of groups and singles"]),
+    ("{lone: {singles: [{gate: GS}]}}", ["cell lone", "key singles is not a mapping of singles"]),
+    ("{lone: {singles: {}}}", ["cell lone", "key singles is not a mapping of singles"]),
+    ("{lone: {dummies: {end: {gate: VSS}}}}", ["cell lone", "key dummies", "not one of"]),
+    ("{lone: {singles: {start: {gate: 1}}}}", ["single start", "not a net name"]),
+    ("{lone: {groups: {pair: [{gate: GA}]}}}", ["group pair", "two or more members"]),
+    ("{small_pair: {singles: {start: {gate: GS}}}}", ["cell small_pair", "also under key cells"]),
+]
+
+
+def write_block(tmp_path, layout):
+    """A block's sizing file in tmp_path with one sized cell and the given layout key, or none."""
+    path = tmp_path / "block.yaml"
+    text = f"kit: sky130A\nblock: small\ncells:\n  small_pair: {SMALL_PAIR}\n"
+    path.write_text(text + (f"layout: {layout}\n" if layout else ""))
+    return path
+
+
+@pytest.mark.parametrize("layout, words", BAD_LAYOUTS, ids=[layout for layout, _ in BAD_LAYOUTS])
+def test_garbled_layout_key_stops_both_readers(layout, words, tmp_path):
+    # Expect the sizing reader and the layout reader to refuse the file with one line
+    path = write_block(tmp_path, layout)
+    for reader in (sizing.load, sizing.load_layout):
+        with pytest.raises(sizing.SizingError) as error:
+            reader(path)
+        line = str(error.value)
+        print(f"{reader.__name__} on layout {layout}: {line}")
+        assert len(line.splitlines()) == 1
+        assert line.startswith(f"sizing file {path}: key layout")
+        for word in words:
+            assert word in line
+
+
+def test_layout_key_reads_with_and_without_key(tmp_path):
+    # Read one layout entry of singles alone and one of both kinds, and a file without the key
+    layout = ("{start_up: {singles: {pull: {gate: VSS, drain: N1}}},"
+              " stage: {groups: {pair: [{gate: G1}, {gate: G2}]}, singles: {cap: {top: C1, bottom: VDD}}}}")
+    path = write_block(tmp_path, layout)
+    found = sizing.load_layout(path)
+    print(found)
+    assert found == {
+        "start_up": {"groups": {}, "singles": {"pull": {"gate": "VSS", "drain": "N1"}}},
+        "stage": {"groups": {"pair": [{"gate": "G1"}, {"gate": "G2"}]},
+                  "singles": {"cap": {"top": "C1", "bottom": "VDD"}}},
+    }
+    assert list(sizing.load(path)) == ["small_pair"]
+    plain = write_block(tmp_path, None)
+    assert sizing.load_layout(plain) == {}
+    assert list(sizing.load(plain)) == ["small_pair"]
 
 
 def test_missing_sizing_file_fails(tmp_path):

@@ -4,11 +4,13 @@ import importlib.util
 import os
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 import yaml
 
-from clarm.check.__main__ import main
+from clarm.check import CheckError
+from clarm.check.__main__ import load_config, main
 from conftest import CASES, ROOT
 
 CHECK_CASES = CASES / "check"
@@ -19,13 +21,16 @@ layouts = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(layouts)
 
 
-def run_case(case, tmp_path, capsys, declarations=None):
-    """Write a case's GDS and groups, run the checker; return (exit code, output)."""
+def run_case(case, tmp_path, capsys, declarations=None, singles=None):
+    """Write a case's GDS with its groups and any singles by cell, run the checker; return (exit code, output)."""
     sheet, top, groups = case
     gds = sheet.write(tmp_path / f"{top}.gds")
     if declarations is None:
         declarations = tmp_path / "groups.yaml"
-        declarations.write_text(yaml.safe_dump({"cells": {cell: {"groups": found} for cell, found in groups.items()}}))
+        entries = {cell: {"groups": found} for cell, found in groups.items()}
+        for cell, found in (singles or {}).items():
+            entries.setdefault(cell, {})["singles"] = found
+        declarations.write_text(yaml.safe_dump({"cells": entries}))
     code = main(["--gds", str(gds), "--cell", top, "--groups", str(declarations)])
     output = capsys.readouterr().out
     print(output)
@@ -36,9 +41,9 @@ def failures(output):
     return [line for line in output.splitlines() if line.startswith("FAIL")]
 
 
-def single_failure(case, tmp_path, capsys, declarations=None):
+def single_failure(case, tmp_path, capsys, declarations=None, singles=None):
     """Run a case that must fail exactly one rule once; return (that line, output)."""
-    code, output = run_case(case, tmp_path, capsys, declarations)
+    code, output = run_case(case, tmp_path, capsys, declarations, singles)
     assert code == 1
     [line] = failures(output)
     return line, output
@@ -609,6 +614,82 @@ def test_gate_in_pnp_emitter_fails(tmp_path, capsys):
     assert "under the PNP marker is no transistor" in line
 
 
+# Singles: lone devices that match nothing, each declared by one member
+
+START = {"start": {"gate": "GS", "drain": "D"}}
+
+
+def test_lone_transistor_declared_single_passes(tmp_path, capsys):
+    code, output = run_case(layouts.lone_devices(), tmp_path, capsys, singles={"lone": START})
+    assert code == 0
+    assert failures(output) == []
+    assert "lone single start: gate GS between D and S, 1 gates" in output
+    assert "lone: ring closed" in output
+
+
+def test_lone_transistor_not_declared_fails(tmp_path, capsys):
+    # Declare the first of two lone transistors, so that the second fails, although it ends its island.
+    # Its island starts at x = 2.15 um and its finger at 2.65 um.
+    line, _output = single_failure(layouts.lone_devices((layouts.LONE, layouts.SECOND)), tmp_path, capsys,
+                                   singles={"lone": START})
+    assert line.startswith("FAIL device_unassigned lone at (2.725, 0.500) um")
+    assert "gate on GS between DX and S is in no group, is no single" in line
+
+
+def test_single_matching_no_device_fails(tmp_path, capsys):
+    line, _output = single_failure(layouts.lone_devices(), tmp_path, capsys,
+                                   singles={"lone": {"start": {"gate": "S"}}})
+    assert line.startswith("FAIL member_missing lone")
+    assert "single start gate S matches no gate" in line
+
+
+def test_single_of_two_devices_fails(tmp_path, capsys):
+    # Declare by the gate alone, which both lone transistors share
+    line, _output = single_failure(layouts.lone_devices((layouts.LONE, layouts.SECOND)), tmp_path, capsys,
+                                   singles={"lone": {"start": {"gate": "GS"}}})
+    assert line.startswith("FAIL member_ambiguous lone")
+    assert "gate GS between D and S; gate GS between DX and S" in line
+
+
+def test_single_on_unlabelled_net_fails(tmp_path, capsys):
+    line, _output = single_failure(layouts.lone_devices(), tmp_path, capsys,
+                                   singles={"lone": {"start": {"gate": "GQ"}}})
+    assert line.startswith("FAIL net_unlabelled lone")
+    assert "single start declares gate GQ, which no label names" in line
+
+
+def test_group_member_declared_single_fails(tmp_path, capsys):
+    line, _output = single_failure(layouts.clean_pair(), tmp_path, capsys,
+                                   singles={"pair": {"stray": {"gate": "GA"}}})
+    assert line.startswith("FAIL member_overlap pair")
+    assert "single stray gate GA shares 4 gates with member gate GA" in line
+
+
+def test_two_singles_on_one_device_fail(tmp_path, capsys):
+    # Expect the later of the two in the declaration file, which sorts its keys, to fail
+    singles = {"lone": {"start": {"gate": "GS"}, "sense": {"drain": "D"}}}
+    line, _output = single_failure(layouts.lone_devices(), tmp_path, capsys, singles=singles)
+    assert line.startswith("FAIL member_overlap lone")
+    assert "single start gate GS shares a gate with single sense" in line
+
+
+def test_mim_plate_declared_single_passes(tmp_path, capsys):
+    # Draw one MiM unit alone in its ring, as the compensation capacitor stands
+    sheet, top, _groups = layouts.mim_array(["A"])
+    singles = {top: {"compensation": {"top": "C1_TOP", "bottom": "CB"}}}
+    code, output = run_case((sheet, top, {}), tmp_path, capsys, singles=singles)
+    assert code == 0
+    assert failures(output) == []
+    assert "mim single compensation: capacitor from C1_TOP to CB, 1 units" in output
+
+
+def test_mim_plate_without_declaration_fails(tmp_path, capsys):
+    sheet, top, _groups = layouts.mim_array(["A"])
+    line, _output = single_failure((sheet, top, {}), tmp_path, capsys)
+    assert line.startswith("FAIL groups_missing mim")
+    assert "declares no matched group or single" in line
+
+
 # Guard rings
 
 def test_gap_in_outer_ring_fails(tmp_path, capsys):
@@ -713,6 +794,13 @@ def test_mim_and_pnp_layers_are_known(layer, words, tmp_path, capsys):
     assert line.startswith("FAIL device_unassigned pair at (0.050, 2.050) um") and words in line
 
 
+def test_low_threshold_marker_is_known(tmp_path, capsys):
+    # Cover the lone transistor with LVTN (125/44), as Magic writes it over the lvt fets
+    code, output = run_case(layouts.lone_devices(lvtn=True), tmp_path, capsys, singles={"lone": START})
+    assert code == 0
+    assert "unknown_layer" not in output
+
+
 @pytest.mark.parametrize("layer", ["poly_resistor", "urpm", "rpm"])
 def test_resistor_layers_are_known(layer, tmp_path, capsys):
     # Draw the layer where the unknown one lies in the case above
@@ -777,6 +865,11 @@ def test_declared_net_without_label_fails(tmp_path, capsys):
     ("mixed_array_kinds.yaml", ["group pair mixes capacitor and bipolar members"]),
     ("mixed_bipolar_kinds.yaml", ["group pair mixes resistor and bipolar members"]),
     ("no_such_file.yaml", ["not found"]),
+    ("singles_list.yaml", ["cell pair", "key singles is not a mapping of singles"]),
+    ("singles_empty.yaml", ["cell pair", "key singles is not a mapping of singles"]),
+    ("singles_mixed.yaml", ["single start", "mixes transistor terminals gate and capacitor terminals top"]),
+    ("singles_no_terminal.yaml", ["single start", "not a mapping of terminals to nets"]),
+    ("unknown_declaration.yaml", ["cell pair", "key dummies", "not one of ['groups', 'singles']"]),
 ])
 def test_garbled_declaration_fails(case, words, tmp_path, capsys):
     sheet, top, _groups = layouts.clean_pair()
@@ -814,3 +907,70 @@ def test_configuration_runs_every_cell(tmp_path):
     assert "pair group pair:" in result.stdout
     assert [line.split(" at ")[0] for line in failures(result.stdout)] == ["FAIL ring_open open_pair"]
     assert result.stdout.strip().splitlines()[-1] == "clarm.check: 2 cells, 1 failures"
+
+
+# A block's top: the cells' groups and the layout key's groups and singles
+
+PAIR_ENTRY = ("{primitive: diff_pair, common: source, finger_width: 1.0, length: 0.15, fingers: 2,"
+              " groups: {pair: [{gate: GA}, {gate: GB}]}}")
+RING_ENTRY = "{primitive: guard_ring, nwell: false, width: 5.0, height: 5.0}"
+
+
+def write_block(tmp_path, cells):
+    """Write a configuration of the library cells and the block toy's sizing file in tmp_path."""
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "sizing").mkdir()
+    listed = ", ".join(f'"{cell}"' for cell in cells)
+    (tmp_path / "signoff" / "toy.toml").write_text(f'[library]\ncells = [{listed}]\nlayout = "gds/{{cell}}.gds"\n')
+    (tmp_path / "sizing" / "toy.yaml").write_text(
+        "kit: sky130A\nblock: toy\n"
+        f"cells:\n  pair: {PAIR_ENTRY}\n  plain_ring: {RING_ENTRY}\n"
+        "layout:\n  lone:\n    singles:\n      start: {gate: GS, drain: D}\n")
+
+
+def test_block_top_gathers_groups_and_layout(tmp_path, monkeypatch):
+    # Expect the pair's groups for the pair, and for the top also the lone cell's single
+    write_block(tmp_path, ["toy", "pair"])
+    monkeypatch.chdir(tmp_path)
+    jobs = load_config("signoff/toy.toml")
+    print(jobs)
+    pair = {"groups": {"pair": [{"gate": "GA"}, {"gate": "GB"}]}, "singles": {}}
+    lone = {"groups": {}, "singles": {"start": {"gate": "GS", "drain": "D"}}}
+    assert jobs == [("toy", Path("gds/toy.gds"), {"pair": pair, "lone": lone}),
+                    ("pair", Path("gds/pair.gds"), {"pair": pair})]
+
+
+@pytest.mark.parametrize("cell", ["lone", "other"])
+def test_cell_neither_sized_nor_block_fails(cell, tmp_path, monkeypatch):
+    # Name a cell of the layout key alone, and a cell of no entry at all
+    write_block(tmp_path, ["toy", cell])
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(CheckError) as error:
+        load_config("signoff/toy.toml")
+    print(error.value)
+    assert str(error.value) == f"cell {cell} of signoff/toy.toml has no entry in sizing/toy.yaml"
+
+
+@pytest.mark.parametrize("cells", [("pair", "lone"), ("pair",)])
+def test_block_top_checks_its_cells(cells, tmp_path, monkeypatch, capsys):
+    # Place the pair and the lone transistor in the block's own ring, or the pair alone
+    write_block(tmp_path, ["toy"])
+    sheet = layouts.pair_cell(layouts.Sheet())
+    layouts.lone_devices(sheet=sheet)
+    for index, cell in enumerate(cells):
+        sheet.place("toy", cell, 0, 8000 * index)
+    layouts.ring(sheet, "toy", -3000, -3000, 20000, 14000)
+    (tmp_path / "gds").mkdir()
+    sheet.write(tmp_path / "gds" / "toy.gds")
+    monkeypatch.chdir(tmp_path)
+    code = main(["signoff/toy.toml"])
+    output = capsys.readouterr().out
+    print(output)
+    assert "toy: ring closed" in output
+    assert "pair group pair:" in output
+    if "lone" in cells:
+        assert code == 0
+        assert "lone single start: gate GS between D and S, 1 gates" in output
+    else:
+        assert code == 1
+        assert [line.split(":")[0] for line in failures(output)] == ["FAIL cell_missing lone"]

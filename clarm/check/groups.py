@@ -203,25 +203,30 @@ KINDS = {
 }
 
 
-def check_groups(view, groups, devices):
-    """Check every declared group of the cell; return (failures, summary lines).
+def check_groups(view, groups, devices, singles=None):
+    """Check every declared group and single of the cell; return (failures, summary lines).
 
     devices maps each kind name to its units: gate regions of transistors,
     resistor bodies, MiM top plates and PNP emitters. A group's members are
     of one kind, since the sizing reader refuses a group that mixes kinds.
+    singles maps a name to one member, which must match exactly one device
+    that no group member and no other single holds. A single has no
+    centroid and no dummy rule.
     """
     name = view.name
+    singles = singles or {}
     failures = []
     lines = []
     labels = view.labels()
 
     # Fail a declared net that has no label in the cell
-    for group, members in groups.items():
-        for member in members:
-            for terminal, net in member.items():
-                if net not in labels:
-                    failures.append(Failure("net_unlabelled", name, view.place(view.top.bbox()),
-                                            f"group {group} declares {terminal} {net}, which no label names"))
+    declared = [(f"group {group}", member) for group, members in groups.items() for member in members]
+    declared += [(f"single {single}", member) for single, member in singles.items()]
+    for where, member in declared:
+        for terminal, net in member.items():
+            if net not in labels:
+                failures.append(Failure("net_unlabelled", name, view.place(view.top.bbox()),
+                                        f"{where} declares {terminal} {net}, which no label names"))
     if failures:
         return failures, lines
 
@@ -250,23 +255,52 @@ def check_groups(view, groups, devices):
             for device in regions:
                 if id(device) in assigned and assigned[id(device)][0] == group:
                     failures.append(Failure("member_overlap", name, view.place(device.polygon.bbox()),
-                                            f"{where} shares a {kind.unit} with member {assigned[id(device)][1]}"))
-                assigned.setdefault(id(device), (group, describe(member)))
+                                            f"{where} shares a {kind.unit} with {assigned[id(device)][1]}"))
+                assigned.setdefault(id(device), (group, f"member {describe(member)}"))
                 terminals |= device.terminals()
                 bodies |= device.bodies()
             found[(group, position)] = regions
+
+    # Match each single to one device that no member and no other single holds
+    for single, member in singles.items():
+        kind_name = sizing.member_kind(member)
+        kind = KINDS[kind_name]
+        regions = [device for device in devices[kind_name] if kind.matches(device, member)]
+        matched = sorted({device.device() for device in regions})
+        where = f"single {single} {describe(member)}"
+        if not regions:
+            failures.append(Failure("member_missing", name, view.place(view.top.bbox()),
+                                    f"{where} matches no {kind.unit}"))
+            continue
+        if len(matched) > 1:
+            failures.append(Failure("member_ambiguous", name, view.place(regions[0].polygon.bbox()),
+                                    f"{where} matches more than one device: {'; '.join(matched)}"))
+            continue
+        shared = [device for device in regions if id(device) in assigned]
+        if shared:
+            count = f"{len(shared)} {kind.units}" if len(shared) > 1 else f"a {kind.unit}"
+            failures.append(Failure("member_overlap", name, view.place(shared[0].polygon.bbox()),
+                                    f"{where} shares {count} with {assigned[id(shared[0])][1]}"))
+            continue
+        for device in regions:
+            assigned[id(device)] = (None, f"single {single}")
+        lines.append(f"single {single}: {matched[0]}, {len(regions)} {kind.units}")
     if failures:
         return failures, lines
 
-    # Find the ends of every island and every row, and the ring of every array
-    island_pairs, failures = island_ends(devices["transistor"], view)
-    ends = {"transistor": island_pairs, "resistor": resistors.row_ends(devices["resistor"])}
-    empty = {"transistor": {}, "resistor": {}}
-    for name_of_kind in ("capacitor", "bipolar"):
-        ring, holes, found_ring = array_ring(devices[name_of_kind], view)
-        ends[name_of_kind] = ring
-        empty[name_of_kind] = holes
-        failures += found_ring
+    # Find the ends of every island and every row, and the ring of every array.
+    # Skip them in a cell of singles alone, where no rule asks for dummies, so that
+    # every own device there must be a single.
+    ends = {kind: {} for kind in KINDS}
+    empty = {kind: {} for kind in KINDS}
+    if groups:
+        ends["transistor"], failures = island_ends(devices["transistor"], view)
+        ends["resistor"] = resistors.row_ends(devices["resistor"])
+        for name_of_kind in ("capacitor", "bipolar"):
+            ring, holes, found_ring = array_ring(devices[name_of_kind], view)
+            ends[name_of_kind] = ring
+            empty[name_of_kind] = holes
+            failures += found_ring
     tracer = BarTracer(view)
     for group, members in groups.items():
         kind = KINDS[kinds[group]]
@@ -303,7 +337,7 @@ def check_groups(view, groups, devices):
                 if id(end) in assigned:
                     failures.append(Failure("dummy_missing", name, where,
                                             f"group {group}: the {kind.container}'s {kind.end} is a {kind.unit}"
-                                            f" of member {assigned[id(end)][1]}"))
+                                            f" of {assigned[id(end)][1]}"))
                 elif tied:
                     failures.append(Failure("dummy_tied", name, where,
                                             f"group {group}: the {kind.end}'s {tied[0][0]} is on {tied[0][1]},"
@@ -314,11 +348,12 @@ def check_groups(view, groups, devices):
         counts = "/".join(str(len(part)) for part in regions)
         lines.append(f"group {group}: {shown} um, {counts} {kind.units}, {len(containers)} {kind.container}s")
 
-    # Fail any own device that is neither a member nor an end or ring dummy
+    # Fail any own device that is neither a member, a single nor an end or ring dummy
     end_ids = {id(end) for by_container in ends.values() for found_ends in by_container.values() for end in found_ends}
     for name_of_kind, units in devices.items():
+        stray = KINDS[name_of_kind].stray if groups else "the cell has no group whose dummy it could be"
         for unit in units:
             if unit.own and id(unit) not in assigned and id(unit) not in end_ids:
                 failures.append(Failure("device_unassigned", name, view.place(unit.polygon.bbox()),
-                                        f"{unit.label()} is in no group and {KINDS[name_of_kind].stray}"))
+                                        f"{unit.label()} is in no group, is no single and {stray}"))
     return failures, lines

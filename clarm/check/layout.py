@@ -14,6 +14,8 @@ DRAWN = {
     "met5": (72, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
     "poly_resistor": (66, 13), "urpm": (79, 20), "rpm": (86, 20),
     "capm": (89, 44), "pnp_marker": (82, 44),
+    # Mark the low-threshold fets, which Magic writes over nfet_01v8_lvt and pfet_01v8_lvt
+    "lvtn": (125, 44),
 }
 
 # Label texts of each conductor, and the pin boxes that Magic writes beside them

@@ -11,7 +11,8 @@ carries mcon and metal 1 over its contacts, with its label on metal 1. The resis
 toy res_xhigh_po units in one row, with the layers that Magic writes and
 metal 1 labels on their ends. The MiM and PNP cases are toy arrays of
 units, one character of a pattern for each unit, with a label on each
-unit's terminals. Nothing here needs to pass DRC; each case is just past
+unit's terminals. The lone cases hold transistors that match nothing, one
+finger to an island. Nothing here needs to pass DRC; each case is just past
 one rule of the checker and clean in every other.
 """
 
@@ -23,7 +24,7 @@ LAYERS = {
     "li": (67, 20), "li_label": (67, 5), "psdm": (94, 20), "nsdm": (93, 44), "unknown": (81, 4),
     "poly_resistor": (66, 13), "urpm": (79, 20), "rpm": (86, 20), "npc": (95, 20), "mcon": (67, 44),
     "met1": (68, 20), "met1_label": (68, 5), "met3": (70, 20), "met3_label": (70, 5), "via3": (70, 44),
-    "met4": (71, 20), "met4_label": (71, 5), "capm": (89, 44), "pnp_marker": (82, 44),
+    "met4": (71, 20), "met4_label": (71, 5), "capm": (89, 44), "pnp_marker": (82, 44), "lvtn": (125, 44),
 }
 
 # Toy transistor geometry
@@ -385,6 +386,30 @@ def unknown_layer():
     sheet = pair_cell(Sheet())
     sheet.box("pair", "unknown", 0, 0, 100, 100)
     return sheet, "pair", {"pair": PAIR}
+
+
+# Lone devices: one finger of gate GS from S to D, and in a second island one of gate GS from S to DX
+LONE = (["GS"], ["S", "D"])
+SECOND = (["GS"], ["S", "DX"])
+
+
+def lone_devices(islands=(LONE,), lvtn=False, sheet=None):
+    """Islands side by side in the cell lone inside a p-tap ring, with no group.
+
+    islands gives each island's gates and sides as island() takes them, lvtn
+    covers the islands with the low-threshold marker, and sheet draws the
+    cell on a sheet that holds others.
+    """
+    sheet = sheet or Sheet()
+    x = 0
+    right = 0
+    for gates, sides in islands:
+        right = island(sheet, "lone", x, gates, sides)
+        x = right + ISLAND_GAP
+    if lvtn:
+        sheet.box("lone", "lvtn", -500, -800, right + 500, WIDTH + 800)
+    ring(sheet, "lone", -1500, -1500, right + 1500, WIDTH + 2000)
+    return sheet, "lone", {}
 
 
 # Resistor cases

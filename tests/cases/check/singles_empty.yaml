@@ -1,0 +1,4 @@
+# Singles as an empty mapping
+cells:
+  pair:
+    singles: {}

@@ -299,7 +299,34 @@ capacitor member names its `top` plate and may name its `bottom` plate, as in
 `{ratio: [{emitter: E1}, {emitter: E8}]}`. A member names terminals of one
 device kind, and a group holds members of one kind. A
 declaration file for one GDS holds the same mapping under
-`cells: {CELL: {groups: ...}}`.
+`cells: {CELL: {groups: ..., singles: ...}}`, where each cell has groups,
+singles or both.
+
+A device that is matched to nothing, such as a start-up device or a
+compensation capacitor, you declare as a single under the cell's key
+`singles`. It maps a plain name to one member, as in
+`{start: {gate: SU, drain: N1}, compensation: {top: Y, bottom: VDD}}`. Each
+single must match exactly one device, which no group member and no other
+single holds, and it has no centroid or dummy rule. In a cell of singles
+alone no rule asks for dummies, so every own device there must be a single,
+even one that ends its island.
+
+A block such as the bias is a top cell that places the primitives of its
+sizing file and small cells of its discrete devices. The block's sizing
+file names it under the key `block` and declares the small cells under the
+key `layout`, in the form of a declaration file's `cells`:
+
+```
+block: bias
+layout:
+  start_up: {singles: {pull: {gate: VSS, drain: SU}}}
+```
+
+A sign-off configuration whose cell is the block is checked with the groups
+of every cell under `cells` and the groups and singles under `layout`, and
+each declared cell must stand under the top. A cell under `layout` may not
+also stand under `cells`, and every reader of the sizing file refuses a
+garbled `layout` key.
 
 The checker finds every gate region (poly over diffusion), traces its gate
 and its two diffusion sides through licon, li, the metals and their vias to
@@ -380,9 +407,9 @@ strip of li, at about 12.8 ohm a square, fails.
 | `ring_not_tied` | a piece of metal 1 over the ring's mcons reaches no VSS label through metal and vias alone |
 | `gate_bar_open` | a finger of a member has not two gate bars, a bar reaches no metal 1 through licon, li and mcon, or the metal 1 of a finger's bars is more than one net through metal alone or lacks the gate's label |
 | `partner_not_image` | the half-turn images of a MiM member's units are not all units of one other member |
-| `net_unlabelled`, `member_missing`, `member_ambiguous`, `member_overlap` | a declared net has no label, or a member matches no gate or unit, those of two devices, or one of another member |
+| `net_unlabelled`, `member_missing`, `member_ambiguous`, `member_overlap` | a declared net has no label, or a member or single matches no gate or unit, those of two devices, or one of another member of its group, a single one of a member or another single |
 | `label_short` | a terminal net of a gate or a unit carries two labels |
-| `device_unassigned`, `groups_missing` | a gate has not two diffusion sides or lies under poly.res or in diffusion under pnpid, a resistor body has not two heads at opposite ends, a top plate has no metal 3 under all of it, diffusion under pnpid is no p+ emitter in one n-well, an emitter's well or substrate has not one net, an array's units do not stand one to a place, a gate or unit is in no group and ends no island or row or lies in no dummy ring, or a cell holds gates or units and declares no group |
+| `device_unassigned`, `groups_missing` | a gate has not two diffusion sides or lies under poly.res or in diffusion under pnpid, a resistor body has not two heads at opposite ends, a top plate has no metal 3 under all of it, diffusion under pnpid is no p+ emitter in one n-well, an emitter's well or substrate has not one net, an array's units do not stand one to a place, a gate or unit is no single and in no group and ends no island or row or lies in no dummy ring, or a cell holds gates or units and declares no group or single |
 | `unknown_layer`, `cell_missing`, `input` | a layer that the checker does not know, a missing cell, or a missing or garbled GDS, configuration or declaration |
 
 The checker checks the top cell's ring and then each cell under it that holds
@@ -392,9 +419,9 @@ labels of the cell being checked, never by those of its children.
 
 Transistor, resistor, MiM and PNP groups are checked. The checker knows the
 drawing layers of devices, implants and conductors up to metal 5, the
-resistor layers, capm and pnpid, and the label and pin layers of the
-conductors. Any other layer fails as unknown, among them capm2 (97/44) of a
-MiM capacitor on metal 4.
+resistor layers, capm, pnpid, the low-threshold marker lvtn (125/44) of the
+lvt fets, and the label and pin layers of the conductors. Any other layer
+fails as unknown, among them capm2 (97/44) of a MiM capacitor on metal 4.
 
 ## Sign-off
 
