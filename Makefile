@@ -4,7 +4,7 @@ PYTHON ?= python3
 JOBS ?= $(shell getconf _NPROCESSORS_ONLN)
 SIZING := sizing/primitives.yaml
 BLOCKS := sizing/bias.yaml
-CHECKED := signoff/primitives.toml
+CHECKED := signoff/primitives.toml signoff/bias.toml
 CONFIGS := signoff/primitives.toml signoff/bias.toml
 
 # Run a stage and print its time; keep its exit status

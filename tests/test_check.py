@@ -627,6 +627,14 @@ def test_lone_transistor_declared_single_passes(tmp_path, capsys):
     assert "lone: ring closed" in output
 
 
+def test_lone_transistor_with_shorted_end_dummies_passes(tmp_path, capsys):
+    # Let a single's island end in dummies whose drain and source are one net, as the bias's cells draw them
+    code, output = run_case(layouts.lone_devices((layouts.LONE_WITH_DUMMIES,)), tmp_path, capsys,
+                            singles={"lone": START})
+    assert code == 0
+    assert "lone single start: gate GS between D and S, 1 gates" in output
+
+
 def test_lone_transistor_not_declared_fails(tmp_path, capsys):
     # Declare the first of two lone transistors, so that the second fails, although it ends its island.
     # Its island starts at x = 2.15 um and its finger at 2.65 um.

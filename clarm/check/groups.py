@@ -289,10 +289,15 @@ def check_groups(view, groups, devices, singles=None):
         return failures, lines
 
     # Find the ends of every island and every row, and the ring of every array.
-    # Skip them in a cell of singles alone, where no rule asks for dummies, so that
-    # every own device there must be a single.
+    # In a cell of singles alone take only an island's end gate whose drain and
+    # source are one net for a dummy, so that a lone device that ends its own
+    # island must still be a single.
     ends = {kind: {} for kind in KINDS}
     empty = {kind: {} for kind in KINDS}
+    if not groups:
+        island_pairs, failures = island_ends(devices["transistor"], view)
+        ends["transistor"] = {island: tuple(end for end in pair if len(set(end.sides)) == 1)
+                              for island, pair in island_pairs.items()}
     if groups:
         ends["transistor"], failures = island_ends(devices["transistor"], view)
         ends["resistor"] = resistors.row_ends(devices["resistor"])
@@ -351,7 +356,7 @@ def check_groups(view, groups, devices, singles=None):
     # Fail any own device that is neither a member, a single nor an end or ring dummy
     end_ids = {id(end) for by_container in ends.values() for found_ends in by_container.values() for end in found_ends}
     for name_of_kind, units in devices.items():
-        stray = KINDS[name_of_kind].stray if groups else "the cell has no group whose dummy it could be"
+        stray = KINDS[name_of_kind].stray if groups else "is no shorted dummy at an island's end"
         for unit in units:
             if unit.own and id(unit) not in assigned and id(unit) not in end_ids:
                 failures.append(Failure("device_unassigned", name, view.place(unit.polygon.bbox()),

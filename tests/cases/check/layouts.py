@@ -392,6 +392,9 @@ def unknown_layer():
 LONE = (["GS"], ["S", "D"])
 SECOND = (["GS"], ["S", "DX"])
 
+# A lone device with a dummy gate on VSS at each end, drain and source of each dummy on one net
+LONE_WITH_DUMMIES = (["VSS", "GS", "VSS"], ["S", "S", "D", "D"])
+
 
 def lone_devices(islands=(LONE,), lvtn=False, sheet=None):
     """Islands side by side in the cell lone inside a p-tap ring, with no group.
