@@ -20,6 +20,14 @@
 
 .options klu
 
+* Find every operating point by source stepping alone, from 0 V as the supply
+* ramp does, with every node shunted to ground by 1 Tohm, which draws 2 pA at
+* most. A direct Newton start or gmin stepping overflowed the res_xhigh_po
+* model's B-source in some mismatch samples, and without the shunt source
+* stepping reached a false solution with RB at 4.5 V in two samples of the
+* resistance extraction
+.options noopiter gminsteps=0 rshunt=1e12
+
 .param supply = {vdd}
 VDD vdd 0 {supply}
 

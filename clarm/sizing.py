@@ -42,9 +42,10 @@ SCHEMA = {
         "width": _number(1.0, 300.0),
         "height": _number(1.0, 300.0),
     },
-    # fingers is the reference's count, and each output has ratio times as many
-    "cascode_mirror": dict(TRANSISTOR, polarity=_choice("n", "p"), fingers=_count(2, 8, step=2),
-                           ratios=_counts(3, 1, 8)),
+    # fingers is the reference's count, and each output has ratio times as many.
+    # A mirror's gates may be 2 um long, for the bias's low-mismatch sources
+    "cascode_mirror": dict(TRANSISTOR, polarity=_choice("n", "p"), length=_number(0.15, 2.0),
+                           fingers=_count(2, 8, step=2), ratios=_counts(3, 1, 8)),
     # Widths are the kit's fixed res_xhigh_po widths; units counts one resistor's units.
     # unit_length is the model's l, 160 nm longer than the drawn body, whose
     # uhrpoly must stay 350 nm wide and long

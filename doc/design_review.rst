@@ -181,12 +181,12 @@ Findings of the design review
        the slow corner.
      - The headroom budgets of ``python3 -m clarm.analysis`` at 1.62 V,
        -40 C and ss, in the mixer's and the bias's design notes. The bias
-       ``dc`` bench of ``signoff run signoff/bias.toml`` on the schematic:
-       ``line_reg_pct`` at most 1.272 % on the worst output, ``dvbe_ratio``
-       2.1151 to 2.1356 at the three corners. The bias crossings of
-       ``python3 -m clarm.analysis.bias_crossings``, at slow, -40 C and
-       1.62 V among them, in the bias's design notes. not built yet: the
-       bias layout
+       ``dc`` bench of ``signoff run signoff/bias.toml`` on the extracted
+       layout: ``line_reg_pct`` at most 1.231 % on the worst output,
+       ``dvbe_ratio`` 2.1141 to 2.1338 at the three corners. The bias
+       crossings of ``python3 -m clarm.analysis.bias_crossings`` on the
+       schematic, at slow, -40 C and 1.62 V among them, in the bias's design
+       notes
    * - DR2
      - A 1:8 pair of 0.68 um PNP units gives a delta-VBE ratio outside its
        band at every usable current.
@@ -351,7 +351,7 @@ Findings of the design review
        into the 2% band, print zero where the current is inside the band
        already, and never go negative.
      - The ``startup`` bench of ``signoff run signoff/bias.toml`` on the
-       schematic, at most 4.881 us at ss_hot_low with the 100 us ramp, and
+       extracted layout, at most 6.020 us at ss_hot_low with the 1 us ramp, and
        ``tests/test_bias_measure.py``, whose waveform settled before the
        90 % point reads zero
    * - DR12
@@ -584,7 +584,7 @@ of the commit that merged it. The DR19 and DR20 figures come from ``make
 sizing-check`` and ``make sizing`` on the commit that drew the replicas from
 their devices' fingers. The DR13, DR15, DR17 and DR18 figures come from
 ``make gm-study`` on the commit that added the study, and the DR1 and DR11
-bench figures from ``signoff run signoff/bias.toml`` on the commit that drew
-the bias block and from ``python3 -m clarm.analysis.bias_crossings`` on the
-commit that added its startup runs. Nothing was simulated for the other rows or for C1
+bench figures from ``signoff run signoff/bias.toml`` and
+``python3 -m clarm.analysis.bias_crossings`` on the commit that drew the
+bias block's layout. Nothing was simulated for the other rows or for C1
 to C4.

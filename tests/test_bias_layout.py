@@ -11,6 +11,7 @@ import re
 from collections import Counter
 
 import pytest
+import yaml
 
 from clarm import sizing
 from clarm.layout import bias, bias_devices
@@ -183,3 +184,22 @@ def test_every_net_has_a_track_and_a_column(block):
     nets = set(bias.TRACKS)
     wired = {net for ports in bias.WIRING.values() for net in ports.values()} | {"EA"}
     assert wired == nets
+
+
+# Block builds from a sizing file
+def test_block_of_no_generator_fails(tmp_path, document):
+    from clarm.layout.build import build_block
+    changed = dict(document, block="nomixer")
+    path = tmp_path / "nomixer.yaml"
+    path.write_text(yaml.safe_dump(changed, sort_keys=False))
+    with pytest.raises(LayoutError, match="no layout generator"):
+        build_block(path, tmp_path / "build", 1)
+
+
+def test_block_without_devices_fails(tmp_path, document):
+    from clarm.layout.build import build_block
+    changed = {key: value for key, value in document.items() if key != "devices"}
+    path = tmp_path / "bias.yaml"
+    path.write_text(yaml.safe_dump(changed, sort_keys=False))
+    with pytest.raises(LayoutError, match="key devices is missing"):
+        build_block(path, tmp_path / "build", 1)

@@ -318,9 +318,6 @@ def test_committed_results_belong_to_this_netlist(text):
     assert len(found) == len(bias_loop.points()) * len(bias_loop.FIGURES)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="clarm:miss:bias.phase_margin, the amplifier loop keeps 23.2 to 47.4 deg of phase "
-                          "margin over the corners and crossings, six of the nine points below 45 deg")
 def test_every_point_keeps_45_degrees_of_phase_margin(text):
     found = bias_loop.read_results(text)
     for name, margin in bias_loop.misses(found):
@@ -353,3 +350,13 @@ def test_garbled_results_are_refused(tmp_path, text, edit, message):
 def test_missing_results_are_refused(tmp_path, text):
     with pytest.raises(CheckError, match="missing"):
         bias_loop.read_results(text, tmp_path / "bias_loop.csv")
+
+
+@pytest.mark.parametrize("order", [(44.9, 45.1), (45.1, 44.9)])
+def test_margin_just_under_45_degrees_is_a_miss_in_both_orders(order):
+    names = list(bias_loop.points())
+    found = {(name, "phase_margin_deg"): 60.0 for name in names}
+    found[(names[0], "phase_margin_deg")], found[(names[1], "phase_margin_deg")] = order
+    missed = bias_loop.misses(found)
+    print(f"margins {order}: missed {missed}")
+    assert missed == [(names[order.index(44.9)], 44.9)]

@@ -20,7 +20,7 @@ from clarm.analysis.curves import Curve
 from clarm.analysis.devices import DeviceError, DeviceTable
 from clarm.analysis.law import current_factor, ptat_resistor
 from clarm.analysis.stage import NoRoot
-from clarm.netlist.render import render
+from clarm.netlist.render import render, render_block
 
 TABLE = Path("clarm/analysis/data/devices.csv")
 GENERATOR = "python3 -m clarm.analysis"
@@ -89,11 +89,11 @@ def table_design(table):
 
 
 def instance_count(found):
-    """Instances of the mixer, fingers and dummies counted: the study cell, the mirrors and the bias cells."""
+    """Instances of the mixer, fingers and dummies counted: the study cell, the mirrors and the whole bias block."""
     mixer_cells = sizing.load(schematic.SIZING)
-    bias_cells = sizing.load(schematic.SIZING.with_name("bias.yaml"))
+    bias_path = schematic.SIZING.with_name("bias.yaml")
     texts = [render(name, mixer_cells[name]) for name in ("mixer_sinks", "mixer_sources")]
-    texts += [render(name, sizes) for name, sizes in bias_cells.items()]
+    texts.append(render_block(sizing.read_yaml(bias_path, "sizing file"), sizing.load(bias_path)))
     return int(found[("all", "instances")][1]) + schematic.instance_count(texts)
 
 
@@ -189,6 +189,7 @@ def bias_budgets(table, mixer):
     """Budgets of the bias block: headroom of the core, amplifier input range and supply current."""
     found = []
     resistor = ptat_resistor(design.BIAS_CURRENT)
+    # Take the drawn 16 um by 2 um source at its W/L on the table's longest curve, 1 um
     pfet = Curve.of(table, "pfet_01v8", "ss", -40.0, 1.0)
     source_width = 8.0
     vsg = pfet.vgs_at(design.BIAS_CURRENT * current_factor(mixer.law, "high", -40.0) / source_width)

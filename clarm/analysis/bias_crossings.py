@@ -34,7 +34,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from clarm import sizing
-from clarm.analysis.schematic import CheckError, digest, model_header, results_lines, run_deck
+from clarm.analysis.schematic import CheckError, digest, model_header, netlist_figures, run_deck
 from clarm.netlist.render import render_block
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -117,24 +117,7 @@ def write_results(path, results, text):
 
 def read_results(text, path=RESULTS):
     """The committed figures by (crossing, figure); refuse a missing or garbled file or another netlist's."""
-    shown, lines = results_lines(path, "netlist", digest(text=text), "crossing,figure,value", GENERATOR,
-                                 other="bias netlist")
-    found = {}
-    for number, line in lines:
-        fields = line.split(",")
-        try:
-            if len(fields) != 3 or fields[0] not in CROSSINGS or fields[1] not in FIGURES:
-                raise ValueError
-            value = float(fields[2])
-        except ValueError:
-            raise CheckError(f"{shown} line {number}: unparsed line {line!r}") from None
-        if not math.isfinite(value):
-            raise CheckError(f"{shown} line {number}: value not finite")
-        found[(fields[0], fields[1])] = value
-    missing = [(name, figure) for name in CROSSINGS for figure in FIGURES if (name, figure) not in found]
-    if missing:
-        raise CheckError(f"{shown}: no {missing[0][1]} at {missing[0][0]}")
-    return found
+    return netlist_figures(path, text, "crossing,figure,value", CROSSINGS, FIGURES, GENERATOR)
 
 
 def misses(found, bounds):

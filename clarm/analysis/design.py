@@ -53,8 +53,12 @@ MIRROR_RATIO = 8
 # mixer's replica shares and mirror ratios take the nearest whole multiple of the branch current
 BIAS_OUTPUTS = {"sinks": 2, "input": 2, "node": 6, "switch": 1, "sources": 12, "quasi": 2}
 
-# Side of the bias amplifier's MiM compensation capacitor in um
-BIAS_COMPENSATION_SIDE = 20.0
+# Side of the bias amplifier's MiM compensation capacitor in um. At 20 um the
+# loop crossed unity near the pole of the sources' gate G and kept 23 to 47
+# degrees of phase margin (python3 -m clarm.analysis.bias_loop). 40 um, with
+# the gate diode drawn as one unit of the sources, puts unity gain at about
+# 1 MHz, a fifth of that pole
+BIAS_COMPENSATION_SIDE = 40.0
 
 
 def bias_block_ratio(currents):

@@ -424,6 +424,31 @@ def results_lines(path, kind, expected, header, rerun, error=CheckError, other=N
     return shown, list(enumerate(lines[3:], start=4))
 
 
+def netlist_figures(path, text, header, names, figures, rerun):
+    """Figures of a results file tied to a bias netlist text, by (name, figure).
+
+    Each data line is NAME,FIGURE,VALUE. Refuses what results_lines refuses,
+    an unparsed line, a value that is not finite, and a name or figure missing.
+    """
+    shown, lines = results_lines(path, "netlist", digest(text=text), header, rerun, other="bias netlist")
+    found = {}
+    for number, line in lines:
+        fields = line.split(",")
+        try:
+            if len(fields) != 3 or fields[0] not in names or fields[1] not in figures:
+                raise ValueError
+            value = float(fields[2])
+        except ValueError:
+            raise CheckError(f"{shown} line {number}: unparsed line {line!r}") from None
+        if not math.isfinite(value):
+            raise CheckError(f"{shown} line {number}: value not finite")
+        found[(fields[0], fields[1])] = value
+    missing = [(name, figure) for name in names for figure in figures if (name, figure) not in found]
+    if missing:
+        raise CheckError(f"{shown}: no {missing[0][1]} at {missing[0][0]}")
+    return found
+
+
 def read_results(path=RESULTS, sizing_path=SIZING, sizing_text=None):
     """The committed results by (corner, figure) as (hand, schematic), hand None where the hand gives none.
 

@@ -110,6 +110,13 @@ def mixer_sizing(mixer):
     }
 
 
+# Draw the pfet mirrors on the sources' gate G in fingers of 4 um by 2 um.
+# Against 2 um by 1 um this keeps W/L and VSG and quadruples the area, which
+# halved the spread of dvbe_ratio over 40 mismatch samples, since the ratio
+# of the two core branches' currents sets delta-VBE
+SOURCE_FINGER = (4.0, 2.0)
+
+
 def bias_sizing(mixer, bias_figures):
     """The bias block's sizing file as a mapping."""
     return {
@@ -123,14 +130,14 @@ def bias_sizing(mixer, bias_figures):
                               "units": 2, "connection": "series",
                               "groups": {"pair": [{"plus": "R1_A", "minus": "R1_B"},
                                                   {"plus": "R2_A", "minus": "R2_B"}]}},
-            "bias_sources": {"primitive": "cascode_mirror", "polarity": "p", "finger_width": 2.0, "length": 1.0,
-                             "fingers": 4, "ratios": [1, 2],
+            "bias_sources": {"primitive": "cascode_mirror", "polarity": "p", "finger_width": SOURCE_FINGER[0],
+                             "length": SOURCE_FINGER[1], "fingers": 4, "ratios": [1, 2],
                              "groups": {"mirror": [{"gate": "G", "drain": "DREF"}, {"gate": "G", "drain": "D1"},
                                                    {"gate": "G", "drain": "D2"}],
                                         "cascode": [{"gate": "GC", "source": "DREF"}, {"gate": "GC", "source": "D1"},
                                                     {"gate": "GC", "source": "D2"}]}},
-            "bias_outputs": mirror("p", [2, 2, 6]),
-            "bias_feeds": mirror("p", [2]),
+            "bias_outputs": mirror("p", [2, 2, 6], *SOURCE_FINGER),
+            "bias_feeds": mirror("p", [2], *SOURCE_FINGER),
             "bias_sinks": mirror("n", [6, 1]),
         },
         "devices": bias_devices(),
@@ -154,7 +161,10 @@ def bias_devices():
     """Kit devices of the bias's amplifier, cascode biases and start-up, W and L in um.
 
     Each transistor is drawn as islands of fingers of finger_width, two
-    islands for a member of a matched pair and one for a single device.
+    islands for a member of a matched pair and one for a single device. The
+    gate diode is one unit of the sources, so it carries the branch current
+    and keeps the pole of their gate G at about 5 MHz, well above the loop's
+    unity gain (python3 -m clarm.analysis.bias_loop).
     """
     def part(model, width, length, finger_width, fingers, islands):
         if abs(finger_width * fingers * islands - width) > 1e-9:
@@ -164,7 +174,7 @@ def bias_devices():
     return {
         "input_pair": part("nfet_01v8_lvt", 8.0, 2.0, 2.0, 2, 2), "load": part("pfet_01v8_lvt", 8.0, 2.0, 2.0, 2, 2),
         "tail": part("nfet_01v8", 2.0, 1.0, 1.0, 1, 2), "stage": part("pfet_01v8_lvt", 4.0, 2.0, 2.0, 2, 1),
-        "stage_mirror": part("nfet_01v8", 2.0, 1.0, 1.0, 1, 2), "gate_diode": part("pfet_01v8", 2.0, 1.0, 2.0, 1, 1),
+        "stage_mirror": part("nfet_01v8", 2.0, 1.0, 1.0, 1, 2), "gate_diode": part("pfet_01v8", 16.0, 2.0, 4.0, 4, 1),
         "compensation": {"model": "cap_mim_m3_1", "side": design.BIAS_COMPENSATION_SIDE},
         "start_pull": part("pfet_01v8", 0.42, 8.0, 0.42, 1, 1), "start_sense": part("nfet_01v8", 2.0, 1.0, 1.0, 2, 1),
         "start": part("nfet_01v8", 0.42, 1.0, 0.42, 1, 1),
@@ -249,7 +259,7 @@ def schematic_section(figures):
     lines += ["", f"The tail node sat at {tails} V, and the study cell drew {supplies} mA without the bias core.",
               f"One two-tone run took at most {figures['schematic']['core_seconds']:.0f} s of one core with `.options klu`.",
               f"The mixer holds {figures['schematic']['instances']} instances, fingers and dummies counted: the study cell,",
-              "the sink and source mirrors of the sizing file, and the cells of sizing/bias.yaml.", "",
+              "the sink and source mirrors of the sizing file, and the whole bias block of sizing/bias.yaml.", "",
               "The check does not run the gain spread over the 3 x 3 grid, the common-mode square term or the",
               "saturation margins, so those budgets stand on the hand model alone.", ""]
     return lines
@@ -264,7 +274,8 @@ def bias_note(mixer, bias_figures, bias_found):
              "current sets together, and the spread stays inside the row; a constant current loses gain at",
              "the hot corner, and a constant-gm loop draws more by the card (design review DR15).", "",
              "## Budgets", ""] + table_lines(bias_found)
-    lines += ["", f"The pfet sources of 8 um and 1.0 um need {bias_figures['source_vsg']:.3f} V of VSG and",
+    lines += ["", "The pfet sources of 16 um and 2 um, taken at their W/L of 8 on the device table's 1 um curve,",
+              f"need {bias_figures['source_vsg']:.3f} V of VSG and",
               f"{bias_figures['source_saturation']:.3f} V to stay saturated at ss and -40 C. VEB is the kit test's at tt",
               "and 10 uA, 0.851 V at -40 C, so the amplifier's input pair must work from 0.566 V (125 C) to",
               "0.851 V.", ""]

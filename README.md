@@ -94,12 +94,12 @@ sizing reader refuses other combinations of `fingers` and `ratios`.
 
 | Cell | Polarity | Finger W x L | Reference fingers | Output ratios |
 | --- | --- | --- | --- | --- |
-| `cascode_mirror_p_bias` | p | 2.0 um x 1.0 um | 4 | 1, 2 |
+| `cascode_mirror_p_bias` | p | 4.0 um x 2.0 um | 4 | 1, 2 |
 | `cascode_mirror_p_min` | p | 0.42 um x 0.15 um | 2 | 1 |
-| `cascode_mirror_p_max` | p | 5.0 um x 1.0 um | 8 | 8, 8, 8 |
+| `cascode_mirror_p_max` | p | 5.0 um x 2.0 um | 8 | 8, 8, 8 |
 | `cascode_mirror_n_mixer` | n | 5.0 um x 0.5 um | 2 | 8, 8 |
 | `cascode_mirror_n_min` | n | 0.42 um x 0.15 um | 2 | 1 |
-| `cascode_mirror_n_max` | n | 5.0 um x 1.0 um | 8 | 8, 8, 8 |
+| `cascode_mirror_n_max` | n | 5.0 um x 2.0 um | 8 | 8, 8, 8 |
 
 ### Resistor array
 
@@ -905,7 +905,9 @@ supply ramp.
 
 `make netlists` renders the block from `sizing/bias.yaml` and
 `templates/bias.spice.j2` into `build/netlist/bias.spice`, with its cells'
-subcircuits ahead of it.
+subcircuits ahead of it. The template lists each of the block's own
+transistors finger by finger, with the dummy gates that end each island, as
+the layout draws them.
 
 | Port | Direction | Current at 27 C | Load in the mixer |
 | --- | --- | --- | --- |
@@ -923,46 +925,106 @@ ratios take the nearest whole multiple. The block gives no voltage yet: the
 tail target of 0.5 V and the follower gate bias of 0.25 V that the mixer's
 hand analysis assumes are listed in `signoff/pending`.
 
-`signoff run signoff/bias.toml` holds the block to its limits on the
-schematic, since its layout is not drawn yet. The `dc` bench
+### Layout
+
+`make layouts` draws the block from the same sizing file into
+`build/gds/bias.gds` and `build/lef/bias.lef` (`clarm/layout/bias.py`). The
+cell `bias` places fourteen cells, each inside its own p-tap ring, in two
+rows about a routing channel, and closes one outer p-tap ring on VSS around
+them. It owns no device itself.
+
+| Cell | Holds | Row |
+| --- | --- | --- |
+| `bias_outputs`, `bias_feeds`, `bias_sources` | the pfet mirrors on G, `cascode_mirror` | lower, lower, upper |
+| `bias_sinks` | the nfet sinks, `cascode_mirror` | lower |
+| `bias_pnp`, `bias_resistor` | the 1:8 PNP array and the PTAT resistor pair | upper |
+| `bias_amplifier` | the lvt input pair, A B B A | upper |
+| `bias_load` | the lvt pfet load pair and the second stage's pfet | upper |
+| `bias_mirrors` | the tail pair, the second stage's nfet mirror and the start-up sense device | upper |
+| `bias_compensation` | the 40 um MiM from Y to VDD | upper |
+| `bias_gate_diode`, `bias_start`, `bias_start_pull`, `bias_cascode_diode` | one device each | lower |
+
+Every net between cells has one metal 3 track in the channel, 2 um wide for
+VDD and VSS and 0.6 um for the others. Each port of a cell leaves its bus
+through a via 3 on a metal 4 column of its own x and runs to its net's
+track, so no two columns meet. E1 of the PNP array rises over the array's
+top ring and steps right before it turns down, since E8 leaves the array's
+bottom at the same x. Metal 1 rails along both rows join the cells' rings
+to the outer ring, the VSS track reaches the outer ring's sides, and a metal
+2 strap ties the array's base to its own ring. The ports are labelled on
+their tracks, VSS on the outer ring.
+
+`make check` holds every cell to the layout checker. The primitives declare
+their groups under `cells:` of the sizing file, and the block's own cells
+under `layout:`, where a device without a partner (the start-up devices, the
+gate diode, the second stage's pfet and the compensation MiM) is a single.
+
+### Sign-off
+
+`signoff run signoff/bias.toml` runs DRC, LVS, the LEF check and extraction
+on the block, and its two benches on the extracted netlist. The `dc` bench
 (`benches/bias_dc.sp`) loads every output as the mixer does and runs the
 operating point at the corner's supply and at 1.62, 1.80 and 1.98 V, and
 the `startup` bench (`benches/bias_startup.sp`) ramps the supply in 1 us
-and in 100 us. `tests/test_bias_block.py` runs the dc bench at tt and holds
-the branch current within 5 % of kT/q ln 8 over the drawn resistor, and
-each output within 2 % of its ratio.
+and in 100 us. Both find each operating point by source stepping from 0 V,
+as the supply ramp does. `tests/test_bias_block.py` runs the dc bench at tt
+on the schematic and holds the branch current within 5 % of kT/q ln 8 over
+the drawn resistor, and each output within 2 % of its ratio.
+
+The extraction holds capacitance alone, since with wire resistance it holds
+about 37,000 resistors and one startup run took more than ten minutes.
+A run of the same configuration with wire resistance and the dc bench alone
+(`parasitics = "rc"`, outside CI, on the commit that drew the block's
+layout) met every dc row. Against the capacitance extraction its
+`dvbe_ratio` lay 0.006 to 0.008 higher at the three corners, 2.1222 to
+2.1395, and from 2.1045 to 2.1617 over the 40 samples, its supply current
+1.5 uA lower, and its line regulation 0.79 % higher at tt, 1.764 % against
+0.976 %.
+
+The last line of `signoff run signoff/bias.toml` is SIGNOFF PASS. These
+figures come from that run on the commit that drew the block's layout, in
+56 s on 8 cores:
+
+| Row | Limit | Worst on the extracted layout |
+| --- | --- | --- |
+| `dvbe_ratio` | 1.975 to 2.183 | 2.1141 to 2.1338 over the three corners |
+| `dvbe_ratio_mc` | 1.975 to 2.183 | 2.0979 to 2.1547 over 40 samples at tt |
+| `line_regulation` | at most 3 % | 1.231 % at ss_hot_low |
+| `supply_current` | at most 500 uA | 228.46 uA at ss_hot_low |
+| `startup` | at most 10 us | 6.020 us at ss_hot_low, 1 us ramp |
+| DRC, LVS, LEF | clean | clean, 45,506 um2 |
+
+The ratio of the two core branches' currents sets delta-VBE, so the spread
+of `dvbe_ratio_mc` comes from the pfet sources' mismatch and not from the
+amplifier's offset. The sources' gate mirrors are drawn in fingers of 4 um
+by 2 um for that reason. With fingers of 2 um by 1 um the same 40 samples
+of a sign-off run on the schematic, outside CI, spread from 2.0465 to 2.1719, and one sample of the first
+layout's capacitance extraction reached 2.1891, past the limit.
 
 `python3 -m clarm.analysis.bias_crossings` runs the dc and startup benches
-at six crossings of devices, resistors and temperature at 1.62 V, outside
-CI, and
-writes `clarm/analysis/data/bias_crossings.csv`. `make sizing` puts its
-table into the bias's design notes, and `tests/test_bias_crossings.py`
-holds every crossing to the rows.
+on the schematic at six crossings of devices, resistors and temperature at
+1.62 V, outside CI, and writes `clarm/analysis/data/bias_crossings.csv`.
+`make sizing` puts its table into the bias's design notes, and
+`tests/test_bias_crossings.py` holds every crossing to the rows.
 
-The last line of `signoff run signoff/bias.toml` is SIGNOFF OPEN while the
-layout is missing, and every row is met on the schematic. These figures
-come from that run on the commit that drew the bias block:
-
-| Row | Limit | Worst on the schematic |
-| --- | --- | --- |
-| `dvbe_ratio` | 1.975 to 2.183 | 2.1151 to 2.1356 over the three corners |
-| `dvbe_ratio_mc` | 1.975 to 2.183 | 2.0462 to 2.1716 over 40 samples at tt |
-| `line_regulation` | at most 3 % | 1.272 % at ss_hot_low |
-| `supply_current` | at most 500 uA | 222.88 uA at ss_hot_low |
-| `startup` | at most 10 us | 4.881 us at ss_hot_low, 100 us ramp |
+`python3 -m clarm.analysis.bias_loop` breaks the amplifier's loop at G on
+the schematic and measures its loop gain at the three corners and the six
+crossings. `doc/design_notes/bias_loop.md` gives the method and the
+figures, and `tests/test_bias_loop.py` holds every point to 45 degrees of
+phase margin.
 
 ## Layout
 
 | Path | Contents |
 | --- | --- |
-| `clarm/layout/` | Magic Tcl writer, rule values, one module per primitive |
+| `clarm/layout/` | Magic Tcl writer, rule values, one module per primitive, and the bias block's cell and its own devices' cells |
 | `clarm/netlist/` | template rendering |
 | `clarm/analysis/` | device table, its generator and lookup |
 | `clarm/check/` | layout checker of matched groups and guard rings |
 | `clarm/measure/` | figures of the mixer benches and the bias's start-up and dc benches from their files |
 | `clarm/analysis/` | the paper's equations and the square-law relations of the budgets |
 | `clarm/sizing.py` | sizing file reader and its checks |
-| `templates/` | SPICE templates of the primitives |
+| `templates/` | SPICE templates of the primitives and of the bias block |
 | `benches/` | ngspice decks that `signoff` runs |
 | `signoff/` | configurations, the copied locked limits, the pending list |
 | `tests/` | pytest files, with `cases/` (the checker's small layouts among them) and `faults/` |

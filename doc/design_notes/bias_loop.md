@@ -43,36 +43,44 @@ netlist it ran by its SHA-256. It runs three workers unless you give
 
 ## Results
 
-These figures come from `python3 -m clarm.analysis.bias_loop --workers 3`
-on the commit that added the study, in 13 s of wall time.
+These figures come from `python3 -m clarm.analysis.bias_loop --workers 4`
+on the commit that drew the bias block's layout, in 11 s
+of wall time.
 
 | Point | Devices | Resistors | Supply | Temperature | DC loop gain | Unity frequency | Phase margin | Pole of G | Lag of G at unity |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | tt | typical | 1.8 V | 27 C | 30.2 dB | 5.16 MHz | 31.4 deg | 4.96 MHz | 46.1 deg |
-| ss_hot_low | ss | high | 1.62 V | 125 C | 30.6 dB | 3.10 MHz | 47.4 deg | 4.67 MHz | 33.7 deg |
-| ff_cold_high | ff | low | 1.98 V | -40 C | 29.7 dB | 6.43 MHz | 23.2 deg | 5.30 MHz | 50.5 deg |
-| slow_cold | ss | high | 1.62 V | -40 C | 30.9 dB | 4.95 MHz | 28.4 deg | 4.34 MHz | 48.8 deg |
-| fast_hot | ff | low | 1.62 V | 125 C | 26.6 dB | 4.16 MHz | 43.4 deg | 5.59 MHz | 36.7 deg |
-| fast_high_cold | ff | high | 1.62 V | -40 C | 30.1 dB | 4.89 MHz | 28.5 deg | 4.49 MHz | 47.5 deg |
-| fast_high_hot | ff | high | 1.62 V | 125 C | 26.5 dB | 3.52 MHz | 45.1 deg | 4.86 MHz | 35.9 deg |
-| slow_low_cold | ss | low | 1.62 V | -40 C | 29.9 dB | 6.23 MHz | 25.2 deg | 5.03 MHz | 51.1 deg |
-| slow_low_hot | ss | low | 1.62 V | 125 C | 29.7 dB | 3.61 MHz | 46.4 deg | 5.35 MHz | 34.2 deg |
+| tt | tt | typical | 1.8 V | 27 C | 26.1 dB | 1.07 MHz | 76.9 deg | 4.85 MHz | 12.4 deg |
+| ss_hot_low | ss | high | 1.62 V | 125 C | 26.1 dB | 0.52 MHz | 84.2 deg | 4.50 MHz | 6.6 deg |
+| ff_cold_high | ff | low | 1.98 V | -40 C | 25.5 dB | 1.43 MHz | 73.0 deg | 5.25 MHz | 15.2 deg |
+| slow_cold | ss | high | 1.62 V | -40 C | 25.7 dB | 1.04 MHz | 75.8 deg | 4.32 MHz | 13.5 deg |
+| fast_hot | ff | low | 1.62 V | 125 C | 24.8 dB | 0.74 MHz | 82.6 deg | 5.26 MHz | 8.1 deg |
+| fast_high_cold | ff | high | 1.62 V | -40 C | 25.7 dB | 1.03 MHz | 76.0 deg | 4.42 MHz | 13.1 deg |
+| fast_high_hot | ff | high | 1.62 V | 125 C | 25.9 dB | 0.63 MHz | 82.5 deg | 4.59 MHz | 7.9 deg |
+| slow_low_cold | ss | low | 1.62 V | -40 C | 24.3 dB | 1.33 MHz | 74.5 deg | 5.00 MHz | 15.0 deg |
+| slow_low_hot | ss | low | 1.62 V | 125 C | 24.4 dB | 0.58 MHz | 84.8 deg | 5.11 MHz | 6.6 deg |
 
 Every point crosses unity once, and no point's gain rises above its DC
 value, so the phase margin is that of the one crossing. The pole of G is
 where the impedance into G's side of the break, the gate diode, the mirrors'
 gates and the start-up device, has lost 45 degrees.
 
-## What limits the margin
+## What sets the margin
 
-Six of the nine points keep less than 45 degrees. The DC loop gain is low,
-since Z and G are both diode nodes and only the first stage gives voltage
-gain, and the first stage's pole at Y is the dominant one. The loop then
-crosses unity near or past the pole of G, which takes the lag in the last
-column. The cold points cross highest, where the first stage's
-transconductance is highest, and keep the least margin. The design is not
-changed here: a larger compensation capacitor at Y or more current in the
-gate diode would move the crossing below the pole of G.
+The DC loop gain is low, since Z and G are both diode nodes and only the
+first stage gives voltage gain, and the first stage's pole at Y, with the
+compensation MiM, is the dominant one. The loop must therefore cross unity
+well below the pole of G. The first run of the study, with a 20 um MiM and a
+gate diode of 2 um by 1 um, crossed at 3.1 to 6.4 MHz, near or past that
+pole, and kept 23.2 to 47.4 degrees, six points below 45. The gate diode
+then carried a quarter of the branch current. A 40 um MiM alone moved the
+margin to 60.7 to 76.7 degrees. Drawing the sources' gate mirrors in 4 um by
+2 um fingers for their matching then quadrupled G's gate capacitance, and
+with the 40 um MiM the margin at tt fell to 44.7 degrees. The block now has
+the 40 um MiM and a gate diode of one source unit, 16 um by 2 um, which
+carries the branch current and keeps the pole of G at 4.3 to 5.3 MHz. Unity
+gain falls to 0.5 to 1.4 MHz, and every point keeps 73 degrees or more. The
+three earlier designs ran through the same command with their sizing files
+edited by hand, outside the repository.
 
 ## Checks
 
@@ -82,6 +90,6 @@ unity, a loop that never reaches unity, a resonance that crosses three
 times, and garbled or missing data files. It runs the stand-in loop
 `tests/cases/bias_loop/two_pole_loop.sp` through the same break, decks and
 reader, and holds the committed results to the current netlist's digest.
-Its test of 45 degrees at every point is a strict xfail under
-`clarm:miss:bias.phase_margin` in `signoff/pending`. If the netlist
-changes, the digest test fails until you run the command again.
+It holds every point to 45 degrees of phase margin, with a case just under
+45 degrees in both orders. If the netlist changes, the digest test fails
+until you run the command again.
