@@ -24,7 +24,7 @@ layouts:
 	$(call stage,layouts,for file in $(SIZING) $(BLOCKS); do $(PYTHON) -m clarm.layout.build $$file --build build --jobs $(JOBS) || exit 1; done)
 
 check: layouts
-	$(call stage,check,$(PYTHON) -m clarm.check $(CHECKED))
+	$(call stage,check,for config in $(CHECKED); do $(PYTHON) -m clarm.check $$config || exit 1; done)
 
 signoff: netlists layouts
 	@for config in $(CONFIGS); do \
