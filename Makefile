@@ -4,7 +4,7 @@ PYTHON ?= python3
 JOBS ?= $(shell getconf _NPROCESSORS_ONLN)
 SIZING := sizing/primitives.yaml
 BLOCKS := sizing/bias.yaml
-CHECKED := signoff/primitives.toml
+CHECKED := signoff/primitives.toml signoff/bias.toml
 CONFIGS := signoff/primitives.toml signoff/bias.toml
 
 # Run a stage and print its time; keep its exit status
@@ -21,10 +21,10 @@ netlists:
 	$(call stage,netlists,for file in $(SIZING) $(BLOCKS); do $(PYTHON) -m clarm.netlist.render $$file build/netlist || exit 1; done)
 
 layouts:
-	$(call stage,layouts,$(PYTHON) -m clarm.layout.build $(SIZING) --build build --jobs $(JOBS))
+	$(call stage,layouts,for file in $(SIZING) $(BLOCKS); do $(PYTHON) -m clarm.layout.build $$file --build build --jobs $(JOBS) || exit 1; done)
 
 check: layouts
-	$(call stage,check,$(PYTHON) -m clarm.check $(CHECKED))
+	$(call stage,check,for config in $(CHECKED); do $(PYTHON) -m clarm.check $$config || exit 1; done)
 
 signoff: netlists layouts
 	@for config in $(CONFIGS); do \

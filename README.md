@@ -94,12 +94,12 @@ sizing reader refuses other combinations of `fingers` and `ratios`.
 
 | Cell | Polarity | Finger W x L | Reference fingers | Output ratios |
 | --- | --- | --- | --- | --- |
-| `cascode_mirror_p_bias` | p | 2.0 um x 1.0 um | 4 | 1, 2 |
+| `cascode_mirror_p_bias` | p | 4.0 um x 2.0 um | 4 | 1, 2 |
 | `cascode_mirror_p_min` | p | 0.42 um x 0.15 um | 2 | 1 |
-| `cascode_mirror_p_max` | p | 5.0 um x 1.0 um | 8 | 8, 8, 8 |
+| `cascode_mirror_p_max` | p | 5.0 um x 2.0 um | 8 | 8, 8, 8 |
 | `cascode_mirror_n_mixer` | n | 5.0 um x 0.5 um | 2 | 8, 8 |
 | `cascode_mirror_n_min` | n | 0.42 um x 0.15 um | 2 | 1 |
-| `cascode_mirror_n_max` | n | 5.0 um x 1.0 um | 8 | 8, 8, 8 |
+| `cascode_mirror_n_max` | n | 5.0 um x 2.0 um | 8 | 8, 8, 8 |
 
 ### Resistor array
 
@@ -299,7 +299,34 @@ capacitor member names its `top` plate and may name its `bottom` plate, as in
 `{ratio: [{emitter: E1}, {emitter: E8}]}`. A member names terminals of one
 device kind, and a group holds members of one kind. A
 declaration file for one GDS holds the same mapping under
-`cells: {CELL: {groups: ...}}`.
+`cells: {CELL: {groups: ..., singles: ...}}`, where each cell has groups,
+singles or both.
+
+A device that is matched to nothing, such as a start-up device or a
+compensation capacitor, you declare as a single under the cell's key
+`singles`. It maps a plain name to one member, as in
+`{start: {gate: SU, drain: N1}, compensation: {top: Y, bottom: VDD}}`. Each
+single must match exactly one device, which no group member and no other
+single holds, and it has no centroid or dummy rule. In a cell of singles
+alone no rule asks for dummies, so every own device there must be a single,
+even one that ends its island.
+
+A block such as the bias is a top cell that places the primitives of its
+sizing file and small cells of its discrete devices. The block's sizing
+file names it under the key `block` and declares the small cells under the
+key `layout`, in the form of a declaration file's `cells`:
+
+```
+block: bias
+layout:
+  start_up: {singles: {pull: {gate: VSS, drain: SU}}}
+```
+
+A sign-off configuration whose cell is the block is checked with the groups
+of every cell under `cells` and the groups and singles under `layout`, and
+each declared cell must stand under the top. A cell under `layout` may not
+also stand under `cells`, and every reader of the sizing file refuses a
+garbled `layout` key.
 
 The checker finds every gate region (poly over diffusion), traces its gate
 and its two diffusion sides through licon, li, the metals and their vias to
@@ -380,9 +407,9 @@ strip of li, at about 12.8 ohm a square, fails.
 | `ring_not_tied` | a piece of metal 1 over the ring's mcons reaches no VSS label through metal and vias alone |
 | `gate_bar_open` | a finger of a member has not two gate bars, a bar reaches no metal 1 through licon, li and mcon, or the metal 1 of a finger's bars is more than one net through metal alone or lacks the gate's label |
 | `partner_not_image` | the half-turn images of a MiM member's units are not all units of one other member |
-| `net_unlabelled`, `member_missing`, `member_ambiguous`, `member_overlap` | a declared net has no label, or a member matches no gate or unit, those of two devices, or one of another member |
+| `net_unlabelled`, `member_missing`, `member_ambiguous`, `member_overlap` | a declared net has no label, or a member or single matches no gate or unit, those of two devices, or one of another member of its group, a single one of a member or another single |
 | `label_short` | a terminal net of a gate or a unit carries two labels |
-| `device_unassigned`, `groups_missing` | a gate has not two diffusion sides or lies under poly.res or in diffusion under pnpid, a resistor body has not two heads at opposite ends, a top plate has no metal 3 under all of it, diffusion under pnpid is no p+ emitter in one n-well, an emitter's well or substrate has not one net, an array's units do not stand one to a place, a gate or unit is in no group and ends no island or row or lies in no dummy ring, or a cell holds gates or units and declares no group |
+| `device_unassigned`, `groups_missing` | a gate has not two diffusion sides or lies under poly.res or in diffusion under pnpid, a resistor body has not two heads at opposite ends, a top plate has no metal 3 under all of it, diffusion under pnpid is no p+ emitter in one n-well, an emitter's well or substrate has not one net, an array's units do not stand one to a place, a gate or unit is no single and in no group and ends no island or row or lies in no dummy ring, or a cell holds gates or units and declares no group or single |
 | `unknown_layer`, `cell_missing`, `input` | a layer that the checker does not know, a missing cell, or a missing or garbled GDS, configuration or declaration |
 
 The checker checks the top cell's ring and then each cell under it that holds
@@ -392,9 +419,9 @@ labels of the cell being checked, never by those of its children.
 
 Transistor, resistor, MiM and PNP groups are checked. The checker knows the
 drawing layers of devices, implants and conductors up to metal 5, the
-resistor layers, capm and pnpid, and the label and pin layers of the
-conductors. Any other layer fails as unknown, among them capm2 (97/44) of a
-MiM capacitor on metal 4.
+resistor layers, capm, pnpid, the low-threshold marker lvtn (125/44) of the
+lvt fets, and the label and pin layers of the conductors. Any other layer
+fails as unknown, among them capm2 (97/44) of a MiM capacitor on metal 4.
 
 ## Sign-off
 
@@ -878,7 +905,9 @@ supply ramp.
 
 `make netlists` renders the block from `sizing/bias.yaml` and
 `templates/bias.spice.j2` into `build/netlist/bias.spice`, with its cells'
-subcircuits ahead of it.
+subcircuits ahead of it. The template lists each of the block's own
+transistors finger by finger, with the dummy gates that end each island, as
+the layout draws them.
 
 | Port | Direction | Current at 27 C | Load in the mixer |
 | --- | --- | --- | --- |
@@ -896,46 +925,106 @@ ratios take the nearest whole multiple. The block gives no voltage yet: the
 tail target of 0.5 V and the follower gate bias of 0.25 V that the mixer's
 hand analysis assumes are listed in `signoff/pending`.
 
-`signoff run signoff/bias.toml` holds the block to its limits on the
-schematic, since its layout is not drawn yet. The `dc` bench
+### Layout
+
+`make layouts` draws the block from the same sizing file into
+`build/gds/bias.gds` and `build/lef/bias.lef` (`clarm/layout/bias.py`). The
+cell `bias` places fourteen cells, each inside its own p-tap ring, in two
+rows about a routing channel, and closes one outer p-tap ring on VSS around
+them. It owns no device itself.
+
+| Cell | Holds | Row |
+| --- | --- | --- |
+| `bias_outputs`, `bias_feeds`, `bias_sources` | the pfet mirrors on G, `cascode_mirror` | lower, lower, upper |
+| `bias_sinks` | the nfet sinks, `cascode_mirror` | lower |
+| `bias_pnp`, `bias_resistor` | the 1:8 PNP array and the PTAT resistor pair | upper |
+| `bias_amplifier` | the lvt input pair, A B B A | upper |
+| `bias_load` | the lvt pfet load pair and the second stage's pfet | upper |
+| `bias_mirrors` | the tail pair, the second stage's nfet mirror and the start-up sense device | upper |
+| `bias_compensation` | the 40 um MiM from Y to VDD | upper |
+| `bias_gate_diode`, `bias_start`, `bias_start_pull`, `bias_cascode_diode` | one device each | lower |
+
+Every net between cells has one metal 3 track in the channel, 2 um wide for
+VDD and VSS and 0.6 um for the others. Each port of a cell leaves its bus
+through a via 3 on a metal 4 column of its own x and runs to its net's
+track, so no two columns meet. E1 of the PNP array rises over the array's
+top ring and steps right before it turns down, since E8 leaves the array's
+bottom at the same x. Metal 1 rails along both rows join the cells' rings
+to the outer ring, the VSS track reaches the outer ring's sides, and a metal
+2 strap ties the array's base to its own ring. The ports are labelled on
+their tracks, VSS on the outer ring.
+
+`make check` holds every cell to the layout checker. The primitives declare
+their groups under `cells:` of the sizing file, and the block's own cells
+under `layout:`, where a device without a partner (the start-up devices, the
+gate diode, the second stage's pfet and the compensation MiM) is a single.
+
+### Sign-off
+
+`signoff run signoff/bias.toml` runs DRC, LVS, the LEF check and extraction
+on the block, and its two benches on the extracted netlist. The `dc` bench
 (`benches/bias_dc.sp`) loads every output as the mixer does and runs the
 operating point at the corner's supply and at 1.62, 1.80 and 1.98 V, and
 the `startup` bench (`benches/bias_startup.sp`) ramps the supply in 1 us
-and in 100 us. `tests/test_bias_block.py` runs the dc bench at tt and holds
-the branch current within 5 % of kT/q ln 8 over the drawn resistor, and
-each output within 2 % of its ratio.
+and in 100 us. Both find each operating point by source stepping from 0 V,
+as the supply ramp does. `tests/test_bias_block.py` runs the dc bench at tt
+on the schematic and holds the branch current within 5 % of kT/q ln 8 over
+the drawn resistor, and each output within 2 % of its ratio.
+
+The extraction holds capacitance alone, since with wire resistance it holds
+about 37,000 resistors and one startup run took more than ten minutes.
+A run of the same configuration with wire resistance and the dc bench alone
+(`parasitics = "rc"`, outside CI, on the commit that drew the block's
+layout) met every dc row. Against the capacitance extraction its
+`dvbe_ratio` lay 0.006 to 0.008 higher at the three corners, 2.1222 to
+2.1395, and from 2.1045 to 2.1617 over the 40 samples, its supply current
+1.5 uA lower, and its line regulation 0.79 % higher at tt, 1.764 % against
+0.976 %.
+
+The last line of `signoff run signoff/bias.toml` is SIGNOFF PASS. These
+figures come from that run on the commit that drew the block's layout, in
+56 s on 8 cores:
+
+| Row | Limit | Worst on the extracted layout |
+| --- | --- | --- |
+| `dvbe_ratio` | 1.975 to 2.183 | 2.1141 to 2.1338 over the three corners |
+| `dvbe_ratio_mc` | 1.975 to 2.183 | 2.0979 to 2.1547 over 40 samples at tt |
+| `line_regulation` | at most 3 % | 1.231 % at ss_hot_low |
+| `supply_current` | at most 500 uA | 228.46 uA at ss_hot_low |
+| `startup` | at most 10 us | 6.020 us at ss_hot_low, 1 us ramp |
+| DRC, LVS, LEF | clean | clean, 45,506 um2 |
+
+The ratio of the two core branches' currents sets delta-VBE, so the spread
+of `dvbe_ratio_mc` comes from the pfet sources' mismatch and not from the
+amplifier's offset. The sources' gate mirrors are drawn in fingers of 4 um
+by 2 um for that reason. With fingers of 2 um by 1 um the same 40 samples
+of a sign-off run on the schematic, outside CI, spread from 2.0465 to 2.1719, and one sample of the first
+layout's capacitance extraction reached 2.1891, past the limit.
 
 `python3 -m clarm.analysis.bias_crossings` runs the dc and startup benches
-at six crossings of devices, resistors and temperature at 1.62 V, outside
-CI, and
-writes `clarm/analysis/data/bias_crossings.csv`. `make sizing` puts its
-table into the bias's design notes, and `tests/test_bias_crossings.py`
-holds every crossing to the rows.
+on the schematic at six crossings of devices, resistors and temperature at
+1.62 V, outside CI, and writes `clarm/analysis/data/bias_crossings.csv`.
+`make sizing` puts its table into the bias's design notes, and
+`tests/test_bias_crossings.py` holds every crossing to the rows.
 
-The last line of `signoff run signoff/bias.toml` is SIGNOFF OPEN while the
-layout is missing, and every row is met on the schematic. These figures
-come from that run on the commit that drew the bias block:
-
-| Row | Limit | Worst on the schematic |
-| --- | --- | --- |
-| `dvbe_ratio` | 1.975 to 2.183 | 2.1151 to 2.1356 over the three corners |
-| `dvbe_ratio_mc` | 1.975 to 2.183 | 2.0462 to 2.1716 over 40 samples at tt |
-| `line_regulation` | at most 3 % | 1.272 % at ss_hot_low |
-| `supply_current` | at most 500 uA | 222.88 uA at ss_hot_low |
-| `startup` | at most 10 us | 4.881 us at ss_hot_low, 100 us ramp |
+`python3 -m clarm.analysis.bias_loop` breaks the amplifier's loop at G on
+the schematic and measures its loop gain at the three corners and the six
+crossings. `doc/design_notes/bias_loop.md` gives the method and the
+figures, and `tests/test_bias_loop.py` holds every point to 45 degrees of
+phase margin.
 
 ## Layout
 
 | Path | Contents |
 | --- | --- |
-| `clarm/layout/` | Magic Tcl writer, rule values, one module per primitive |
+| `clarm/layout/` | Magic Tcl writer, rule values, one module per primitive, and the bias block's cell and its own devices' cells |
 | `clarm/netlist/` | template rendering |
 | `clarm/analysis/` | device table, its generator and lookup |
 | `clarm/check/` | layout checker of matched groups and guard rings |
 | `clarm/measure/` | figures of the mixer benches and the bias's start-up and dc benches from their files |
 | `clarm/analysis/` | the paper's equations and the square-law relations of the budgets |
 | `clarm/sizing.py` | sizing file reader and its checks |
-| `templates/` | SPICE templates of the primitives |
+| `templates/` | SPICE templates of the primitives and of the bias block |
 | `benches/` | ngspice decks that `signoff` runs |
 | `signoff/` | configurations, the copied locked limits, the pending list |
 | `tests/` | pytest files, with `cases/` (the checker's small layouts among them) and `faults/` |
