@@ -20,8 +20,8 @@ def _count(low, high, step=1):
     return {"kind": "count", "min": low, "max": high, "step": step}
 
 
-def _choice(*values):
-    return {"kind": "choice", "values": values}
+def _choice(*values, default=None):
+    return {"kind": "choice", "values": values, "default": default}
 
 
 def _counts(longest, low, high):
@@ -35,7 +35,9 @@ TRANSISTOR = {
     "fingers": _count(1, 16),
 }
 SCHEMA = {
-    "diff_pair": dict(TRANSISTOR, common=_choice("source", "gate")),
+    # A pair is nfet unless its entry says polarity p, the mixer's pfet quasi
+    # pair and followers, whose layout the generator does not draw yet
+    "diff_pair": dict(TRANSISTOR, common=_choice("source", "gate"), polarity=_choice("n", "p", default="n")),
     "switch_quad": dict(TRANSISTOR),
     "guard_ring": {
         "nwell": _choice(False, True),
@@ -235,6 +237,9 @@ def check_cell(cell, entry):
         raise SizingError(f"cell {cell}: key {unknown[0]} is not a key of {primitive}")
     checked = {"primitive": primitive}
     for key, rule in schema.items():
+        if key not in entry and rule.get("default") is not None:
+            checked[key] = rule["default"]
+            continue
         if key not in entry:
             raise SizingError(f"cell {cell}: key {key} is missing")
         checked[key] = check_value(cell, key, entry[key], rule)

@@ -34,6 +34,8 @@ def generate(cell, sizes):
     """Return the Layout of one cell from its sizes."""
     primitive = sizes["primitive"]
     if primitive == "diff_pair":
+        if sizes["polarity"] != "n":
+            raise LayoutError("the generator draws nfet pairs only; a pfet pair is drawn with the mixer's layout")
         return diff_pair(cell, sizes["common"], nm(sizes["finger_width"]), nm(sizes["length"]),
                          sizes["fingers"])
     if primitive == "switch_quad":

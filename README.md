@@ -33,6 +33,7 @@ list `signoff/pending`, which is not signed off.
 | --- | --- | --- | --- |
 | `diff_pair`, common source | two nfet_01v8 | ABBA diffusion islands, a dummy gate at each island end, separate sources | DA DB GA GB SA SB VSS |
 | `diff_pair`, common gate | two nfet_01v8 | the same, one gate | DA DB G SA SB VSS |
+| `diff_pair`, pfet (`polarity: p`) | two pfet_01v8 on an n-well, for the mixer's quasi pair and followers | template only, its layout comes with the mixer's | the same ports and VDD |
 | `switch_quad` | four nfet_01v8 | two rows A B B A over B A A B, common centroid for both switch pairs | LO_N LO_P OUT_N OUT_P TAIL_N TAIL_P VSS |
 | `cascode_mirror`, nfet | a reference and one to three outputs of nfet_01v8, each a mirror device under its cascode | mirror devices interleaved on one island, cascodes in mirrored islands, common centroid for both | DREF D1 .. G GC REF OUT1 .. VSS |
 | `cascode_mirror`, pfet | the same in pfet_01v8, on an n-well | the same | DREF D1 .. G GC REF OUT1 .. VSS VDD |
