@@ -460,7 +460,7 @@ which no row holds. LO_P, LO_N and G each feed two equal devices, so the bench
 gives twice the real part at that net as the resistance of one device.
 
 The figures below come from the `signoff run signoff/primitives.toml` that
-`.ci/run` ran on a clean clone of commit 3dd7f59, on 8 cores.
+`.ci/run` ran on a clean clone of commit 6a72ac8, on 8 cores.
 
 | Item | Result |
 | --- | --- |
@@ -471,7 +471,7 @@ The figures below come from the `signoff run signoff/primitives.toml` that
 | `input_gate_resistance` | worst 6.54 ohm at ss_hot_low |
 | `switch_gate_resistance` | worst 9.50 ohm at ss_hot_low |
 | `twin_capacitance` | worst 2.38 %, LO_P and LO_N of `switch_quad_min` at ss_hot_low |
-| `mirror_ratio` | worst 0.283 %, `cascode_mirror_n_max` at ff_cold_high |
+| `mirror_ratio` | worst 0.740 %, `cascode_mirror_n_max` at ss_hot_low; 0.0027 % in `cascode_mirror_p_bias` |
 | `resistor_match` | worst 0.0263 %, `res_array_mixer` at ff_cold_high |
 | `capacitor_match` | worst 0.0957 %, `mim_array_max` at ss_hot_low |
 | `pnp_ratio` | 2.1198 at ff_cold_high to 2.1330 at ss_hot_low, all three arrays |
