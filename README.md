@@ -33,6 +33,7 @@ list `signoff/pending`, which is not signed off.
 | --- | --- | --- | --- |
 | `diff_pair`, common source | two nfet_01v8 | ABBA diffusion islands, a dummy gate at each island end, separate sources | DA DB GA GB SA SB VSS |
 | `diff_pair`, common gate | two nfet_01v8 | the same, one gate | DA DB G SA SB VSS |
+| `diff_pair`, pfet (`polarity: p`) | two pfet_01v8 on an n-well, for the mixer's quasi pair and followers | template only, its layout comes with the mixer's | the same ports and VDD |
 | `switch_quad` | four nfet_01v8 | two rows A B B A over B A A B, common centroid for both switch pairs | LO_N LO_P OUT_N OUT_P TAIL_N TAIL_P VSS |
 | `cascode_mirror`, nfet | a reference and one to three outputs of nfet_01v8, each a mirror device under its cascode | mirror devices interleaved on one island, cascodes in mirrored islands, common centroid for both | DREF D1 .. G GC REF OUT1 .. VSS |
 | `cascode_mirror`, pfet | the same in pfet_01v8, on an n-well | the same | DREF D1 .. G GC REF OUT1 .. VSS VDD |
@@ -459,7 +460,7 @@ which no row holds. LO_P, LO_N and G each feed two equal devices, so the bench
 gives twice the real part at that net as the resistance of one device.
 
 The figures below come from the `signoff run signoff/primitives.toml` that
-`.ci/run` ran on a clean clone of commit 3dd7f59, on 8 cores.
+`.ci/run` ran on a clean clone of commit 6a72ac8, on 8 cores.
 
 | Item | Result |
 | --- | --- |
@@ -470,7 +471,7 @@ The figures below come from the `signoff run signoff/primitives.toml` that
 | `input_gate_resistance` | worst 6.54 ohm at ss_hot_low |
 | `switch_gate_resistance` | worst 9.50 ohm at ss_hot_low |
 | `twin_capacitance` | worst 2.38 %, LO_P and LO_N of `switch_quad_min` at ss_hot_low |
-| `mirror_ratio` | worst 0.283 %, `cascode_mirror_n_max` at ff_cold_high |
+| `mirror_ratio` | worst 0.740 %, `cascode_mirror_n_max` at ss_hot_low; 0.0027 % in `cascode_mirror_p_bias` |
 | `resistor_match` | worst 0.0263 %, `res_array_mixer` at ff_cold_high |
 | `capacitor_match` | worst 0.0957 %, `mim_array_max` at ss_hot_low |
 | `pnp_ratio` | 2.1198 at ff_cold_high to 2.1330 at ss_hot_low, all three arrays |
