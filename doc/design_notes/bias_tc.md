@@ -1,0 +1,141 @@
+# Bias resistor temperature coefficients
+
+This note shows how the bias block behaves when its PTAT resistor follows
+the card's temperature coefficients, and how to run the study again. The
+block's branch current is kT/q ln 8 over a res_xhigh_po resistor of two
+units, each 5.73 um wide and 7.65 um long. The kit writes that resistor's
+body as a voltage-dependent resistance, so ngspice drops the body's tc1 and
+tc2, and in every sign-off run the resistor is flat over temperature. By
+the card the resistor is 1.178 times its 27 C value at -40 C and 0.784 times
+at 125 C. Sign-off judges the kit's model as it is, so this study runs
+outside CI.
+
+## Running the study
+
+```
+python3 -m clarm.analysis.bias_tc [--workers N] [--runs build/bias_tc]
+```
+
+Build the layout first with `make netlists layouts`. The command then runs
+`signoff extract signoff/bias.toml bias`, which writes the
+capacitance-only extraction that sign-off judges to
+`build/extracted/bias.spice`, and runs every point on two netlists:
+
+| Netlist | Resistor |
+| --- | --- |
+| kit | the extracted netlist as it is, each unit the kit's res_xhigh_po |
+| card | the same text, each unit a plain ngspice resistor with the card's coefficients |
+
+For the card netlist the command turns each line
+`X<name> A B SUB sky130_fd_pr__res_xhigh_po_<W> l=<L>` into
+`RX<name> A B <R27> tc1=<TC1> tc2=<TC2>` and leaves every other line as it
+is. The substrate terminal is dropped. R27 is the kit's own resistance of
+that unit at 27 C and the point's corner, which a tiny ngspice run measures
+with 1 mV across the unit. The same run reads the card's tc1, tc2 and tnom
+from the kit's models file at that corner. The card gives them about 25 C
+and ngspice about 27 C, so the command restates them about 27 C on the same
+curve. A res_xhigh_po line that the command cannot parse stops it with one
+line.
+
+| Resistor corner | R27 of one unit | TC1 | TC2 |
+| --- | --- | --- | --- |
+| typical | 2728.73 ohm | -2.4714e-3 per K | 2.7134e-6 per K2 |
+| high | 3136.71 ohm | -2.6229e-3 per K | 2.7142e-6 per K2 |
+| low | 2320.75 ohm | -2.3199e-3 per K | 2.7126e-6 per K2 |
+
+The unit's two heads, 1.9 % of its value, have smaller coefficients of
+their own on the card. The plain resistor gives them the body's, which puts
+it 0.34 % above the card's whole unit at -40 C and 0.11 % below at 125 C.
+The module's docstring gives the kit's equations.
+
+The points are the three corners of `signoff/bias.limits.toml` and the two
+points of the bias's current budget at the card's extremes of resistance:
+
+| Point | Devices | Resistors and capacitors | Supply | Temperature |
+| --- | --- | --- | --- | --- |
+| tt | tt | typical | 1.8 V | 27 C |
+| ss_hot_low | ss | high | 1.62 V | 125 C |
+| ff_cold_high | ff | low | 1.98 V | -40 C |
+| low_res_hot | tt | low | 1.98 V | 125 C |
+| high_res_cold | ss | high | 1.62 V | -40 C |
+
+At every point the real dc bench and the real startup bench, with supply
+ramps of 1 us and 100 us, run with their post scripts as signoff runs them,
+one ngspice run of one thread a worker. At the three corners the kit
+netlist's run is the one that signoff makes. The branch current is the
+current of IB_SWITCH at the point's own supply, as the dc post script notes
+it. The command writes `clarm/analysis/data/bias_tc.csv`, which names the
+extracted netlist by its SHA-256, prints the table below, and prints a
+MISSED line for each figure outside its row. It runs three workers unless
+you give --workers.
+
+## Results
+
+These figures come from `python3 -m clarm.analysis.bias_tc --workers 3` on
+the commit that added this study, in 211 s of wall time.
+
+| Point | Branch current, kit | Branch current, card | Supply current, kit | Supply current, card |
+| --- | --- | --- | --- | --- |
+| tt | 9.646 uA | 9.642 uA | 208.48 uA | 208.40 uA |
+| ss_hot_low | 10.928 uA | 13.986 uA | 228.46 uA | 291.88 uA |
+| ff_cold_high | 8.848 uA | 7.580 uA | 195.37 uA | 167.82 uA |
+| low_res_hot | 14.863 uA | 18.479 uA | 308.67 uA | 382.24 uA |
+| high_res_cold | 6.510 uA | 5.489 uA | 143.46 uA | 121.12 uA |
+
+| Point | dvbe_ratio, kit | dvbe_ratio, card | Line regulation, kit | Line regulation, card | Settle, 1 us ramp, kit | Settle, 1 us ramp, card | Settle, 100 us ramp, kit | Settle, 100 us ramp, card |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 2.1209 | 2.1208 | 0.976 % | 0.975 % | 3.001 us | 3.006 us | 0.000 us | 0.000 us |
+| ss_hot_low | 2.1338 | 2.1427 | 1.231 % | 2.123 % | 6.020 us | 6.134 us | 4.157 us | 6.504 us |
+| ff_cold_high | 2.1141 | 2.1115 | 0.905 % | 0.732 % | 2.026 us | 2.063 us | 0.000 us | 0.000 us |
+| low_res_hot | 2.1435 | 2.1533 | 1.990 % | 3.033 % | 2.772 us | 2.840 us | 0.000 us | 0.000 us |
+| high_res_cold | 2.1111 | 2.1093 | 0.837 % | 0.718 % | 6.608 us | 62.019 us | 2.836 us | 1.630 us |
+
+The limits are 1.975 to 2.183 for dvbe_ratio, 3 % for line regulation,
+500 uA for supply current and 10 us for settling. At 27 C the two netlists
+agree within 0.04 %, the kit's substrate term. Hot, the card's resistor
+raises the branch current by 28 % at ss_hot_low and 24 % at low_res_hot,
+and cold it lowers it by 14 % at ff_cold_high and 16 % at high_res_cold.
+The most supply current the bias draws is 382.24 uA, with the card's
+resistor at low_res_hot, inside the row.
+
+## Misses
+
+Two figures of the card netlist miss their rows. Both stand in
+`signoff/pending`.
+
+| Row of signoff/pending | Point | Figure | Limit |
+| --- | --- | --- | --- |
+| `clarm:miss:tc_line_regulation` | low_res_hot | 3.033 % | 3 % |
+| `clarm:miss:tc_startup` | high_res_cold, 1 us ramp | 62.019 us | 10 us |
+
+The line regulation comes from IB_SOURCES, the largest output, which sinks
+216.3 uA at 1.62 V and 223.0 uA at 1.98 V with the card's 18.5 uA branch at
+125 C. The kit's flat resistor gives 14.9 uA there and 1.990 %.
+
+The settle time is not a slow start. Every output reaches its final value
+6.6 us after the supply's 90 % point, but IB_QUASI then alternates by 2.0 %
+of its value from one 20 ns step to the next, and IB_SOURCES by 1.5 %. This
+is the trapezoidal rule's ringing, which no step damps. The post script
+takes the last sample as the final value, so a 2 % band just catches the
+swing, and the last sample outside the band falls at 62 us. The kit netlist
+rings at the same point by 1.7 % and settles in 6.61 us. Its decks of that
+point with `.options method=gear` added, run by hand outside the study,
+settle in 6.88 us with the card's resistor and 6.80 us with the kit's, and
+their final currents equal the operating point's. No other run rings.
+
+## Checks
+
+`tests/test_bias_tc.py` runs the replacement on the stand-in
+`tests/cases/bias_tc/resistors.spice` and checks each unit's value, tc1 and
+tc2, the dropped substrate, the untouched lines, and a one-line failure for
+each res_xhigh_po line that the command cannot parse. It checks the
+restated coefficients against the card's curve, probes one kit unit at each
+resistor corner against the card's equations, and runs one replaced
+resistor in ngspice at 27 C, 125 C and -40 C against
+R27 (1 + TC1 dT + TC2 dT^2). It holds the committed results to the
+extracted netlist's digest and refuses garbled or missing results. If
+`build/extracted/bias.spice` is missing, the test renders, draws and
+extracts the block first. It holds every point of both netlists to the four
+rows, where the two misses above are strict xfails under their rows of
+`signoff/pending`. If the netlist changes, the digest test fails until you
+run the command again.
