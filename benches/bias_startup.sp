@@ -20,6 +20,11 @@
 * resistance extraction
 .options noopiter gminsteps=0 rshunt=1e12
 
+* Integrate with Gear's method, since the trapezoidal rule rang from one
+* 20 ns step to the next on IB_QUASI by 2 % after every output had settled,
+* in the resistor study at high resistance and -40 C
+.options method=gear
+
 VDD vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 
 * Bias: VDD VSS IB_SINKS IB_SOURCES IB_INPUT IB_NODE IB_QUASI IB_SWITCH

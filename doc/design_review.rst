@@ -351,7 +351,7 @@ Findings of the design review
        into the 2% band, print zero where the current is inside the band
        already, and never go negative.
      - The ``startup`` bench of ``signoff run signoff/bias.toml`` on the
-       extracted layout, at most 6.020 us at ss_hot_low with the 1 us ramp, and
+       extracted layout, at most 6.065 us at ss_hot_low with the 1 us ramp, and
        ``tests/test_bias_measure.py``, whose waveform settled before the
        90 % point reads zero
    * - DR12
@@ -585,6 +585,6 @@ sizing-check`` and ``make sizing`` on the commit that drew the replicas from
 their devices' fingers. The DR13, DR15, DR17 and DR18 figures come from
 ``make gm-study`` on the commit that added the study, and the DR1 and DR11
 bench figures from ``signoff run signoff/bias.toml`` and
-``python3 -m clarm.analysis.bias_crossings`` on the commit that drew the
-bias block's layout. Nothing was simulated for the other rows or for C1
-to C4.
+``python3 -m clarm.analysis.bias_crossings`` on the commit that moved the
+bias's startup bench onto Gear's method. Nothing was simulated for the other
+rows or for C1 to C4.

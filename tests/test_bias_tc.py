@@ -32,8 +32,7 @@ WIDTH, LENGTH = 5.73, 7.65
 HEAD_TC1, HEAD_TC2 = -4.3e-4, -1.3e-5
 
 # Rows that a point misses with the card's resistor, each a row of signoff/pending
-MISSES = {("low_res_hot", "line_regulation"): "clarm:miss:tc_line_regulation",
-          ("high_res_cold", "startup"): "clarm:miss:tc_startup"}
+MISSES = {("low_res_hot", "line_regulation"): "clarm:miss:tc_line_regulation"}
 ROWS = sorted(set(bias_crossings.FIGURES.values()))
 
 

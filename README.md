@@ -968,7 +968,9 @@ on the block, and its two benches on the extracted netlist. The `dc` bench
 operating point at the corner's supply and at 1.62, 1.80 and 1.98 V, and
 the `startup` bench (`benches/bias_startup.sp`) ramps the supply in 1 us
 and in 100 us. Both find each operating point by source stepping from 0 V,
-as the supply ramp does. `tests/test_bias_block.py` runs the dc bench at tt
+as the supply ramp does, and the startup bench integrates with Gear's
+method, since the trapezoidal rule rang by 2 % from step to step on one
+output after it had settled. `tests/test_bias_block.py` runs the dc bench at tt
 on the schematic and holds the branch current within 5 % of kT/q ln 8 over
 the drawn resistor, and each output within 2 % of its ratio.
 
@@ -983,8 +985,8 @@ layout) met every dc row. Against the capacitance extraction its
 0.976 %.
 
 The last line of `signoff run signoff/bias.toml` is SIGNOFF PASS. These
-figures come from that run on the commit that drew the block's layout, in
-56 s on 8 cores:
+figures come from that run on the commit that integrated the startup bench
+with Gear's method, in 45 s on 8 cores:
 
 | Row | Limit | Worst on the extracted layout |
 | --- | --- | --- |
@@ -992,7 +994,7 @@ figures come from that run on the commit that drew the block's layout, in
 | `dvbe_ratio_mc` | 1.975 to 2.183 | 2.0979 to 2.1547 over 40 samples at tt |
 | `line_regulation` | at most 3 % | 1.231 % at ss_hot_low |
 | `supply_current` | at most 500 uA | 228.46 uA at ss_hot_low |
-| `startup` | at most 10 us | 6.020 us at ss_hot_low, 1 us ramp |
+| `startup` | at most 10 us | 6.065 us at ss_hot_low, 1 us ramp |
 | DRC, LVS, LEF | clean | clean, 45,506 um2 |
 
 The ratio of the two core branches' currents sets delta-VBE, so the spread
@@ -1007,6 +1009,14 @@ on the schematic at six crossings of devices, resistors and temperature at
 1.62 V, outside CI, and writes `clarm/analysis/data/bias_crossings.csv`.
 `make sizing` puts its table into the bias's design notes, and
 `tests/test_bias_crossings.py` holds every crossing to the rows.
+
+`python3 -m clarm.analysis.bias_tc` runs both benches on the capacitance
+extraction with each res_xhigh_po a plain resistor of the card's tc1 and
+tc2, at the three corners and at the current budget's two extremes of
+resistance, outside CI. `doc/design_notes/bias_tc.md` gives the figures.
+There the bias draws at most 382.24 uA, and its line regulation misses the
+row by 0.033 % at low resistance, 125 C and 1.98 V, which
+`signoff/pending` lists.
 
 `python3 -m clarm.analysis.bias_loop` breaks the amplifier's loop at G on
 the schematic and measures its loop gain at the three corners and the six

@@ -31,11 +31,11 @@ where the specification's pairing of devices and resistors breaks, all at 1.62 V
 
 | Crossing | Devices | Resistors | Supply | Temperature | dvbe_ratio | line_reg_pct | idd_ua | settle_us, 1 us ramp | settle_us, 100 us ramp |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| slow_cold | ss | high | 1.62 V | -40 C | 2.1111 | 0.837 % | 143.46 uA | 6.956 us | 2.869 us |
-| fast_hot | ff | low | 1.62 V | 125 C | 2.1425 | 1.676 % | 305.41 uA | 2.764 us | 2.884 us |
-| fast_high_cold | ff | high | 1.62 V | -40 C | 2.1105 | 0.649 % | 144.06 uA | 4.672 us | 0.000 us |
-| fast_high_hot | ff | high | 1.62 V | 125 C | 2.1328 | 0.736 % | 229.92 uA | 3.329 us | 0.000 us |
-| slow_low_cold | ss | low | 1.62 V | -40 C | 2.1145 | 1.488 % | 191.99 uA | 5.404 us | 5.061 us |
-| slow_low_hot | ss | low | 1.62 V | 125 C | 2.1439 | 2.302 % | 302.61 uA | 5.023 us | 6.876 us |
+| slow_cold | ss | high | 1.62 V | -40 C | 2.1111 | 0.837 % | 143.46 uA | 7.328 us | 2.869 us |
+| fast_hot | ff | low | 1.62 V | 125 C | 2.1425 | 1.676 % | 305.41 uA | 2.793 us | 2.885 us |
+| fast_high_cold | ff | high | 1.62 V | -40 C | 2.1105 | 0.649 % | 144.06 uA | 5.031 us | 0.000 us |
+| fast_high_hot | ff | high | 1.62 V | 125 C | 2.1328 | 0.736 % | 229.92 uA | 3.370 us | 0.000 us |
+| slow_low_cold | ss | low | 1.62 V | -40 C | 2.1145 | 1.488 % | 191.99 uA | 5.688 us | 5.061 us |
+| slow_low_hot | ss | low | 1.62 V | 125 C | 2.1439 | 2.302 % | 302.61 uA | 5.151 us | 6.876 us |
 
 Every crossing meets the rows of dvbe_ratio, line_regulation, supply_current and startup.

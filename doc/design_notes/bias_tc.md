@@ -71,8 +71,9 @@ you give --workers.
 
 ## Results
 
-These figures come from `python3 -m clarm.analysis.bias_tc --workers 3` on
-the commit that added this study, in 211 s of wall time.
+These figures come from `python3 -m clarm.analysis.bias_tc --workers 4` on
+the commit that integrated the startup bench with Gear's method, in 142 s
+of wall time.
 
 | Point | Branch current, kit | Branch current, card | Supply current, kit | Supply current, card |
 | --- | --- | --- | --- | --- |
@@ -84,11 +85,11 @@ the commit that added this study, in 211 s of wall time.
 
 | Point | dvbe_ratio, kit | dvbe_ratio, card | Line regulation, kit | Line regulation, card | Settle, 1 us ramp, kit | Settle, 1 us ramp, card | Settle, 100 us ramp, kit | Settle, 100 us ramp, card |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 2.1209 | 2.1208 | 0.976 % | 0.975 % | 3.001 us | 3.006 us | 0.000 us | 0.000 us |
-| ss_hot_low | 2.1338 | 2.1427 | 1.231 % | 2.123 % | 6.020 us | 6.134 us | 4.157 us | 6.504 us |
-| ff_cold_high | 2.1141 | 2.1115 | 0.905 % | 0.732 % | 2.026 us | 2.063 us | 0.000 us | 0.000 us |
-| low_res_hot | 2.1435 | 2.1533 | 1.990 % | 3.033 % | 2.772 us | 2.840 us | 0.000 us | 0.000 us |
-| high_res_cold | 2.1111 | 2.1093 | 0.837 % | 0.718 % | 6.608 us | 62.019 us | 2.836 us | 1.630 us |
+| tt | 2.1209 | 2.1208 | 0.976 % | 0.975 % | 3.107 us | 3.117 us | 0.000 us | 0.000 us |
+| ss_hot_low | 2.1338 | 2.1427 | 1.231 % | 2.123 % | 6.065 us | 6.194 us | 4.158 us | 6.504 us |
+| ff_cold_high | 2.1141 | 2.1115 | 0.905 % | 0.732 % | 2.101 us | 2.130 us | 0.000 us | 0.000 us |
+| low_res_hot | 2.1435 | 2.1533 | 1.990 % | 3.033 % | 2.798 us | 2.869 us | 0.000 us | 0.000 us |
+| high_res_cold | 2.1111 | 2.1093 | 0.837 % | 0.718 % | 6.805 us | 6.880 us | 2.836 us | 1.630 us |
 
 The limits are 1.975 to 2.183 for dvbe_ratio, 3 % for line regulation,
 500 uA for supply current and 10 us for settling. At 27 C the two netlists
@@ -100,28 +101,19 @@ resistor at low_res_hot, inside the row.
 
 ## Misses
 
-Two figures of the card netlist miss their rows. Both stand in
-`signoff/pending`.
+One figure of the card netlist misses its row, and it stands in
+`signoff/pending` as `clarm:miss:tc_line_regulation`: 3.033 % at
+low_res_hot against 3 %. It comes from IB_SOURCES, the largest output,
+which sinks 216.3 uA at 1.62 V and 223.0 uA at 1.98 V with the card's
+18.5 uA branch at 125 C. The kit's flat resistor gives 14.9 uA there and
+1.990 %.
 
-| Row of signoff/pending | Point | Figure | Limit |
-| --- | --- | --- | --- |
-| `clarm:miss:tc_line_regulation` | low_res_hot | 3.033 % | 3 % |
-| `clarm:miss:tc_startup` | high_res_cold, 1 us ramp | 62.019 us | 10 us |
-
-The line regulation comes from IB_SOURCES, the largest output, which sinks
-216.3 uA at 1.62 V and 223.0 uA at 1.98 V with the card's 18.5 uA branch at
-125 C. The kit's flat resistor gives 14.9 uA there and 1.990 %.
-
-The settle time is not a slow start. Every output reaches its final value
-6.6 us after the supply's 90 % point, but IB_QUASI then alternates by 2.0 %
-of its value from one 20 ns step to the next, and IB_SOURCES by 1.5 %. This
-is the trapezoidal rule's ringing, which no step damps. The post script
-takes the last sample as the final value, so a 2 % band just catches the
-swing, and the last sample outside the band falls at 62 us. The kit netlist
-rings at the same point by 1.7 % and settles in 6.61 us. Its decks of that
-point with `.options method=gear` added, run by hand outside the study,
-settle in 6.88 us with the card's resistor and 6.80 us with the kit's, and
-their final currents equal the operating point's. No other run rings.
+The first run of the study, with the startup bench on the trapezoidal rule,
+also read 62.019 us for the 1 us ramp at high_res_cold. Every output had
+settled 6.6 us after the supply's 90 % point, but IB_QUASI then alternated
+by 2.0 % of its value from one 20 ns step to the next, the trapezoidal
+rule's ringing, and the 2 % band just caught the swing. The startup bench
+now integrates with Gear's method, and that point settles in 6.880 us.
 
 ## Checks
 
@@ -136,6 +128,6 @@ R27 (1 + TC1 dT + TC2 dT^2). It holds the committed results to the
 extracted netlist's digest and refuses garbled or missing results. If
 `build/extracted/bias.spice` is missing, the test renders, draws and
 extracts the block first. It holds every point of both netlists to the four
-rows, where the two misses above are strict xfails under their rows of
+rows, where the miss above is a strict xfail under its row of
 `signoff/pending`. If the netlist changes, the digest test fails until you
 run the command again.
