@@ -34,7 +34,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from clarm import sizing
-from clarm.analysis.schematic import CheckError, digest, model_header, netlist_figures, run_deck
+from clarm.analysis.schematic import CheckError, model_header, netlist_figures, run_deck, write_netlist_figures
 from clarm.netlist.render import render_block
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -108,11 +108,7 @@ def run_crossing(folder, name, text):
 
 
 def write_results(path, results, text):
-    lines = [f"# Written by {GENERATOR}; do not edit.", f"# netlist sha256 {digest(text=text)}",
-             "crossing,figure,value"]
-    for name, figures in results.items():
-        lines += [f"{name},{figure},{value:.6g}" for figure, value in figures.items()]
-    Path(path).write_text("\n".join(lines) + "\n")
+    write_netlist_figures(path, text, "crossing,figure,value", results, FIGURES, GENERATOR)
 
 
 def read_results(text, path=RESULTS):

@@ -83,8 +83,8 @@ import numpy as np
 
 from clarm import sizing
 from clarm.analysis import bias_crossings
-from clarm.analysis.schematic import (RESCAP, CheckError, digest, figures_of, model_header, netlist_figures,
-                                     run_deck)
+from clarm.analysis.schematic import (RESCAP, CheckError, figures_of, model_header, netlist_figures, run_deck,
+                                     write_netlist_figures)
 from clarm.measure.waveform import MeasureError, parse_rows, read_lines, require_rows
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -375,11 +375,7 @@ def run_point(folder, name, header, text, circuit):
 
 
 def write_results(path, results, text):
-    lines = [f"# Written by {GENERATOR}; do not edit.", f"# netlist sha256 {digest(text=text)}",
-             "point,figure,value"]
-    for name, figures in results.items():
-        lines += [f"{name},{figure},{figures[figure]:.6g}" for figure in FIGURES]
-    Path(path).write_text("\n".join(lines) + "\n")
+    write_netlist_figures(path, text, "point,figure,value", results, FIGURES, GENERATOR)
 
 
 def read_results(text, path=RESULTS):

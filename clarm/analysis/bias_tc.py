@@ -98,7 +98,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from clarm.analysis import bias_crossings, bias_loop
-from clarm.analysis.schematic import CheckError, digest, figures_of, model_header, netlist_figures, run_deck
+from clarm.analysis.schematic import (CheckError, figures_of, model_header, netlist_figures, run_deck,
+                                     write_netlist_figures)
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = ROOT / "signoff" / "bias.toml"
@@ -320,11 +321,7 @@ def run_side(folder, condition, text):
 
 
 def write_results(path, results, text):
-    lines = [f"# Written by {GENERATOR}; do not edit.", f"# netlist sha256 {digest(text=text)}",
-             "point,figure,value"]
-    for name, figures in results.items():
-        lines += [f"{name},{figure},{figures[figure]:.6g}" for figure in FIGURES]
-    Path(path).write_text("\n".join(lines) + "\n")
+    write_netlist_figures(path, text, "point,figure,value", results, FIGURES, GENERATOR)
 
 
 def read_results(text, path=RESULTS):

@@ -424,6 +424,14 @@ def results_lines(path, kind, expected, header, rerun, error=CheckError, other=N
     return shown, list(enumerate(lines[3:], start=4))
 
 
+def write_netlist_figures(path, text, header, results, figures, generator):
+    """Write figures by name, NAME,FIGURE,VALUE a line, tied to a bias netlist text by its digest."""
+    lines = [f"# Written by {generator}; do not edit.", f"# netlist sha256 {digest(text=text)}", header]
+    for name, found in results.items():
+        lines += [f"{name},{figure},{found[figure]:.6g}" for figure in figures]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def netlist_figures(path, text, header, names, figures, rerun):
     """Figures of a results file tied to a bias netlist text, by (name, figure).
 
