@@ -203,6 +203,19 @@ KINDS = {
 }
 
 
+def match_one(view, kind, candidates, member, where):
+    """The units of the one device that a declared member matches; return (units, failure or None)."""
+    regions = [device for device in candidates if kind.matches(device, member)]
+    matched = sorted({device.device() for device in regions})
+    if not regions:
+        return regions, Failure("member_missing", view.name, view.place(view.top.bbox()),
+                                f"{where} matches no {kind.unit}")
+    if len(matched) > 1:
+        return regions, Failure("member_ambiguous", view.name, view.place(regions[0].polygon.bbox()),
+                                f"{where} matches more than one device: {'; '.join(matched)}")
+    return regions, None
+
+
 def check_groups(view, groups, devices, singles=None):
     """Check every declared group and single of the cell; return (failures, summary lines).
 
@@ -241,16 +254,10 @@ def check_groups(view, groups, devices, singles=None):
         kind = KINDS[kinds[group]]
         candidates = devices[kinds[group]]
         for position, member in enumerate(members):
-            regions = [device for device in candidates if kind.matches(device, member)]
-            matched = sorted({device.device() for device in regions})
             where = f"group {group} member {describe(member)}"
-            if not regions:
-                failures.append(Failure("member_missing", name, view.place(view.top.bbox()),
-                                        f"{where} matches no {kind.unit}"))
-                continue
-            if len(matched) > 1:
-                failures.append(Failure("member_ambiguous", name, view.place(regions[0].polygon.bbox()),
-                                        f"{where} matches more than one device: {'; '.join(matched)}"))
+            regions, failure = match_one(view, kind, candidates, member, where)
+            if failure:
+                failures.append(failure)
                 continue
             for device in regions:
                 if id(device) in assigned and assigned[id(device)][0] == group:
@@ -265,16 +272,10 @@ def check_groups(view, groups, devices, singles=None):
     for single, member in singles.items():
         kind_name = sizing.member_kind(member)
         kind = KINDS[kind_name]
-        regions = [device for device in devices[kind_name] if kind.matches(device, member)]
-        matched = sorted({device.device() for device in regions})
         where = f"single {single} {describe(member)}"
-        if not regions:
-            failures.append(Failure("member_missing", name, view.place(view.top.bbox()),
-                                    f"{where} matches no {kind.unit}"))
-            continue
-        if len(matched) > 1:
-            failures.append(Failure("member_ambiguous", name, view.place(regions[0].polygon.bbox()),
-                                    f"{where} matches more than one device: {'; '.join(matched)}"))
+        regions, failure = match_one(view, kind, devices[kind_name], member, where)
+        if failure:
+            failures.append(failure)
             continue
         shared = [device for device in regions if id(device) in assigned]
         if shared:
@@ -284,7 +285,7 @@ def check_groups(view, groups, devices, singles=None):
             continue
         for device in regions:
             assigned[id(device)] = (None, f"single {single}")
-        lines.append(f"single {single}: {matched[0]}, {len(regions)} {kind.units}")
+        lines.append(f"single {single}: {regions[0].device()}, {len(regions)} {kind.units}")
     if failures:
         return failures, lines
 
