@@ -1001,8 +1001,9 @@ The ratio of the two core branches' currents sets delta-VBE, so the spread
 of `dvbe_ratio_mc` comes from the pfet sources' mismatch and not from the
 amplifier's offset. The sources' gate mirrors are drawn in fingers of 4 um
 by 2 um for that reason. With fingers of 2 um by 1 um the same 40 samples
-of a sign-off run on the schematic, outside CI, spread from 2.0465 to 2.1719, and one sample of the first
-layout's capacitance extraction reached 2.1891, past the limit.
+of a sign-off run on the schematic, outside CI, spread from 2.0465 to 2.1719, and in a sign-off run of the first layout,
+outside CI, one sample of its capacitance extraction reached 2.1891, past
+the limit.
 
 `python3 -m clarm.analysis.bias_crossings` runs the dc and startup benches
 on the schematic at six crossings of devices, resistors and temperature at
