@@ -14,8 +14,8 @@ import subprocess
 import pytest
 
 from clarm import sizing
-from clarm.analysis.schematic import SPICEINIT, model_header
-from clarm.layout.build import generate
+from clarm.study.runs import SPICEINIT, model_header
+from clarm.layout.primitives import generate
 from clarm.layout.magic import LayoutError
 from clarm.netlist.render import render
 

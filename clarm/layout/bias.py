@@ -14,7 +14,7 @@ from dataclasses import dataclass
 from clarm.layout import rules as r
 from clarm.layout.assemble import tie_shield
 from clarm.layout.bias_devices import cells as device_cells
-from clarm.layout.build import generate
+from clarm.layout.primitives import generate
 from clarm.layout.guard_ring import RING_WIDTH, draw_ring
 from clarm.layout.magic import Layout, LayoutError, Rect
 
