@@ -14,8 +14,9 @@ is then the slope of the blended logarithm, so the Hermite pieces
 stay consistent. gds/ID is linear between the VGS points.
 """
 
+import bisect
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -32,6 +33,11 @@ class Curve:
     log_id_w: np.ndarray
     slope: np.ndarray
     gds_id: np.ndarray
+    points: tuple = field(init=False, repr=False, compare=False)
+
+    def __post_init__(self):
+        # Keep plain lists for id_w, which the budgets call tens of millions of times
+        self.points = (self.vgs.tolist(), self.log_id_w.tolist(), self.slope.tolist())
 
     @classmethod
     def of(cls, table, device, section, temperature, length, vds=DEFAULT_VDS):
@@ -42,19 +48,20 @@ class Curve:
 
     def id_w(self, vgs):
         """Current per um of width at one VGS, in A/um."""
-        if not self.vgs[0] <= vgs <= self.vgs[-1]:
+        voltages, logs, slopes = self.points
+        if not voltages[0] <= vgs <= voltages[-1]:
             raise DeviceError(f"VGS {vgs:.4f} V is outside the table of {self.name}")
-        index = min(int(np.searchsorted(self.vgs, vgs, side="right")) - 1, len(self.vgs) - 2)
-        step = self.vgs[index + 1] - self.vgs[index]
-        t = (vgs - self.vgs[index]) / step
+        index = min(bisect.bisect_right(voltages, vgs) - 1, len(voltages) - 2)
+        step = voltages[index + 1] - voltages[index]
+        t = (vgs - voltages[index]) / step
 
         # Blend the two ends with cubic Hermite weights
         h00 = 2 * t ** 3 - 3 * t ** 2 + 1
         h10 = t ** 3 - 2 * t ** 2 + t
         h01 = -2 * t ** 3 + 3 * t ** 2
         h11 = t ** 3 - t ** 2
-        value = (h00 * self.log_id_w[index] + h10 * step * self.slope[index]
-                 + h01 * self.log_id_w[index + 1] + h11 * step * self.slope[index + 1])
+        value = (h00 * logs[index] + h10 * step * slopes[index]
+                 + h01 * logs[index + 1] + h11 * step * slopes[index + 1])
         return math.exp(value)
 
     def gds_w(self, vgs):
