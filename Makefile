@@ -43,11 +43,11 @@ sizing:
 
 # Run the sized mixer core on the schematic beside the hand model; then run make sizing again
 sizing-check:
-	$(call stage,sizing-check,$(PYTHON) -m clarm.analysis.schematic --workers $(JOBS))
+	$(call stage,sizing-check,$(PYTHON) -m clarm.study.schematic --workers $(JOBS))
 
 # Run the Gm-stage study of the mixer on the schematic; slow, so make test leaves it out
 gm-study:
-	$(call stage,gm-study,$(PYTHON) -m clarm.analysis.gm_study --workers $(JOBS))
+	$(call stage,gm-study,$(PYTHON) -m clarm.study.gm_study --workers $(JOBS))
 
 unit:
 	$(call stage,unit tests,$(PYTHON) -m pytest -v -s tests)

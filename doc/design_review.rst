@@ -184,7 +184,7 @@ Findings of the design review
        ``dc`` bench of ``signoff run signoff/bias.toml`` on the extracted
        layout: ``line_reg_pct`` at most 1.231 % on the worst output,
        ``dvbe_ratio`` 2.1141 to 2.1338 at the three corners. The bias
-       crossings of ``python3 -m clarm.analysis.bias_crossings`` on the
+       crossings of ``python3 -m clarm.study.bias_crossings`` on the
        schematic, at slow, -40 C and 1.62 V among them, in the bias's design
        notes
    * - DR2

@@ -15,8 +15,9 @@ import subprocess
 import pytest
 
 from clarm import sizing
-from clarm.analysis import design, gm_study
-from clarm.analysis.schematic import SPICEINIT, model_header
+from clarm.analysis import design
+from clarm.study import gm_study
+from clarm.study.runs import SPICEINIT, model_header
 from clarm.netlist.render import render_block
 from conftest import ROOT
 

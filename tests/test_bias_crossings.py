@@ -2,8 +2,8 @@
 
 import pytest
 
-from clarm.analysis import bias_crossings
-from clarm.analysis.schematic import CheckError
+from clarm.results import CheckError
+from clarm.study import bias_crossings
 
 
 @pytest.fixture(scope="module")

@@ -13,8 +13,8 @@ import math
 import numpy as np
 import pytest
 
-from clarm.analysis import bias_crossings, bias_loop
-from clarm.analysis.schematic import CheckError
+from clarm.results import CheckError
+from clarm.study import bias_crossings, bias_loop
 from conftest import CASES
 
 STAND_IN = CASES / "bias_loop" / "two_pole_loop.sp"

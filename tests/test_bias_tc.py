@@ -15,8 +15,9 @@ import sys
 
 import pytest
 
-from clarm.analysis import bias_crossings, bias_tc
-from clarm.analysis.schematic import CheckError, figures_of, model_header, run_deck
+from clarm.results import CheckError
+from clarm.study import bias_crossings, bias_tc
+from clarm.study.runs import figures_of, model_header, run_deck
 from conftest import CASES, ROOT
 
 STAND_IN = CASES / "bias_tc" / "resistors.spice"

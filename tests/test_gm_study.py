@@ -15,8 +15,8 @@ import shutil
 import numpy as np
 import pytest
 
-from clarm.analysis import gm_study
-from clarm.analysis.schematic import run_deck
+from clarm.study import gm_study
+from clarm.study.runs import run_deck
 from clarm.analysis.stage import Currents
 from conftest import ROOT
 

@@ -11,8 +11,9 @@ import shutil
 
 import pytest
 
-from clarm.analysis import budgets, schematic
-from clarm import sizing
+from clarm import results, sizing
+from clarm.analysis import budgets
+from clarm.study import runs, schematic
 from conftest import ROOT
 
 CLEAN = {"input_ua": 400.0, "quasi_ua": 339.0, "follower_ua": 560.0, "switch_ua": 125.0, "gain_db": 9.0}
@@ -47,8 +48,8 @@ def test_gain_tolerance_in_both_orders(decibels, flagged):
 def test_results_of_another_sizing_file_are_refused(tmp_path):
     other = tmp_path / "mixer.yaml"
     other.write_text((ROOT / "sizing" / "mixer.yaml").read_text() + "# changed\n")
-    with pytest.raises(schematic.CheckError, match="belongs to another"):
-        schematic.read_results(sizing_path=other)
+    with pytest.raises(results.CheckError, match="belongs to another"):
+        results.read_schematic(sizing_path=other)
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -61,13 +62,13 @@ def test_garbled_results_are_refused(tmp_path, edit, message):
     lines = schematic.RESULTS.read_text().splitlines()
     garbled = tmp_path / "schematic.csv"
     garbled.write_text("\n".join(edit(lines)) + "\n")
-    with pytest.raises(schematic.CheckError, match=message):
-        schematic.read_results(garbled)
+    with pytest.raises(results.CheckError, match=message):
+        results.read_schematic(garbled)
 
 
 def test_missing_results_are_refused(tmp_path):
-    with pytest.raises(schematic.CheckError, match="missing"):
-        schematic.read_results(tmp_path / "schematic.csv")
+    with pytest.raises(results.CheckError, match="missing"):
+        results.read_schematic(tmp_path / "schematic.csv")
 
 
 @pytest.fixture(scope="module")
@@ -78,7 +79,7 @@ def live_tt(tmp_path_factory):
     document = sizing.read_yaml(schematic.SIZING, "sizing file")
     cell, currents = schematic.corner_cell(document, "tt")
     section, resistor_corner, supply, temperature = budgets.CORNERS["tt"]
-    header = schematic.model_header(section, resistor_corner, supply, temperature)
+    header = runs.model_header(section, resistor_corner, supply, temperature)
     library = schematic.primitives_text(sizing.load(schematic.SIZING))
     print("\nrunning the tt operating point of the study cell")
     raw = schematic.run_operating_point(tmp_path_factory.mktemp("op"), header, library, cell)
@@ -89,7 +90,7 @@ def live_tt(tmp_path_factory):
 
 def test_committed_results_match_a_live_operating_point(live_tt):
     # Hold the committed schematic currents to the live run, so the file is of this design and these models
-    found = schematic.read_results()
+    found = results.read_schematic()
     for key, value in live_tt.items():
         committed = found[("tt", key)][1]
         print(f"{key}: live {value:.3f}, committed {committed:.3f}")
@@ -100,7 +101,7 @@ def test_committed_results_match_a_live_operating_point(live_tt):
                                        "are far from the schematic's on the committed design (design review DR20)")
 def test_hand_matches_schematic_at_tt(live_tt):
     # Compare the hand's DC branch currents with the live run, and its gain with the committed two-tone run
-    found = schematic.read_results()
+    found = results.read_schematic()
     hand = {key: found[("tt", key)][0] for key in (*live_tt, "gain_db")}
     schematic_figures = {**live_tt, "gain_db": found[("tt", "gain_db")][1]}
     lines = schematic.disagreements(hand, schematic_figures)

@@ -15,12 +15,15 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from clarm import sizing
-from clarm.analysis import budgets, design, schematic
+from clarm import results
+from clarm.analysis import budgets, design
 from clarm.analysis.curves import Curve
+from clarm.analysis.design import table_design
 from clarm.analysis.devices import DeviceError, DeviceTable
 from clarm.analysis.law import current_factor, ptat_resistor
 from clarm.analysis.stage import NoRoot
-from clarm.netlist.render import render, render_block
+from clarm.analysis.writer import mixer_sizing_text, write_all
+from clarm.netlist.render import instance_count as count_instances, render, render_block
 
 TABLE = Path("clarm/analysis/data/devices.csv")
 GENERATOR = "python3 -m clarm.analysis"
@@ -78,32 +81,21 @@ def check_table(table):
     return grid, found
 
 
-_DESIGNS = {}
-
-
-def table_design(table):
-    """The mixer sized on a table, computed once."""
-    if id(table) not in _DESIGNS:
-        _DESIGNS[id(table)] = design.size_mixer(table)
-    return _DESIGNS[id(table)]
-
-
 def instance_count(found):
     """Instances of the mixer, fingers and dummies counted: the study cell, the mirrors and the whole bias block."""
-    mixer_cells = sizing.load(schematic.SIZING)
-    bias_path = schematic.SIZING.with_name("bias.yaml")
+    mixer_cells = sizing.load(results.MIXER_SIZING)
+    bias_path = results.MIXER_SIZING.with_name("bias.yaml")
     texts = [render(name, mixer_cells[name]) for name in ("mixer_sinks", "mixer_sources")]
     texts.append(render_block(sizing.read_yaml(bias_path, "sizing file"), sizing.load(bias_path)))
-    return int(found[("all", "instances")][1]) + schematic.instance_count(texts)
+    return int(found[("all", "instances")][1]) + count_instances(texts)
 
 
 def schematic_budgets(mixer):
     """Budgets from the committed schematic run of this design; return (figures, budgets, reason)."""
     # Hold the results to the sizing file that this analysis writes, not to the one on disk
-    from clarm.analysis.writer import mixer_sizing_text
     try:
-        found = schematic.read_results(sizing_text=mixer_sizing_text(mixer))
-    except schematic.CheckError as error:
+        found = results.read_schematic(sizing_text=mixer_sizing_text(mixer))
+    except results.CheckError as error:
         return None, [], str(error)
     budgets_found = []
     for corner in budgets.CORNERS:
@@ -218,8 +210,7 @@ def main(argv=None):
     except (DeviceError, NoRoot) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    from clarm.analysis import writer
-    writer.write_all(Path(args.out), mixer, figures, found, bias_figures, bias_found)
+    write_all(Path(args.out), mixer, figures, found, bias_figures, bias_found)
     for budget in found + bias_found:
         print(budget.row(), flush=True)
     missed = [budget.name for budget in found + bias_found if not budget.met]

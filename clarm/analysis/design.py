@@ -55,7 +55,7 @@ BIAS_OUTPUTS = {"sinks": 2, "input": 2, "node": 6, "switch": 1, "sources": 12, "
 
 # Side of the bias amplifier's MiM compensation capacitor in um. At 20 um the
 # loop crossed unity near the pole of the sources' gate G and kept 23 to 47
-# degrees of phase margin (python3 -m clarm.analysis.bias_loop). 40 um, with
+# degrees of phase margin (python3 -m clarm.study.bias_loop). 40 um, with
 # the gate diode drawn as one unit of the sources, puts unity gain at about
 # 1 MHz, a fifth of that pole
 BIAS_COMPENSATION_SIDE = 40.0
@@ -110,3 +110,13 @@ def fingers(width, finger_widths=(0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 5.0), islands=2
 
 def bias_resistor():
     return ptat_resistor(BIAS_CURRENT)
+
+
+_DESIGNS = {}
+
+
+def table_design(table):
+    """The mixer sized on a table, computed once."""
+    if id(table) not in _DESIGNS:
+        _DESIGNS[id(table)] = size_mixer(table)
+    return _DESIGNS[id(table)]

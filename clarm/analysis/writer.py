@@ -4,10 +4,10 @@ import math
 
 import yaml
 
+from clarm import results
+from clarm.analysis import budgets, design
 from clarm.layout.bias_devices import layout_declarations
 from clarm.netlist.render import render_block
-
-from clarm.analysis import budgets, design, schematic
 
 HEADER = "# Written by python3 -m clarm.analysis from clarm/analysis/data/devices.csv; do not edit.\n"
 NOTE_HEADER = "<!-- Written by python3 -m clarm.analysis; do not edit. -->\n"
@@ -164,7 +164,7 @@ def bias_devices():
     islands for a member of a matched pair and one for a single device. The
     gate diode is one unit of the sources, so it carries the branch current
     and keeps the pole of their gate G at about 5 MHz, well above the loop's
-    unity gain (python3 -m clarm.analysis.bias_loop).
+    unity gain (python3 -m clarm.study.bias_loop).
     """
     def part(model, width, length, finger_width, fingers, islands):
         if abs(finger_width * fingers * islands - width) > 1e-9:
@@ -242,7 +242,7 @@ def schematic_section(figures):
     if figures["schematic"] is None:
         return lines + [f"No schematic run of this sizing file is committed: {figures['schematic_missing']}.", ""]
     found = figures["schematic"]["results"]
-    lines += ["`make sizing-check` (`python3 -m clarm.analysis.schematic`) netlisted this sizing file as one cell",
+    lines += ["`make sizing-check` (`python3 -m clarm.study.schematic`) netlisted this sizing file as one cell",
               "from the primitives' templates with the replicas and loops of the model's bias scheme, and ran its",
               "operating point and the real `twotone` bench at each corner, clean and with the fixed offsets. The",
               "two-tone runs hold the input and quasi gates at the voltages that the loops found in the operating",
@@ -250,7 +250,7 @@ def schematic_section(figures):
               "SHA-256. The branch currents are those of the P side. The study cell's bias references, sinks and",
               "sources are ideal current sources, its tail target and follower gate bias ideal sources, its loops",
               "amplifiers of gain 1000, and its degeneration, gate-bias resistors and couplings ideal R and C.", ""]
-    lines += schematic.table_lines(found, list(budgets.CORNERS))
+    lines += results.schematic_table(found, list(budgets.CORNERS))
     floors = [found[(corner, "floor_dbc")][1] for corner in budgets.CORNERS]
     lines += ["", "An IIP2 marked at least is the bound that the floor allows, where the 1 MHz tone lay within",
               f"10 dB of the floor. The floor of the clean runs lay at {min(floors):.1f} to {max(floors):.1f} dBc."]
@@ -284,19 +284,17 @@ def bias_note(mixer, bias_figures, bias_found):
 
 def crossing_lines(document):
     """The crossings section of the bias's notes, from the committed runs of this sizing."""
-    from clarm.analysis import bias_crossings
-    from clarm.analysis.schematic import CheckError
     lines = ["## Crossings of the dc and startup benches", "",
-             f"`{bias_crossings.GENERATOR}` runs the real dc and startup benches on the block's schematic",
+             f"`{results.CROSSINGS_GENERATOR}` runs the real dc and startup benches on the block's schematic",
              "where the specification's pairing of devices and resistors breaks, all at 1.62 V. It wrote",
              "`clarm/analysis/data/bias_crossings.csv`, which names the netlist it ran by its SHA-256.", ""]
     try:
-        found = bias_crossings.read_results(render_block(document, document["cells"]))
-        bounds = bias_crossings.limits()
-    except CheckError as error:
+        found = results.read_crossings(render_block(document, document["cells"]))
+        bounds = results.bias_limits()
+    except results.CheckError as error:
         return lines + [f"No crossing figures for this design: {error}.", ""]
-    lines += bias_crossings.table_lines(found) + [""]
-    missed = bias_crossings.misses(found, bounds)
+    lines += results.crossing_table(found) + [""]
+    missed = results.crossing_misses(found, bounds)
     if missed:
         lines += [f"MISSED: {figure} {value:.4g} at {name}." for name, figure, value in missed] + [""]
     else:

@@ -62,6 +62,12 @@ def render_block(document, cells, env=None):
     return text + template.render(**document).rstrip() + "\n"
 
 
+def instance_count(texts):
+    """Kit device instances in netlist texts, fingers and dummies counted."""
+    return sum(1 for text in texts for line in text.splitlines()
+               if line[:1].upper() == "X" and "sky130_fd_pr__" in line)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 2:

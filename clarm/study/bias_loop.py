@@ -1,6 +1,6 @@
 """Loop gain of the bias block's amplifier.
 
-    python3 -m clarm.analysis.bias_loop [--runs build/bias_loop] [--workers N]
+    python3 -m clarm.study.bias_loop [--runs build/bias_loop] [--workers N]
 
 The bias block's two-stage amplifier closes one loop through the sources'
 gate G: G sets the branch currents, the branch tops RB and EA drive the
@@ -8,7 +8,7 @@ first stage, its output Y drives the pfet STAGE into node Z, and the nfet
 DRIVE on Z pulls on G against the pfet diode GATE_DIODE. The study
 measures the loop gain of that loop on the schematic with Tian's probe at
 G, at the three corners of signoff/bias.limits.toml and at the six
-crossings of clarm.analysis.bias_crossings.CROSSINGS.
+crossings of clarm.study.bias_crossings.CROSSINGS.
 
 How the loop is broken. The study renders the netlist as make netlists
 does and rewrites its text in memory, never the template or the sizing
@@ -82,16 +82,16 @@ from pathlib import Path
 import numpy as np
 
 from clarm import sizing
-from clarm.analysis import bias_crossings
-from clarm.analysis.schematic import (RESCAP, CheckError, figures_of, model_header, netlist_figures, run_deck,
-                                     write_netlist_figures)
 from clarm.measure.waveform import MeasureError, parse_rows, read_lines, require_rows
+from clarm.results import CheckError, netlist_figures, write_netlist_figures
+from clarm.study import bias_crossings
+from clarm.study.runs import RESCAP, figures_of, model_header, run_deck
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "bias.limits.toml"
 BENCH = ROOT / "benches" / "bias_dc.sp"
 RESULTS = ROOT / "clarm" / "analysis" / "data" / "bias_loop.csv"
-GENERATOR = "python3 -m clarm.analysis.bias_loop"
+GENERATOR = "python3 -m clarm.study.bias_loop"
 
 # Cell, driving device, loop node and new node of the break
 CELL = "bias"

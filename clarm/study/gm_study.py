@@ -1,6 +1,6 @@
 """Gm-stage study of the mixer.
 
-    python3 -m clarm.analysis.gm_study [--workers N] [--runs build/gm_study] [--out clarm/analysis/data/gm_study.csv]
+    python3 -m clarm.study.gm_study [--workers N] [--runs build/gm_study] [--out clarm/analysis/data/gm_study.csv]
 
 The study runs each candidate Gm stage on the schematic, built from the
 primitives' templates with sizes from the hand analysis:
@@ -57,13 +57,15 @@ import numpy as np
 from clarm import sizing
 from clarm.analysis import budgets, design, operating
 from clarm.analysis.devices import DeviceError, DeviceTable
+from clarm.analysis.design import table_design
 from clarm.analysis.law import current_factor
-from clarm.analysis.schematic import CheckError, digest, figures_of, model_header, results_lines, run_deck
 from clarm.analysis.stage import Currents, Sizes, fit
 from clarm.measure import mixer as benches
 from clarm.measure.spectrum import phasors
 from clarm.measure.waveform import STEP, MeasureError, read_wrdata, uniform
 from clarm.netlist.render import render
+from clarm.results import CheckError, digest, results_lines
+from clarm.study.runs import figures_of, model_header, run_deck
 
 ROOT = Path(__file__).resolve().parents[2]
 TABLE = ROOT / "clarm" / "analysis" / "data" / "devices.csv"
@@ -71,7 +73,7 @@ SIZING = ROOT / "sizing" / "mixer.yaml"
 RESULTS = ROOT / "clarm" / "analysis" / "data" / "gm_study.csv"
 SPREAD = ROOT / "benches" / "spread.sp"
 TWOTONE = ROOT / "benches" / "twotone.sp"
-GENERATOR = "python3 -m clarm.analysis.gm_study"
+GENERATOR = "python3 -m clarm.study.gm_study"
 
 CANDIDATES = ("pmos", "pmos_half", "nmos", "gilbert")
 CORNERS = tuple(budgets.CORNERS)
@@ -971,7 +973,6 @@ def main(argv=None):
     parser.add_argument("--hand-only", action="store_true",
                         help="keep the simulation column of --out and write the hand column anew")
     args = parser.parse_args(argv)
-    from clarm.analysis.__main__ import table_design
     started = time.time()
     try:
         table = DeviceTable.load(args.table)
@@ -987,7 +988,7 @@ def main(argv=None):
             jobs = jobs_of(stages, args.runs, cells)
 
             # Run every deck side by side, one thread a run
-            print(f"clarm.analysis.gm_study: {len(jobs)} runs on {args.workers} workers", flush=True)
+            print(f"clarm.study.gm_study: {len(jobs)} runs on {args.workers} workers", flush=True)
             results = {}
             with ThreadPoolExecutor(max_workers=args.workers) as pool:
                 futures = [(name, corner, kind, pool.submit(job)) for name, corner, kind, job in jobs]
@@ -1008,7 +1009,7 @@ def main(argv=None):
     except (DeviceError, CheckError, StudyError, sizing.SizingError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"clarm.analysis.gm_study: wrote {args.out} in {time.time() - started:.0f} s", flush=True)
+    print(f"clarm.study.gm_study: wrote {args.out} in {time.time() - started:.0f} s", flush=True)
     return 0
 
 

@@ -1,6 +1,6 @@
 """Crossings of the bias block's dc bench.
 
-    python3 -m clarm.analysis.bias_crossings [--runs build/bias_crossings] [--workers N]
+    python3 -m clarm.study.bias_crossings [--runs build/bias_crossings] [--workers N]
 
 The specification's corners pair slow devices with high resistors and fast
 devices with low ones. The crossings run the real dc and startup benches on
@@ -24,47 +24,31 @@ A run that fails or prints no figure stops the command with exit 1.
 """
 
 import argparse
-import math
 import os
 import re
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from clarm import sizing
-from clarm.analysis.schematic import CheckError, model_header, netlist_figures, run_deck, write_netlist_figures
 from clarm.netlist.render import render_block
+from clarm.results import (BIAS_LIMITS, CROSSING_FIGURES, CROSSINGS, CROSSINGS_FILE, CROSSINGS_GENERATOR,
+                           CROSSINGS_HEADER, CheckError, bias_limits, crossing_misses, crossing_table, read_crossings,
+                           write_netlist_figures)
+from clarm.study.runs import model_header, run_deck
 
 ROOT = Path(__file__).resolve().parents[2]
 SIZING = ROOT / "sizing" / "bias.yaml"
-LIMITS = ROOT / "signoff" / "bias.limits.toml"
+LIMITS = BIAS_LIMITS
 DECK = ROOT / "benches" / "bias_dc.sp"
 STARTUP = ROOT / "benches" / "bias_startup.sp"
 RAMPS = ("1u", "100u")
-RESULTS = ROOT / "clarm" / "analysis" / "data" / "bias_crossings.csv"
-GENERATOR = "python3 -m clarm.analysis.bias_crossings"
-
-CROSSINGS = {"slow_cold": ("ss", "high", 1.62, -40.0), "fast_hot": ("ff", "low", 1.62, 125.0),
-             "fast_high_cold": ("ff", "high", 1.62, -40.0), "fast_high_hot": ("ff", "high", 1.62, 125.0),
-             "slow_low_cold": ("ss", "low", 1.62, -40.0), "slow_low_hot": ("ss", "low", 1.62, 125.0)}
+RESULTS = CROSSINGS_FILE
+GENERATOR = CROSSINGS_GENERATOR
 
 # Figures of the benches and the limit rows that hold them
-FIGURES = {"dvbe_ratio": "dvbe_ratio", "line_reg_pct": "line_regulation", "idd_ua": "supply_current",
-           "settle_1u_us": "startup", "settle_100u_us": "startup"}
-
-
-def limits(path=LIMITS):
-    """The bounds of the dc bench's rows, by figure name."""
-    rows = tomllib.loads(Path(path).read_text())["spec"]
-    found = {}
-    for figure, row in FIGURES.items():
-        matches = [spec for spec in rows if spec["name"] == row]
-        if not matches:
-            raise CheckError(f"{Path(path).name} holds no row {row}")
-        found[figure] = (matches[0].get("min", -math.inf), matches[0].get("max", math.inf))
-    return found
+FIGURES = CROSSING_FIGURES
 
 
 def netlist():
@@ -107,31 +91,22 @@ def run_crossing(folder, name, text):
     return found
 
 
+def limits(path=LIMITS):
+    """The bounds of the dc bench's rows, by figure name."""
+    return bias_limits(path)
+
+
 def write_results(path, results, text):
-    write_netlist_figures(path, text, "crossing,figure,value", results, FIGURES, GENERATOR)
+    write_netlist_figures(path, text, CROSSINGS_HEADER, results, FIGURES, GENERATOR)
 
 
 def read_results(text, path=RESULTS):
     """The committed figures by (crossing, figure); refuse a missing or garbled file or another netlist's."""
-    return netlist_figures(path, text, "crossing,figure,value", CROSSINGS, FIGURES, GENERATOR)
+    return read_crossings(text, path)
 
 
-def misses(found, bounds):
-    """Every (crossing, figure, value) outside its row's bounds."""
-    return [(name, figure, found[(name, figure)]) for name in CROSSINGS for figure, (low, high) in bounds.items()
-            if not low <= found[(name, figure)] <= high]
-
-
-def table_lines(found):
-    lines = ["| Crossing | Devices | Resistors | Supply | Temperature | dvbe_ratio | line_reg_pct | idd_ua | "
-             "settle_us, 1 us ramp | settle_us, 100 us ramp |",
-             "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
-    for name, (section, resistor_corner, supply, temperature) in CROSSINGS.items():
-        lines.append(f"| {name} | {section} | {resistor_corner} | {supply:g} V | {temperature:g} C | "
-                     f"{found[(name, 'dvbe_ratio')]:.4f} | {found[(name, 'line_reg_pct')]:.3f} % | "
-                     f"{found[(name, 'idd_ua')]:.2f} uA | {found[(name, 'settle_1u_us')]:.3f} us | "
-                     f"{found[(name, 'settle_100u_us')]:.3f} us |")
-    return lines
+misses = crossing_misses
+table_lines = crossing_table
 
 
 def main(argv=None):

@@ -1,6 +1,6 @@
 """Schematic check of the hand analysis.
 
-    python3 -m clarm.analysis.schematic [--table clarm/analysis/data/devices.csv] [--runs build/sizing_check]
+    python3 -m clarm.study.schematic [--table clarm/analysis/data/devices.csv] [--runs build/sizing_check]
 
 The check netlists the sized mixer core as one cell `mixer` with the ports
 of the mixer block: the input pair, the switching quad, the loads and the
@@ -36,11 +36,7 @@ that fails, times out or prints no figure stops the check with exit 1.
 """
 
 import argparse
-import hashlib
-import math
 import os
-import re
-import shutil
 import subprocess
 import sys
 import time
@@ -49,24 +45,21 @@ from pathlib import Path
 
 from clarm import sizing
 from clarm.analysis import budgets, operating
+from clarm.analysis.design import table_design
 from clarm.analysis.devices import DeviceError, DeviceTable
 from clarm.analysis.law import current_factor
 from clarm.analysis.stage import Currents
-from clarm.netlist.render import render
+from clarm.netlist.render import instance_count, render
+from clarm.results import (MIXER_SIZING, SCHEMATIC, SCHEMATIC_GENERATOR, SCHEMATIC_HEADER, CheckError, digest,
+                           read_schematic, schematic_table)
+from clarm.study.runs import figures_of, model_header, run_deck
 
 ROOT = Path(__file__).resolve().parents[2]
 TABLE = ROOT / "clarm" / "analysis" / "data" / "devices.csv"
-SIZING = ROOT / "sizing" / "mixer.yaml"
+SIZING = MIXER_SIZING
 TWOTONE = ROOT / "benches" / "twotone.sp"
-RESULTS = ROOT / "clarm" / "analysis" / "data" / "schematic.csv"
-GENERATOR = "python3 -m clarm.analysis.schematic"
-
-# Kit files of each corner, as signoff includes them
-FET = {"tt": "tt", "ss": "ss", "ff": "ff"}
-RESCAP = {"typical": ("nom", "res_typical__cap_typical"), "high": ("high", "res_high__cap_high"),
-          "low": ("low", "res_low__cap_low")}
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
-TIMEOUT_SECONDS = 1800
+RESULTS = SCHEMATIC
+GENERATOR = SCHEMATIC_GENERATOR
 
 # Replica ratio, the gain of the bias loops, and the passives of the study cell
 REPLICA = 16
@@ -80,34 +73,6 @@ GAIN_TOLERANCE_DB = 1.0
 
 # Branch currents that the operating point prints, by ammeter
 AMMETERS = ("input_p", "input_n", "quasi_p", "quasi_n", "follower_p", "follower_n")
-
-
-class CheckError(Exception):
-    """A run that failed, timed out or printed no figure."""
-
-
-def model_header(section, resistor_corner, supply, temperature):
-    """Model includes, supply and temperature of one corner."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CheckError("PDK_ROOT is not set")
-    combined = Path(root) / "sky130A" / "libs.tech" / "combined"
-    if not combined.is_dir():
-        raise CheckError(f"kit folder {combined} is missing")
-    res, rescap = RESCAP[resistor_corner]
-    lines = [f"* {section}, {supply:g} V, {temperature:g} C, res {resistor_corner}"]
-    lines += [f".param {name}={value}" for name, value in (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0),
-                                                           ("corner_factor", 1), ("process_mc_factor", 1),
-                                                           ("mismatch_factor", 1))]
-    files = [f"continuous/parameters_fet_{FET[section]}.spice", f"continuous/parameters_res_{res}.spice",
-             f"continuous/parameters_cap_{res}.spice", "continuous/models_global.spice",
-             "continuous/models_fet.spice", "continuous/models_bjt.spice", "continuous/models_diodes.spice",
-             "continuous/models_resistors.spice", "continuous/models_capacitors.spice",
-             f"corners/{section}.spice", f"corners/{section}/specialized_cells.spice",
-             f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
-    lines += [f".include {combined / name}" for name in files]
-    lines += [".option seed=1", f".temp {temperature:g}", f".param vdd={supply:g}"]
-    return "\n".join(lines) + "\n"
 
 
 def pfets(name, count, drain, gate, source, finger, length):
@@ -263,45 +228,6 @@ def operating_point_deck():
     return OPERATING_POINT.format(prints=prints)
 
 
-def run_deck(folder, deck, timeout=TIMEOUT_SECONDS):
-    """Run one deck in its own folder; return its output and core seconds."""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise CheckError("ngspice is not on PATH")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "run.sp").write_text(deck)
-    environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder), SPICE_USERINIT_DIR=str(folder))
-    command = ["/usr/bin/time", "-f", "core_seconds %U %S", ngspice, "-b", "run.sp"]
-    try:
-        result = subprocess.run(command, cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                                capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise CheckError(f"ngspice ran past {timeout} s in {folder}") from None
-    output = result.stdout + result.stderr
-    (folder / "run.log").write_text(output)
-    if result.returncode != 0 or re.search(r"^\s*error\b", output, re.IGNORECASE | re.MULTILINE):
-        raise CheckError(f"ngspice failed in {folder}, see run.log")
-    match = re.search(r"core_seconds ([\d.]+) ([\d.]+)", output)
-    if not match:
-        raise CheckError(f"no core time of ngspice in {folder}, see run.log")
-    return output, float(match.group(1)) + float(match.group(2))
-
-
-def figures_of(output, names):
-    """Every printed "name = number" of the names, which must all be there."""
-    found = {}
-    for name in names:
-        match = re.search(rf"^{name} = (\S+)\s*$", output, re.MULTILINE)
-        if not match:
-            raise CheckError(f"no figure {name} in the output")
-        try:
-            found[name] = float(match.group(1))
-        except ValueError:
-            raise CheckError(f"figure {name} is not a number: {match.group(1)!r}") from None
-    return found
-
-
 def run_operating_point(folder, header, library, cell):
     """The operating point of the study cell; return its branch currents and nodes."""
     output, _core = run_deck(folder, header + library + cell + operating_point_deck())
@@ -351,12 +277,6 @@ def schematic_figures(clean, offset, sink):
             "tail_v": clean["tail_p_v"], "supply_ma": clean["idd_ma"], "core_seconds": clean["core_seconds"]}
 
 
-def instance_count(texts):
-    """Kit device instances in netlist texts, fingers and dummies counted."""
-    return sum(1 for text in texts for line in text.splitlines()
-               if line[:1].upper() == "X" and "sky130_fd_pr__" in line)
-
-
 def check(table, mixer, document, runs, workers):
     """Run every corner of the study clean and with fixed offsets; return {corner: (hand, schematic)}."""
     cells = sizing.load(SIZING)
@@ -369,7 +289,7 @@ def check(table, mixer, document, runs, workers):
             jobs[(corner, case)] = (Path(runs) / corner / case, header, currents, offsets)
 
     # Run every corner and case side by side, one thread a run
-    print(f"clarm.analysis.schematic: {len(jobs)} runs on {workers} workers", flush=True)
+    print(f"clarm.study.schematic: {len(jobs)} runs on {workers} workers", flush=True)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {key: pool.submit(run_corner, folder, header, library, document, currents, offsets)
                    for key, (folder, header, currents, offsets) in jobs.items()}
@@ -383,122 +303,17 @@ def check(table, mixer, document, runs, workers):
             for corner in budgets.CORNERS}, count
 
 
-def digest(path=None, text=None):
-    """SHA-256 of a file's bytes or of a text, which ties a results file to its sizing file."""
-    data = text.encode() if text is not None else Path(path).read_bytes()
-    return hashlib.sha256(data).hexdigest()
-
-
 def write_results(path, results, count):
     """Write the figures of every corner, hand beside schematic, with the sizing file's digest."""
     lines = [f"# Written by {GENERATOR}; do not edit.",
              f"# sizing {SIZING.relative_to(ROOT)} sha256 {digest(SIZING)}",
-             "corner,figure,hand,schematic"]
+             SCHEMATIC_HEADER]
     for corner, (hand, found) in results.items():
         for figure, value in found.items():
             lines.append(f"{corner},{figure},{hand[figure]:.6g},{value:.6g}" if figure in hand
                          else f"{corner},{figure},,{value:.6g}")
     lines.append(f"all,instances,,{count}")
     Path(path).write_text("\n".join(lines) + "\n")
-
-
-def results_lines(path, kind, expected, header, rerun, error=CheckError, other=None):
-    """The shown name and the numbered data lines of a results file tied to its input by a digest.
-
-    Line 2 is "# KIND [NAME] sha256 DIGEST" and line 3 the header. Refuses a
-    missing file, a missing digest, a digest other than expected, which names
-    NAME or other, and another header.
-    """
-    path = Path(path)
-    shown = path.relative_to(ROOT) if path.is_absolute() and path.is_relative_to(ROOT) else path
-    if not path.is_file():
-        raise error(f"results {shown} are missing; run {rerun}")
-    lines = path.read_text().splitlines()
-    match = re.fullmatch(rf"# {kind}(?: (\S+))? sha256 ([0-9a-f]{{64}})", lines[1] if len(lines) > 1 else "")
-    if not match:
-        raise error(f"{shown}: no {kind} digest on line 2")
-    if match.group(2) != expected:
-        raise error(f"{shown} belongs to another {other or match.group(1) or kind}; run {rerun}")
-    if len(lines) < 4 or lines[2] != header:
-        raise error(f"{shown}: no header {header} on line 3")
-    return shown, list(enumerate(lines[3:], start=4))
-
-
-def write_netlist_figures(path, text, header, results, figures, generator):
-    """Write figures by name, NAME,FIGURE,VALUE a line, tied to a bias netlist text by its digest."""
-    lines = [f"# Written by {generator}; do not edit.", f"# netlist sha256 {digest(text=text)}", header]
-    for name, found in results.items():
-        lines += [f"{name},{figure},{found[figure]:.6g}" for figure in figures]
-    Path(path).write_text("\n".join(lines) + "\n")
-
-
-def netlist_figures(path, text, header, names, figures, rerun):
-    """Figures of a results file tied to a bias netlist text, by (name, figure).
-
-    Each data line is NAME,FIGURE,VALUE. Refuses what results_lines refuses,
-    an unparsed line, a value that is not finite, and a name or figure missing.
-    """
-    shown, lines = results_lines(path, "netlist", digest(text=text), header, rerun, other="bias netlist")
-    found = {}
-    for number, line in lines:
-        fields = line.split(",")
-        try:
-            if len(fields) != 3 or fields[0] not in names or fields[1] not in figures:
-                raise ValueError
-            value = float(fields[2])
-        except ValueError:
-            raise CheckError(f"{shown} line {number}: unparsed line {line!r}") from None
-        if not math.isfinite(value):
-            raise CheckError(f"{shown} line {number}: value not finite")
-        found[(fields[0], fields[1])] = value
-    missing = [(name, figure) for name in names for figure in figures if (name, figure) not in found]
-    if missing:
-        raise CheckError(f"{shown}: no {missing[0][1]} at {missing[0][0]}")
-    return found
-
-
-def read_results(path=RESULTS, sizing_path=SIZING, sizing_text=None):
-    """The committed results by (corner, figure) as (hand, schematic), hand None where the hand gives none.
-
-    Refuses a missing or garbled file, and one written for another sizing
-    file than sizing_path, or than sizing_text where it is given.
-    """
-    shown, lines = results_lines(path, "sizing", digest(sizing_path, sizing_text), "corner,figure,hand,schematic",
-                                 "make sizing-check")
-    found = {}
-    for number, line in lines:
-        fields = line.split(",")
-        try:
-            if len(fields) != 4:
-                raise ValueError
-            hand = float(fields[2]) if fields[2] else None
-            value = float(fields[3])
-        except ValueError:
-            raise CheckError(f"{shown} line {number}: unparsed line {line!r}") from None
-        if not math.isfinite(value) or (hand is not None and not math.isfinite(hand)):
-            raise CheckError(f"{shown} line {number}: value not finite")
-        found[(fields[0], fields[1])] = (hand, value)
-    return found
-
-
-ROWS = (("input device current", "input_ua", "uA"), ("quasi device current", "quasi_ua", "uA"),
-        ("follower current", "follower_ua", "uA"), ("switch current", "switch_ua", "uA"),
-        ("conversion gain", "gain_db", "dB"), ("IIP3", "iip3_dbm", "dBm"),
-        ("IIP2, fixed offsets", "iip2_offsets_dbm", "dBm"))
-
-
-def table_lines(found, corners):
-    """Markdown rows of hand against schematic at each corner, from read_results()."""
-    lines = ["| Figure | " + " | ".join(f"{corner} hand | {corner} schematic" for corner in corners) + " |",
-             "| --- |" + " --- | --- |" * len(corners)]
-    for label, key, unit in ROWS:
-        cells = []
-        for corner in corners:
-            hand, value = found[(corner, key)]
-            bound = "at least " if found.get((corner, f"{key.removesuffix('_dbm')}_floor_limited"), (0, 0))[1] else ""
-            cells += [f"{hand:.2f} {unit}", f"{bound}{value:.2f} {unit}"]
-        lines.append(f"| {label} | " + " | ".join(cells) + " |")
-    return lines
 
 
 def main(argv=None):
@@ -508,7 +323,6 @@ def main(argv=None):
     parser.add_argument("--out", default=str(RESULTS))
     parser.add_argument("--workers", type=int, default=min(6, os.cpu_count() or 1))
     args = parser.parse_args(argv)
-    from clarm.analysis.__main__ import table_design
     started = time.time()
     try:
         table = DeviceTable.load(args.table)
@@ -516,14 +330,14 @@ def main(argv=None):
         document = sizing.read_yaml(SIZING, "sizing file")
         results, count = check(table, mixer, document, args.runs, args.workers)
         write_results(args.out, results, count)
-        found = read_results(args.out)
+        found = read_schematic(args.out)
         args.out = Path(args.out).resolve().relative_to(ROOT) if Path(args.out).resolve().is_relative_to(ROOT) else args.out
     except (DeviceError, CheckError, sizing.SizingError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for line in table_lines(found, list(budgets.CORNERS)):
+    for line in schematic_table(found, list(budgets.CORNERS)):
         print(line)
-    print(f"clarm.analysis.schematic: {count} instances, wrote {args.out} in {time.time() - started:.0f} s", flush=True)
+    print(f"clarm.study.schematic: {count} instances, wrote {args.out} in {time.time() - started:.0f} s", flush=True)
     return 0
 
 

@@ -1,6 +1,6 @@
 """Resistor temperature-coefficient study of the bias block.
 
-    python3 -m clarm.analysis.bias_tc [--runs build/bias_tc] [--workers N]
+    python3 -m clarm.study.bias_tc [--runs build/bias_tc] [--workers N]
 
 The bias block's branch current is delta-VBE over a res_xhigh_po resistor.
 The kit writes that resistor's body as a voltage-dependent resistance, and
@@ -97,16 +97,16 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from clarm.analysis import bias_crossings, bias_loop
-from clarm.analysis.schematic import (CheckError, figures_of, model_header, netlist_figures, run_deck,
-                                     write_netlist_figures)
+from clarm.results import CheckError, netlist_figures, write_netlist_figures
+from clarm.study import bias_crossings, bias_loop
+from clarm.study.runs import figures_of, model_header, run_deck
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = ROOT / "signoff" / "bias.toml"
 LIMITS = ROOT / "signoff" / "bias.limits.toml"
 EXTRACTED = ROOT / "build" / "extracted" / "bias.spice"
 RESULTS = ROOT / "clarm" / "analysis" / "data" / "bias_tc.csv"
-GENERATOR = "python3 -m clarm.analysis.bias_tc"
+GENERATOR = "python3 -m clarm.study.bias_tc"
 EXTRACT_SECONDS = 600
 
 # Points of the current budget, beside the specification's corners

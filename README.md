@@ -833,7 +833,7 @@ from the bias block, which must also close the two loops.
 The hand model leaves out output resistance, capacitance and the drain
 voltage that each device really sees, so every budget stands beside one
 schematic run of the same design. You run it with `make sizing-check`
-(`python3 -m clarm.analysis.schematic`), then run `make sizing` again to put
+(`python3 -m clarm.study.schematic`), then run `make sizing` again to put
 its figures into the design notes.
 
 The check netlists the sizing file as one cell `mixer` with the mixer's
@@ -860,7 +860,7 @@ currents within 5 % and its gain within 1 dB of the schematic's at tt.
 
 ### Gm-stage study
 
-`make gm-study` (`python3 -m clarm.analysis.gm_study`) runs each candidate
+`make gm-study` (`python3 -m clarm.study.gm_study`) runs each candidate
 Gm stage of the mixer on the schematic, and the design notes of the Gm stage
 (`doc/design_notes/mixer_gm_stage.md`) hold its tables, the choice and its
 reason. The candidates are the PMOS quasi pair of `sizing/mixer.yaml`, the
@@ -883,7 +883,7 @@ writes `clarm/analysis/data/gm_study.csv`, tied to the sizing file by its
 SHA-256. `tests/test_gm_study.py` runs the stage deck on a behavioural
 stand-in and holds each figure to its closed form, and compares the hand
 model's square term of each path with the committed simulation. When you
-change the hand model alone, `python3 -m clarm.analysis.gm_study --hand-only`
+change the hand model alone, `python3 -m clarm.study.gm_study --hand-only`
 writes the hand column anew and keeps the simulation column.
 
 ## Bias block
@@ -1005,13 +1005,13 @@ of a sign-off run on the schematic, outside CI, spread from 2.0465 to 2.1719, an
 outside CI, one sample of its capacitance extraction reached 2.1891, past
 the limit.
 
-`python3 -m clarm.analysis.bias_crossings` runs the dc and startup benches
+`python3 -m clarm.study.bias_crossings` runs the dc and startup benches
 on the schematic at six crossings of devices, resistors and temperature at
 1.62 V, outside CI, and writes `clarm/analysis/data/bias_crossings.csv`.
 `make sizing` puts its table into the bias's design notes, and
 `tests/test_bias_crossings.py` holds every crossing to the rows.
 
-`python3 -m clarm.analysis.bias_tc` runs both benches on the capacitance
+`python3 -m clarm.study.bias_tc` runs both benches on the capacitance
 extraction with each res_xhigh_po a plain resistor of the card's tc1 and
 tc2, at the three corners and at the current budget's two extremes of
 resistance, outside CI. `doc/design_notes/bias_tc.md` gives the figures.
@@ -1019,7 +1019,7 @@ There the bias draws at most 382.24 uA, and its line regulation misses the
 row by 0.033 % at low resistance, 125 C and 1.98 V, which
 `signoff/pending` lists.
 
-`python3 -m clarm.analysis.bias_loop` breaks the amplifier's loop at G on
+`python3 -m clarm.study.bias_loop` breaks the amplifier's loop at G on
 the schematic and measures its loop gain at the three corners and the six
 crossings. `doc/design_notes/bias_loop.md` gives the method and the
 figures, and `tests/test_bias_loop.py` holds every point to 45 degrees of
@@ -1029,12 +1029,13 @@ phase margin.
 
 | Path | Contents |
 | --- | --- |
-| `clarm/layout/` | Magic Tcl writer, rule values, one module per primitive, and the bias block's cell and its own devices' cells |
-| `clarm/netlist/` | template rendering |
-| `clarm/analysis/` | device table, its generator and lookup |
+| `clarm/analysis/` | the hand model: the paper's equations, the device table with its generator and lookup, the operating point, the budgets and the writers of the sizing files and design notes |
+| `clarm/study/` | simulation studies outside CI: the schematic check, the Gm-stage study, and the bias's crossings, loop and resistor study, each writing its results file into `clarm/analysis/data/` |
+| `clarm/results.py` | the reader of the studies' results files, through which the hand model takes their figures as data |
+| `clarm/netlist/` | template rendering and the count of a netlist's kit instances |
+| `clarm/layout/` | Magic Tcl writer, rule values, one module per primitive, the primitives' dispatcher, the bias block's cell and its own devices' cells, and the build |
 | `clarm/check/` | layout checker of matched groups and guard rings |
 | `clarm/measure/` | figures of the mixer benches and the bias's start-up and dc benches from their files |
-| `clarm/analysis/` | the paper's equations and the square-law relations of the budgets |
 | `clarm/sizing.py` | sizing file reader and its checks |
 | `templates/` | SPICE templates of the primitives and of the bias block |
 | `benches/` | ngspice decks that `signoff` runs |
@@ -1042,3 +1043,9 @@ phase margin.
 | `tests/` | pytest files, with `cases/` (the checker's small layouts among them) and `faults/` |
 | `doc/` | design review table |
 | `build/` | everything generated, not committed |
+
+Imports run one way. The studies import the hand model, the generators and
+`clarm.results`, and the hand model reads the studies' results files through
+`clarm.results` alone. `clarm.layout.build` imports the bias block's
+generator, which imports the primitives' dispatcher `clarm.layout.primitives`,
+and no module imports the build.

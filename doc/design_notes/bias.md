@@ -25,7 +25,7 @@ and 10 uA, 0.851 V at -40 C, so the amplifier's input pair must work from 0.566 
 
 ## Crossings of the dc and startup benches
 
-`python3 -m clarm.analysis.bias_crossings` runs the real dc and startup benches on the block's schematic
+`python3 -m clarm.study.bias_crossings` runs the real dc and startup benches on the block's schematic
 where the specification's pairing of devices and resistors breaks, all at 1.62 V. It wrote
 `clarm/analysis/data/bias_crossings.csv`, which names the netlist it ran by its SHA-256.
 

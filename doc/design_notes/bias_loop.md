@@ -13,7 +13,7 @@ as the crossings do.
 ## Running the study
 
 ```
-python3 -m clarm.analysis.bias_loop [--workers N] [--runs build/bias_loop]
+python3 -m clarm.study.bias_loop [--workers N] [--runs build/bias_loop]
 ```
 
 The command renders the block from `sizing/bias.yaml` and the template as
@@ -36,7 +36,7 @@ template no longer holds DRIVE lines with their drain on G, the command
 stops with a one-line error.
 
 It runs the three corners of `signoff/bias.limits.toml` and the six
-crossings of `clarm.analysis.bias_crossings`, one ngspice run of one thread
+crossings of `clarm.study.bias_crossings`, one ngspice run of one thread
 a worker, and writes `clarm/analysis/data/bias_loop.csv`, which names the
 netlist it ran by its SHA-256. It runs three workers unless you give
 --workers.
@@ -45,7 +45,8 @@ netlist it ran by its SHA-256. It runs three workers unless you give
 
 These figures come from `python3 -m clarm.analysis.bias_loop --workers 4`
 on the commit that drew the bias block's layout, in 11 s
-of wall time.
+of wall time. `python3 -m clarm.study.bias_loop --workers 6` wrote the same
+figures again on the commit that moved the studies into `clarm/study/`.
 
 | Point | Devices | Resistors | Supply | Temperature | DC loop gain | Unity frequency | Phase margin | Pole of G | Lag of G at unity |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |

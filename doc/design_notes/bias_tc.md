@@ -13,7 +13,7 @@ outside CI.
 ## Running the study
 
 ```
-python3 -m clarm.analysis.bias_tc [--workers N] [--runs build/bias_tc]
+python3 -m clarm.study.bias_tc [--workers N] [--runs build/bias_tc]
 ```
 
 Build the layout first with `make netlists layouts`. The command then runs
@@ -73,7 +73,8 @@ you give --workers.
 
 These figures come from `python3 -m clarm.analysis.bias_tc --workers 4` on
 the commit that integrated the startup bench with Gear's method, in 142 s
-of wall time.
+of wall time. `python3 -m clarm.study.bias_tc --workers 6` wrote the same
+figures again on the commit that moved the studies into `clarm/study/`.
 
 | Point | Branch current, kit | Branch current, card | Supply current, kit | Supply current, card |
 | --- | --- | --- | --- | --- |

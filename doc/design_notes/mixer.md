@@ -129,7 +129,7 @@ With the fixed offsets of the feasibility runs (3 mV on the LO_P gates, one swit
 
 ## Schematic run of this design
 
-`make sizing-check` (`python3 -m clarm.analysis.schematic`) netlisted this sizing file as one cell
+`make sizing-check` (`python3 -m clarm.study.schematic`) netlisted this sizing file as one cell
 from the primitives' templates with the replicas and loops of the model's bias scheme, and ran its
 operating point and the real `twotone` bench at each corner, clean and with the fixed offsets. The
 two-tone runs hold the input and quasi gates at the voltages that the loops found in the operating

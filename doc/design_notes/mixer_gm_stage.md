@@ -8,7 +8,8 @@ linear common-mode rejection at 920 MHz, a gain spread within 3 dB and the
 whole mixer within 4 mA at ss_hot_low in sign-off and by the card.
 
 Every figure on this page comes from one run of `make gm-study`
-(`python3 -m clarm.analysis.gm_study --workers 7`) on the commit that added
+(`python3 -m clarm.analysis.gm_study --workers 7`, today
+`python3 -m clarm.study.gm_study`) on the commit that added
 the study, which wrote `clarm/analysis/data/gm_study.csv`. The run took
 1892 s on seven cores. It ran 45 decks, one thread each. The hand column was then written
 again by `python3 -m clarm.analysis.gm_study --hand-only`, which keeps the simulation column
@@ -165,7 +166,7 @@ the fault caught.
 
 ## Hand model against simulation, each path
 
-The hand model (`clarm.analysis.gm_study.hand_paths`) fits the square term of each path of
+The hand model (`clarm.study.gm_study.hand_paths`) fits the square term of each path of
 side P on the device table, at the widths that the sizing file draws. It takes the input device
 through its degeneration, and the quasi device driven at its source by the follower. The study reads each path's 1 MHz current against the
 differential drive of its own gates. The net is a small difference of the two and is held
