@@ -49,8 +49,9 @@ sizing-check:
 gm-study:
 	$(call stage,gm-study,$(PYTHON) -m clarm.study.gm_study --workers $(JOBS))
 
+# Spread the tests over the cores; -rP prints each passed test's output at the end
 unit:
-	$(call stage,unit tests,$(PYTHON) -m pytest -v -s tests)
+	$(call stage,unit tests,$(PYTHON) -m pytest -v -rP -n $(JOBS) --dist loadgroup tests)
 
 test: unit
 	$(MAKE) all

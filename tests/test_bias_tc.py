@@ -20,6 +20,9 @@ from clarm.study import bias_crossings, bias_tc
 from clarm.study.runs import figures_of, model_header, run_deck
 from conftest import CASES, ROOT
 
+# Keep this file's tests on one worker, since its fixture may draw the bias into build/ of the checkout
+pytestmark = pytest.mark.xdist_group("bias_build")
+
 STAND_IN = CASES / "bias_tc" / "resistors.spice"
 PENDING = ROOT / "signoff" / "pending"
 
