@@ -16,7 +16,7 @@ import numpy as np
 import pytest
 
 from clarm.measure.mixer import (DRIVE_VECTORS, ISOLATION_VECTORS, SPREAD_VECTORS, SUPPLIES, TEMPERATURES,
-                                 TWOTONE_VECTORS, drive, isolation, spread, twotone)
+                                 TWOTONE_VECTORS, drive, floor_dbc, isolation, spread, twotone)
 from clarm.measure.waveform import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -51,6 +51,16 @@ FLOOR_SHARES = {2: 0.25, 3: 4.0, 8: 1.0, 9: 0.5, 13: 2.0, 14: 1.0, 19: 0.75, 20:
 # Isolation floor bins in MHz, beside the LO, with shares whose median is 1
 ISOLATION_SHARES = {mhz: (0.5, 1.0, 2.0, 0.5, 2.0)[index % 5]
                     for index, mhz in enumerate(m for m in range(905, 926) if m != 915)}
+
+# Drive floor bins in MHz, the two-tone bins less 20 MHz, with shares whose median is 1
+DRIVE_SHARES = {2: 0.25, 3: 4.0, 8: 1.0, 9: 0.5, 13: 2.0, 14: 1.0, 19: 0.75}
+
+# Spread floor bins in MHz, 30 to 100 MHz, with shares whose median is 1
+SPREAD_SHARES = {mhz: (0.5, 1.0, 2.0)[index % 3] for index, mhz in enumerate(range(30, 101, 5))}
+
+# Floor of a clean synthetic run, and the limit above which a run is void, in dBc
+CLEAN_DBC = -110.0
+LIMIT_DBC = -60.0
 
 # Spread labels of the supplies and temperatures
 VOLT_LABELS = {1.62: "1v62", 1.80: "1v80", 1.98: "1v98"}
@@ -114,10 +124,14 @@ def write_twotone(folder, output=None, pins=PIN, current=CURRENT, time=None):
     return write_wrdata(Path(folder) / "twotone.txt", TWOTONE_VECTORS, time, columns)
 
 
-def write_drive(folder, name, tone, plus, minus):
-    """Write one drive run with a 5 MHz IF tone and 920 MHz tones of given amplitude on each pin."""
+def write_drive(folder, name, tone, plus, minus, floor=CLEAN_DBC):
+    """Write one drive run with a 5 MHz IF tone, its floor in dBc, and 920 MHz tones of given amplitude a pin."""
     time = uniform_time(RUN_END, FINE_STEP)
-    output = tones(time, {5e6: tone, 10e6: tone / 100})
+
+    # Put strong harmonics on 10, 15 and 20 MHz, which the floor must not count
+    output = {5e6: tone, 10e6: tone / 100, 15e6: tone / 100, 20e6: tone / 100}
+    output.update({mhz * 1e6: tone * 10 ** (floor / 20) * share for mhz, share in DRIVE_SHARES.items()})
+    output = tones(time, output)
     columns = [0.9 + output / 2, 0.9 - output / 2,
                0.6 + tones(time, {920e6: plus}), 0.6 - tones(time, {920e6: minus})]
     return write_wrdata(Path(folder) / name, DRIVE_VECTORS, time, columns)
@@ -128,13 +142,17 @@ def point_current(supply, temperature):
     return 3e-3 * supply / 1.8 * (1 + 1e-3 * (temperature - 27))
 
 
-def write_spread(folder, gains, supply_reads=None, current=point_current):
-    """Write the nine spread files with the gain in dB of each point."""
+def write_spread(folder, gains, supply_reads=None, current=point_current, floors=None):
+    """Write the nine spread files with the gain in dB of each point, and the floor in dBc of some."""
     time = uniform_time(SPREAD_END, FINE_STEP)
     rf = tones(time, {920e6: PIN})
     for temperature in TEMPERATURES:
         for supply in SUPPLIES:
-            output = tones(time, {5e6: PIN * 10 ** (gains[(supply, temperature)] / 20)})
+            # Put a strong third harmonic on 15 MHz, which the floor must not count
+            tone = PIN * 10 ** (gains[(supply, temperature)] / 20)
+            floor = tone * 10 ** ((floors or {}).get((supply, temperature), CLEAN_DBC) / 20)
+            output = tones(time, {5e6: tone, 15e6: tone / 100,
+                                  **{mhz * 1e6: floor * share for mhz, share in SPREAD_SHARES.items()}})
             vdd = supply if supply_reads is None else supply_reads
             columns = [0.9 + output / 2, 0.9 - output / 2, 0.6 + rf / 2, 0.6 - rf / 2,
                        vdd + 1e-3 * np.sin(2 * np.pi * 5e6 * time),
@@ -152,6 +170,11 @@ def write_isolation(folder, plus, minus, floor=1e-6):
     columns = [0.6 + tones(time, {915e6: plus, 1830e6: plus / 10, **beside}),
                0.6 + tones(time, {915e6: minus, 1830e6: minus / 10, **beside})]
     return write_wrdata(Path(folder) / "isolation.txt", ISOLATION_VECTORS, time, columns)
+
+
+def just_above_limit(source):
+    """Pattern of the error of a floor at -59.90 dBc in source."""
+    return rf"{re.escape(source)}: IF floor at -59\.90 dBc lies above the -60 dBc limit"
 
 
 def check(figures, expected, tolerance=TOLERANCE_DB):
@@ -251,6 +274,21 @@ def test_twotone_iip3_flag_follows_the_printed_pair(bounded_first, tmp_path):
     assert figures["iip3_floor_limited"] == 0
 
 
+@pytest.mark.parametrize("offset", [-0.1, 0.1], ids=["below", "above"])
+def test_twotone_floor_beside_its_limit(offset, tmp_path):
+    # Raise the floor bins to the limit and a tenth of a dB either side
+    target = LIMIT_DBC + offset
+    fundamental_db = (decibels(0.05) + decibels(0.04)) / 2
+    write_twotone(tmp_path, if_tones(floor=10 ** ((fundamental_db + target) / 20)))
+    print(f"twotone with its floor at {target:.2f} dBc:")
+    if offset > 0:
+        with pytest.raises(MeasureError, match=just_above_limit("twotone.txt")) as error:
+            twotone(tmp_path)
+        print(f"  {error.value}")
+    else:
+        check(twotone(tmp_path)[0], {"floor_dbc": target})
+
+
 # Figures either side of each row's limit
 
 def gain_case(target):
@@ -294,13 +332,39 @@ def test_drive_gains_over_the_emf(penalty, tmp_path):
     write_drive(tmp_path, "drive_diff.txt", differential_tone, 0.008, 0.008)
     write_drive(tmp_path, "drive_se.txt", single_tone, 0.009, 0.0)
     figures, notes = drive(tmp_path)
-    print(f"drive with a {penalty:+.2f} dB penalty: {notes[0]}")
+    print(f"drive with a {penalty:+.2f} dB penalty: {notes[0]}, {notes[1]}")
+    assert notes[1] == f"floor {CLEAN_DBC:.2f} dBc differential, {CLEAN_DBC:.2f} dBc single-ended"
     check(figures, {
         "gain_diff_db": decibels(differential_tone / 0.020),
         "gain_se_db": decibels(single_tone / 0.020),
         "se_penalty_db": penalty,
     })
     assert (figures["se_penalty_db"] - 1.0) * (penalty - 1.0) > 0
+
+
+@pytest.mark.parametrize("offset", [-0.1, 0.1], ids=["below", "above"])
+@pytest.mark.parametrize("run", ["drive_diff.txt", "drive_se.txt"])
+def test_drive_floor_beside_its_limit(run, offset, tmp_path):
+    # Raise the floor of one run to the limit and a tenth of a dB either side, and keep the other clean
+    floors = {"drive_diff.txt": CLEAN_DBC, "drive_se.txt": CLEAN_DBC, run: LIMIT_DBC + offset}
+    write_drive(tmp_path, "drive_diff.txt", 0.06, 0.008, 0.008, floors["drive_diff.txt"])
+    write_drive(tmp_path, "drive_se.txt", 0.05, 0.009, 0.0, floors["drive_se.txt"])
+    print(f"drive with the floor of {run} at {LIMIT_DBC + offset:.2f} dBc:")
+    if offset > 0:
+        with pytest.raises(MeasureError, match=just_above_limit(run)) as error:
+            drive(tmp_path)
+        print(f"  {error.value}")
+    else:
+        _, notes = drive(tmp_path)
+        print(f"  {notes[1]}")
+        assert notes[1] == (f"floor {floors['drive_diff.txt']:.2f} dBc differential, "
+                            f"{floors['drive_se.txt']:.2f} dBc single-ended")
+
+
+def test_floor_of_exactly_zero_voids_the_run():
+    with pytest.raises(MeasureError, match=r"drive_diff\.txt: the floor bins are exactly zero") as error:
+        floor_dbc(0.0, decibels(0.06), "drive_diff.txt")
+    print(f"floor of exactly zero: {error.value}")
 
 
 # Spread run
@@ -333,6 +397,35 @@ def test_spread_beside_its_limit(target, tmp_path):
     print(f"spread set to {target:.2f} dB beside the 3 dB limit:")
     check(figures, {"gain_spread_db": target})
     assert (figures["gain_spread_db"] - 3.0) * (target - 3.0) > 0
+
+
+FIRST_POINT, LAST_POINT = (1.62, -40), (1.98, 125)
+
+
+@pytest.mark.parametrize("offset", [-0.1, 0.1], ids=["below", "above"])
+@pytest.mark.parametrize("point", [FIRST_POINT, LAST_POINT], ids=["first_point", "last_point"])
+def test_spread_floor_beside_its_limit(point, offset, tmp_path):
+    # Raise the floor of one point to the limit and a tenth of a dB either side
+    supply, temperature = point
+    write_spread(tmp_path, spread_gains(9.0, 0.5, -0.01), floors={point: LIMIT_DBC + offset})
+    print(f"spread with the floor at {supply:.2f} V {temperature} C at {LIMIT_DBC + offset:.2f} dBc:")
+    if offset > 0:
+        with pytest.raises(MeasureError, match=just_above_limit(f"spread_{supply:.2f}_{temperature}.txt")) as error:
+            spread(tmp_path)
+        print(f"  {error.value}")
+    else:
+        _, notes = spread(tmp_path)
+        print(f"  {notes[-1]}")
+        assert notes[-1] == f"highest floor -60.10 dBc, at {supply:.2f} V {temperature} C"
+
+
+@pytest.mark.parametrize("higher, lower", [(FIRST_POINT, LAST_POINT), (LAST_POINT, FIRST_POINT)],
+                         ids=["first_point_higher", "last_point_higher"])
+def test_spread_notes_the_highest_floor_in_both_orders(higher, lower, tmp_path):
+    write_spread(tmp_path, spread_gains(9.0, 0.5, -0.01), floors={higher: -80.0, lower: -90.0})
+    _, notes = spread(tmp_path)
+    print(f"spread with floors of -80 and -90 dBc: {notes[-1]}")
+    assert notes[-1] == f"highest floor -80.00 dBc, at {higher[0]:.2f} V {higher[1]} C"
 
 
 def test_spread_refuses_a_supply_not_asked(tmp_path):
@@ -408,6 +501,19 @@ def without_6_mhz():
     return output
 
 
+def scale_if_sample(fields):
+    """Fields of a row with its v(if_p) sample times -1e6."""
+    return [fields[0], f"{-1e6 * float(fields[1]):.8e}", *fields[2:]]
+
+
+def set_if_sample(fields):
+    """Fields of a row with its v(if_p) sample set to -2.1e+3 V."""
+    return [fields[0], "-2.10000000e+03", *fields[2:]]
+
+
+# Error of the floor that a corrupted IF sample spreads, as design review DR23 found it
+DR23_MESSAGE = r"twotone\.txt: IF floor at [-+]\d+\.\d\d dBc lies above the -60 dBc limit"
+
 FAULTS = {
     "missing file": (lambda folder: None, r"twotone\.txt is missing"),
     "empty file": (lambda folder: (folder / "twotone.txt").write_text(""), r"twotone\.txt is empty"),
@@ -428,6 +534,8 @@ FAULTS = {
                      r"a step of 50 ps at 7e-07 s exceeds the 20 ps maximum"),
     "no 6 MHz IF tone": (lambda folder: coarse(folder, output=without_6_mhz()), r"IF tone at 6 MHz missing"),
     "no RF tone at the pins": (lambda folder: coarse(folder, pins=0.0), r"RF tone at 920 MHz missing at the pins"),
+    "one IF sample times -1e6": (lambda folder: garble(folder, scale_if_sample), DR23_MESSAGE),
+    "one IF sample at -2.1e+3": (lambda folder: garble(folder, set_if_sample), DR23_MESSAGE),
 }
 
 
@@ -471,6 +579,18 @@ def test_command_fails_on_a_bad_folder(tmp_path):
     assert result.returncode == 1
     assert "clarm.measure twotone: error:" in result.stderr
     assert "RF tone at 920 MHz missing at the pins" in result.stderr
+
+
+def test_command_voids_a_corrupted_sample_in_one_line(tmp_path):
+    # Set one IF sample to -2.1e+3, which still parses
+    garble(tmp_path, set_if_sample)
+    result = run_measure("twotone", str(tmp_path))
+    lines = result.stderr.strip().splitlines()
+    print(f"exit {result.returncode}: {lines}")
+    assert result.returncode == 1
+    assert len(lines) == 1
+    assert re.search(DR23_MESSAGE, lines[0])
+    assert "gain_db" not in result.stdout
 
 
 def test_command_needs_a_folder():

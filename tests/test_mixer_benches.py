@@ -46,6 +46,9 @@ DRAW_OHM = 900.0
 FORM_DB = 0.2
 LINEAR_DB = 0.05
 
+# Highest floor of a clean stand-in run, far below the -60 dBc that voids a run
+CLEAN_DBC = -100.0
+
 
 def db(ratio):
     return 20 * math.log10(ratio)
@@ -99,18 +102,28 @@ def run(bench, stand_in, folder, edit=None):
     assert not re.search(r"^\s*error\b", log, re.IGNORECASE | re.MULTILINE), log[-2000:]
     core = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     print(f"\n{bench} on {stand_in}: ngspice {core:.2f} s of one core")
+    return post(bench, folder)
 
-    # Run the post script as signoff does
-    post = subprocess.run([sys.executable, "-m", "clarm.measure", bench], cwd=ROOT,
+
+def post(bench, folder):
+    """Run the post script as signoff does; return its exit status, the figures and its output."""
+    result = subprocess.run([sys.executable, "-m", "clarm.measure", bench], cwd=ROOT,
                           env=dict(os.environ, SIGNOFF_DIR=str(folder)), stdin=subprocess.DEVNULL,
                           capture_output=True, text=True, timeout=TIMEOUT_SECONDS)
-    print(post.stdout + post.stderr)
+    print(result.stdout + result.stderr)
     figures = {}
-    for line in post.stdout.splitlines():
+    for line in result.stdout.splitlines():
         match = re.fullmatch(r"(\w+) = (\S+)", line)
         if match:
             figures[match.group(1)] = float(match.group(2))
-    return post.returncode, figures, post.stdout + post.stderr
+    return result.returncode, figures, result.stdout + result.stderr
+
+
+def noted_floors(output, pattern):
+    """The floors in dBc that a note of the post's output gives by pattern."""
+    match = re.search(pattern, output)
+    assert match, f"no floor note in\n{output}"
+    return [float(value) for value in match.groups()]
 
 
 def pin_amplitude():
@@ -150,7 +163,25 @@ def test_twotone_matches_the_closed_form(tmp_path):
     assert figures["idd_ma"] == pytest.approx(SUPPLY / DRAW_OHM * 1e3, rel=1e-4)
     assert figures["iip3_floor_limited"] == 0
     assert figures["iip2_floor_limited"] == 0
-    assert figures["floor_dbc"] < -100
+    assert figures["floor_dbc"] < CLEAN_DBC
+
+
+def test_twotone_with_one_corrupted_if_sample_fails(tmp_path):
+    status, figures, output = run("twotone", "mixer_poly.sp", tmp_path)
+    assert status == 0, output
+
+    # Set one IF_P sample inside the window to -2.1e+3 V, which still parses, as design review DR23 did
+    path = tmp_path / "twotone.txt"
+    lines = path.read_text().splitlines()
+    row = next(number for number, line in enumerate(lines[1:], start=1) if float(line.split()[0]) >= 0.7e-6)
+    fields = lines[row].split()
+    print(f"row {row + 1} at {fields[0]} s: v(if_p) {fields[1]} set to -2.1e+03")
+    lines[row] = " ".join([fields[0], "-2.10000000e+03", *fields[2:]])
+    path.write_text("\n".join(lines) + "\n")
+    status, figures, output = post("twotone", tmp_path)
+    assert status == 1
+    assert re.search(r"twotone\.txt: IF floor at [-+]\d+\.\d\d dBc lies above the -60 dBc limit", output)
+    assert not figures
 
 
 def test_twotone_with_twice_the_rf_emf_leaves_the_closed_form(tmp_path):
@@ -194,6 +225,9 @@ def test_drive_gives_the_hand_penalty(tmp_path, stand_in):
     for name, form in drive_forms(values).items():
         print(f"{name}: hand {form:.4f}, measured {figures[name]:.4f}")
         assert figures[name] == pytest.approx(form, abs=LINEAR_DB), name
+    floors = noted_floors(output, r"floor (\S+) dBc differential, (\S+) dBc single-ended")
+    print(f"floors {floors} dBc, each below {CLEAN_DBC:g} dBc")
+    assert max(floors) < CLEAN_DBC
 
 
 def spread_forms(values):
@@ -218,6 +252,9 @@ def test_spread_gives_the_hand_gains(tmp_path):
     spread = max(gains.values()) - min(gains.values())
     print(f"spread: hand {spread:.4f} dB, measured {figures['gain_spread_db']:.4f} dB")
     assert figures["gain_spread_db"] == pytest.approx(spread, abs=LINEAR_DB)
+    (highest,) = noted_floors(output, r"highest floor (\S+) dBc")
+    print(f"highest floor {highest:.2f} dBc, below {CLEAN_DBC:g} dBc")
+    assert highest < CLEAN_DBC
 
 
 @pytest.mark.parametrize("dropped, message", [

@@ -46,6 +46,15 @@ IM2_HZ = 1e6
 # Floor bins of the two-tone IF, which hold fourth- and fifth-order products only
 FLOOR_HZ = tuple(frequency * 1e6 for frequency in (2, 3, 8, 9, 13, 14, 19, 20))
 
+# Floor bins of a one-tone IF, those of the two-tone IF less 20 MHz, where no multiple of 5 MHz falls
+DRIVE_FLOOR_HZ = tuple(frequency * 1e6 for frequency in (2, 3, 8, 9, 13, 14, 19))
+
+# Floor bins of the spread IF, its 6th to 20th harmonics, which a -30 dBm tone reaches only in order 12 and more
+SPREAD_FLOOR_HZ = tuple(frequency * 1e6 for frequency in range(30, 101, 5))
+
+# A floor above this voids a run, since a corrupted sample that still parses spreads over every bin
+FLOOR_LIMIT_DBC = -60.0
+
 # Floor bins of the isolation run, beside the LO, where an LO-only run has no product
 ISOLATION_FLOOR_HZ = tuple(frequency * 1e6 for frequency in range(905, 926) if frequency != 915)
 
@@ -122,6 +131,17 @@ def require_if_tone(amplitude, frequency, reference, source):
                            f"({amplitude:.3g} V against {reference:.3g} V of RF at the pins)")
 
 
+def floor_dbc(floor, fundamental_db, source):
+    """The floor relative to the fundamental in dBc; refuse a floor of zero or above the limit."""
+    if floor <= 0:
+        raise MeasureError(f"{source}: the floor bins are exactly zero")
+    relative = db(floor) - fundamental_db
+    if relative > FLOOR_LIMIT_DBC:
+        raise MeasureError(f"{source}: IF floor at {relative:+.2f} dBc lies above the {FLOOR_LIMIT_DBC:g} dBc limit "
+                           "(a corrupted sample spreads over every bin)")
+    return relative
+
+
 def bounded(product, floor):
     """The product's amplitude, or the floor's bound where it is too close; and a flag."""
     bound = floor * 10 ** (FLOOR_MARGIN_DB / 20)
@@ -148,11 +168,10 @@ def twotone(folder):
     for amplitude, frequency, reference in zip(fundamentals, IF_HZ, rf):
         require_if_tone(amplitude, frequency, reference, source)
 
-    # Take the floor as the median of its bins
+    # Take the floor as the median of its bins, and refuse one above the limit
     floor = float(np.median(amplitudes(output, STEP, FLOOR_HZ)))
-    if floor <= 0:
-        raise MeasureError(f"{source}: the floor bins are exactly zero")
     fundamental_db = (db(fundamentals[0]) + db(fundamentals[1])) / 2
+    relative = floor_dbc(floor, fundamental_db, source)
 
     # Take IIP3 for the pairs (5, 4) and (6, 7) MHz, the lower of the two
     input_dbm = available_dbm(RF_EMF)
@@ -174,48 +193,52 @@ def twotone(folder):
         "iip2_dbm": intercept2,
         "iip2_floor_limited": second_limited,
         "idd_ma": -float(np.mean(current)) * 1e3,
-        "floor_dbc": db(floor) - fundamental_db,
+        "floor_dbc": relative,
     }
     notes = [f"IIP3 of the (5, 4) MHz pair {intercepts[0]:.4f} dBm, of the (6, 7) MHz pair {intercepts[1]:.4f} dBm"]
     return figures, notes
 
 
-def single_tone(data, source, start, stop):
-    """IF amplitude at 5 MHz and differential RF amplitude at the pins at 920 MHz."""
+def single_tone(data, source, start, stop, floor_hz):
+    """IF amplitude at 5 MHz, differential RF amplitude at the pins at 920 MHz, and the IF floor in dBc."""
     output = differential(data, "v(if_p)", "v(if_n)", start, stop)
     pins = differential(data, "v(rf_p)", "v(rf_n)", start, stop)
     (rf,) = amplitudes(pins, STEP, RF_HZ[:1])
     require_pin_tone(rf, RF_HZ[0], source)
     (tone,) = amplitudes(output, STEP, IF_HZ[:1])
     require_if_tone(tone, IF_HZ[0], rf, source)
-    return tone, rf
+
+    # Take the floor as the median of its bins, and refuse one above the limit
+    floor = float(np.median(amplitudes(output, STEP, floor_hz)))
+    return tone, rf, floor_dbc(floor, db(tone), source)
 
 
 def single_tone_gain(folder, source, reference):
-    """IF amplitude at 5 MHz over a reference amplitude and over the pins' RF, from one 1.2 us run."""
+    """Gain over a reference amplitude and over the pins' RF, and the floor, from one 1.2 us run."""
     data = read_wrdata(Path(folder) / source, DRIVE_VECTORS)
-    tone, rf = single_tone(data, source, *TWOTONE_WINDOW)
-    return db(tone / reference), db(tone / rf)
+    tone, rf, floor = single_tone(data, source, *TWOTONE_WINDOW, DRIVE_FLOOR_HZ)
+    return db(tone / reference), db(tone / rf), floor
 
 
 def drive(folder):
     """Gains at equal available power, differential and single-ended, and their difference."""
-    differential_db, differential_pins_db = single_tone_gain(folder, "drive_diff.txt", RF_EMF)
-    single_db, single_pins_db = single_tone_gain(folder, "drive_se.txt", RF_EMF)
+    differential_db, differential_pins_db, differential_floor = single_tone_gain(folder, "drive_diff.txt", RF_EMF)
+    single_db, single_pins_db, single_floor = single_tone_gain(folder, "drive_se.txt", RF_EMF)
     figures = {
         "gain_diff_db": differential_db,
         "gain_se_db": single_db,
         "se_penalty_db": differential_db - single_db,
     }
     notes = [f"gain over the differential RF at the pins: {differential_pins_db:.4f} dB differential, "
-             f"{single_pins_db:.4f} dB single-ended"]
+             f"{single_pins_db:.4f} dB single-ended",
+             f"floor {differential_floor:.2f} dBc differential, {single_floor:.2f} dBc single-ended"]
     return figures, notes
 
 
 def spread(folder):
     """Conversion gain at the nine points of supply and temperature, and its spread."""
     start, stop = SPREAD_WINDOW
-    figures, notes, currents = {}, [], {}
+    figures, notes, currents, floors = {}, [], {}, {}
     for temperature in TEMPERATURES:
         for supply in SUPPLIES:
             label = point_label(supply, temperature)
@@ -230,8 +253,8 @@ def spread(folder):
             current = -float(np.mean(window(data, "i(vdd)", start, stop)))
             currents[(supply, temperature)] = current
 
-            # Read the gain
-            tone, rf = single_tone(data, source, start, stop)
+            # Read the gain and the floor
+            tone, rf, floors[(supply, temperature)] = single_tone(data, source, start, stop, SPREAD_FLOOR_HZ)
             figures[f"gain_{label}_db"] = db(tone / rf)
             notes.append(f"point {supply:.2f} V {temperature} C: supply {measured:.4f} V, "
                          f"current {current * 1e3:.4f} mA, gain {figures[f'gain_{label}_db']:.4f} dB")
@@ -244,6 +267,10 @@ def spread(folder):
                                f"{TEMPERATURES[0]} C and {TEMPERATURES[-1]} C; the temperature was not applied")
     gains = list(figures.values())
     figures["gain_spread_db"] = max(gains) - min(gains)
+
+    # Note the highest floor
+    supply, temperature = max(floors, key=floors.get)
+    notes.append(f"highest floor {floors[(supply, temperature)]:.2f} dBc, at {supply:.2f} V {temperature} C")
     return figures, notes
 
 
