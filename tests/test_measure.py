@@ -62,6 +62,9 @@ SPREAD_SHARES = {mhz: (0.5, 1.0, 2.0)[index % 3] for index, mhz in enumerate(ran
 CLEAN_DBC = -110.0
 LIMIT_DBC = -60.0
 
+# Resolution power of the isolation floor, -180 dBm in W
+RESOLUTION_W = 1e-21
+
 # Spread labels of the supplies and temperatures
 VOLT_LABELS = {1.62: "1v62", 1.80: "1v80", 1.98: "1v98"}
 DEGREE_LABELS = {-40: "m40c", 27: "27c", 125: "125c"}
@@ -163,12 +166,12 @@ def write_spread(folder, gains, supply_reads=None, current=point_current, floors
             write_wrdata(Path(folder) / name, SPREAD_VECTORS, time, columns)
 
 
-def write_isolation(folder, plus, minus, floor=1e-6):
-    """Write isolation.txt with 915 MHz leaks on each RF pin and a floor beside them."""
+def write_isolation(folder, plus, minus, floor=1e-6, rest=0.6):
+    """Write isolation.txt with 915 MHz leaks on each RF pin and a floor beside them, about a resting voltage."""
     time = uniform_time(RUN_END, FINE_STEP)
     beside = {mhz * 1e6: floor * share for mhz, share in ISOLATION_SHARES.items()}
-    columns = [0.6 + tones(time, {915e6: plus, 1830e6: plus / 10, **beside}),
-               0.6 + tones(time, {915e6: minus, 1830e6: minus / 10, **beside})]
+    columns = [rest + tones(time, {915e6: plus, 1830e6: plus / 10, **beside}),
+               rest + tones(time, {915e6: minus, 1830e6: minus / 10, **beside})]
     return write_wrdata(Path(folder) / "isolation.txt", ISOLATION_VECTORS, time, columns)
 
 
@@ -445,10 +448,11 @@ def test_spread_refuses_one_current_at_both_temperatures(tmp_path):
 
 # Isolation run
 
-def test_isolation_known_leak(tmp_path):
-    write_isolation(tmp_path, 2e-3, 1.5e-3)
+@pytest.mark.parametrize("plus, minus", [(2e-3, 1.5e-3), (1.5e-3, 2e-3)], ids=["plus_higher", "minus_higher"])
+def test_isolation_known_leak(plus, minus, tmp_path):
+    write_isolation(tmp_path, plus, minus)
     figures, notes = isolation(tmp_path)
-    print(f"isolation with 2 mV and 1.5 mV at 915 MHz: {notes[0]}")
+    print(f"isolation with {plus * 1e3:g} mV and {minus * 1e3:g} mV at 915 MHz: {notes[0]}")
 
     # Sum the power into 25 ohm at each pin
     leak = (2e-3 ** 2 + 1.5e-3 ** 2) / (2 * 25)
@@ -466,6 +470,53 @@ def test_isolation_leak_at_the_floor_prints_its_bound(tmp_path):
     check(figures, {"lo_rf_db": 10 * math.log10(LO_AVAILABLE_W / (10 * floor))})
     assert figures["lo_rf_floor_limited"] == 1
     assert figures["lo_rf_db"] < true
+
+
+@pytest.mark.parametrize("plus_share, minus_share", [(1.0, 0.5), (0.5, 1.0)], ids=["plus_higher", "minus_higher"])
+@pytest.mark.parametrize("offset", [-0.01, 0.01], ids=["below", "above"])
+def test_isolation_leak_beside_the_margin(offset, plus_share, minus_share, tmp_path):
+    # Put the leak 10 dB over the floor and a hundredth of a dB either side, unequal on the pins
+    floor = 2 * 1e-6 ** 2 / (2 * 25)
+    leak = floor * 10 ** ((10 + offset) / 10)
+    scale = math.sqrt(leak * 2 * 25 / (plus_share ** 2 + minus_share ** 2))
+    write_isolation(tmp_path, scale * plus_share, scale * minus_share, floor=1e-6)
+    figures, notes = isolation(tmp_path)
+    true = 10 * math.log10(LO_AVAILABLE_W / leak)
+    print(f"isolation with the leak {10 + offset:.2f} dB over the floor: {notes[0]}, true {true:.4f} dB")
+    if offset > 0:
+        check(figures, {"lo_rf_db": true})
+        assert figures["lo_rf_floor_limited"] == 0
+    else:
+        check(figures, {"lo_rf_db": 10 * math.log10(LO_AVAILABLE_W / (10 * floor))})
+        assert figures["lo_rf_floor_limited"] == 1
+        assert figures["lo_rf_db"] < true
+
+
+# Leaks in dBm over a floor of exactly zero, just past the resolution's bound of -170 dBm
+ZERO_FLOOR_LEAKS = {"zero pins": None, "leak of -170.01 dBm": -170.01, "leak of -169.99 dBm": -169.99}
+
+
+@pytest.mark.parametrize("case", list(ZERO_FLOOR_LEAKS))
+def test_isolation_over_a_floor_of_zero(case, tmp_path):
+    # Rest the pins at exactly 0 V, so that the floor bins are zero or nearly so
+    leak_dbm = ZERO_FLOOR_LEAKS[case]
+    leak = 0.0 if leak_dbm is None else 1e-3 * 10 ** (leak_dbm / 10)
+    pin = math.sqrt(leak * 25)
+    write_isolation(tmp_path, pin, pin, floor=0.0, rest=0.0)
+    figures, notes = isolation(tmp_path)
+    print(f"isolation with {case} over a floor of zero: {notes[0]}")
+
+    # Bound by the resolution below -170 dBm, and read the leak above
+    bound = 10 * math.log10(LO_AVAILABLE_W / (10 * RESOLUTION_W))
+    if leak_dbm is None or leak_dbm < -170:
+        check(figures, {"lo_rf_db": bound})
+        assert figures["lo_rf_floor_limited"] == 1
+        assert leak_dbm is None or figures["lo_rf_db"] < 10 * math.log10(LO_AVAILABLE_W / leak)
+    else:
+        check(figures, {"lo_rf_db": 10 * math.log10(LO_AVAILABLE_W / leak)})
+        assert figures["lo_rf_floor_limited"] == 0
+    if leak_dbm is None:
+        assert "power into the RF source exactly zero, floor exactly zero, taken as -180.0000 dBm" in notes[0]
 
 
 # Faults that void a run
@@ -591,6 +642,17 @@ def test_command_voids_a_corrupted_sample_in_one_line(tmp_path):
     assert len(lines) == 1
     assert re.search(DR23_MESSAGE, lines[0])
     assert "gain_db" not in result.stdout
+
+
+def test_command_prints_the_bound_of_zero_pins(tmp_path):
+    write_isolation(tmp_path, 0.0, 0.0, floor=0.0, rest=0.0)
+    result = run_measure("isolation", str(tmp_path))
+    print(result.stdout.strip())
+    assert result.returncode == 0, result.stderr
+    printed = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
+    bound = 10 * math.log10(LO_AVAILABLE_W / (10 * RESOLUTION_W))
+    check({"lo_rf_db": float(printed["lo_rf_db"])}, {"lo_rf_db": bound})
+    assert printed["lo_rf_floor_limited"] == "1"
 
 
 def test_command_needs_a_folder():

@@ -291,6 +291,18 @@ def test_isolation_gives_the_hand_value(tmp_path):
     assert figures["lo_rf_floor_limited"] == 0
 
 
+def test_isolation_of_exactly_zero_pins_gives_the_bound(tmp_path):
+    status, figures, output = run("isolation", "mixer_isolated.sp", tmp_path)
+    assert status == 0, output
+
+    # Bound a leak of zero by the -180 dBm resolution and the 10 dB margin
+    bound = 10 * math.log10(LO_EMF ** 2 / (8 * 50) / 1e-3) + 170
+    print(f"lo_rf_db: bound {bound:.4f}, measured {figures['lo_rf_db']:.4f}")
+    assert "power into the RF source exactly zero" in output
+    assert figures["lo_rf_db"] == pytest.approx(bound, abs=1e-4)
+    assert figures["lo_rf_floor_limited"] == 1
+
+
 def test_missing_stand_in_fails(tmp_path):
     with pytest.raises(pytest.fail.Exception, match="missing"):
         run("twotone", "no_such_mixer.sp", tmp_path)

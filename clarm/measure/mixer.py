@@ -61,6 +61,11 @@ ISOLATION_FLOOR_HZ = tuple(frequency * 1e6 for frequency in range(905, 926) if f
 # A product closer to the floor than this gives a bound
 FLOOR_MARGIN_DB = 10.0
 
+# Take the isolation floor as no lower than this, so that RF pins of exactly zero give a finite bound.
+# A symmetric schematic's leak reads about -161 dBm at its floor, well above it.
+RESOLUTION_DBM = -180.0
+RESOLUTION_W = 1e-3 * 10 ** (RESOLUTION_DBM / 10)
+
 # Windows in s
 TWOTONE_WINDOW = (0.2e-6, 1.2e-6)
 SPREAD_WINDOW = (0.2e-6, 0.4e-6)
@@ -129,6 +134,11 @@ def require_if_tone(amplitude, frequency, reference, source):
     if not amplitude >= IF_FRACTION * reference:
         raise MeasureError(f"{source}: IF tone at {frequency / 1e6:.6g} MHz missing "
                            f"({amplitude:.3g} V against {reference:.3g} V of RF at the pins)")
+
+
+def dbm(power):
+    """Power in W as text in dBm, or zero."""
+    return f"{10 * math.log10(power / 1e-3):.4f} dBm" if power > 0 else "exactly zero"
 
 
 def floor_dbc(floor, fundamental_db, source):
@@ -288,19 +298,16 @@ def isolation(folder):
         tones = amplitudes(window(data, pin, start, stop), STEP, frequencies)
         power += tones * tones / (2 * resistance)
     leak, floor = float(power[0]), float(np.median(power[1:]))
-    if floor <= 0:
-        raise MeasureError(f"{source}: the floor bins are exactly zero")
+    used = max(floor, RESOLUTION_W)
 
-    # Bound a leak too close to the floor
-    limited = 0
-    if leak < floor * 10 ** (FLOOR_MARGIN_DB / 10):
-        leak, limited = floor * 10 ** (FLOOR_MARGIN_DB / 10), 1
+    # Bound a leak less than 10 dB above the floor, zero included
+    bound = used * 10 ** (FLOOR_MARGIN_DB / 10)
+    printed, limited = (bound, 1) if leak < bound else (leak, 0)
     available = LO_EMF * LO_EMF / (8 * SOURCE_OHM)
     figures = {
-        "lo_rf_db": 10 * math.log10(available / leak),
+        "lo_rf_db": 10 * math.log10(available / printed),
         "lo_rf_floor_limited": limited,
     }
-    notes = [f"915 MHz power into the RF source {10 * math.log10(float(power[0]) / 1e-3):.4f} dBm, "
-             f"floor {10 * math.log10(floor / 1e-3):.4f} dBm"]
+    notes = [f"915 MHz power into the RF source {dbm(leak)}, floor {dbm(floor)}, taken as {dbm(used)}"]
     return figures, notes
 
