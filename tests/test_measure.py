@@ -644,6 +644,16 @@ def test_command_voids_a_corrupted_sample_in_one_line(tmp_path):
     assert "gain_db" not in result.stdout
 
 
+@pytest.mark.parametrize("current", [0.0, -1e-10], ids=["zero", "minus_0.1_nA"])
+def test_command_prints_zero_current_without_a_sign(current, tmp_path):
+    write_twotone(tmp_path, current=current)
+    result = run_measure("twotone", str(tmp_path))
+    print(f"twotone at {current * 1e9:g} nA: {[line for line in result.stdout.splitlines() if 'idd' in line]}")
+    assert result.returncode == 0, result.stderr
+    assert re.search(r"^idd_ma = 0\.000000$", result.stdout, re.MULTILINE)
+    assert "-0.000000" not in result.stdout
+
+
 def test_command_prints_the_bound_of_zero_pins(tmp_path):
     write_isolation(tmp_path, 0.0, 0.0, floor=0.0, rest=0.0)
     result = run_measure("isolation", str(tmp_path))

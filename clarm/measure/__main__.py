@@ -5,10 +5,11 @@
 BENCH is twotone, drive, spread or isolation of the mixer, or startup or dc
 of the bias, and FOLDER the run folder, by default $SIGNOFF_DIR, where
 signoff runs a bench's post script. The figures are printed as "name =
-number". A missing, short, garbled or non-finite waveform, a missing tone,
-an output that does not settle or that sits at zero current, or an unparsed
-line ends the script with exit status 1 and a one-line reason, so the run is
-void.
+number", and a figure that rounds to zero without a sign. A missing,
+short, garbled or non-finite waveform, a missing tone, a mixer IF floor
+above -60 dBc, an output that does not settle or that sits at zero current,
+or an unparsed line ends the script with exit status 1 and a one-line
+reason, so the run is void.
 """
 
 import argparse
@@ -45,6 +46,10 @@ def main(arguments=None):
         print(f"{options.bench}: {note}")
     for name, value in figures.items():
         text = str(value) if isinstance(value, int) else f"{value:.6f}"
+
+        # Drop the sign of a figure that rounds to zero
+        if text.lstrip("-") == f"{0:.6f}":
+            text = f"{0:.6f}"
         print(f"{name} = {text}")
     return 0
 
