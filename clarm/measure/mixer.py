@@ -2,25 +2,43 @@
 
 Each bench function reads the waveform files that its deck wrote into one
 run folder and returns its figures, in print order, and a few lines of
-notes. The conventions are those of "Clarm architecture" (section
-Measurement conventions).
+notes. You run one through python3 -m clarm.measure BENCH. The conventions
+are those of "Clarm architecture" (section Measurement conventions).
 
-| Bench | Files | Window | Bin |
-| --- | --- | --- | --- |
-| twotone | twotone.txt | 0.2 us to 1.2 us | 1 MHz |
-| drive | drive_diff.txt, drive_se.txt | 0.2 us to 1.2 us | 1 MHz |
-| spread | spread_1.62_-40.txt and the eight other points | 0.2 us to 0.4 us | 5 MHz |
-| isolation | isolation.txt | 0.2 us to 1.2 us | 1 MHz |
+| Bench | Files | Window | Bin | Floor bins |
+| --- | --- | --- | --- | --- |
+| twotone | twotone.txt | 0.2 us to 1.2 us | 1 MHz | 2, 3, 8, 9, 13, 14, 19, 20 MHz |
+| drive | drive_diff.txt, drive_se.txt | 0.2 us to 1.2 us | 1 MHz | 2, 3, 8, 9, 13, 14, 19 MHz |
+| spread | spread_1.62_-40.txt and the eight other points | 0.2 us to 0.4 us | 5 MHz | 30 to 100 MHz |
+| isolation | isolation.txt | 0.2 us to 1.2 us | 1 MHz | 905 to 925 MHz less 915 MHz |
 
 Conversion gain is the differential IF amplitude at 5 MHz over the
 differential RF amplitude at the pins at 920 MHz. The drive bench instead
 divides the IF amplitude by the source's EMF amplitude in both runs, so that
 its two gains compare the outputs at equal available power.
 
-A tone that a figure needs is missing when the RF tone at the pins is below
-1 % of its EMF, or an IF tone below a thousandth of the RF amplitude at the
-pins (a conversion gain of -60 dB). Either voids the run, and so does a
-floor of exactly zero, which no simulated waveform has.
+Each floor is the median of its bins. The two-tone IF bins hold fourth- and
+fifth-order products only, and twotone prints its floor as floor_dbc. One
+RF tone puts its IF products on multiples of 5 MHz, so the drive bins are
+the two-tone bins less 20 MHz, and drive notes the floor of each of its two
+runs. Every 5 MHz bin of a spread point is an IF harmonic, and from 30 MHz
+up it holds products of order 12 and more only, so spread notes the highest
+floor of its nine points. The isolation bins lie beside the LO, where an
+LO-only run has no product.
+
+A run is void, and the script exits 1 with a one-line reason, where
+- the RF tone at the pins is below 1 % of its EMF, or an IF tone below a
+  thousandth of the RF amplitude at the pins (a conversion gain of -60 dB),
+- the IF floor of a twotone, drive or spread run lies above -60 dBc, since
+  a sample corrupted in a way that still parses spreads over every bin and
+  moves the tones with it, while a real run's floor lies near -108 dBc,
+- the IF floor bins are exactly zero, which no simulated waveform has.
+
+Where an IM2 or IM3 tone, or the isolation's 915 MHz leak, lies less than
+10 dB above its floor, you get the figure of a product 10 dB above the
+floor, which errs on the safe side of its row, and its flag at 1. The
+isolation floor is taken as no lower than -180 dBm, so that RF pins of
+exactly zero still give a bound.
 """
 
 import math

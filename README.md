@@ -537,15 +537,39 @@ FFT of the window, and reads each tone in its own bin. The conversion gain
 is the differential IF at 5 MHz over the differential RF at the pins at
 920 MHz. IIP3 is the lower of the (5, 4) MHz and (6, 7) MHz pairs, IIP2
 comes from the mean of the 5 and 6 MHz tones and the 1 MHz tone, and both
-refer to the -30 dBm of a tone. The floor is the median of the 2, 3, 8, 9,
-13, 14, 19 and 20 MHz bins, which hold fourth- and fifth-order products
-only. Where an IM2 or IM3 tone lies less than 10 dB above the floor, the
-script prints the intercept for a tone 10 dB above the floor, which is lower
-than the true one, and sets the flag. The drive bench divides the IF
-amplitude by the EMF in both runs, so that its penalty compares the two
-outputs at equal available power. The isolation bench sums the 915 MHz
-power into both source resistors and bounds it in the same way by the floor
-of the bins from 905 to 925 MHz.
+refer to the -30 dBm of a tone. The drive bench divides the IF amplitude by
+the EMF in both runs, so that its penalty compares the two outputs at equal
+available power. The isolation bench sums the 915 MHz power into both
+source resistors.
+
+Each bench reads a numerical floor, the median of bins where its run holds
+no strong product, and prints it as the table shows.
+
+| Bench | Floor bins | Printed as |
+| --- | --- | --- |
+| `twotone` | 2, 3, 8, 9, 13, 14, 19 and 20 MHz | `floor_dbc`, against the mean of the 5 and 6 MHz tones |
+| `drive` | 2, 3, 8, 9, 13, 14 and 19 MHz of each run | a note, against the 5 MHz tone |
+| `spread` | 30 to 100 MHz of each point | a note of the highest point, against its 5 MHz tone |
+| `isolation` | 905 to 925 MHz less 915 MHz | a note, in dBm |
+
+The two-tone bins hold fourth- and fifth-order products only. One RF tone
+puts every IF product on a multiple of 5 MHz, so the drive bins are the
+two-tone bins less 20 MHz, the IF's fourth harmonic. Every 5 MHz bin of a
+spread point is a harmonic of the IF, and from the sixth harmonic at 30 MHz
+up a bin holds products of order 12 and more only. The isolation bins lie
+beside the LO, where an LO-only run has no product, and the script takes
+that floor as no lower than -180 dBm.
+
+Where an IM2 or IM3 tone lies less than 10 dB above the floor, you get the
+intercept for a tone 10 dB above the floor, which is lower than the true
+one, and its flag at 1. Where the 915 MHz leak lies less than 10 dB above
+the isolation floor, zero included, you get the isolation of a leak 10 dB
+above the floor and `lo_rf_floor_limited = 1`, which is lower than the true
+isolation and so on the safe side of the `lo_rf_isolation` row. RF pins of
+exactly zero have a floor of zero, and the -180 dBm still gives them a
+finite bound. A symmetric schematic's isolation reads 159 dB at its floor, a
+leak of about -161 dBm, well above that ("Design review of the plan", the
+notes after its table).
 
 The spread deck runs each point as `alterparam`, `reset`, `option temp`,
 `tran`, since in ngspice-45 `alterparam` without `reset` leaves the supply
@@ -553,11 +577,19 @@ unchanged and `reset` discards an earlier `option temp`. The script fails
 unless each point's supply is within 1 mV of the one asked for and the
 supply currents at -40 C and 125 C differ at every supply.
 
-The script exits 1 with a one-line reason, so that the run is void, on a
-missing or empty file, a header other than the deck's, a garbled or
-non-finite value, a time that does not rise, a window that the waveform does
-not cover, a step above 20 ps inside the window, an RF tone at the pins
-below 1 % of its EMF, or an IF tone below a thousandth of the RF at the pins.
+The script exits 1 with a one-line reason, so that the run is void, on
+
+- a missing or empty file, a header other than the deck's, a garbled or non-finite value, or a time that does not rise,
+- a window that the waveform does not cover, or a step above 20 ps inside the window,
+- an RF tone at the pins below 1 % of its EMF, or an IF tone below a thousandth of the RF at the pins,
+- an IF floor above -60 dBc in a `twotone` or `drive` run or at any `spread` point, or IF floor bins of exactly zero,
+- a `spread` point whose supply is not the one asked for, or one supply current at both -40 C and 125 C.
+
+If you meet a floor near 0 dBc, look for a corrupted sample. One that
+still parses spreads over every bin and lifts the floor to about 0 dBc
+("Design review of the plan", DR23), while a real run's floor lies near
+-108 dBc ("Clarm architecture", section Measurement conventions). A figure
+that rounds to zero prints as 0.000000, without a sign.
 
 ### Proof on behavioural stand-ins
 
@@ -574,6 +606,7 @@ evaluates `x**3` of a negative x as |x|^3.
 | `mixer_leak_positive.sp`, `mixer_leak_negative.sp` | a common-mode leak of either sign | `drive` |
 | `mixer_law.sp` | a gain that follows supply and temperature, and a supply current that follows temperature | `spread` |
 | `mixer_coupling.sp` | unequal LO-to-RF couplings on the two sides | `isolation` |
+| `mixer_isolated.sp` | no LO-to-RF coupling, so that the RF pins rest at exactly 0 V | `isolation` |
 
 The figures below come from `python3 -m pytest -v -s
 tests/test_mixer_benches.py` on the commit that added the benches.
@@ -595,6 +628,18 @@ low by that much. The same deck with twice the RF EMF reads IIP3 6.14 dB and
 IIP2 6.26 dB below the closed form, so a factor of 2 in the drive fails
 the test. One `twotone` run on the stand-in took 0.81 to 1.06 s of one
 core in that run.
+
+The floors below come from `python3 -m pytest -q -s
+tests/test_mixer_benches.py` on commit 71d06d5, with the floor limit and
+the isolation's resolution in place.
+
+| Run | Floor | Result |
+| --- | --- | --- |
+| `twotone` on `mixer_poly.sp` | -129.16 dBc | figures printed |
+| the same, one IF_P sample set to -2.1e+3 V | -1.15 dBc | void |
+| `drive` on both leak stand-ins | -216.17 to -215.96 dBc | figures printed |
+| `spread` on `mixer_law.sp`, highest point | -202.01 dBc | figures printed |
+| `isolation` on `mixer_isolated.sp` | exactly zero, taken as -180 dBm | `lo_rf_db = 167.993474`, `lo_rf_floor_limited = 1` |
 
 ## Bias benches
 
