@@ -108,8 +108,8 @@ def run(bench, stand_in, folder, edit=None):
 def post(bench, folder):
     """Run the post script as signoff does; return its exit status, the figures and its output."""
     result = subprocess.run([sys.executable, "-m", "clarm.measure", bench], cwd=ROOT,
-                          env=dict(os.environ, SIGNOFF_DIR=str(folder)), stdin=subprocess.DEVNULL,
-                          capture_output=True, text=True, timeout=TIMEOUT_SECONDS)
+                            env=dict(os.environ, SIGNOFF_DIR=str(folder)), stdin=subprocess.DEVNULL,
+                            capture_output=True, text=True, timeout=TIMEOUT_SECONDS)
     print(result.stdout + result.stderr)
     figures = {}
     for line in result.stdout.splitlines():
