@@ -48,6 +48,10 @@ SCHEMA = {
     # A mirror's gates may be 2 um long, for the bias's low-mismatch sources
     "cascode_mirror": dict(TRANSISTOR, polarity=_choice("n", "p"), length=_number(0.15, 2.0),
                            fingers=_count(2, 8, step=2), ratios=_counts(3, 1, 8)),
+    # A plain mirror without cascodes, for outputs whose voltage leaves no room
+    # for a cascode. Its gates may be 4 um long, for the output resistance
+    "mirror": dict(TRANSISTOR, polarity=_choice("n", "p"), length=_number(0.15, 4.0),
+                   fingers=_count(2, 8, step=2), ratios=_counts(3, 1, 8)),
     # Widths are the kit's fixed res_xhigh_po widths; units counts one resistor's units.
     # unit_length is the model's l, 160 nm longer than the drawn body, whose
     # uhrpoly must stay 350 nm wide and long
@@ -245,7 +249,7 @@ def check_cell(cell, entry):
         checked[key] = check_value(cell, key, entry[key], rule)
 
     # Refuse a mirror whose units have no symmetric order
-    if primitive == "cascode_mirror":
+    if primitive in ("cascode_mirror", "mirror"):
         units = [checked["fingers"] // 2 * ratio for ratio in checked["ratios"]]
         odd = [ratio for ratio, count in zip(checked["ratios"], units) if count % 2]
         if (checked["fingers"] // 2 - 1) % 2 + len(odd) > 1:

@@ -11,6 +11,7 @@ from clarm.layout.diff_pair import diff_pair
 from clarm.layout.guard_ring import guard_ring
 from clarm.layout.magic import LayoutError
 from clarm.layout.mim_array import mim_array
+from clarm.layout.mirror import mirror
 from clarm.layout.pnp_array import pnp_array
 from clarm.layout.res_array import res_array
 from clarm.layout.switch_quad import switch_quad
@@ -36,6 +37,9 @@ def generate(cell, sizes):
     if primitive == "cascode_mirror":
         return cascode_mirror(cell, sizes["polarity"], nm(sizes["finger_width"]), nm(sizes["length"]),
                               sizes["fingers"], sizes["ratios"])
+    if primitive == "mirror":
+        return mirror(cell, sizes["polarity"], nm(sizes["finger_width"]), nm(sizes["length"]),
+                      sizes["fingers"], sizes["ratios"])
     if primitive == "res_array":
         return res_array(cell, nm(sizes["unit_width"]), nm(sizes["unit_length"]), sizes["resistors"],
                          sizes["units"], sizes["connection"])
