@@ -56,6 +56,14 @@ XLOAD_SOURCES load_sources load_sources vload vload sky130_fd_pr__pfet_01v8 W=40
 set wr_singlescale
 set wr_vecnames
 
+* Turn off ngspice's transient fallback, which takes the end of a 10 us
+* transient from zero as the operating point when source stepping fails and
+* need not land on a point that the block holds. An operating point that
+* source stepping cannot reach then fails with an error, which voids the run.
+* optran's first three entries keep Newton and gmin stepping off, and the
+* .options above keep them off after each reset
+optran 0 0 1 0 0 0
+
 * Take the corner's own supply
 op
 set corner_temperature = "$&v(temperature)"

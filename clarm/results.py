@@ -36,6 +36,21 @@ BIAS_LIMITS = ROOT / "signoff" / "bias.limits.toml"
 CROSSING_FIGURES = {"dvbe_ratio": "dvbe_ratio", "line_reg_pct": "line_regulation", "idd_ua": "supply_current",
                     "settle_1u_us": "startup", "settle_100u_us": "startup"}
 
+# Saturation margins of the bias at the specification's corners and three supplies
+MARGIN_CORNERS = {"tt": ("tt", "typical", 27.0), "ss_hot_low": ("ss", "high", 125.0),
+                  "ff_cold_high": ("ff", "low", -40.0)}
+MARGIN_SUPPLIES = (1.62, 1.80, 1.98)
+MARGIN_POINTS = {f"{corner}_{supply:.2f}": (section, resistor_corner, supply, temperature)
+                 for corner, (section, resistor_corner, temperature) in MARGIN_CORNERS.items()
+                 for supply in MARGIN_SUPPLIES}
+MARGINS_FILE = DATA / "bias_margins.csv"
+MARGINS_GENERATOR = "python3 -m clarm.study.bias_margins"
+MARGINS_HEADER = "point,device,margin_v"
+MARGIN_MINIMUM = 0.1
+
+# Start-up devices of the bias, switches by design and left out of the margins
+SWITCHES = ("START_PULL", "START_SENSE", "START")
+
 
 class CheckError(Exception):
     """A run that failed, timed out or printed no figure, or a results file that gives none."""
@@ -183,4 +198,97 @@ def crossing_table(found):
                      f"{found[(name, 'dvbe_ratio')]:.4f} | {found[(name, 'line_reg_pct')]:.3f} % | "
                      f"{found[(name, 'idd_ua')]:.2f} uA | {found[(name, 'settle_1u_us')]:.3f} us | "
                      f"{found[(name, 'settle_100u_us')]:.3f} us |")
+    return lines
+
+
+# Saturation margins of the bias
+
+def subcircuits(text):
+    """The instance lines of each subcircuit of a netlist text, by name."""
+    found, name = {}, None
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) > 1:
+            name = fields[1]
+            found[name] = []
+        elif keyword == ".ends":
+            name = None
+        elif name is not None and keyword[:1] == "x":
+            found[name].append(fields)
+    return found
+
+
+def saturated_devices(text, top="bias"):
+    """(label, ngspice device path) of one finger of each transistor of top meant to be saturated.
+
+    The top's own devices are its X lines on a kit fet, named NAME_ISLAND_FINGER,
+    and each is taken at island 0, finger 0. A cell that top places gives its
+    devices by their first finger, named after the cell's instance. Dummies and
+    the start-up switches are left out. Refuses a text without top or without
+    a transistor.
+    """
+    cells = subcircuits(text)
+    if top not in cells:
+        raise CheckError(f"the netlist holds no subcircuit {top}")
+
+    def model(fields):
+        models = [field for field in fields[1:] if field.startswith("sky130_fd_pr__") and "fet" in field]
+        return models[0] if models else None
+
+    found = []
+    for fields in cells[top]:
+        name = fields[0][1:]
+        if model(fields):
+            device, _, finger = name.rpartition("_")
+            device, _, island = device.rpartition("_")
+            if (island, finger) == ("0", "0") and not device.startswith("DUMMY") and device not in SWITCHES:
+                found.append((device.lower(), f"m.xdut.x{name.lower()}.m{model(fields)}"))
+            continue
+        cell = next((field for field in reversed(fields[1:]) if field in cells), None)
+        for inner in cells.get(cell, []):
+            inner_name = inner[0][1:]
+            if model(inner) and inner_name.endswith("_0") and not inner_name.startswith("DUMMY"):
+                found.append((f"{name.lower()}.{inner_name.removesuffix('_0').lower()}",
+                              f"m.xdut.x{name.lower()}.x{inner_name.lower()}.m{model(inner)}"))
+    if not found:
+        raise CheckError(f"{top} holds no transistor meant to be saturated")
+    return found
+
+
+def write_margins(path, results, text):
+    """Write each point's margins by device, tied to the netlist text by its digest."""
+    labels = list(next(iter(results.values())))
+    write_netlist_figures(path, text, MARGINS_HEADER, results, labels, MARGINS_GENERATOR)
+
+
+def read_margins(text, path=MARGINS_FILE):
+    """The committed margins in V by (point, device); refuse a missing or garbled file or another netlist's."""
+    labels = [label for label, _ in saturated_devices(text)]
+    return netlist_figures(path, text, MARGINS_HEADER, MARGIN_POINTS, labels, MARGINS_GENERATOR)
+
+
+def margin_misses(found, minimum=MARGIN_MINIMUM):
+    """Every (device, point, margin) below minimum."""
+    return [(label, point, value) for (point, label), value in found.items() if value < minimum]
+
+
+def least_margins(found):
+    """The least margin of each device and its point, as {device: (margin, point)}."""
+    least = {}
+    for (point, label), value in found.items():
+        if label not in least or value < least[label][0]:
+            least[label] = (value, point)
+    return least
+
+
+def margin_table(found, labels):
+    """Markdown rows of each device's least margin, its point, and its margin at tt and 1.80 V."""
+    least = least_margins(found)
+    lines = ["| Device | Least margin | At | Margin at tt, 1.80 V |", "| --- | --- | --- | --- |"]
+    for label in labels:
+        value, point = least[label]
+        lines.append(f"| {label} | {value:.3f} V | {point} | {found[('tt_1.80', label)]:.3f} V |")
     return lines

@@ -50,7 +50,7 @@ SCHEMA = {
                            fingers=_count(2, 8, step=2), ratios=_counts(3, 1, 8)),
     # A plain mirror without cascodes, for outputs whose voltage leaves no room
     # for a cascode. Its gates may be 4 um long, for the output resistance
-    "mirror": dict(TRANSISTOR, polarity=_choice("n", "p"), length=_number(0.15, 4.0),
+    "mirror": dict(TRANSISTOR, polarity=_choice("n", "p"), length=_number(0.15, 8.0),
                    fingers=_count(2, 8, step=2), ratios=_counts(3, 1, 8)),
     # Widths are the kit's fixed res_xhigh_po widths; units counts one resistor's units.
     # unit_length is the model's l, 160 nm longer than the drawn body, whose

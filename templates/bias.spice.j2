@@ -1,12 +1,16 @@
 * bias: amplifier-forced delta-VBE PTAT bias of the mixer
 * Rendered by clarm.netlist from sizing/bias.yaml; do not edit.
 * The sources' reference feeds E1 of the 1:8 PNP array and their first output
-* feeds the resistor into E8. A two-stage amplifier holds the two branch tops
-* equal, so the resistor carries kT/q ln 8 and the branch current is PTAT. The
-* amplifier drives the sources' gate G through a pfet diode, and no diode-
-* connected pfet sits above an emitter. The pfet cascodes take their gates on
-* VSS, which leaves each mirror device 0.3 V or more at 1.62 V, since a
-* self-biased cascode gate would hold a second zero-current state.
+* feeds the resistor into E8, each through one resistor of the lift pair. A
+* two-stage amplifier holds the lifted branch tops SA and SB equal, so the
+* PTAT resistor carries kT/q ln 8 and the branch current is PTAT. The lift
+* of twice delta-VBE raises the amplifier's input so that its tail stays
+* saturated at 125 C, where VEB is lowest. The amplifier drives the sources'
+* gate G through a pfet diode, and no diode-connected pfet sits above an
+* emitter. The pfet cascodes take their gates on VSS, since a self-biased
+* cascode gate would hold a second zero-current state. IB_SWITCH and
+* IB_NODE come from a plain pfet mirror and the sunk outputs from a plain
+* nfet mirror, since their loads leave no room for a cascode at 1.62 V.
 * Each transistor of the block is listed finger by finger as the layout draws
 * it, in islands that end in dummy gates on the body, whose drain and source
 * are both on the island's end net.
@@ -23,13 +27,14 @@ XDUMMY_{{ name }}_{{ island }}_1 {{ far }} {{ body }} {{ far }} {{ body }} sky13
 {%- endmacro %}
 .subckt bias VDD VSS IB_SINKS IB_SOURCES IB_INPUT IB_NODE IB_QUASI IB_SWITCH
 * core: reference into E1, first output through the PTAT resistor into E8, second output to the tail diode
-XSOURCES SOURCE_REF SOURCE_1 SOURCE_2 G VSS EA RB NA VSS VDD bias_sources
+XSOURCES SOURCE_REF SOURCE_1 SOURCE_2 G VSS SA SB NA VSS VDD bias_sources
+XLIFT SA EA SB RB VSS bias_lift
 XPNP VSS EA E8 VSS bias_pnp
 * the second resistor of the matched pair is a dummy, both ends on VSS
 XRESISTOR RB E8 VSS VSS VSS bias_resistor
-* amplifier, first stage: lvt pair on RB and EA, lvt pfet mirror load, tail mirrored from the core
-{{ device("AMPLIFIER_A", "X", "RB", "T", "VSS", d.input_pair) }}
-{{ device("AMPLIFIER_B", "Y", "EA", "T", "VSS", d.input_pair) }}
+* amplifier, first stage: lvt pair on SB and SA, lvt pfet mirror load, tail mirrored from the core
+{{ device("AMPLIFIER_A", "X", "SB", "T", "VSS", d.input_pair) }}
+{{ device("AMPLIFIER_B", "Y", "SA", "T", "VSS", d.input_pair) }}
 {{ device("LOAD_A", "X", "X", "VDD", "VDD", d.load) }}
 {{ device("LOAD_B", "Y", "X", "VDD", "VDD", d.load) }}
 {{ device("TAIL_DIODE", "NA", "NA", "VSS", "VSS", d.tail) }}
@@ -45,11 +50,10 @@ XCOMPENSATION Y VDD sky130_fd_pr__cap_mim_m3_1 W={{ d.compensation.side }} L={{ 
 {{ device("START_PULL", "SU", "VSS", "VDD", "VDD", d.start_pull) }}
 {{ device("START_SENSE", "SU", "NA", "VSS", "VSS", d.start_sense) }}
 {{ device("START", "G", "SU", "VSS", "VSS", d.start) }}
-* sourced outputs, on the sources' gates
-XOUTPUTS OUTPUT_REF OUTPUT_1 OUTPUT_2 OUTPUT_3 G VSS IB_SWITCH IB_SINKS IB_INPUT IB_NODE VSS VDD bias_outputs
-* feeds of the nfet sinks: the cascode gate diode and the mirror's reference
-XFEEDS FEED_REF FEED_1 G VSS NGC NREF VSS VDD bias_feeds
-{{ device("SINK_CASCODE_DIODE", "NGC", "NGC", "VSS", "VSS", d.sink_cascode_diode) }}
-* sunk outputs, the reference diode-connected at its cascode's drain
-XSINKS SINK_REF SINK_1 SINK_2 NREF NGC NREF IB_SOURCES IB_QUASI VSS bias_sinks
+* cascoded sourced outputs, the last one the reference of the sinks
+XOUTPUTS OUTPUT_REF OUTPUT_1 OUTPUT_2 G VSS IB_SINKS IB_INPUT NREF VSS VDD bias_outputs
+* plain sourced outputs
+XTAPS IB_SWITCH IB_NODE G VSS VDD bias_taps
+* plain sunk outputs, the reference diode-connected
+XSINKS NREF IB_QUASI IB_SOURCES NREF VSS bias_sinks
 .ends bias

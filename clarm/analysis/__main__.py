@@ -10,13 +10,14 @@ row, and exits with 1 on a missing or garbled table.
 """
 
 import argparse
+import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from clarm import sizing
 from clarm import results
-from clarm.analysis import budgets, design
+from clarm.analysis import budgets, design, equations
 from clarm.analysis.curves import Curve
 from clarm.analysis.design import table_design
 from clarm.analysis.devices import DeviceError, DeviceTable
@@ -30,6 +31,9 @@ GENERATOR = "python3 -m clarm.analysis"
 
 # VEB of one 3.40 um PNP unit at 10 uA, tt models, from the kit test of tests/test_kit.py
 VEB = {-40.0: 0.8512, 27.0: 0.7403, 125.0: 0.5655}
+
+# Charge of the electron, C
+CHARGE = 1.602176634e-19
 
 # One extracted two-tone run may take 190 s of a core, about 270 instances with RC extraction (design review DR19)
 CORE_BUDGET_S = 190.0
@@ -186,15 +190,20 @@ def bias_budgets(table, mixer):
     source_width = 8.0
     vsg = pfet.vgs_at(design.BIAS_CURRENT * current_factor(mixer.law, "high", -40.0) / source_width)
     saturation = 2 / pfet.gm_id(vsg)
-    core = 1.62 - (VEB[-40.0] + 2 * saturation)
-    found.append(Budget("headroom, emitter under two pfet sources, 1.62 V, -40 C, ss", core, "V", minimum=0.0))
+
+    # Add the lift, twice delta-VBE, that the sources carry above E1
+    lift = {temperature: 2 * equations.BOLTZMANN * (temperature + 273.15) / CHARGE * math.log(8)
+            for temperature in VEB}
+    core = 1.62 - (VEB[-40.0] + lift[-40.0] + 2 * saturation)
+    found.append(Budget("headroom, lifted emitter under two pfet sources, 1.62 V, -40 C, ss", core, "V", minimum=0.0))
     ratio = mixer.bias_block_ratio
     for card in (False, True):
         factor = current_factor(mixer.law, "high", 125.0, card)
         name = "by the card" if card else "sign-off"
         found.append(Budget(f"bias supply current, ss_hot_low, {name}", 1e6 * design.BIAS_CURRENT * ratio * factor,
                             "uA", maximum=500.0))
-    return {"resistor": resistor, "source_vsg": vsg, "source_saturation": saturation}, found
+    return {"resistor": resistor, "source_vsg": vsg, "source_saturation": saturation,
+            "input_low": VEB[125.0] + lift[125.0], "input_high": VEB[-40.0] + lift[-40.0], "lift": lift[-40.0]}, found
 
 
 def main(argv=None):

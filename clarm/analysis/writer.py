@@ -116,6 +116,11 @@ def mixer_sizing(mixer):
 # of the two core branches' currents sets delta-VBE
 SOURCE_FINGER = (4.0, 2.0)
 
+# Draw the plain nfet sinks in fingers of 4 um by 4 um. Without a cascode
+# their output resistance comes from the length alone, and IB_SOURCES sits
+# under a pfet diode, which leaves no room for a cascode at 1.62 V
+SINK_FINGER = (4.0, 8.0)
+
 
 def bias_sizing(mixer, bias_figures):
     """The bias block's sizing file as a mapping."""
@@ -126,19 +131,12 @@ def bias_sizing(mixer, bias_figures):
         "cells": {
             "bias_pnp": {"primitive": "pnp_array", "dummy_rings": 1, "unit_gap": 1.5,
                          "groups": {"ratio": [{"emitter": "E1"}, {"emitter": "E8"}]}},
-            "bias_resistor": {"primitive": "res_array", "unit_width": 5.73, "unit_length": 7.65, "resistors": 2,
-                              "units": 2, "connection": "series",
-                              "groups": {"pair": [{"plus": "R1_A", "minus": "R1_B"},
-                                                  {"plus": "R2_A", "minus": "R2_B"}]}},
-            "bias_sources": {"primitive": "cascode_mirror", "polarity": "p", "finger_width": SOURCE_FINGER[0],
-                             "length": SOURCE_FINGER[1], "fingers": 4, "ratios": [1, 2],
-                             "groups": {"mirror": [{"gate": "G", "drain": "DREF"}, {"gate": "G", "drain": "D1"},
-                                                   {"gate": "G", "drain": "D2"}],
-                                        "cascode": [{"gate": "GC", "source": "DREF"}, {"gate": "GC", "source": "D1"},
-                                                    {"gate": "GC", "source": "D2"}]}},
-            "bias_outputs": mirror("p", [2, 2, 6], *SOURCE_FINGER),
-            "bias_feeds": mirror("p", [2], *SOURCE_FINGER),
-            "bias_sinks": mirror("n", [6, 1]),
+            "bias_resistor": resistor_pair(2),
+            "bias_lift": resistor_pair(4),
+            "bias_sources": mirror("p", [1, 2], *SOURCE_FINGER),
+            "bias_outputs": mirror("p", [1, 1], *SOURCE_FINGER, fingers=8),
+            "bias_taps": mirror("p", [6], *SOURCE_FINGER, cascoded=False),
+            "bias_sinks": mirror("n", [1, 6], *SINK_FINGER, fingers=4, cascoded=False),
         },
         "devices": bias_devices(),
         "layout": layout_declarations(),
@@ -148,17 +146,26 @@ def bias_sizing(mixer, bias_figures):
     }
 
 
-def mirror(polarity, ratios, finger_width=2.0, length=1.0, fingers=4):
-    """A cascode_mirror cell of the bias with its matched groups."""
+def mirror(polarity, ratios, finger_width, length, fingers=4, cascoded=True):
+    """A cascoded or plain mirror cell of the bias with its matched groups."""
     drains = ["DREF"] + [f"D{index}" for index in range(1, len(ratios) + 1)]
-    return {"primitive": "cascode_mirror", "polarity": polarity, "finger_width": finger_width, "length": length,
-            "fingers": fingers, "ratios": list(ratios),
-            "groups": {"mirror": [{"gate": "G", "drain": drain} for drain in drains],
-                       "cascode": [{"gate": "GC", "source": drain} for drain in drains]}}
+    groups = {"mirror": [{"gate": "G", "drain": drain} for drain in drains]}
+    if cascoded:
+        groups["cascode"] = [{"gate": "GC", "source": drain} for drain in drains]
+    return {"primitive": "cascode_mirror" if cascoded else "mirror", "polarity": polarity,
+            "finger_width": finger_width, "length": length, "fingers": fingers, "ratios": list(ratios),
+            "groups": groups}
+
+
+def resistor_pair(units):
+    """A matched pair of res_xhigh_po resistors of the bias, units of 5.73 um by 7.65 um in series."""
+    return {"primitive": "res_array", "unit_width": 5.73, "unit_length": 7.65, "resistors": 2, "units": units,
+            "connection": "series",
+            "groups": {"pair": [{"plus": "R1_A", "minus": "R1_B"}, {"plus": "R2_A", "minus": "R2_B"}]}}
 
 
 def bias_devices():
-    """Kit devices of the bias's amplifier, cascode biases and start-up, W and L in um.
+    """Kit devices of the bias's amplifier and start-up, W and L in um.
 
     Each transistor is drawn as islands of fingers of finger_width, two
     islands for a member of a matched pair and one for a single device. The
@@ -172,13 +179,12 @@ def bias_devices():
         return {"model": model, "width": width, "length": length, "finger_width": finger_width,
                 "fingers": fingers, "islands": islands}
     return {
-        "input_pair": part("nfet_01v8_lvt", 8.0, 2.0, 2.0, 2, 2), "load": part("pfet_01v8_lvt", 8.0, 2.0, 2.0, 2, 2),
-        "tail": part("nfet_01v8", 2.0, 1.0, 1.0, 1, 2), "stage": part("pfet_01v8_lvt", 4.0, 2.0, 2.0, 2, 1),
-        "stage_mirror": part("nfet_01v8", 2.0, 1.0, 1.0, 1, 2), "gate_diode": part("pfet_01v8", 16.0, 2.0, 4.0, 4, 1),
+        "input_pair": part("nfet_01v8_lvt", 64.0, 2.0, 4.0, 8, 2), "load": part("pfet_01v8_lvt", 8.0, 2.0, 2.0, 2, 2),
+        "tail": part("nfet_01v8", 32.0, 1.0, 2.0, 8, 2), "stage": part("pfet_01v8_lvt", 4.0, 2.0, 2.0, 2, 1),
+        "stage_mirror": part("nfet_01v8", 4.0, 1.0, 2.0, 1, 2), "gate_diode": part("pfet_01v8", 16.0, 2.0, 4.0, 4, 1),
         "compensation": {"model": "cap_mim_m3_1", "side": design.BIAS_COMPENSATION_SIDE},
-        "start_pull": part("pfet_01v8", 0.42, 8.0, 0.42, 1, 1), "start_sense": part("nfet_01v8", 2.0, 1.0, 1.0, 2, 1),
+        "start_pull": part("pfet_01v8", 0.42, 8.0, 0.42, 1, 1), "start_sense": part("nfet_01v8", 8.0, 1.0, 2.0, 4, 1),
         "start": part("nfet_01v8", 0.42, 1.0, 0.42, 1, 1),
-        "sink_cascode_diode": part("nfet_01v8", 1.0, 4.0, 1.0, 1, 1),
     }
 
 
@@ -277,9 +283,35 @@ def bias_note(mixer, bias_figures, bias_found):
     lines += ["", "The pfet sources of 16 um and 2 um, taken at their W/L of 8 on the device table's 1 um curve,",
               f"need {bias_figures['source_vsg']:.3f} V of VSG and",
               f"{bias_figures['source_saturation']:.3f} V to stay saturated at ss and -40 C. VEB is the kit test's at tt",
-              "and 10 uA, 0.851 V at -40 C, so the amplifier's input pair must work from 0.566 V (125 C) to",
-              "0.851 V.", ""]
-    return "\n".join(lines + crossing_lines(bias_sizing(mixer, bias_figures)))
+              "and 10 uA, 0.851 V at -40 C. The lift pair adds twice delta-VBE above each branch top,",
+              f"{bias_figures['lift']:.3f} V at -40 C, so the amplifier's input pair must work from",
+              f"{bias_figures['input_low']:.3f} V (125 C) to {bias_figures['input_high']:.3f} V (-40 C).", ""]
+    document = bias_sizing(mixer, bias_figures)
+    return "\n".join(lines + margin_lines(document) + crossing_lines(document))
+
+
+def margin_lines(document):
+    """The saturation margins section of the bias's notes, from the committed run of this sizing."""
+    lines = ["## Saturation margins", "",
+             f"`{results.MARGINS_GENERATOR}` runs the operating point of the block's schematic with the dc",
+             "bench's loads at the three corners and at 1.62, 1.80 and 1.98 V. For one finger of each",
+             "transistor that the block means to be saturated it reads VDS and VDSAT of the kit's model, and",
+             f"the margin VDS - VDSAT must be at least {results.MARGIN_MINIMUM} V at all nine points. The start-up",
+             "devices are switches and are left out. It wrote `clarm/analysis/data/bias_margins.csv`, which",
+             "names the netlist it ran by its SHA-256.", ""]
+    try:
+        text = render_block(document, document["cells"])
+        found = results.read_margins(text)
+        labels = [label for label, _ in results.saturated_devices(text)]
+    except results.CheckError as error:
+        return lines + [f"No margins for this design: {error}.", ""]
+    lines += results.margin_table(found, labels) + [""]
+    missed = results.margin_misses(found)
+    if missed:
+        lines += [f"MISSED: {label} keeps {value:.3f} V at {point}." for label, point, value in missed] + [""]
+    else:
+        lines += [f"Every device keeps at least {results.MARGIN_MINIMUM} V at every point.", ""]
+    return lines
 
 
 def crossing_lines(document):

@@ -22,26 +22,26 @@ NAME = "bias"
 
 # Cells of each row from left to right; the lower row's tops and the upper
 # row's bottoms face the channel
-ROW_BELOW = ("bias_outputs", "bias_feeds", "bias_sinks", "bias_cascode_diode", "bias_gate_diode", "bias_start",
-             "bias_start_pull")
-ROW_ABOVE = ("bias_sources", "bias_resistor", "bias_pnp", "bias_amplifier", "bias_load", "bias_mirrors",
+ROW_BELOW = ("bias_outputs", "bias_taps", "bias_sinks", "bias_gate_diode", "bias_start", "bias_start_pull")
+ROW_ABOVE = ("bias_sources", "bias_lift", "bias_resistor", "bias_pnp", "bias_amplifier", "bias_load", "bias_mirrors",
              "bias_compensation")
 
 # Net of the block that each cell port joins, by the port's label and layer
 WIRING = {
-    "bias_sources": {("G", "metal3"): "G", ("GC", "metal3"): "VSS", ("REF", "metal3"): "EA",
-                     ("OUT1", "metal3"): "RB", ("OUT2", "metal3"): "NA", ("VDD", "metal3"): "VDD"},
-    "bias_outputs": {("G", "metal3"): "G", ("GC", "metal3"): "VSS", ("REF", "metal3"): "IB_SWITCH",
-                     ("OUT1", "metal3"): "IB_SINKS", ("OUT2", "metal3"): "IB_INPUT", ("OUT3", "metal3"): "IB_NODE",
-                     ("VDD", "metal3"): "VDD"},
-    "bias_feeds": {("G", "metal3"): "G", ("GC", "metal3"): "VSS", ("REF", "metal3"): "NGC",
-                   ("OUT1", "metal3"): "NREF", ("VDD", "metal3"): "VDD"},
-    "bias_sinks": {("G", "metal3"): "NREF", ("GC", "metal3"): "NGC", ("REF", "metal3"): "NREF",
-                   ("OUT1", "metal3"): "IB_SOURCES", ("OUT2", "metal3"): "IB_QUASI", ("VSS", "metal3"): "VSS"},
+    "bias_sources": {("G", "metal3"): "G", ("GC", "metal3"): "VSS", ("REF", "metal3"): "SA",
+                     ("OUT1", "metal3"): "SB", ("OUT2", "metal3"): "NA", ("VDD", "metal3"): "VDD"},
+    "bias_outputs": {("G", "metal3"): "G", ("GC", "metal3"): "VSS", ("REF", "metal3"): "IB_SINKS",
+                     ("OUT1", "metal3"): "IB_INPUT", ("OUT2", "metal3"): "NREF", ("VDD", "metal3"): "VDD"},
+    "bias_taps": {("G", "metal3"): "G", ("DREF", "metal3"): "IB_SWITCH", ("D1", "metal3"): "IB_NODE",
+                  ("VDD", "metal3"): "VDD"},
+    "bias_sinks": {("G", "metal3"): "NREF", ("DREF", "metal3"): "NREF", ("D1", "metal3"): "IB_QUASI",
+                   ("D2", "metal3"): "IB_SOURCES", ("VSS", "metal3"): "VSS"},
+    "bias_lift": {("R1_A", "metal3"): "SA", ("R1_B", "metal3"): "EA", ("R2_A", "metal3"): "SB",
+                  ("R2_B", "metal3"): "RB"},
     "bias_pnp": {("E8", "metal3"): "E8"},
     "bias_resistor": {("R1_A", "metal3"): "RB", ("R1_B", "metal3"): "E8", ("R2_A", "metal3"): "VSS",
                       ("R2_B", "metal3"): "VSS"},
-    "bias_amplifier": {("RB", "metal3"): "RB", ("EA", "metal3"): "EA", ("X", "metal3"): "X",
+    "bias_amplifier": {("SB", "metal3"): "SB", ("SA", "metal3"): "SA", ("X", "metal3"): "X",
                        ("Y", "metal3"): "Y", ("T", "metal3"): "T"},
     "bias_load": {("X", "metal3"): "X", ("Y", "metal3"): "Y", ("Z", "metal3"): "Z", ("VDD", "metal3"): "VDD"},
     "bias_mirrors": {("NA", "metal3"): "NA", ("T", "metal3"): "T", ("Z", "metal3"): "Z", ("G", "metal3"): "G",
@@ -49,7 +49,6 @@ WIRING = {
     "bias_gate_diode": {("G", "metal3"): "G", ("VDD", "metal3"): "VDD"},
     "bias_start_pull": {("SU", "metal3"): "SU", ("VSS", "metal3"): "VSS", ("VDD", "metal3"): "VDD"},
     "bias_start": {("G", "metal3"): "G", ("SU", "metal3"): "SU", ("VSS", "metal3"): "VSS"},
-    "bias_cascode_diode": {("NGC", "metal3"): "NGC", ("VSS", "metal3"): "VSS"},
     "bias_compensation": {("Y", "metal4"): "Y", ("VDD", "metal3"): "VDD"},
 }
 
@@ -57,8 +56,8 @@ WIRING = {
 PORTS = ("VDD", "VSS", "IB_SINKS", "IB_SOURCES", "IB_INPUT", "IB_NODE", "IB_QUASI", "IB_SWITCH")
 
 # Stack the tracks from the lower row upwards
-TRACKS = ("IB_SWITCH", "IB_SINKS", "IB_INPUT", "IB_NODE", "VDD", "IB_SOURCES", "IB_QUASI", "NGC", "NREF", "G",
-          "VSS", "SU", "NA", "T", "Z", "X", "Y", "RB", "EA", "E8")
+TRACKS = ("IB_SWITCH", "IB_SINKS", "IB_INPUT", "IB_NODE", "VDD", "IB_SOURCES", "IB_QUASI", "NREF", "G",
+          "VSS", "SU", "NA", "T", "Z", "X", "Y", "SB", "SA", "RB", "EA", "E8")
 
 # Widen the supplies, which carry the whole block's current
 POWER = ("VDD", "VSS")

@@ -39,8 +39,8 @@ class Cell:
 
 
 # Transistors of the bias template, by instance
-AMPLIFIER_A = Device("AMPLIFIER_A", "input_pair", "RB", "T", "X")
-AMPLIFIER_B = Device("AMPLIFIER_B", "input_pair", "EA", "T", "Y")
+AMPLIFIER_A = Device("AMPLIFIER_A", "input_pair", "SB", "T", "X")
+AMPLIFIER_B = Device("AMPLIFIER_B", "input_pair", "SA", "T", "Y")
 LOAD_A = Device("LOAD_A", "load", "X", "VDD", "X")
 LOAD_B = Device("LOAD_B", "load", "X", "VDD", "Y")
 STAGE = Device("STAGE", "stage", "Y", "VDD", "Z")
@@ -52,12 +52,11 @@ START_SENSE = Device("START_SENSE", "start_sense", "NA", "VSS", "SU")
 GATE_DIODE = Device("GATE_DIODE", "gate_diode", "G", "VDD", "G")
 START_PULL = Device("START_PULL", "start_pull", "VSS", "VDD", "SU")
 START = Device("START", "start", "SU", "VSS", "G")
-SINK_CASCODE_DIODE = Device("SINK_CASCODE_DIODE", "sink_cascode_diode", "NGC", "VSS", "NGC")
 
 # Cells of one polarity, threshold and finger size each
 CELLS = (
     Cell("bias_amplifier", "n", "low", "input_pair", ((AMPLIFIER_A, AMPLIFIER_B),), (),
-         ("X", "Y", "T"), ("RB", "EA")),
+         ("X", "Y", "T"), ("SB", "SA")),
     Cell("bias_load", "p", "low", "load", ((LOAD_A, LOAD_B),), (STAGE,),
          ("X", "Y", "Z"), ("VDD",)),
     Cell("bias_mirrors", "n", "standard", "tail", ((TAIL_DIODE, TAIL), (STAGE_DIODE, DRIVE)), (START_SENSE,),
@@ -65,8 +64,6 @@ CELLS = (
     Cell("bias_gate_diode", "p", "standard", "gate_diode", (), (GATE_DIODE,), ("G",), ("VDD",)),
     Cell("bias_start_pull", "p", "standard", "start_pull", (), (START_PULL,), ("SU", "VSS"), ("VDD",)),
     Cell("bias_start", "n", "standard", "start", (), (START,), ("G", "SU"), ("VSS",)),
-    Cell("bias_cascode_diode", "n", "standard", "sink_cascode_diode", (), (SINK_CASCODE_DIODE,),
-         ("NGC",), ("VSS",)),
 )
 
 # Name the compensation capacitor's cell and nets

@@ -21,8 +21,8 @@ def ports(polarity, ratios):
 def mirror(name, polarity, width, length, fingers, ratios):
     """Draw a plain mirror; sizes in nanometres.
 
-    The drains DREF and D1 to D3 meet their buses above the row and are
-    joined by trunks on the right. The source bus, VSS of an nfet mirror or
+    The drains DREF and D1 to D3 meet their buses above the row, each
+    labelled on metal 3 in its middle, where the block reaches it. The source bus, VSS of an nfet mirror or
     VDD of a pfet mirror, is tied to the ring at both ends and labelled in
     its middle, where the block feeds it.
     """
@@ -37,4 +37,4 @@ def mirror(name, polarity, width, length, fingers, ratios):
                    [Bus(drain) for drain in drains],
                    [Bus(SOURCES[polarity], SOURCE_BUS), Bus("G", GATE_BUS_HEIGHT)],
                    width, length, polarity)
-    return assemble(name, [row], right=drains, polarity=polarity)
+    return assemble(name, [row], polarity=polarity)

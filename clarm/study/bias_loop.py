@@ -107,7 +107,11 @@ FLAT_DEGREES = 2.0
 
 # Largest move of G in V and of the supply current, as a share, that the break
 # may cause. Source stepping leaves the two netlists' solutions up to a few uV
-# apart, far below the 0.1 mV that would move the loop's small-signal figures
+# apart, far below the 0.1 mV that would move the loop's small-signal figures.
+# Both decks run at reltol 1e-4, since at the default 1e-3 the supply current
+# of the two decks differed by 0.011 % at fast_high_cold, and both turn off
+# the transient fallback, whose unsettled end read a supply current 9 % low
+# at the same G when source stepping failed at reltol 1e-5
 OP_TOLERANCE = (1e-4, 1e-4)
 
 # Phase margin that the study holds every point to, in degrees
@@ -127,10 +131,11 @@ IPROBE VSS {node} DC 0 AC 0
 
 CONTROL = """\
 * Run op, then the voltage injection, then the current injection
-.options klu
+.options klu reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames
+optran 0 0 1 0 0 0
 op
 echo "loop_node_v = $&v(xdut.g)"
 let supply = -i(vdd)
@@ -147,8 +152,9 @@ wrdata current_injection.txt v(xdut.g) v(xdut.loop_return) i(v.xdut.vprobe)
 
 OPERATING_POINT = """\
 * Operating point of the unbroken block
-.options klu
+.options klu reltol=1e-4
 .control
+optran 0 0 1 0 0 0
 op
 echo "loop_node_v = $&v(xdut.g)"
 let supply = -i(vdd)

@@ -64,7 +64,7 @@ cancel the linear common-mode term and leave the least square term that the tabl
 | IIP2 with fixed offsets, ff_cold_high, schematic | 62.171 dBm | at least 35 dBm | +27.171 | met |
 | supply current, ss_hot_low, schematic with the hand's bias block | 3.063 mA | at most 4 mA | +0.937 | met |
 | core time of one schematic two-tone run, worst corner | 255.290 s | at most 190 s | -65.290 | MISSED |
-| instances of the mixer, fingers and dummies, bias included | 1385.000  | at most 270  | -1115.000 | MISSED |
+| instances of the mixer, fingers and dummies, bias included | 1354.000  | at most 270  | -1084.000 | MISSED |
 
 ## Gain grid, sign-off
 
@@ -153,7 +153,7 @@ An IIP2 marked at least is the bound that the floor allows, where the 1 MHz tone
 
 The tail node sat at 0.513, 0.505, 0.520 V, and the study cell drew 2.436, 2.753, 2.311 mA without the bias core.
 One two-tone run took at most 255 s of one core with `.options klu`.
-The mixer holds 1385 instances, fingers and dummies counted: the study cell,
+The mixer holds 1354 instances, fingers and dummies counted: the study cell,
 the sink and source mirrors of the sizing file, and the whole bias block of sizing/bias.yaml.
 
 The check does not run the gain spread over the 3 x 3 grid, the common-mode square term or the
