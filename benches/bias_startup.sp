@@ -51,6 +51,10 @@ set wr_vecnames
 tran 20n 200u 0 20n
 wrdata startup.txt v(vdd) i(vib_sinks) i(vib_sources) i(vib_input) i(vib_node) i(vib_quasi) i(vib_switch)
 
+* Turn off the transient fallback, as the dc bench does, so that an
+* operating point that source stepping cannot reach voids the run
+optran 0 0 1 0 0 0
+
 * Set the op plot's scale to vdd, since wrdata writes the scale first
 op
 setscale vdd

@@ -36,7 +36,7 @@ WIDTH, LENGTH = 5.73, 7.65
 HEAD_TC1, HEAD_TC2 = -4.3e-4, -1.3e-5
 
 # Rows that a point misses with the card's resistor, each a row of signoff/pending
-MISSES = {("low_res_hot", "line_regulation"): "clarm:miss:tc_line_regulation"}
+MISSES = {}
 ROWS = sorted(set(bias_crossings.FIGURES.values()))
 
 

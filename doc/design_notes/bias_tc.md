@@ -71,50 +71,47 @@ you give --workers.
 
 ## Results
 
-These figures come from `python3 -m clarm.analysis.bias_tc --workers 4` on
-the commit that integrated the startup bench with Gear's method, in 142 s
-of wall time. `python3 -m clarm.study.bias_tc --workers 6` wrote the same
-figures again on the commit that moved the studies into `clarm/study/`.
+These figures come from `python3 -m clarm.study.bias_tc --workers 6` on the
+commit that lifted the amplifier's inputs and dropped the cascodes of the
+plain outputs (issue 26), in 74 s of wall time.
 
 | Point | Branch current, kit | Branch current, card | Supply current, kit | Supply current, card |
 | --- | --- | --- | --- | --- |
-| tt | 9.646 uA | 9.642 uA | 208.48 uA | 208.40 uA |
-| ss_hot_low | 10.928 uA | 13.986 uA | 228.46 uA | 291.88 uA |
-| ff_cold_high | 8.848 uA | 7.580 uA | 195.37 uA | 167.82 uA |
-| low_res_hot | 14.863 uA | 18.479 uA | 308.67 uA | 382.24 uA |
-| high_res_cold | 6.510 uA | 5.489 uA | 143.46 uA | 121.12 uA |
+| tt | 9.804 uA | 9.799 uA | 206.56 uA | 206.46 uA |
+| ss_hot_low | 11.390 uA | 14.789 uA | 240.07 uA | 311.56 uA |
+| ff_cold_high | 8.914 uA | 7.628 uA | 188.57 uA | 161.72 uA |
+| low_res_hot | 15.516 uA | 19.420 uA | 325.88 uA | 407.24 uA |
+| high_res_cold | 6.558 uA | 5.519 uA | 138.32 uA | 116.54 uA |
 
 | Point | dvbe_ratio, kit | dvbe_ratio, card | Line regulation, kit | Line regulation, card | Settle, 1 us ramp, kit | Settle, 1 us ramp, card | Settle, 100 us ramp, kit | Settle, 100 us ramp, card |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 2.1209 | 2.1208 | 0.976 % | 0.975 % | 3.107 us | 3.117 us | 0.000 us | 0.000 us |
-| ss_hot_low | 2.1338 | 2.1427 | 1.231 % | 2.123 % | 6.065 us | 6.194 us | 4.158 us | 6.504 us |
-| ff_cold_high | 2.1141 | 2.1115 | 0.905 % | 0.732 % | 2.101 us | 2.130 us | 0.000 us | 0.000 us |
-| low_res_hot | 2.1435 | 2.1533 | 1.990 % | 3.033 % | 2.798 us | 2.869 us | 0.000 us | 0.000 us |
-| high_res_cold | 2.1111 | 2.1093 | 0.837 % | 0.718 % | 6.805 us | 6.880 us | 2.836 us | 1.630 us |
+| tt | 2.1211 | 2.1211 | 1.361 % | 1.356 % | 1.490 us | 1.492 us | 0.000 us | 0.000 us |
+| ss_hot_low | 2.1350 | 2.1443 | 1.093 % | 1.458 % | 2.021 us | 1.883 us | 0.000 us | 3.338 us |
+| ff_cold_high | 2.1141 | 2.1116 | 1.757 % | 1.726 % | 1.141 us | 1.187 us | 0.000 us | 0.000 us |
+| low_res_hot | 2.1451 | 2.1555 | 1.389 % | 2.282 % | 0.986 us | 0.935 us | 0.000 us | 0.000 us |
+| high_res_cold | 2.1112 | 2.1093 | 1.808 % | 1.789 % | 2.690 us | 2.820 us | 1.558 us | 0.296 us |
 
 The limits are 1.975 to 2.183 for dvbe_ratio, 3 % for line regulation,
 500 uA for supply current and 10 us for settling. At 27 C the two netlists
-agree within 0.04 %, the kit's substrate term. Hot, the card's resistor
-raises the branch current by 28 % at ss_hot_low and 24 % at low_res_hot,
+agree within 0.05 %, the kit's substrate term. Hot, the card's resistor
+raises the branch current by 30 % at ss_hot_low and 25 % at low_res_hot,
 and cold it lowers it by 14 % at ff_cold_high and 16 % at high_res_cold.
-The most supply current the bias draws is 382.24 uA, with the card's
+The most supply current the bias draws is 407.24 uA, with the card's
 resistor at low_res_hot, inside the row.
 
 ## Misses
 
-One figure of the card netlist misses its row, and it stands in
-`signoff/pending` as `clarm:miss:tc_line_regulation`: 3.033 % at
-low_res_hot against 3 %. It comes from IB_SOURCES, the largest output,
-which sinks 216.3 uA at 1.62 V and 223.0 uA at 1.98 V with the card's
-18.5 uA branch at 125 C. The kit's flat resistor gives 14.9 uA there and
-1.990 %.
+No figure of either netlist misses its row. The worst line regulation is
+2.282 %, with the card's resistor at low_res_hot, from IB_SOURCES, the
+largest output. Before the redesign of issue 26 the same point read 3.033 %
+against 3 %, where IB_SOURCES came from a cascode in triode.
 
 The first run of the study, with the startup bench on the trapezoidal rule,
 also read 62.019 us for the 1 us ramp at high_res_cold. Every output had
 settled 6.6 us after the supply's 90 % point, but IB_QUASI then alternated
 by 2.0 % of its value from one 20 ns step to the next, the trapezoidal
 rule's ringing, and the 2 % band just caught the swing. The startup bench
-now integrates with Gear's method, and that point settles in 6.880 us.
+now integrates with Gear's method.
 
 ## Checks
 
@@ -129,6 +126,6 @@ R27 (1 + TC1 dT + TC2 dT^2). It holds the committed results to the
 extracted netlist's digest and refuses garbled or missing results. If
 `build/extracted/bias.spice` is missing, the test renders, draws and
 extracts the block first. It holds every point of both netlists to the four
-rows, where the miss above is a strict xfail under its row of
+rows, where a miss would be a strict xfail under its row of
 `signoff/pending`. If the netlist changes, the digest test fails until you
 run the command again.
