@@ -1,16 +1,22 @@
-* Cascoded mirror ratio at the blocks' currents
-* Each mirror has its reference output REF and every output OUTn held at
-* one voltage through ammeters, and its cascode gate GC at a fixed bias.
-* A servo drives the mirror gate G until REF carries the reference current:
-* 10 uA in the bias's pfet mirror, 100 uA in the mixer's nfet sinks, and
-* the same current for each square of W/L in the smallest and largest
-* cells. The deck prints each output's current over ratio times the
-* reference current, and ratio_error_pct, the largest difference of that
-* quotient from 1, once per cell. Outputs at the reference's voltage leave
-* only the layout's own wiring drops to the figure.
-* nfet mirrors: DREF D1 .. G GC REF OUT1 .. VSS, outputs at 1.5 V, GC at 1.5 V
-* pfet mirrors: the same and VDD, outputs at 0.7 V, GC at 0 V, which keeps
-* the mirror devices out of triode at 1.62 V
+* Mirror ratio at the blocks' currents
+* Each cascoded mirror has its reference output REF and every output OUTn
+* held at one voltage through ammeters, and its cascode gate GC at a fixed
+* bias. A servo drives the mirror gate G until REF carries the reference
+* current: 10 uA in the bias's pfet mirror, 100 uA in the mixer's nfet
+* sinks, and the same current for each square of W/L in the smallest and
+* largest cells. Each plain mirror has its reference diode-connected, G tied
+* to DREF, and fed from a current source of 10 uA in both bias cells and of
+* the same current for each square of W/L in the smallest and largest cells
+* of each polarity. A follower holds every output Dn at the reference's
+* drain voltage, which keeps it saturated, since VDS equals VGS. The deck prints
+* each output's current over ratio times the reference current, and
+* ratio_error_pct, the largest difference of that quotient from 1, once per
+* cell. Outputs at the reference's voltage leave only the layout's own
+* wiring drops to the figure.
+* cascoded nfet mirrors: DREF D1 .. G GC REF OUT1 .. VSS, outputs at 1.5 V, GC at 1.5 V
+* cascoded pfet mirrors: the same and VDD, outputs at 0.7 V, GC at 0 V, which
+* keeps the mirror devices out of triode at 1.62 V
+* plain nfet mirrors: DREF D1 .. G VSS, and plain pfet mirrors the same and VDD
 
 VDD vdd 0 {vdd}
 VNOUT nout 0 1.5
@@ -59,6 +65,53 @@ VP_MAX_OUT1 p_max_out1 pout 0
 VP_MAX_OUT2 p_max_out2 pout 0
 VP_MAX_OUT3 p_max_out3 pout 0
 BP_MAX p_max_g 0 V = v(vdd) - 0.6 - 1e5 * (50u - i(VP_MAX_REF))
+
+* plain nfet mirror of the bias, outputs 1 and 6
+XPLAIN_N_BIAS plain_n_bias_dref plain_n_bias_d1 plain_n_bias_d2 plain_n_bias_dref 0 mirror_n_bias
+IPLAIN_N_BIAS 0 plain_n_bias_feed 10u
+VPLAIN_N_BIAS_REF plain_n_bias_feed plain_n_bias_dref 0
+EPLAIN_N_BIAS plain_n_bias_out 0 plain_n_bias_dref 0 1
+VPLAIN_N_BIAS_OUT1 plain_n_bias_out plain_n_bias_d1 0
+VPLAIN_N_BIAS_OUT2 plain_n_bias_out plain_n_bias_d2 0
+
+* plain nfet mirror at the generator's smallest size, output 1
+XPLAIN_N_MIN plain_n_min_dref plain_n_min_d1 plain_n_min_dref 0 mirror_n_min
+IPLAIN_N_MIN 0 plain_n_min_feed 28u
+VPLAIN_N_MIN_REF plain_n_min_feed plain_n_min_dref 0
+EPLAIN_N_MIN plain_n_min_out 0 plain_n_min_dref 0 1
+VPLAIN_N_MIN_OUT1 plain_n_min_out plain_n_min_d1 0
+
+* plain nfet mirror at the generator's largest size, outputs 8, 8 and 8
+XPLAIN_N_MAX plain_n_max_dref plain_n_max_d1 plain_n_max_d2 plain_n_max_d3 plain_n_max_dref 0 mirror_n_max
+IPLAIN_N_MAX 0 plain_n_max_feed 50u
+VPLAIN_N_MAX_REF plain_n_max_feed plain_n_max_dref 0
+EPLAIN_N_MAX plain_n_max_out 0 plain_n_max_dref 0 1
+VPLAIN_N_MAX_OUT1 plain_n_max_out plain_n_max_d1 0
+VPLAIN_N_MAX_OUT2 plain_n_max_out plain_n_max_d2 0
+VPLAIN_N_MAX_OUT3 plain_n_max_out plain_n_max_d3 0
+
+* plain pfet mirror of the bias, output 6
+XPLAIN_P_BIAS plain_p_bias_dref plain_p_bias_d1 plain_p_bias_dref 0 vdd mirror_p_bias
+IPLAIN_P_BIAS plain_p_bias_feed 0 10u
+VPLAIN_P_BIAS_REF plain_p_bias_dref plain_p_bias_feed 0
+EPLAIN_P_BIAS plain_p_bias_out 0 plain_p_bias_dref 0 1
+VPLAIN_P_BIAS_OUT1 plain_p_bias_d1 plain_p_bias_out 0
+
+* plain pfet mirror at the generator's smallest size, output 1
+XPLAIN_P_MIN plain_p_min_dref plain_p_min_d1 plain_p_min_dref 0 vdd mirror_p_min
+IPLAIN_P_MIN plain_p_min_feed 0 7u
+VPLAIN_P_MIN_REF plain_p_min_dref plain_p_min_feed 0
+EPLAIN_P_MIN plain_p_min_out 0 plain_p_min_dref 0 1
+VPLAIN_P_MIN_OUT1 plain_p_min_d1 plain_p_min_out 0
+
+* plain pfet mirror at the generator's largest size, outputs 8, 8 and 8
+XPLAIN_P_MAX plain_p_max_dref plain_p_max_d1 plain_p_max_d2 plain_p_max_d3 plain_p_max_dref 0 vdd mirror_p_max
+IPLAIN_P_MAX plain_p_max_feed 0 12.5u
+VPLAIN_P_MAX_REF plain_p_max_dref plain_p_max_feed 0
+EPLAIN_P_MAX plain_p_max_out 0 plain_p_max_dref 0 1
+VPLAIN_P_MAX_OUT1 plain_p_max_d1 plain_p_max_out 0
+VPLAIN_P_MAX_OUT2 plain_p_max_d2 plain_p_max_out 0
+VPLAIN_P_MAX_OUT3 plain_p_max_d3 plain_p_max_out 0
 
 .control
 op
@@ -169,6 +222,109 @@ end
 let error = 100 * worst
 let gate = v(p_max_g)
 echo "p_max gate $&gate V"
+echo "ratio_error_pct = $&error"
+
+* plain_n_bias
+let reference = i(vplain_n_bias_ref)
+let worst = 0
+let quotient = i(vplain_n_bias_out1) / (1 * reference)
+echo "plain_n_bias out1 $&quotient of 1 times $&reference A"
+if abs(quotient - 1) > worst
+  let worst = abs(quotient - 1)
+end
+let quotient = i(vplain_n_bias_out2) / (6 * reference)
+echo "plain_n_bias out2 $&quotient of 6 times $&reference A"
+if abs(quotient - 1) > worst
+  let worst = abs(quotient - 1)
+end
+let error = 100 * worst
+let gate = v(plain_n_bias_dref)
+echo "plain_n_bias gate $&gate V"
+echo "ratio_error_pct = $&error"
+
+* plain_n_min
+let reference = i(vplain_n_min_ref)
+let worst = 0
+let quotient = i(vplain_n_min_out1) / (1 * reference)
+echo "plain_n_min out1 $&quotient of 1 times $&reference A"
+if abs(quotient - 1) > worst
+  let worst = abs(quotient - 1)
+end
+let error = 100 * worst
+let gate = v(plain_n_min_dref)
+echo "plain_n_min gate $&gate V"
+echo "ratio_error_pct = $&error"
+
+* plain_n_max
+let reference = i(vplain_n_max_ref)
+let worst = 0
+let quotient = i(vplain_n_max_out1) / (8 * reference)
+echo "plain_n_max out1 $&quotient of 8 times $&reference A"
+if abs(quotient - 1) > worst
+  let worst = abs(quotient - 1)
+end
+let quotient = i(vplain_n_max_out2) / (8 * reference)
+echo "plain_n_max out2 $&quotient of 8 times $&reference A"
+if abs(quotient - 1) > worst
+  let worst = abs(quotient - 1)
+end
+let quotient = i(vplain_n_max_out3) / (8 * reference)
+echo "plain_n_max out3 $&quotient of 8 times $&reference A"
+if abs(quotient - 1) > worst
+  let worst = abs(quotient - 1)
+end
+let error = 100 * worst
+let gate = v(plain_n_max_dref)
+echo "plain_n_max gate $&gate V"
+echo "ratio_error_pct = $&error"
+
+* plain_p_bias
+let reference = i(vplain_p_bias_ref)
+let worst = 0
+let quotient = i(vplain_p_bias_out1) / (6 * reference)
+echo "plain_p_bias out1 $&quotient of 6 times $&reference A"
+if abs(quotient - 1) > worst
+  let worst = abs(quotient - 1)
+end
+let error = 100 * worst
+let gate = v(plain_p_bias_dref)
+echo "plain_p_bias gate $&gate V"
+echo "ratio_error_pct = $&error"
+
+* plain_p_min
+let reference = i(vplain_p_min_ref)
+let worst = 0
+let quotient = i(vplain_p_min_out1) / (1 * reference)
+echo "plain_p_min out1 $&quotient of 1 times $&reference A"
+if abs(quotient - 1) > worst
+  let worst = abs(quotient - 1)
+end
+let error = 100 * worst
+let gate = v(plain_p_min_dref)
+echo "plain_p_min gate $&gate V"
+echo "ratio_error_pct = $&error"
+
+* plain_p_max
+let reference = i(vplain_p_max_ref)
+let worst = 0
+let quotient = i(vplain_p_max_out1) / (8 * reference)
+echo "plain_p_max out1 $&quotient of 8 times $&reference A"
+if abs(quotient - 1) > worst
+  let worst = abs(quotient - 1)
+end
+let quotient = i(vplain_p_max_out2) / (8 * reference)
+echo "plain_p_max out2 $&quotient of 8 times $&reference A"
+if abs(quotient - 1) > worst
+  let worst = abs(quotient - 1)
+end
+let quotient = i(vplain_p_max_out3) / (8 * reference)
+echo "plain_p_max out3 $&quotient of 8 times $&reference A"
+if abs(quotient - 1) > worst
+  let worst = abs(quotient - 1)
+end
+let error = 100 * worst
+let gate = v(plain_p_max_dref)
+echo "plain_p_max gate $&gate V"
 echo "ratio_error_pct = $&error"
 
 .endc

@@ -291,6 +291,12 @@ def test_mirror_dc_linear_sources(tmp_path):
         ("p_bias", (1, 2.0202), (1, 2)),
         ("p_min", (1,), (1,)),
         ("p_max", (8.0792, 8, 8), (8, 8, 8)),
+        ("plain_n_bias", (1, 6.0606), (1, 6)),
+        ("plain_n_min", (1.0099,), (1,)),
+        ("plain_n_max", (7.9192, 8, 8), (8, 8, 8)),
+        ("plain_p_bias", (5.9406,), (6,)),
+        ("plain_p_min", (1,), (1,)),
+        ("plain_p_max", (8, 8.0808, 8), (8, 8, 8)),
     ]
 
     # Run the bench
@@ -303,14 +309,20 @@ def test_mirror_dc_linear_sources(tmp_path):
         expected = 100 * max(abs(factor / ratio - 1) for factor, ratio in zip(factors, ratios))
         assert printed == pytest.approx(expected, rel=1e-4, abs=1e-9), cell
 
-    # Check the cases either side of the 1 % row, with the worst output first and last
+    # Check the cases either side of the 1 % row, with the worst output first, last and in the middle
     assert errors[1] < 1 < errors[0]
     assert errors[5] < 1 < errors[2]
     assert errors[3] > 1
+    assert errors[7] < 1 < errors[6]
+    assert errors[9] < 1 < errors[8]
+    assert errors[11] > 1
 
     # Check that each servo sets its reference current within its finite loop gain
     references = [float(value) for value in re.findall(r"out1 \S+ of \S+ times (\S+) A", output)]
-    assert references == pytest.approx([100e-6, 28e-6, 200e-6, 10e-6, 7e-6, 50e-6], rel=2e-2)
+    assert references[:6] == pytest.approx([100e-6, 28e-6, 200e-6, 10e-6, 7e-6, 50e-6], rel=2e-2)
+
+    # Check that each plain mirror's source sets its reference current exactly
+    assert references[6:] == pytest.approx([10e-6, 28e-6, 50e-6, 10e-6, 7e-6, 12.5e-6], rel=1e-6)
     print(f"mirror_dc linear sources: {errors}")
 
 
