@@ -4,7 +4,7 @@ Clarm is a Python library that draws SKY130 analog layout primitives and builds
 signed-off blocks from them. The first block is a 915 MHz zero-IF mixer with a
 common-mode remover Gm stage, then the PTAT bias that feeds it. Today the
 library holds its first primitives: the differential pair, the switching quad,
-the cascoded mirror, the resistor array, the MiM array, the PNP array and the guard ring.
+the cascoded mirror, the plain mirror, the resistor array, the MiM array, the PNP array and the guard ring.
 
 Each cell starts from a sizing file in `sizing/`. The netlist generator renders
 the cell's schematic from a Jinja2 template in `templates/`, and the layout
@@ -37,6 +37,8 @@ list `signoff/pending`, which is not signed off.
 | `switch_quad` | four nfet_01v8 | two rows A B B A over B A A B, common centroid for both switch pairs | LO_N LO_P OUT_N OUT_P TAIL_N TAIL_P VSS |
 | `cascode_mirror`, nfet | a reference and one to three outputs of nfet_01v8, each a mirror device under its cascode | mirror devices interleaved on one island, cascodes in mirrored islands, common centroid for both | DREF D1 .. G GC REF OUT1 .. VSS |
 | `cascode_mirror`, pfet | the same in pfet_01v8, on an n-well | the same | DREF D1 .. G GC REF OUT1 .. VSS VDD |
+| `mirror`, nfet | a reference and one to three outputs of nfet_01v8 | the cascoded mirror's lower row alone, devices interleaved on one island, common centroid | DREF D1 .. G VSS |
+| `mirror`, pfet | the same in pfet_01v8, on an n-well | the same | DREF D1 .. G VSS VDD |
 | `res_array` | two to four resistors of res_xhigh_po units | one row of interdigitated units, each resistor in series or parallel, a dummy unit at each row end | R1_A R1_B R2_A R2_B ... VSS |
 | `mim_array` | two or four capacitors of cap_mim_m3_1 units | a square array in common centroid, each capacitor paired with its half-turn image, inside a full ring of dummy units | C1_TOP C2_TOP ... BOTTOM VSS |
 | `pnp_array` | nine pnp_05v5_W3p40L3p40 units | 3 x 3, the single unit in the centre and the eight others around it, in one or two rings of dummy units | B E1 E8 VSS |
@@ -101,6 +103,34 @@ sizing reader refuses other combinations of `fingers` and `ratios`.
 | `cascode_mirror_n_mixer` | n | 5.0 um x 0.5 um | 2 | 8, 8 |
 | `cascode_mirror_n_min` | n | 0.42 um x 0.15 um | 2 | 1 |
 | `cascode_mirror_n_max` | n | 5.0 um x 2.0 um | 8 | 8, 8, 8 |
+
+### Plain mirror
+
+The `mirror` primitive is the cascoded mirror's lower row alone, for an
+output whose voltage leaves no room for a cascode. The reference has
+`fingers` fingers and each output its ratio times as many, all on gate G.
+Its gates may be 4 um long, twice the cascoded mirror's limit, for a higher
+output resistance.
+
+| Port | Description |
+| --- | --- |
+| DREF, D1 to D3 | drains of the reference and the outputs |
+| G | gates, which a block ties to DREF for a diode-connected reference |
+| VSS | p-tap ring, and the sources of an nfet mirror |
+| VDD | pfet mirror only, its sources, n-well and n-tap ring |
+
+The island, its two dummy gates on DREF, the 4 um source bus and the rule on
+`fingers` and `ratios` are those of the cascoded mirror. The drains meet
+their buses above the row and join through metal 2 trunks on the right.
+
+| Cell | Polarity | Finger W x L | Reference fingers | Output ratios |
+| --- | --- | --- | --- | --- |
+| `mirror_p_bias` | p | 4.0 um x 2.0 um | 4 | 6 |
+| `mirror_p_min` | p | 0.42 um x 0.15 um | 2 | 1 |
+| `mirror_p_max` | p | 5.0 um x 4.0 um | 8 | 8, 8, 8 |
+| `mirror_n_bias` | n | 4.0 um x 4.0 um | 2 | 1, 6 |
+| `mirror_n_min` | n | 0.42 um x 0.15 um | 2 | 1 |
+| `mirror_n_max` | n | 5.0 um x 4.0 um | 8 | 8, 8, 8 |
 
 ### Resistor array
 
@@ -437,7 +467,7 @@ extracted cells at the blocks' operating points.
 | `benches/quad_offset.sp` | each switch pair alone with a 500 uA tail, LO gates at 0.8 V split by -1, 0 and +1 mV |
 | `benches/gate_ac.sp` | the mixer-size cells at their operating point, one gate net driven at 915 MHz |
 | `benches/twin_ac.sp` | every cell with its devices off, one port net driven at 915 MHz |
-| `benches/mirror_dc.sp` | each mirror with REF and every output at one voltage, G driven by a servo to 10 uA of reference in the bias's pfet mirror and 100 uA in the mixer's nfet sinks, the smallest and largest cells at the same current a square of W/L |
+| `benches/mirror_dc.sp` | each cascoded mirror with REF and every output at one voltage, G driven by a servo to 10 uA of reference in the bias's pfet mirror and 100 uA in the mixer's nfet sinks, the smallest and largest cells at the same current a square of W/L, and each plain mirror with G tied to DREF, 10 uA into its reference in both bias cells, the smallest and largest cells of each polarity at the same current a square of W/L, and every output held at the reference's drain voltage, which keeps it saturated |
 | `benches/res_dc.sp` | each resistor at its block's current, 1 mA in the mixer loads and 10 uA in the bias resistors, ends held as in the block |
 | `benches/pnp_dc.sp` | each PNP array with 10 uA into E1 and into E8, base and collector at ground |
 | `benches/mim_ac.sp` | each capacitor's top plate driven at 915 MHz, BOTTOM on the supply and every other port at AC ground |
