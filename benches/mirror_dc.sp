@@ -83,7 +83,7 @@ VPLAIN_N_MIN_OUT1 plain_n_min_out plain_n_min_d1 0
 
 * plain nfet mirror at the generator's largest size, outputs 8, 8 and 8
 XPLAIN_N_MAX plain_n_max_dref plain_n_max_d1 plain_n_max_d2 plain_n_max_d3 plain_n_max_dref 0 mirror_n_max
-IPLAIN_N_MAX 0 plain_n_max_feed 50u
+IPLAIN_N_MAX 0 plain_n_max_feed 25u
 VPLAIN_N_MAX_REF plain_n_max_feed plain_n_max_dref 0
 EPLAIN_N_MAX plain_n_max_out 0 plain_n_max_dref 0 1
 VPLAIN_N_MAX_OUT1 plain_n_max_out plain_n_max_d1 0
@@ -106,7 +106,7 @@ VPLAIN_P_MIN_OUT1 plain_p_min_d1 plain_p_min_out 0
 
 * plain pfet mirror at the generator's largest size, outputs 8, 8 and 8
 XPLAIN_P_MAX plain_p_max_dref plain_p_max_d1 plain_p_max_d2 plain_p_max_d3 plain_p_max_dref 0 vdd mirror_p_max
-IPLAIN_P_MAX plain_p_max_feed 0 12.5u
+IPLAIN_P_MAX plain_p_max_feed 0 6.25u
 VPLAIN_P_MAX_REF plain_p_max_dref plain_p_max_feed 0
 EPLAIN_P_MAX plain_p_max_out 0 plain_p_max_dref 0 1
 VPLAIN_P_MAX_OUT1 plain_p_max_d1 plain_p_max_out 0

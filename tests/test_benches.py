@@ -322,7 +322,7 @@ def test_mirror_dc_linear_sources(tmp_path):
     assert references[:6] == pytest.approx([100e-6, 28e-6, 200e-6, 10e-6, 7e-6, 50e-6], rel=2e-2)
 
     # Check that each plain mirror's source sets its reference current exactly
-    assert references[6:] == pytest.approx([10e-6, 28e-6, 50e-6, 10e-6, 7e-6, 12.5e-6], rel=1e-6)
+    assert references[6:] == pytest.approx([10e-6, 28e-6, 25e-6, 10e-6, 7e-6, 6.25e-6], rel=1e-6)
     print(f"mirror_dc linear sources: {errors}")
 
 

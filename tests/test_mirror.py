@@ -56,19 +56,19 @@ def test_layout_ports_match_the_template(cell):
     print(f"{cell}: ports {' '.join(template)} labelled")
 
 
-def test_schema_takes_a_length_of_four_micrometres():
+def test_schema_takes_a_length_of_eight_micrometres():
     # Accept the long gates that the cascoded mirror refuses
-    checked = sizing.check_cell("long_mirror", dict(ENTRY, length=4.0))
-    assert checked["length"] == 4.0
+    checked = sizing.check_cell("long_mirror", dict(ENTRY, length=8.0))
+    assert checked["length"] == 8.0
     with pytest.raises(sizing.SizingError, match="above the generator's maximum"):
         sizing.check_cell("long_mirror", dict(ENTRY, primitive="cascode_mirror", length=4.0))
-    print("a 4 um gate passes as a plain mirror and is refused as a cascoded one")
+    print("an 8 um gate passes as a plain mirror and a 4 um gate is refused as a cascoded one")
 
 
 # One spoilt key of ENTRY each, and words of the one-line error
 REFUSED = [
     ("short", {"length": 0.145}, "below the kit's minimum of 0.15"),
-    ("long", {"length": 4.005}, "above the generator's maximum of 4.0"),
+    ("long", {"length": 8.005}, "above the generator's maximum of 8.0"),
     ("odd_fingers", {"fingers": 3}, "not a multiple of 2"),
     ("few_fingers", {"fingers": 1}, "below the kit's minimum of 2"),
     ("many_fingers", {"fingers": 10}, "above the generator's maximum of 8"),

@@ -109,8 +109,8 @@ sizing reader refuses other combinations of `fingers` and `ratios`.
 The `mirror` primitive is the cascoded mirror's lower row alone, for an
 output whose voltage leaves no room for a cascode. The reference has
 `fingers` fingers and each output its ratio times as many, all on gate G.
-Its gates may be 4 um long, twice the cascoded mirror's limit, for a higher
-output resistance.
+Its gates may be 8 um long, four times the cascoded mirror's limit, for a
+higher output resistance.
 
 | Port | Description |
 | --- | --- |
@@ -121,16 +121,17 @@ output resistance.
 
 The island, its two dummy gates on DREF, the 4 um source bus and the rule on
 `fingers` and `ratios` are those of the cascoded mirror. The drains meet
-their buses above the row and join through metal 2 trunks on the right.
+their buses above the row, each labelled on metal 3 in its middle, where a
+block reaches it.
 
 | Cell | Polarity | Finger W x L | Reference fingers | Output ratios |
 | --- | --- | --- | --- | --- |
 | `mirror_p_bias` | p | 4.0 um x 2.0 um | 4 | 6 |
 | `mirror_p_min` | p | 0.42 um x 0.15 um | 2 | 1 |
-| `mirror_p_max` | p | 5.0 um x 4.0 um | 8 | 8, 8, 8 |
-| `mirror_n_bias` | n | 4.0 um x 4.0 um | 2 | 1, 6 |
+| `mirror_p_max` | p | 5.0 um x 8.0 um | 8 | 8, 8, 8 |
+| `mirror_n_bias` | n | 4.0 um x 8.0 um | 4 | 1, 6 |
 | `mirror_n_min` | n | 0.42 um x 0.15 um | 2 | 1 |
-| `mirror_n_max` | n | 5.0 um x 4.0 um | 8 | 8, 8, 8 |
+| `mirror_n_max` | n | 5.0 um x 8.0 um | 8 | 8, 8, 8 |
 
 ### Resistor array
 
