@@ -55,10 +55,11 @@ BIAS_OUTPUTS = {"sinks": 2, "input": 2, "node": 6, "switch": 1, "sources": 12, "
 
 # Side of the bias amplifier's MiM compensation capacitor in um. At 20 um the
 # loop crossed unity near the pole of the sources' gate G and kept 23 to 47
-# degrees of phase margin (python3 -m clarm.study.bias_loop). 40 um, with
-# the gate diode drawn as one unit of the sources, puts unity gain at about
-# 1 MHz, a fifth of that pole
-BIAS_COMPENSATION_SIDE = 40.0
+# degrees of phase margin (python3 -m clarm.study.bias_loop). The input pair
+# of 64 um that keeps the tail saturated doubles the first stage's gm, and
+# at 40 um unity gain rose to 2.5 MHz with 50.5 degrees left. 56 um, twice
+# the area, puts it near 1 MHz again, a fifth of that pole
+BIAS_COMPENSATION_SIDE = 56.0
 
 
 def bias_block_ratio(currents):

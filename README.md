@@ -966,19 +966,24 @@ writes the hand column anew and keeps the simulation column.
 
 The bias block is a delta-VBE PTAT reference on the 1:8 `pnp_array` of
 3.40 um units. Its cascoded pfet sources from `cascode_mirror` feed the
-single emitter E1 directly and the eight emitters E8 through the
-res_xhigh_po resistor of `res_array`. A two-stage amplifier holds the two
-branch tops equal, so the resistor carries kT/q ln 8 and the branch current
-of 10 uA at 27 C is PTAT. Its first stage is an nfet_01v8_lvt pair with an
-lvt pfet mirror load, which works from 0.54 V to 0.85 V of input. Its second
-stage is an lvt pfet at the load's voltage, so that the amplifier's
-systematic offset does not follow the supply, into an nfet mirror that pulls
-on a pfet diode whose gate is the sources' gate. No diode-connected pfet sits
-above an emitter. A weak pfet holds the start-up node high until the
-amplifier's tail mirror conducts, and that node pulls the sources' gate down
-from the zero-current state. The pfet cascodes take their gates on VSS,
-since a self-biased cascode gate held a second zero-current state in a
-supply ramp.
+single emitter E1 and, through the res_xhigh_po resistor of `res_array`,
+the eight emitters E8, each branch through one resistor of a matched lift
+pair of twice the PTAT resistor. A two-stage amplifier holds the two lifted
+branch tops SA and SB equal, so the PTAT resistor carries kT/q ln 8 and the
+branch current of 10 uA at 27 C is PTAT. The lift raises the amplifier's
+input by twice delta-VBE, so that its tail stays saturated at 125 C, where
+VEB is lowest. Its first stage is an nfet_01v8_lvt pair of 64 um by 2 um
+with an lvt pfet mirror load, which works from 0.71 V to 0.94 V of input.
+Its second stage is an lvt pfet at the load's voltage, so that the
+amplifier's systematic offset does not follow the supply, into an nfet
+mirror that pulls on a pfet diode whose gate is the sources' gate. No
+diode-connected pfet sits above an emitter. A weak pfet holds the start-up
+node high until the amplifier's tail mirror conducts, and that node pulls
+the sources' gate down from the zero-current state. The pfet cascodes take
+their gates on VSS, since a self-biased cascode gate held a second
+zero-current state in a supply ramp. IB_SWITCH and IB_NODE come from a
+plain pfet `mirror` and the sunk outputs from a plain nfet `mirror` of 8 um
+gates, since their loads leave no room for a cascode at 1.62 V.
 
 `make netlists` renders the block from `sizing/bias.yaml` and
 `templates/bias.spice.j2` into `build/netlist/bias.spice`, with its cells'
@@ -1012,14 +1017,15 @@ them. It owns no device itself.
 
 | Cell | Holds | Row |
 | --- | --- | --- |
-| `bias_outputs`, `bias_feeds`, `bias_sources` | the pfet mirrors on G, `cascode_mirror` | lower, lower, upper |
-| `bias_sinks` | the nfet sinks, `cascode_mirror` | lower |
-| `bias_pnp`, `bias_resistor` | the 1:8 PNP array and the PTAT resistor pair | upper |
+| `bias_outputs`, `bias_sources` | the cascoded pfet mirrors on G, `cascode_mirror` | lower, upper |
+| `bias_taps` | the plain pfet mirror of IB_SWITCH and IB_NODE on G, `mirror` | lower |
+| `bias_sinks` | the plain nfet sinks, `mirror` | lower |
+| `bias_pnp`, `bias_resistor`, `bias_lift` | the 1:8 PNP array, the PTAT resistor pair and the lift pair | upper |
 | `bias_amplifier` | the lvt input pair, A B B A | upper |
 | `bias_load` | the lvt pfet load pair and the second stage's pfet | upper |
 | `bias_mirrors` | the tail pair, the second stage's nfet mirror and the start-up sense device | upper |
-| `bias_compensation` | the 40 um MiM from Y to VDD | upper |
-| `bias_gate_diode`, `bias_start`, `bias_start_pull`, `bias_cascode_diode` | one device each | lower |
+| `bias_compensation` | the 56 um MiM from Y to VDD | upper |
+| `bias_gate_diode`, `bias_start`, `bias_start_pull` | one device each | lower |
 
 Every net between cells has one metal 3 track in the channel, 2 um wide for
 VDD and VSS and 0.6 um for the others. Each port of a cell leaves its bus
