@@ -677,10 +677,19 @@ the isolation's resolution in place.
 Two benches measure the bias block. `startup` ramps its supply from 0 V and
 measures how long each output current takes to settle, and `dc` measures
 its delta-VBE, supply current and line regulation at operating points.
-Neither deck is in `benches/` yet. The post scripts `python3 -m
-clarm.measure startup` and `python3 -m clarm.measure dc` fix the files that
-each deck must write into the run folder, each by `wrdata` under `set
-wr_singlescale` and `set wr_vecnames`.
+The decks are `benches/bias_startup.sp` and `benches/bias_dc.sp`. The post
+scripts `python3 -m clarm.measure startup` and `python3 -m clarm.measure dc`
+fix the files that each deck must write into the run folder, each by
+`wrdata` under `set wr_singlescale` and `set wr_vecnames`.
+
+Both decks find each operating point by source stepping alone and turn off
+ngspice's transient fallback with `optran 0 0 1 0 0 0` in `.control`. When
+source stepping fails, ngspice would otherwise take the end of a 10 us
+transient from zero as the operating point and say so only in a note, and
+that end need not be a point that the block holds. Without the fallback the
+`op` fails with an error, which voids the run. Keep `.options noopiter
+gminsteps=0` beside it, since a `reset` restores the options and drops
+optran's first three entries.
 
 Put an ammeter `VIB_NAME`, a 0 V source, in series with the load of each
 output `IB_NAME`, so that `i(vib_NAME)` is its current. The scripts find the
@@ -825,6 +834,18 @@ of their value. The closed form of each junction takes ngspice-45's k / q
 of 8.6173303e-5 V/K, which lies 3.4e-7 below the script's, so that a deck
 reads a ratio of 2.079440829 where ln 8 is 2.079441542. The same deck
 without its `reset` writes 1.62 V into `dc_1.80.txt` and voids the run.
+
+`tests/test_bias_dc_fallback.py` runs the real dc bench on the bias block's
+schematic at tt. Every point comes from source stepping, and each output's
+current at 1.80 V lies within 0.1 % of its last sample in the real startup
+bench with the 100 us ramp, so the bench's point is the one that a slow
+power-up reaches. The patch `tests/cases/benches/bias_dc_source_stepping_fails.patch`
+limits each source-stepping step to two iterations in a copy of the bench,
+and the run then fails with ngspice's error and the post script exits 1.
+With `bias_dc_transient_fallback.patch` also applied, which takes the
+fallback back, the same copy ran to exit 0 and read 8.38 % of line
+regulation against 1.36 % (`python3 -m pytest -s tests/test_bias_dc_fallback.py`
+on the commit that added it).
 
 ## Hand analysis
 

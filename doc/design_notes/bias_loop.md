@@ -43,22 +43,21 @@ netlist it ran by its SHA-256. It runs three workers unless you give
 
 ## Results
 
-These figures come from `python3 -m clarm.analysis.bias_loop --workers 4`
-on the commit that drew the bias block's layout, in 11 s
-of wall time. `python3 -m clarm.study.bias_loop --workers 6` wrote the same
-figures again on the commit that moved the studies into `clarm/study/`.
+These figures come from `python3 -m clarm.study.bias_loop --workers 2` on
+the commit that doubled the compensation MiM to 56 um (issue 26), in 11 s
+of wall time.
 
 | Point | Devices | Resistors | Supply | Temperature | DC loop gain | Unity frequency | Phase margin | Pole of G | Lag of G at unity |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | tt | typical | 1.8 V | 27 C | 26.1 dB | 1.07 MHz | 76.9 deg | 4.85 MHz | 12.4 deg |
-| ss_hot_low | ss | high | 1.62 V | 125 C | 26.1 dB | 0.52 MHz | 84.2 deg | 4.50 MHz | 6.6 deg |
-| ff_cold_high | ff | low | 1.98 V | -40 C | 25.5 dB | 1.43 MHz | 73.0 deg | 5.25 MHz | 15.2 deg |
-| slow_cold | ss | high | 1.62 V | -40 C | 25.7 dB | 1.04 MHz | 75.8 deg | 4.32 MHz | 13.5 deg |
-| fast_hot | ff | low | 1.62 V | 125 C | 24.8 dB | 0.74 MHz | 82.6 deg | 5.26 MHz | 8.1 deg |
-| fast_high_cold | ff | high | 1.62 V | -40 C | 25.7 dB | 1.03 MHz | 76.0 deg | 4.42 MHz | 13.1 deg |
-| fast_high_hot | ff | high | 1.62 V | 125 C | 25.9 dB | 0.63 MHz | 82.5 deg | 4.59 MHz | 7.9 deg |
-| slow_low_cold | ss | low | 1.62 V | -40 C | 24.3 dB | 1.33 MHz | 74.5 deg | 5.00 MHz | 15.0 deg |
-| slow_low_hot | ss | low | 1.62 V | 125 C | 24.4 dB | 0.58 MHz | 84.8 deg | 5.11 MHz | 6.6 deg |
+| tt | tt | typical | 1.8 V | 27 C | 26.5 dB | 1.13 MHz | 70.1 deg | 5.17 MHz | 12.3 deg |
+| ss_hot_low | ss | high | 1.62 V | 125 C | 26.9 dB | 0.99 MHz | 71.3 deg | 4.88 MHz | 11.5 deg |
+| ff_cold_high | ff | low | 1.98 V | -40 C | 25.3 dB | 1.22 MHz | 70.6 deg | 5.56 MHz | 12.3 deg |
+| slow_cold | ss | high | 1.62 V | -40 C | 25.3 dB | 0.85 MHz | 73.7 deg | 4.61 MHz | 10.5 deg |
+| fast_hot | ff | low | 1.62 V | 125 C | 25.3 dB | 1.37 MHz | 69.0 deg | 5.75 MHz | 13.4 deg |
+| fast_high_cold | ff | high | 1.62 V | -40 C | 25.1 dB | 0.81 MHz | 74.6 deg | 4.70 MHz | 9.9 deg |
+| fast_high_hot | ff | high | 1.62 V | 125 C | 26.2 dB | 0.98 MHz | 71.8 deg | 4.96 MHz | 11.1 deg |
+| slow_low_cold | ss | low | 1.62 V | -40 C | 24.0 dB | 1.20 MHz | 71.2 deg | 5.37 MHz | 12.6 deg |
+| slow_low_hot | ss | low | 1.62 V | 125 C | 25.5 dB | 1.35 MHz | 69.1 deg | 5.63 MHz | 13.5 deg |
 
 Every point crosses unity once, and no point's gain rises above its DC
 value, so the phase margin is that of the one crossing. The pole of G is
@@ -76,12 +75,17 @@ pole, and kept 23.2 to 47.4 degrees, six points below 45. The gate diode
 then carried a quarter of the branch current. A 40 um MiM alone moved the
 margin to 60.7 to 76.7 degrees. Drawing the sources' gate mirrors in 4 um by
 2 um fingers for their matching then quadrupled G's gate capacitance, and
-with the 40 um MiM the margin at tt fell to 44.7 degrees. The block now has
-the 40 um MiM and a gate diode of one source unit, 16 um by 2 um, which
-carries the branch current and keeps the pole of G at 4.3 to 5.3 MHz. Unity
-gain falls to 0.5 to 1.4 MHz, and every point keeps 73 degrees or more. The
-three earlier designs ran through the same command with their sizing files
-edited by hand, outside the repository.
+with the 40 um MiM the margin at tt fell to 44.7 degrees. A gate diode of one source unit,
+16 um by 2 um, then carried the branch current and kept the pole of G at
+4.3 to 5.3 MHz, and with the 40 um MiM every point kept 73 degrees or more.
+The input pair of 64 um by 2 um, which keeps the amplifier's tail saturated
+at 125 C (issue 26), doubled the first stage's gm, and with the 40 um MiM
+unity gain rose to 1.5 to 2.5 MHz and the margin fell to 50.5 to 59.2
+degrees. The block now has a 56 um MiM, twice the area, and unity gain at
+0.8 to 1.4 MHz, where every point keeps 69 degrees or more. The earlier
+designs ran through the same command with their sizing files edited by
+hand, outside the repository, and the 40 um run of issue 26 on the
+commit before the MiM's change.
 
 ## Checks
 

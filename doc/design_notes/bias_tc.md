@@ -71,9 +71,9 @@ you give --workers.
 
 ## Results
 
-These figures come from `python3 -m clarm.study.bias_tc --workers 6` on the
-commit that lifted the amplifier's inputs and dropped the cascodes of the
-plain outputs (issue 26), in 74 s of wall time.
+These figures come from `python3 -m clarm.study.bias_tc --workers 2` on the
+commit that doubled the bias amplifier's compensation MiM to 56 um (issue 26),
+in 259 s of wall time on a loaded machine.
 
 | Point | Branch current, kit | Branch current, card | Supply current, kit | Supply current, card |
 | --- | --- | --- | --- | --- |
@@ -85,11 +85,11 @@ plain outputs (issue 26), in 74 s of wall time.
 
 | Point | dvbe_ratio, kit | dvbe_ratio, card | Line regulation, kit | Line regulation, card | Settle, 1 us ramp, kit | Settle, 1 us ramp, card | Settle, 100 us ramp, kit | Settle, 100 us ramp, card |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 2.1211 | 2.1211 | 1.361 % | 1.356 % | 1.490 us | 1.492 us | 0.000 us | 0.000 us |
-| ss_hot_low | 2.1350 | 2.1443 | 1.093 % | 1.458 % | 2.021 us | 1.883 us | 0.000 us | 3.338 us |
-| ff_cold_high | 2.1141 | 2.1116 | 1.757 % | 1.726 % | 1.141 us | 1.187 us | 0.000 us | 0.000 us |
-| low_res_hot | 2.1451 | 2.1555 | 1.389 % | 2.282 % | 0.986 us | 0.935 us | 0.000 us | 0.000 us |
-| high_res_cold | 2.1112 | 2.1093 | 1.808 % | 1.789 % | 2.690 us | 2.820 us | 1.558 us | 0.296 us |
+| tt | 2.1211 | 2.1211 | 1.361 % | 1.356 % | 2.371 us | 2.379 us | 0.000 us | 0.000 us |
+| ss_hot_low | 2.1350 | 2.1443 | 1.093 % | 1.458 % | 3.383 us | 3.359 us | 0.000 us | 3.250 us |
+| ff_cold_high | 2.1141 | 2.1116 | 1.757 % | 1.726 % | 1.872 us | 2.105 us | 0.000 us | 0.000 us |
+| low_res_hot | 2.1451 | 2.1555 | 1.389 % | 2.282 % | 1.439 us | 1.424 us | 0.000 us | 0.000 us |
+| high_res_cold | 2.1112 | 2.1093 | 1.808 % | 1.789 % | 5.014 us | 5.184 us | 1.404 us | 0.099 us |
 
 The limits are 1.975 to 2.183 for dvbe_ratio, 3 % for line regulation,
 500 uA for supply current and 10 us for settling. At 27 C the two netlists
