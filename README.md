@@ -843,9 +843,13 @@ power-up reaches. The patch `tests/cases/benches/bias_dc_source_stepping_fails.p
 limits each source-stepping step to two iterations in a copy of the bench,
 and the run then fails with ngspice's error and the post script exits 1.
 With `bias_dc_transient_fallback.patch` also applied, which takes the
-fallback back, the same copy ran to exit 0 and read 8.38 % of line
-regulation against 1.36 % (`python3 -m pytest -s tests/test_bias_dc_fallback.py`
-on the commit that added it).
+fallback back, the same copy runs to exit 0 on the end of a 10 us transient
+from zero. The test holds one output of that point more than 1 % from the
+live point, ten times the ramp's agreement. With the 56 um compensation
+MiM it read 1.90 % of line regulation against 1.36 %, and `IB_SINKS` 5.22 %
+high at 1.80 V (`python3 -m pytest -s tests/test_bias_dc_fallback.py` on the
+commit that moved the test to the output currents). On the commit that
+added the test, before the MiM doubled, it read 8.38 % against 1.36 %.
 
 ## Hand analysis
 
