@@ -4,7 +4,7 @@ Clarm is a Python library that draws SKY130 analog layout primitives and builds
 signed-off blocks from them. The first block is a 915 MHz zero-IF mixer with a
 common-mode remover Gm stage, then the PTAT bias that feeds it. Today the
 library holds its first primitives: the differential pair, the switching quad,
-the cascoded mirror, the resistor array, the MiM array, the PNP array and the guard ring.
+the cascoded mirror, the plain mirror, the resistor array, the MiM array, the PNP array and the guard ring.
 
 Each cell starts from a sizing file in `sizing/`. The netlist generator renders
 the cell's schematic from a Jinja2 template in `templates/`, and the layout
@@ -37,6 +37,8 @@ list `signoff/pending`, which is not signed off.
 | `switch_quad` | four nfet_01v8 | two rows A B B A over B A A B, common centroid for both switch pairs | LO_N LO_P OUT_N OUT_P TAIL_N TAIL_P VSS |
 | `cascode_mirror`, nfet | a reference and one to three outputs of nfet_01v8, each a mirror device under its cascode | mirror devices interleaved on one island, cascodes in mirrored islands, common centroid for both | DREF D1 .. G GC REF OUT1 .. VSS |
 | `cascode_mirror`, pfet | the same in pfet_01v8, on an n-well | the same | DREF D1 .. G GC REF OUT1 .. VSS VDD |
+| `mirror`, nfet | a reference and one to three outputs of nfet_01v8 | the cascoded mirror's lower row alone, devices interleaved on one island, common centroid | DREF D1 .. G VSS |
+| `mirror`, pfet | the same in pfet_01v8, on an n-well | the same | DREF D1 .. G VSS VDD |
 | `res_array` | two to four resistors of res_xhigh_po units | one row of interdigitated units, each resistor in series or parallel, a dummy unit at each row end | R1_A R1_B R2_A R2_B ... VSS |
 | `mim_array` | two or four capacitors of cap_mim_m3_1 units | a square array in common centroid, each capacitor paired with its half-turn image, inside a full ring of dummy units | C1_TOP C2_TOP ... BOTTOM VSS |
 | `pnp_array` | nine pnp_05v5_W3p40L3p40 units | 3 x 3, the single unit in the centre and the eight others around it, in one or two rings of dummy units | B E1 E8 VSS |
@@ -101,6 +103,35 @@ sizing reader refuses other combinations of `fingers` and `ratios`.
 | `cascode_mirror_n_mixer` | n | 5.0 um x 0.5 um | 2 | 8, 8 |
 | `cascode_mirror_n_min` | n | 0.42 um x 0.15 um | 2 | 1 |
 | `cascode_mirror_n_max` | n | 5.0 um x 2.0 um | 8 | 8, 8, 8 |
+
+### Plain mirror
+
+The `mirror` primitive is the cascoded mirror's lower row alone, for an
+output whose voltage leaves no room for a cascode. The reference has
+`fingers` fingers and each output its ratio times as many, all on gate G.
+Its gates may be 8 um long, four times the cascoded mirror's limit, for a
+higher output resistance.
+
+| Port | Description |
+| --- | --- |
+| DREF, D1 to D3 | drains of the reference and the outputs |
+| G | gates, which a block ties to DREF for a diode-connected reference |
+| VSS | p-tap ring, and the sources of an nfet mirror |
+| VDD | pfet mirror only, its sources, n-well and n-tap ring |
+
+The island, its two dummy gates on DREF, the 4 um source bus and the rule on
+`fingers` and `ratios` are those of the cascoded mirror. The drains meet
+their buses above the row, each labelled on metal 3 in its middle, where a
+block reaches it.
+
+| Cell | Polarity | Finger W x L | Reference fingers | Output ratios |
+| --- | --- | --- | --- | --- |
+| `mirror_p_bias` | p | 4.0 um x 2.0 um | 4 | 6 |
+| `mirror_p_min` | p | 0.42 um x 0.15 um | 2 | 1 |
+| `mirror_p_max` | p | 5.0 um x 8.0 um | 8 | 8, 8, 8 |
+| `mirror_n_bias` | n | 4.0 um x 8.0 um | 4 | 1, 6 |
+| `mirror_n_min` | n | 0.42 um x 0.15 um | 2 | 1 |
+| `mirror_n_max` | n | 5.0 um x 8.0 um | 8 | 8, 8, 8 |
 
 ### Resistor array
 
@@ -437,7 +468,7 @@ extracted cells at the blocks' operating points.
 | `benches/quad_offset.sp` | each switch pair alone with a 500 uA tail, LO gates at 0.8 V split by -1, 0 and +1 mV |
 | `benches/gate_ac.sp` | the mixer-size cells at their operating point, one gate net driven at 915 MHz |
 | `benches/twin_ac.sp` | every cell with its devices off, one port net driven at 915 MHz |
-| `benches/mirror_dc.sp` | each mirror with REF and every output at one voltage, G driven by a servo to 10 uA of reference in the bias's pfet mirror and 100 uA in the mixer's nfet sinks, the smallest and largest cells at the same current a square of W/L |
+| `benches/mirror_dc.sp` | each cascoded mirror with REF and every output at one voltage, G driven by a servo to 10 uA of reference in the bias's pfet mirror and 100 uA in the mixer's nfet sinks, the smallest and largest cells at the same current a square of W/L, and each plain mirror with G tied to DREF, 10 uA into its reference in both bias cells, the smallest and largest cells of each polarity at the same current a square of W/L, and every output held at the reference's drain voltage, which keeps it saturated |
 | `benches/res_dc.sp` | each resistor at its block's current, 1 mA in the mixer loads and 10 uA in the bias resistors, ends held as in the block |
 | `benches/pnp_dc.sp` | each PNP array with 10 uA into E1 and into E8, base and collector at ground |
 | `benches/mim_ac.sp` | each capacitor's top plate driven at 915 MHz, BOTTOM on the supply and every other port at AC ground |
@@ -646,10 +677,19 @@ the isolation's resolution in place.
 Two benches measure the bias block. `startup` ramps its supply from 0 V and
 measures how long each output current takes to settle, and `dc` measures
 its delta-VBE, supply current and line regulation at operating points.
-Neither deck is in `benches/` yet. The post scripts `python3 -m
-clarm.measure startup` and `python3 -m clarm.measure dc` fix the files that
-each deck must write into the run folder, each by `wrdata` under `set
-wr_singlescale` and `set wr_vecnames`.
+The decks are `benches/bias_startup.sp` and `benches/bias_dc.sp`. The post
+scripts `python3 -m clarm.measure startup` and `python3 -m clarm.measure dc`
+fix the files that each deck must write into the run folder, each by
+`wrdata` under `set wr_singlescale` and `set wr_vecnames`.
+
+Both decks find each operating point by source stepping alone and turn off
+ngspice's transient fallback with `optran 0 0 1 0 0 0` in `.control`. When
+source stepping fails, ngspice would otherwise take the end of a 10 us
+transient from zero as the operating point and say so only in a note, and
+that end need not be a point that the block holds. Without the fallback the
+`op` fails with an error, which voids the run. Keep `.options noopiter
+gminsteps=0` beside it, since a `reset` restores the options and drops
+optran's first three entries.
 
 Put an ammeter `VIB_NAME`, a 0 V source, in series with the load of each
 output `IB_NAME`, so that `i(vib_NAME)` is its current. The scripts find the
@@ -795,6 +835,22 @@ of 8.6173303e-5 V/K, which lies 3.4e-7 below the script's, so that a deck
 reads a ratio of 2.079440829 where ln 8 is 2.079441542. The same deck
 without its `reset` writes 1.62 V into `dc_1.80.txt` and voids the run.
 
+`tests/test_bias_dc_fallback.py` runs the real dc bench on the bias block's
+schematic at tt. Every point comes from source stepping, and each output's
+current at 1.80 V lies within 0.1 % of its last sample in the real startup
+bench with the 100 us ramp, so the bench's point is the one that a slow
+power-up reaches. The patch `tests/cases/benches/bias_dc_source_stepping_fails.patch`
+limits each source-stepping step to two iterations in a copy of the bench,
+and the run then fails with ngspice's error and the post script exits 1.
+With `bias_dc_transient_fallback.patch` also applied, which takes the
+fallback back, the same copy runs to exit 0 on the end of a 10 us transient
+from zero. The test holds one output of that point more than 1 % from the
+live point, ten times the ramp's agreement. With the 56 um compensation
+MiM it read 1.90 % of line regulation against 1.36 %, and `IB_SINKS` 5.22 %
+high at 1.80 V (`python3 -m pytest -s tests/test_bias_dc_fallback.py` on the
+commit that moved the test to the output currents). On the commit that
+added the test, before the MiM doubled, it read 8.38 % against 1.36 %.
+
 ## Hand analysis
 
 `clarm.analysis.equations` holds the reference paper's equations and the
@@ -935,19 +991,24 @@ writes the hand column anew and keeps the simulation column.
 
 The bias block is a delta-VBE PTAT reference on the 1:8 `pnp_array` of
 3.40 um units. Its cascoded pfet sources from `cascode_mirror` feed the
-single emitter E1 directly and the eight emitters E8 through the
-res_xhigh_po resistor of `res_array`. A two-stage amplifier holds the two
-branch tops equal, so the resistor carries kT/q ln 8 and the branch current
-of 10 uA at 27 C is PTAT. Its first stage is an nfet_01v8_lvt pair with an
-lvt pfet mirror load, which works from 0.54 V to 0.85 V of input. Its second
-stage is an lvt pfet at the load's voltage, so that the amplifier's
-systematic offset does not follow the supply, into an nfet mirror that pulls
-on a pfet diode whose gate is the sources' gate. No diode-connected pfet sits
-above an emitter. A weak pfet holds the start-up node high until the
-amplifier's tail mirror conducts, and that node pulls the sources' gate down
-from the zero-current state. The pfet cascodes take their gates on VSS,
-since a self-biased cascode gate held a second zero-current state in a
-supply ramp.
+single emitter E1 and, through the res_xhigh_po resistor of `res_array`,
+the eight emitters E8, each branch through one resistor of a matched lift
+pair of twice the PTAT resistor. A two-stage amplifier holds the two lifted
+branch tops SA and SB equal, so the PTAT resistor carries kT/q ln 8 and the
+branch current of 10 uA at 27 C is PTAT. The lift raises the amplifier's
+input by twice delta-VBE, so that its tail stays saturated at 125 C, where
+VEB is lowest. Its first stage is an nfet_01v8_lvt pair of 64 um by 2 um
+with an lvt pfet mirror load, which works from 0.71 V to 0.94 V of input.
+Its second stage is an lvt pfet at the load's voltage, so that the
+amplifier's systematic offset does not follow the supply, into an nfet
+mirror that pulls on a pfet diode whose gate is the sources' gate. No
+diode-connected pfet sits above an emitter. A weak pfet holds the start-up
+node high until the amplifier's tail mirror conducts, and that node pulls
+the sources' gate down from the zero-current state. The pfet cascodes take
+their gates on VSS, since a self-biased cascode gate held a second
+zero-current state in a supply ramp. IB_SWITCH and IB_NODE come from a
+plain pfet `mirror` and the sunk outputs from a plain nfet `mirror` of 8 um
+gates, since their loads leave no room for a cascode at 1.62 V.
 
 `make netlists` renders the block from `sizing/bias.yaml` and
 `templates/bias.spice.j2` into `build/netlist/bias.spice`, with its cells'
@@ -981,14 +1042,15 @@ them. It owns no device itself.
 
 | Cell | Holds | Row |
 | --- | --- | --- |
-| `bias_outputs`, `bias_feeds`, `bias_sources` | the pfet mirrors on G, `cascode_mirror` | lower, lower, upper |
-| `bias_sinks` | the nfet sinks, `cascode_mirror` | lower |
-| `bias_pnp`, `bias_resistor` | the 1:8 PNP array and the PTAT resistor pair | upper |
+| `bias_outputs`, `bias_sources` | the cascoded pfet mirrors on G, `cascode_mirror` | lower, upper |
+| `bias_taps` | the plain pfet mirror of IB_SWITCH and IB_NODE on G, `mirror` | lower |
+| `bias_sinks` | the plain nfet sinks, `mirror` | lower |
+| `bias_pnp`, `bias_resistor`, `bias_lift` | the 1:8 PNP array, the PTAT resistor pair and the lift pair | upper |
 | `bias_amplifier` | the lvt input pair, A B B A | upper |
 | `bias_load` | the lvt pfet load pair and the second stage's pfet | upper |
 | `bias_mirrors` | the tail pair, the second stage's nfet mirror and the start-up sense device | upper |
-| `bias_compensation` | the 40 um MiM from Y to VDD | upper |
-| `bias_gate_diode`, `bias_start`, `bias_start_pull`, `bias_cascode_diode` | one device each | lower |
+| `bias_compensation` | the 56 um MiM from Y to VDD | upper |
+| `bias_gate_diode`, `bias_start`, `bias_start_pull` | one device each | lower |
 
 Every net between cells has one metal 3 track in the channel, 2 um wide for
 VDD and VSS and 0.6 um for the others. Each port of a cell leaves its bus
