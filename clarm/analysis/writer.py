@@ -287,7 +287,43 @@ def bias_note(mixer, bias_figures, bias_found):
               f"{bias_figures['lift']:.3f} V at -40 C, so the amplifier's input pair must work from",
               f"{bias_figures['input_low']:.3f} V (125 C) to {bias_figures['input_high']:.3f} V (-40 C).", ""]
     document = bias_sizing(mixer, bias_figures)
-    return "\n".join(lines + margin_lines(document) + crossing_lines(document))
+    return "\n".join(lines + margin_lines(document) + crossing_lines(document) + FALLBACK_LINES)
+
+
+# What the dc bench's fallen-back points were, from a study outside CI on the design before the repair
+FALLBACK_LINES = [
+    "## Operating points of the dc bench", "",
+    "The dc bench finds each point by source stepping from 0 V and turns ngspice's transient fallback",
+    "off (`optran 0 0 1 0 0 0`), so a point that source stepping cannot reach stops the run and voids it.",
+    "Before the repair the fallback took the end of a 10 us transient from zero as the point. In a sign-off",
+    "run of that design with wire resistance (`--only spec`, patience 4, 1350 s on 2 cores) it fell back",
+    "at the tt corner and in samples 3, 5, 10, 20 and 35, which read line regulation up to 9.95 %.",
+    "Samples 4, 9 and 36, which fell back in the run that the repair's issue names, converged this time,",
+    "and that run's files were not kept, so why the lists differ was not found.", "",
+    "Each fallen-back point was rerun from the tool's own deck, which reproduced its files bit for bit.",
+    "",
+    "| Run | Fallback at | Line regulation read | End of a 100 us supply ramp | Held from the fallback point |",
+    "| --- | --- | --- | --- | --- |",
+    "| sample 3 | 1.98 V | 9.676 % | 0.882 % | leaves it for the ramp's point |",
+    "| sample 5 | 1.98 V | 9.006 % | 1.160 % | leaves it for the ramp's point |",
+    "| sample 10 | corner and 1.80 V | 1.220 % | 1.212 % | leaves it for the ramp's point |",
+    "| sample 20 | 1.62 V | 1.219 % | 1.156 % | leaves it for the ramp's point |",
+    "| sample 35 | 1.98 V | 9.951 % | 0.894 % | leaves it for the ramp's point |",
+    "| tt corner | corner and 1.80 V | 1.014 % | 1.007 % | leaves it for the ramp's point |", "",
+    "The points are artefacts of the solver and not states that the circuit can hold. Every node voltage",
+    "of a fallback point lay within 0.27 mV of the true point. Started there with the supply held, every",
+    "current came within 0.1 % of the ramp's end in 0.4 ns and matched it to about 1e-9 after 100 us.",
+    "The supply's and the outputs' meters read the trapezoidal rule's ringing current of the fallback's",
+    "last step: in sample 3 the devices' currents add up to 199.88 uA against 144.81 uA on the supply's",
+    "meter, and a fallback ended one 100 ns step later read 254.96 uA. A converged sample, sample 1, stayed",
+    "within 0.003 mV of its point in the same hold test. With the fallback off, source stepping failed at",
+    "exactly these points, each time near 0.55 V of supply. The same study found no fallback at",
+    "ss_hot_low or ff_cold_high, and it did not ramp to all three supplies of the line sweep. Its",
+    "scripts ran on a checkout of the old design and are not in the repository.", "",
+    "The repaired design's sign-off with wire resistance reached every point by source stepping (the",
+    "README's bias sign-off gives its figures), and `tests/test_bias_dc_fallback.py` holds the bench's",
+    "refusal of a point that source stepping cannot reach on the real deck.", "",
+]
 
 
 def margin_lines(document):

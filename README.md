@@ -1081,28 +1081,33 @@ output after it had settled. `tests/test_bias_block.py` runs the dc bench at tt
 on the schematic and holds the branch current within 5 % of kT/q ln 8 over
 the drawn resistor, and each output within 2 % of its ratio.
 
-The extraction holds capacitance alone, since with wire resistance it holds
-about 37,000 resistors and one startup run took more than ten minutes.
-A run of the same configuration with wire resistance and the dc bench alone
-(`parasitics = "rc"`, outside CI, on the commit that drew the block's
-layout) met every dc row. Against the capacitance extraction its
-`dvbe_ratio` lay 0.006 to 0.008 higher at the three corners, 2.1222 to
-2.1395, and from 2.1045 to 2.1617 over the 40 samples, its supply current
-1.5 uA lower, and its line regulation 0.79 % higher at tt, 1.764 % against
-0.976 %.
+The extraction holds capacitance alone in CI. With wire resistance it holds
+35,925 resistors and the run takes some 13 minutes on 3 cores, so you run
+it outside CI as `signoff run build/bias_rc.toml -D parasitics=rc -j 3`,
+where `build/bias_rc.toml` holds the line `patience = 4` and then
+`signoff/bias.toml`.
 
-The last line of `signoff run signoff/bias.toml` is SIGNOFF PASS. These
-figures come from that run on the commit that integrated the startup bench
-with Gear's method, in 45 s on 8 cores:
+The last line of both runs is SIGNOFF PASS. The C figures come from the
+`.ci/run` of the commit that moved the dc bench's fallback test to the
+output currents, 59 s on 8 cores. The RC figures come from the run above on
+the same commit, 793 s on 3 cores.
 
-| Row | Limit | Worst on the extracted layout |
-| --- | --- | --- |
-| `dvbe_ratio` | 1.975 to 2.183 | 2.1141 to 2.1338 over the three corners |
-| `dvbe_ratio_mc` | 1.975 to 2.183 | 2.0979 to 2.1547 over 40 samples at tt |
-| `line_regulation` | at most 3 % | 1.231 % at ss_hot_low |
-| `supply_current` | at most 500 uA | 228.46 uA at ss_hot_low |
-| `startup` | at most 10 us | 6.065 us at ss_hot_low, 1 us ramp |
-| DRC, LVS, LEF | clean | clean, 45,506 um2 |
+| Row | Limit | C extraction | RC extraction |
+| --- | --- | --- | --- |
+| `dvbe_ratio` | 1.975 to 2.183 | 2.1141 to 2.1350 | 2.1144 to 2.1350 |
+| `dvbe_ratio_mc`, 40 samples at tt | 1.975 to 2.183 | 2.0965 to 2.1494 | 2.0966 to 2.1495 |
+| `line_regulation` | at most 3 % | 1.0927 to 1.7565 %, worst at ff_cold_high | 1.1077 to 1.7679 %, worst at ff_cold_high |
+| `supply_current` | at most 500 uA | 188.57 to 240.07 uA, worst at ss_hot_low | 187.46 to 238.94 uA, worst at ss_hot_low |
+| `startup` | at most 10 us | 3.3826 us at ss_hot_low, 1 us ramp | 3.4077 us at ss_hot_low, 1 us ramp |
+| DRC, LVS, LEF | clean | clean, 74,241 um2 | clean |
+
+Every dc point of both runs came from source stepping, since the bench
+voids a run whose point source stepping cannot reach. Line regulation
+rose from about 1.2 % to 1.76 % at ff_cold_high when the IB_SOURCES sink
+lost its cascode. The 1.764 % at tt with wire resistance that this README
+gave before came from a run whose tt point fell back to ngspice's
+transient operating point. The bias's design notes say what such a point
+was.
 
 The ratio of the two core branches' currents sets delta-VBE, so the spread
 of `dvbe_ratio_mc` comes from the pfet sources' mismatch and not from the
@@ -1122,9 +1127,8 @@ on the schematic at six crossings of devices, resistors and temperature at
 extraction with each res_xhigh_po a plain resistor of the card's tc1 and
 tc2, at the three corners and at the current budget's two extremes of
 resistance, outside CI. `doc/design_notes/bias_tc.md` gives the figures.
-There the bias draws at most 382.24 uA, and its line regulation misses the
-row by 0.033 % at low resistance, 125 C and 1.98 V, which
-`signoff/pending` lists.
+There the bias draws at most 407.24 uA, and its line regulation reaches
+2.282 % at low resistance and 125 C, within the row.
 
 `python3 -m clarm.study.bias_loop` breaks the amplifier's loop at G on
 the schematic and measures its loop gain at the three corners and the six
