@@ -4,6 +4,8 @@ PYTHON ?= python3
 JOBS ?= $(shell getconf _NPROCESSORS_ONLN)
 SIZING := sizing/primitives.yaml
 BLOCKS := sizing/bias.yaml
+# Blocks that have a schematic and no layout yet
+SCHEMATICS := sizing/mixer.yaml
 CHECKED := signoff/primitives.toml signoff/bias.toml
 CONFIGS := signoff/primitives.toml signoff/bias.toml
 
@@ -18,7 +20,7 @@ endef
 all: check signoff
 
 netlists:
-	$(call stage,netlists,for file in $(SIZING) $(BLOCKS); do $(PYTHON) -m clarm.netlist.render $$file build/netlist || exit 1; done)
+	$(call stage,netlists,for file in $(SIZING) $(BLOCKS) $(SCHEMATICS); do $(PYTHON) -m clarm.netlist.render $$file build/netlist || exit 1; done)
 
 layouts:
 	$(call stage,layouts,for file in $(SIZING) $(BLOCKS); do $(PYTHON) -m clarm.layout.build $$file --build build --jobs $(JOBS) || exit 1; done)
@@ -41,7 +43,7 @@ devices:
 sizing:
 	$(call stage,sizing,$(PYTHON) -m clarm.analysis)
 
-# Run the sized mixer core on the schematic beside the hand model; then run make sizing again
+# Run the mixer's template on the schematic beside the hand model; then run make sizing again
 sizing-check:
 	$(call stage,sizing-check,$(PYTHON) -m clarm.study.schematic --workers $(JOBS))
 

@@ -4,7 +4,7 @@
 * behind 25 ohm. Then it is single-ended, one EMF of 20 mV behind 50 ohm on
 * RF_P, with RF_N returned to ground through 50 ohm. Both have the same
 * available power. The LO is as in the two-tone bench, and each run lasts
-* 1.2 us with a 20 ps maximum step.
+* 1.2 us with a 40 ps maximum step.
 *
 * The deck writes drive_diff.txt and drive_se.txt, and the post script
 * python3 -m clarm.measure drive prints gain_diff_db and gain_se_db, each
@@ -40,7 +40,7 @@ set wr_vecnames
 save v(if_p) v(if_n) v(rf_p) v(rf_n)
 
 * Run the differential drive
-tran 20p 1.2u 0 20p
+tran 40p 1.2u 0 40p
 wrdata drive_diff.txt v(if_p) v(if_n) v(rf_p) v(rf_n)
 
 * Run the single-ended drive; reset makes the new values reach the sources
@@ -49,7 +49,7 @@ alterparam rfn_emf = 0
 alterparam rfp_ohm = 50
 alterparam rfn_ohm = 50
 reset
-tran 20p 1.2u 0 20p
+tran 40p 1.2u 0 40p
 wrdata drive_se.txt v(if_p) v(if_n) v(rf_p) v(rf_n)
 .endc
 .end

@@ -1,7 +1,7 @@
 * LO-to-RF isolation bench of the mixer
 * The LO carries 915 MHz at -2 dBm available, EMFs of 0.251 V a side behind
 * 25 ohm, and the RF port is terminated in its source with the EMFs at zero,
-* 25 ohm from each pin to ground. The run lasts 1.2 us with a 20 ps maximum
+* 25 ohm from each pin to ground. The run lasts 1.2 us with a 40 ps maximum
 * step.
 *
 * The deck writes the RF pins into isolation.txt, and the post script
@@ -31,7 +31,7 @@ RLON lon_source lo_n 25
 set wr_singlescale
 set wr_vecnames
 save v(rf_p) v(rf_n)
-tran 20p 1.2u 0 20p
+tran 40p 1.2u 0 40p
 wrdata isolation.txt v(rf_p) v(rf_n)
 .endc
 .end

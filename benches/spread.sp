@@ -2,7 +2,7 @@
 * One RF tone at 920 MHz, -30 dBm available from the differential source,
 * and the LO as in the two-tone bench, at every supply of 1.62, 1.80 and
 * 1.98 V and every temperature of -40, 27 and 125 C of the run's corner.
-* Each point runs 0.4 us with a 20 ps maximum step, and its spectrum is
+* Each point runs 0.4 us with a 40 ps maximum step, and its spectrum is
 * taken from 0.2 us to 0.4 us, which holds whole periods of every tone.
 *
 * Each point runs alterparam, reset, option temp, then tran. In ngspice-45
@@ -44,7 +44,7 @@ foreach temperature -40 27 125
     alterparam supply = $point
     reset
     option temp = $temperature
-    tran 20p 0.4u 0 20p
+    tran 40p 0.4u 0 40p
     let current = -mean(i(vdd))
     let reached = v(vdd)[length(v(vdd)) - 1]
     echo "spread point $point V $temperature C: supply $&reached V, current $&current A"

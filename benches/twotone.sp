@@ -3,7 +3,7 @@
 * from a differential 50 ohm source, that is two EMFs of opposite sign of
 * 10 mV each behind 25 ohm. The LO port carries 915 MHz at -2 dBm available,
 * EMFs of 0.251 V a side behind 25 ohm. Both ports are AC-coupled on chip,
-* so the sources hold no DC. The run lasts 1.2 us with a 20 ps maximum step.
+* so the sources hold no DC. The run lasts 1.2 us with a 40 ps maximum step.
 *
 * The deck writes the IF and RF pins and the supply current into
 * twotone.txt, and the post script python3 -m clarm.measure twotone prints
@@ -34,7 +34,7 @@ RLON lon_source lo_n 25
 set wr_singlescale
 set wr_vecnames
 save v(if_p) v(if_n) v(rf_p) v(rf_n) vdd#branch
-tran 20p 1.2u 0 20p
+tran 40p 1.2u 0 40p
 wrdata twotone.txt v(if_p) v(if_n) v(rf_p) v(rf_n) i(vdd)
 .endc
 .end

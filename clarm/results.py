@@ -144,7 +144,8 @@ def read_schematic(path=SCHEMATIC, sizing_path=MIXER_SIZING, sizing_text=None):
 
 
 SCHEMATIC_ROWS = (("input device current", "input_ua", "uA"), ("quasi device current", "quasi_ua", "uA"),
-                  ("follower current", "follower_ua", "uA"), ("switch current", "switch_ua", "uA"),
+                  ("follower current", "follower_ua", "uA"), ("sink current", "sink_ua", "uA"),
+                  ("switch current", "switch_ua", "uA"),
                   ("conversion gain", "gain_db", "dB"), ("IIP3", "iip3_dbm", "dBm"),
                   ("IIP2, fixed offsets", "iip2_offsets_dbm", "dBm"))
 
@@ -291,4 +292,49 @@ def margin_table(found, labels):
     for label in labels:
         value, point = least[label]
         lines.append(f"| {label} | {value:.3f} V | {point} | {found[('tt_1.80', label)]:.3f} V |")
+    return lines
+
+
+# Results of python3 -m clarm.study.mixer_loops, tied to the rendered mixer by its digest
+MIXER_LOOPS = DATA / "mixer_loops.csv"
+MIXER_LOOPS_GENERATOR = "python3 -m clarm.study.mixer_loops"
+MIXER_LOOPS_HEADER = "loop,corner,figure,value"
+MIXER_LOOP_NAMES = ("input", "quasi")
+MIXER_LOOP_FIGURES = ("dc_gain_db", "unity_hz", "phase_margin_deg", "crossings", "peak_db")
+
+# Phase margin that every loop of the mixer keeps at every corner, in degrees
+MIXER_LOOP_MINIMUM_DEG = 45.0
+
+
+def read_mixer_loops(text, path=MIXER_LOOPS):
+    """The mixer loops' figures by (loop, corner, figure); refuse another netlist's or a garbled file."""
+    shown, lines = results_lines(path, "netlist", digest(text=text), MIXER_LOOPS_HEADER, MIXER_LOOPS_GENERATOR)
+    found = {}
+    for number, line in lines:
+        fields = line.split(",")
+        try:
+            if len(fields) != 4 or fields[0] not in MIXER_LOOP_NAMES or fields[2] not in MIXER_LOOP_FIGURES:
+                raise ValueError
+            value = float(fields[3])
+        except ValueError:
+            raise CheckError(f"{shown} line {number}: unparsed line {line!r}") from None
+        if not math.isfinite(value):
+            raise CheckError(f"{shown} line {number}: value not finite")
+        found[(fields[0], fields[1], fields[2])] = value
+    return found
+
+
+def mixer_loop_misses(found):
+    """Every (loop, corner, margin) below MIXER_LOOP_MINIMUM_DEG."""
+    return [(loop, corner, value) for (loop, corner, figure), value in sorted(found.items())
+            if figure == "phase_margin_deg" and value < MIXER_LOOP_MINIMUM_DEG]
+
+
+def mixer_loop_table(found):
+    """Markdown rows of each loop at each corner."""
+    lines = ["| Loop | Corner | DC gain | Unity | Phase margin |", "| --- | --- | --- | --- | --- |"]
+    for loop, corner in sorted({(loop, corner) for loop, corner, _figure in found}):
+        lines.append(f"| {loop} | {corner} | {found[(loop, corner, 'dc_gain_db')]:.1f} dB | "
+                     f"{found[(loop, corner, 'unity_hz')] / 1e6:.3g} MHz | "
+                     f"{found[(loop, corner, 'phase_margin_deg')]:.1f} deg |")
     return lines

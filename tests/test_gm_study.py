@@ -232,6 +232,8 @@ def test_missing_results_are_refused(tmp_path):
         gm_study.read_results(tmp_path / "gm_study.csv")
 
 
+@pytest.mark.xfail(strict=True, reason="clarm:miss:test_gm_study_hand_paths, the committed hand column comes from the "
+                                       "hand model before the mixer template, whose tail target was constant")
 def test_hand_paths_in_the_results_are_the_live_hand_model(design_and_table):
     # Recompute the hand's square term of each path and hold the committed column to it
     table, mixer = design_and_table

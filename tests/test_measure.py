@@ -80,6 +80,16 @@ def uniform_time(end, step):
     return step * np.arange(int(round(end / step)) + 1)
 
 
+def gapped_time(gap):
+    """The 10 ps axis of a run with one step of gap from 0.7 us, the benches' maximum being 40 ps."""
+    time = uniform_time(RUN_END, FINE_STEP)
+    start = 70000
+    following = start + int(gap / FINE_STEP)
+    time = np.delete(time, range(start + 1, following))
+    time[start + 1] = time[start] + gap
+    return time
+
+
 def jittered_time(end, seed=915):
     """Time axis from 0 to end in random steps of 5 to 15 ps, the last at most 20 ps."""
     random = np.random.default_rng(seed)
@@ -190,10 +200,10 @@ def check(figures, expected, tolerance=TOLERANCE_DB):
 
 # Two-tone run
 
-@pytest.mark.parametrize("axis", ["uniform 10 ps", "uniform 20 ps", "jittered"])
+@pytest.mark.parametrize("axis", ["uniform 10 ps", "uniform 20 ps", "jittered", "one gap of 40 ps"])
 def test_twotone_known_tones(axis, tmp_path):
     time = {"uniform 10 ps": uniform_time(RUN_END, FINE_STEP), "uniform 20 ps": uniform_time(RUN_END, COARSE_STEP),
-            "jittered": jittered_time(RUN_END)}[axis]
+            "jittered": jittered_time(RUN_END), "one gap of 40 ps": gapped_time(40e-12)}[axis]
     write_twotone(tmp_path, time=time)
     figures, notes = twotone(tmp_path)
     print(f"twotone on a {axis} axis of {len(time)} points: {notes[0]}")
@@ -580,9 +590,8 @@ FAULTS = {
                         r"time does not rise after 6e-07 s \(row 30001\)"),
     "short waveform": (lambda folder: coarse(folder, end=1.0e-6),
                        r"waveform is short: it ends at 1e-06 s"),
-    "gap of 50 ps": (lambda folder: write_twotone(folder, time=np.delete(uniform_time(RUN_END, FINE_STEP),
-                                                                        range(70001, 70005))),
-                     r"a step of 50 ps at 7e-07 s exceeds the 20 ps maximum"),
+    "gap of 41 ps": (lambda folder: write_twotone(folder, time=gapped_time(41e-12)),
+                     r"a step of 41 ps at 7e-07 s exceeds the 40 ps maximum"),
     "no 6 MHz IF tone": (lambda folder: coarse(folder, output=without_6_mhz()), r"IF tone at 6 MHz missing"),
     "no RF tone at the pins": (lambda folder: coarse(folder, pins=0.0), r"RF tone at 920 MHz missing at the pins"),
     "one IF sample times -1e6": (lambda folder: garble(folder, scale_if_sample), DR23_MESSAGE),

@@ -205,10 +205,11 @@ def iip2_fixed(table, design, corner):
 # Least margin above saturation of every device at every grid point, in V (design review DR20)
 SATURATION_MARGIN = 0.15
 
-# Sinks and sources of the follower nodes: cascoded mirrors of L = 0.5 um, as in the sizing file
-MIRROR_LENGTH = 0.5
-SINK_WIDTH = 64.0
-SOURCE_WIDTH = 320.0
+# Sinks and sources of the follower nodes: plain 1:8 mirrors, each output 16 fingers of W by L in um.
+# A cascode under the tail node kept 0.134 V and one under the follower node 0.080 V, so both go
+SINK_FINGER = (4.0, 1.0)
+SOURCE_FINGER = (5.0, 0.5)
+MIRROR_OUTPUT_FINGERS = 16
 
 
 def saturation(curve, current, width):
@@ -227,8 +228,8 @@ def margins(table, design, section, temperature, supply):
     sizes = design.sizes
     quasi_vsd = point.source_node - point.tail
     switch_current = point.tail_current / 2
-    sink = Curve.of(table, "nfet_01v8", section, temperature, MIRROR_LENGTH, vds=0.3)
-    source = Curve.of(table, design.quasi_device, section, temperature, MIRROR_LENGTH, vds=0.3)
+    sink = Curve.of(table, "nfet_01v8", section, temperature, SINK_FINGER[1], vds=0.4)
+    source = Curve.of(table, design.quasi_device, section, temperature, SOURCE_FINGER[1], vds=0.5)
     return {
         "input device": point.input_vds - saturation(devices.input(point.input_vds), point.input, sizes.input_width),
         "switch": point.switch_drain - point.tail - saturation(
@@ -236,9 +237,9 @@ def margins(table, design, section, temperature, supply):
         "quasi device": quasi_vsd - saturation(devices.quasi(quasi_vsd), point.quasi, sizes.quasi_width),
         "follower": point.source_node - saturation(devices.follower(point.source_node), point.follower,
                                                    sizes.follower_width),
-        "cascoded sink": point.tail - 2 * saturation(sink, point.sink, SINK_WIDTH),
-        "cascoded source of the follower node": supply - point.source_node - 2 * saturation(
-            source, currents.quasi + currents.follower, SOURCE_WIDTH),
+        "sink": point.tail - saturation(sink, point.sink, MIRROR_OUTPUT_FINGERS * SINK_FINGER[0]),
+        "source of the follower node": supply - point.source_node - saturation(
+            source, currents.quasi + currents.follower, MIRROR_OUTPUT_FINGERS * SOURCE_FINGER[0]),
     }
 
 

@@ -28,6 +28,47 @@ LOAD_OHM = 845.5
 LOAD_UNIT = (5.73, 9.5)
 LOAD_UNITS = 4
 
+# Draw the switches in fingers of 5 um, the device table's own width. Their
+# gates see the LO, but a 5 um finger contacted at both ends keeps the gate
+# resistance of a switch near 8 ohm
+SWITCH_FINGER = 5.0
+
+# Degenerate each input device with 4 parallel res_xhigh_po units of 5.73 um by 1.04 um, 400 ohm
+# each in a tt operating point, so that the replica's 2 kohm is 5 of the same units in series
+DEGENERATION_UNIT = (5.73, 1.04)
+DEGENERATION_UNITS = 4
+
+# Fingers of the follower replica, and of the input replica's cascode, which sits on the LO bias
+FOLLOWER_REPLICA_FINGERS = 2
+CASCODE_FINGERS = 2
+
+# Quasi gate loop: a pfet lvt pair compares the quasi replica's drain RQ with the mean of the two
+# tail nodes and drives the quasi gates BQ, whose MiM sets the loop's dominant pole. The replica's
+# drain sits at the tail target, some 30 mV from the tail nodes, and a quasi device of L = 0.15 um
+# near the edge of saturation carried 17 % less than its replica there, so the loop senses the
+# tails themselves, through two halves of the pair with their gates on the two tail nodes. A
+# node that averaged the tails through res_xhigh_po units drew the operating point to -2e9 V,
+# where the model's body resistance turns negative. RQ returns to TAIL_P through 20 kohm, so that
+# its node is no second high-impedance pole. The load is lvt, since the output BQ sits near 0.25 V and a standard nfet
+# load left the output device in triode and the loop 15 mV off. The tail is one narrow finger on
+# the source mirror's gate, about 5 uA
+QUASI_LOOP = {
+    "pair": {"model": "pfet_01v8_lvt", "finger_width": 2.0, "length": 1.0},
+    "load": {"model": "nfet_01v8_lvt", "finger_width": 4.0, "length": 1.0},
+    "tail": {"model": "pfet_01v8", "finger_width": 0.42, "length": 0.5},
+}
+
+# res_xhigh_po units of the bias networks, width and model length in um: 3154 ohm/um at 0.69 um,
+# in a tt operating point. The tail string is two units of 25 kohm, the follower gate at its middle
+GATE_BIAS_UNIT = (0.69, 6.34)
+TAIL_STRING_UNIT = (0.69, 7.93)
+QUASI_SENSE_UNIT = (0.69, 6.34)
+
+# Sides in um of the square cap_mim_m3_1 plates: couplings of 2 pF, holds of the input gate bias
+# and the LO bias, and the quasi loop's 4 pF
+MIM_SIDES = {"rf_coupling": 31.0, "lo_coupling": 31.0, "input_gate_hold": 31.0, "lo_bias_hold": 31.0,
+             "quasi_gate_hold": 44.0}
+
 # Couple the RF and LO gates through 2 pF and bias each through 20 kohm of res_xhigh_po. The
 # capacitor is 87 ohm at 915 MHz, and the corner of the pair lies at 4 MHz, far below the RF and LO
 COUPLING_PF = 2.0
@@ -47,6 +88,9 @@ LAW = "ptat"
 BIAS_CURRENT = 10e-6
 REPLICA_RATIO = 16
 MIRROR_RATIO = 8
+
+# Input pair over its replica, which is one finger of the pair's 2 x 10 a side
+INPUT_SHARE = 20
 
 # Bias outputs in branch currents: sourced into the sink mirror, the input replica, the replica node
 # and the switch replica, sunk from the source mirror and the quasi replica. Whole ratios, so the
@@ -75,6 +119,26 @@ def bias_block_ratio(currents):
     return 4 + (replicas + references) / BIAS_CURRENT
 
 
+def bias_currents(solved):
+    """The mixer's currents as the bias block's outputs and the 1:8 mirrors give them.
+
+    The input replica carries IB_INPUT, so the input pair draws INPUT_SHARE
+    times that. The quasi replica is one finger of the quasi device and
+    carries IB_QUASI, so the quasi current is a whole count of it. The
+    count above the cancelling current is taken: at 360 uA the common-mode
+    square term stayed within a quarter of a plain Gilbert's at every
+    section (0.19 at ff), and at 340 uA it reached 0.284 at ff. Each
+    follower node's source is 1:8 of IB_SOURCES and each sink 1:8 of
+    IB_SINKS, and the follower takes what the quasi device leaves of its
+    node.
+    """
+    unit = BIAS_CURRENT
+    quasi = math.ceil(solved.quasi / (BIAS_OUTPUTS["quasi"] * unit)) * BIAS_OUTPUTS["quasi"] * unit
+    node = MIRROR_RATIO * BIAS_OUTPUTS["sources"] * unit
+    return Currents(INPUT_SHARE * BIAS_OUTPUTS["input"] * unit, quasi, node - quasi,
+                    MIRROR_RATIO * BIAS_OUTPUTS["sinks"] * unit)
+
+
 def size_mixer(table):
     """Width of every device at tt and 27 C from the targets, the quasi device by cancellation."""
     # Size the input device at its drain voltage under the tail target, and the follower near the follower node
@@ -92,9 +156,8 @@ def size_mixer(table):
                    LOAD_UNIT[0] * LOAD_UNIT[1], LOAD_UNITS, BIAS_CURRENT, 0.0, LAW, TAIL_TARGET, FOLLOWER_GATE)
     currents, sizes = solve_quasi(table, draft)
 
-    # Give the quad its tail current from the sinks
-    sink = TAIL_CURRENT + currents.quasi - currents.input
-    currents = Currents(currents.input, currents.quasi, currents.follower, sink)
+    # Take every current that the bias block's whole outputs give
+    currents = bias_currents(currents)
     return Design(INPUT_DEVICE, QUASI_DEVICE, sizes, currents, LOAD_OHM, SWITCH_WIDTH, SWITCH_LENGTH,
                   LOAD_UNIT[0] * LOAD_UNIT[1], LOAD_UNITS, BIAS_CURRENT, bias_block_ratio(currents), LAW,
                   TAIL_TARGET, FOLLOWER_GATE)

@@ -6,14 +6,17 @@ device it copies, and a loop drives its gate until it carries its share:
 
 | Node | Set by | So that |
 | --- | --- | --- |
-| tail target VT | the bias block, a design voltage | the input devices, the quasi devices and the sinks keep their margins |
+| tail target VT | IB_SWITCH of the bias block through a res_xhigh_po string, so PTAT | the input devices, the quasi devices and the sinks keep their margins |
 | LO gates | a diode-connected switch replica of about 1:16 whose source sits on VT | the tail node sits at VT |
 | B1, input gates | a loop that holds the input replica's drain at VT with its share of the input current | the input device carries its replica's current at the replica's VDS |
-| BF, follower gates | the bias block, a design voltage | the source node sits one follower VSG above it |
+| BF, follower gates | the tap of the same string, so PTAT too | the source node sits one follower VSG above it |
 | BQ, quasi gates | a loop that holds the quasi replica's drain at VT with its share of the quasi current, its source on a node shared with a follower replica whose gate is on BF and drain on VSS | the quasi device and the follower carry their replicas' currents at their replicas' drain voltages |
 
-The sinks and the sources of the follower nodes are cascoded current
-sources, ideal here. solve() finds the replicas' gate voltages, then the
+The sinks and the sources of the follower nodes are plain 1:8 mirrors of
+the bias block's outputs, ideal current sources here. The string carries
+a PTAT current of the same resistor kind, so its voltages follow absolute
+temperature and not the resistor corner: design.tail_target and
+design.follower_gate are their values at 27 C. solve() finds the replicas' gate voltages, then the
 stage's tail node, source nodes and branch currents with every device on
 its own table curve at its own drain voltage: the input device at the tail
 less its degeneration, the switch at the load's foot less the tail, the
@@ -119,12 +122,22 @@ def replica_biases(devices, sizes, currents, switch_width, tail_target, follower
     return b1, tail_target + switch_vgs, source - quasi_vsg
 
 
+# Absolute temperature of 27 C, where the string's voltages are given
+REFERENCE_KELVIN = 300.15
+
+
+def string_voltages(design, temperature):
+    """The tail target and the follower gate at a temperature, both PTAT."""
+    scale = (temperature + 273.15) / REFERENCE_KELVIN
+    return design.tail_target * scale, design.follower_gate * scale
+
+
 def solve(table, design, section, temperature, supply, currents, load_ohm, sizes=None):
     """The operating point of one side with the law's currents at one corner and supply."""
     sizes = sizes or design.sizes
     devices = Devices(table, design, section, temperature)
-    follower_gate = design.follower_gate
-    b1, lo_gate, quasi_gate = replica_biases(devices, sizes, currents, design.switch_width, design.tail_target,
+    tail_target, follower_gate = string_voltages(design, temperature)
+    b1, lo_gate, quasi_gate = replica_biases(devices, sizes, currents, design.switch_width, tail_target,
                                              follower_gate)
     degeneration = sizes.degeneration
 
@@ -165,7 +178,7 @@ def solve(table, design, section, temperature, supply, currents, load_ohm, sizes
             switch_current / design.switch_width), lo_gate - tail, "the switch's gate")
         state.update(input=current, quasi=quasi, node=node, drain=foot)
         return lo_gate - vgs
-    tail = fixed_point(tail_from, design.tail_target, "the tail node")
+    tail = fixed_point(tail_from, tail_target, "the tail node")
     total = currents.quasi + currents.follower
     return Point(input_gate=b1, lo_gate=lo_gate, quasi_gate=quasi_gate, follower_gate=follower_gate, tail=tail,
                  source_node=state["node"], switch_drain=state["drain"], input=state["input"],

@@ -1,6 +1,5 @@
 """Sizing files and design notes written by the hand analysis."""
 
-import math
 
 import yaml
 
@@ -8,6 +7,7 @@ from clarm import results
 from clarm.analysis import budgets, design
 from clarm.layout.bias_devices import layout_declarations
 from clarm.netlist.render import render_block
+from clarm.sizing import check_cell
 
 HEADER = "# Written by python3 -m clarm.analysis from clarm/analysis/data/devices.csv; do not edit.\n"
 NOTE_HEADER = "<!-- Written by python3 -m clarm.analysis; do not edit. -->\n"
@@ -18,45 +18,48 @@ def micrometres(value):
     return round(round(value * 100) / 100, 2)
 
 
-def pfet_fingers(width, finger=5.0):
-    count = max(1, math.ceil(width / finger - 1e-9))
-    return {"finger_width": micrometres(width / count), "fingers": count}
-
-
-def replica_fingers(device_fingers):
-    """Fingers of a replica of about 1:16, at least one."""
-    return max(1, round(device_fingers / design.REPLICA_RATIO))
-
-
-def replica(model, length, finger, device_fingers):
-    """A replica of the device's own fingers, about 1:16, with its exact share of the device's width.
+def replica(model, length, finger, fingers, device_fingers):
+    """A replica of fingers of the device's own finger, with its share of the device's width.
 
     A replica drawn as one wide finger carries another current density than
     the device's fingers at the same bias, since narrow and wide fingers
     differ in threshold, so the replica repeats the device's finger.
     """
-    fingers = replica_fingers(device_fingers)
     return {"model": model, "length": length, "finger_width": finger, "fingers": fingers,
             "share": round(fingers / device_fingers, 6)}
 
 
 def mixer_sizing(mixer):
-    """The mixer's sizing file as a mapping."""
+    """The mixer's sizing file as a mapping.
+
+    Each replica repeats its device's finger and carries a bias output, so
+    the finger counts follow the shares: the input pair has INPUT_SHARE
+    fingers a side for its one-finger replica, the quasi device one finger
+    for each IB_QUASI of its current, and the follower two fingers for each
+    share of the current that the follower replica carries.
+    """
     sizes, currents = mixer.sizes, mixer.currents
-    input_finger, input_count = design.fingers(sizes.input_width)
-    switch_finger, switch_count = design.fingers(mixer.switch_width, islands=4)
+    unit = design.BIAS_CURRENT
+    outputs = design.BIAS_OUTPUTS
+    input_count = design.INPUT_SHARE // 2
+    input_finger = micrometres(sizes.input_width / design.INPUT_SHARE)
+    switch_finger, switch_count = design.fingers(mixer.switch_width, finger_widths=(design.SWITCH_FINGER,), islands=4)
+    quasi_count = round(currents.quasi / (outputs["quasi"] * unit))
+    follower_replica = (outputs["node"] - outputs["quasi"]) * unit
+    follower_count = round(design.FOLLOWER_REPLICA_FINGERS * currents.follower / follower_replica)
     quad = {"pair_1": [{"gate": "LO_P", "source": "TAIL_P"}, {"gate": "LO_N", "source": "TAIL_P"}],
             "pair_2": [{"gate": "LO_N", "source": "TAIL_N"}, {"gate": "LO_P", "source": "TAIL_N"}],
             "switches": [{"gate": "LO_P", "source": "TAIL_P"}, {"gate": "LO_N", "source": "TAIL_P"},
                          {"gate": "LO_N", "source": "TAIL_N"}, {"gate": "LO_P", "source": "TAIL_N"}]}
-    mirror_groups = {"mirror": [{"gate": "G", "drain": "DREF"}, {"gate": "G", "drain": "D1"},
-                                {"gate": "G", "drain": "D2"}],
-                     "cascode": [{"gate": "GC", "source": "DREF"}, {"gate": "GC", "source": "D1"},
-                                 {"gate": "GC", "source": "D2"}]}
     cells = {
         "mixer_input_pair": {"primitive": "diff_pair", "common": "source", "finger_width": input_finger,
                              "length": sizes.input_length, "fingers": input_count,
                              "groups": {"pair": [{"gate": "GA"}, {"gate": "GB"}]}},
+        "mixer_degeneration": {"primitive": "res_array", "unit_width": design.DEGENERATION_UNIT[0],
+                               "unit_length": design.DEGENERATION_UNIT[1], "resistors": 2,
+                               "units": design.DEGENERATION_UNITS, "connection": "parallel",
+                               "groups": {"pair": [{"plus": "R1_A", "minus": "R1_B"},
+                                                   {"plus": "R2_A", "minus": "R2_B"}]}},
         "mixer_switches": {"primitive": "switch_quad", "finger_width": switch_finger,
                            "length": mixer.switch_length, "fingers": switch_count, "groups": quad},
         "mixer_loads": {"primitive": "res_array", "unit_width": design.LOAD_UNIT[0],
@@ -65,49 +68,62 @@ def mixer_sizing(mixer):
                         "groups": {"pair": [{"plus": "R1_A", "minus": "R1_B"}, {"plus": "R2_A", "minus": "R2_B"}]}},
         "mixer_baseband": {"primitive": "mim_array", "unit_side": 10.0, "array_side": 4, "capacitors": 2,
                            "groups": {"pair": [{"top": "C1_TOP"}, {"top": "C2_TOP"}]}},
-        "mixer_sinks": {"primitive": "cascode_mirror", "polarity": "n", "finger_width": 2.0,
-                        "length": budgets.MIRROR_LENGTH,
-                        "fingers": round(budgets.SINK_WIDTH / (2.0 * design.MIRROR_RATIO)), "ratios": [design.MIRROR_RATIO, design.MIRROR_RATIO], "groups": mirror_groups},
-        "mixer_sources": {"primitive": "cascode_mirror", "polarity": "p", "finger_width": 5.0,
-                          "length": budgets.MIRROR_LENGTH,
-                          "fingers": round(budgets.SOURCE_WIDTH / (5.0 * design.MIRROR_RATIO)), "ratios": [design.MIRROR_RATIO, design.MIRROR_RATIO],
-                          "groups": mirror_groups},
+        "mixer_sinks": plain_mirror("n", *budgets.SINK_FINGER),
+        "mixer_sources": plain_mirror("p", *budgets.SOURCE_FINGER),
     }
     devices = {
         "quasi_pair": {"model": "sky130_fd_pr__pfet_01v8", "length": sizes.quasi_length, "per_side": 1,
-                       **pfet_fingers(sizes.quasi_width),
+                       "finger_width": micrometres(sizes.quasi_width / quasi_count), "fingers": quasi_count,
                        "groups": {"pair": [{"source": "SQ_P"}, {"source": "SQ_N"}]}},
         "followers": {"model": "sky130_fd_pr__pfet_01v8", "length": sizes.follower_length, "per_side": 1,
-                      **pfet_fingers(sizes.follower_width),
+                      "finger_width": micrometres(sizes.follower_width / follower_count), "fingers": follower_count,
                       "groups": {"pair": [{"gate": "RFB_P"}, {"gate": "RFB_N"}]}},
     }
     return {
         "kit": "sky130A",
         "block": "mixer",
+        "blocks": ["bias"],
         "law": mixer.law,
         "cells": cells,
         "devices": devices,
         "replicas": {
-            "input": {**replica("sky130_fd_pr__nfet_01v8", sizes.input_length, input_finger, 2 * input_count),
-                      "degeneration_ohm": round(sizes.degeneration * 2 * input_count
-                                                / replica_fingers(2 * input_count), 1)},
+            "input": {**replica("sky130_fd_pr__nfet_01v8", sizes.input_length, input_finger, 1,
+                                design.INPUT_SHARE),
+                      "degeneration_ohm": round(sizes.degeneration * design.INPUT_SHARE, 1)},
             "quasi": replica("sky130_fd_pr__pfet_01v8", sizes.quasi_length, devices["quasi_pair"]["finger_width"],
-                             devices["quasi_pair"]["fingers"]),
+                             1, quasi_count),
             "follower": replica("sky130_fd_pr__pfet_01v8", sizes.follower_length,
-                                devices["followers"]["finger_width"], devices["followers"]["fingers"]),
-            "switch": replica("sky130_fd_pr__nfet_01v8", mixer.switch_length, switch_finger, 4 * switch_count),
+                                devices["followers"]["finger_width"], design.FOLLOWER_REPLICA_FINGERS,
+                                follower_count),
+            "switch": replica("sky130_fd_pr__nfet_01v8", mixer.switch_length, switch_finger, 1, 4 * switch_count),
+            "cascode": replica("sky130_fd_pr__nfet_01v8", mixer.switch_length, switch_finger,
+                               design.CASCODE_FINGERS, 4 * switch_count),
         },
         "bias_v": {"tail_target": mixer.tail_target, "follower_gate": mixer.follower_gate},
         "resistors_ohm": {"degeneration": sizes.degeneration, "load": mixer.load_ohm,
-                          "gate_bias": design.GATE_BIAS_OHM},
+                          "gate_bias": design.GATE_BIAS_OHM,
+                          "tail_string": round(mixer.tail_target / (outputs["switch"] * unit), 1),
+                          "follower_tap": round(mixer.follower_gate / (outputs["switch"] * unit), 1)},
         "capacitors_pf": {"rf_coupling": design.COUPLING_PF, "lo_coupling": design.COUPLING_PF,
                           "baseband": 1.78},
+        "quasi_loop": design.QUASI_LOOP,
+        "resistor_units": {"gate_bias": list(design.GATE_BIAS_UNIT), "tail_string": list(design.TAIL_STRING_UNIT),
+                           "quasi_sense": list(design.QUASI_SENSE_UNIT)},
+        "mim_sides_um": design.MIM_SIDES,
+        "outputs_ua": {name: round(ratio * 1e6 * unit, 1) for name, ratio in outputs.items()},
         "currents_ua": {"input": round(1e6 * currents.input, 1), "quasi": round(1e6 * currents.quasi, 1),
                         "follower": round(1e6 * currents.follower, 1), "sink": round(1e6 * currents.sink, 1),
                         "tail": round(1e6 * currents.tail, 1), "bias_branch": round(1e6 * mixer.bias_current, 1)},
         "widths_um": {"input": micrometres(sizes.input_width), "quasi": micrometres(sizes.quasi_width),
                       "follower": micrometres(sizes.follower_width), "switch": mixer.switch_width},
     }
+
+
+def plain_mirror(polarity, finger_width, length):
+    """The mixer's plain 1:8 mirror from one bias output to both sides, with its matched group."""
+    return {"primitive": "mirror", "polarity": polarity, "finger_width": finger_width, "length": length,
+            "fingers": 2, "ratios": [design.MIRROR_RATIO, design.MIRROR_RATIO],
+            "groups": {"mirror": [{"gate": "G", "drain": drain} for drain in ("DREF", "D1", "D2")]}}
 
 
 # Draw the pfet mirrors on the sources' gate G in fingers of 4 um by 2 um.
@@ -200,7 +216,8 @@ def mixer_note(mixer, figures, found):
              "model solves the operating point with each device on its table curve at its own drain voltage,",
              "under the bias scheme of `clarm/analysis/operating.py`: each 1:16 replica has its drain at the",
              "voltage of the device it copies, and a loop drives its gate. The tail node sits near",
-             f"{mixer.tail_target:g} V and the follower gates at {mixer.follower_gate:g} V, both from the bias block.",
+             f"{mixer.tail_target:g} V and the follower gates at {mixer.follower_gate:g} V at 27 C, both PTAT, from IB_SWITCH",
+             "of the bias block through a res_xhigh_po string.",
              "The model takes the sinks and sources as ideal current sources and the switching as a square",
              "wave, and it leaves out capacitance, body effect and the switches' own distortion. The schematic",
              "run at the end of this page holds every figure.", "",
@@ -238,8 +255,37 @@ def mixer_note(mixer, figures, found):
     lines += ["", "With the fixed offsets of the feasibility runs (3 mV on the LO_P gates, one switch of each pair,",
               "2 mV on the RF_P input gate and 1 % on the IF_P load) the same model gives",
               f"{fixed} dBm at tt, ss_hot_low and ff_cold_high. It also leaves out the switches' own products."]
-    lines += schematic_section(figures)
+    lines += schematic_section(figures) + loop_section(mixer)
     return "\n".join(lines)
+
+
+def loop_section(mixer):
+    """The loop gains of the mixer's bias loops, from the committed run on this sizing's template."""
+    lines = ["## Loops of the bias scheme", "",
+             f"`{results.MIXER_LOOPS_GENERATOR}` breaks each bias loop of the template with Tian's probe, the",
+             "input loop at the input gate bias B1 and the quasi loop at the quasi gates BQ, and runs both AC",
+             "injections at the operating point with the LO at rest. It wrote `clarm/analysis/data/mixer_loops.csv`,",
+             "which names the rendered netlist by its SHA-256.", ""]
+    document = mixer_sizing(mixer)
+    try:
+        cells = {cell: check_cell(cell, entry) for cell, entry in document["cells"].items()}
+        found = results.read_mixer_loops(render_block(document, cells))
+    except results.CheckError as error:
+        return lines + [f"No loop figures for this design: {error}.", ""]
+    lines += results.mixer_loop_table(found) + [""]
+    missed = results.mixer_loop_misses(found)
+    if missed:
+        lines += [f"MISSED: the {loop} loop keeps {value:.1f} deg at {corner}." for loop, corner, value in missed]
+    else:
+        lines += [f"Every loop keeps at least {results.MIXER_LOOP_MINIMUM_DEG:g} degrees at every corner."]
+    return lines + [""]
+
+
+# The step comparison of the two-tone bench, from python3 -m clarm.study.schematic --corners tt --step 20p
+# and --step 40p on the template of the commit that moved the benches to 40 ps
+STEP_COMPARISON = [
+    "| Maximum step | Gain | IIP3 | Core time of the clean run |", "| --- | --- | --- | --- |",
+    "| 20 ps | 6.934 dB | -4.044 dBm | 391.8 s |", "| 40 ps | 6.956 dB | -3.986 dBm | 209.5 s |"]
 
 
 def schematic_section(figures):
@@ -248,26 +294,33 @@ def schematic_section(figures):
     if figures["schematic"] is None:
         return lines + [f"No schematic run of this sizing file is committed: {figures['schematic_missing']}.", ""]
     found = figures["schematic"]["results"]
-    lines += ["`make sizing-check` (`python3 -m clarm.study.schematic`) netlisted this sizing file as one cell",
-              "from the primitives' templates with the replicas and loops of the model's bias scheme, and ran its",
-              "operating point and the real `twotone` bench at each corner, clean and with the fixed offsets. The",
-              "two-tone runs hold the input and quasi gates at the voltages that the loops found in the operating",
-              "point. It wrote `clarm/analysis/data/schematic.csv`, which names the sizing file it ran by its",
-              "SHA-256. The branch currents are those of the P side. The study cell's bias references, sinks and",
-              "sources are ideal current sources, its tail target and follower gate bias ideal sources, its loops",
-              "amplifiers of gain 1000, and its degeneration, gate-bias resistors and couplings ideal R and C.", ""]
+    lines += ["`make sizing-check` (`python3 -m clarm.study.schematic`) renders the mixer's template",
+              "`templates/mixer.spice.j2` from this sizing file, bias block included, and runs its operating point",
+              "and the real `twotone` bench at each corner, clean and with the fixed offsets, every loop and",
+              "mirror live. It wrote `clarm/analysis/data/schematic.csv`, which names the sizing file it ran by its",
+              "SHA-256. The branch currents are those of the P side, through ammeters that the check inserts.", ""]
     lines += results.schematic_table(found, list(budgets.CORNERS))
     floors = [found[(corner, "floor_dbc")][1] for corner in budgets.CORNERS]
     lines += ["", "An IIP2 marked at least is the bound that the floor allows, where the 1 MHz tone lay within",
-              f"10 dB of the floor. The floor of the clean runs lay at {min(floors):.1f} to {max(floors):.1f} dBc."]
+              f"10 dB of the floor. The floor of the clean runs lay at {min(floors):.1f} to {max(floors):.1f} dBc,",
+              "where the study cell with ideal biases read about -108 dBc. In the clean tt run of the commit",
+              "that added the template the IF output's bins fell from -73 dBc at 0 to 3 MHz to -88 dBc at 19 MHz,",
+              "the spectrum of a drift: the bias loops settle inside the window after the LO starts. So IIP2",
+              "reads only as the floor's bound, which `signoff/pending` lists."]
     tails = ", ".join(f"{found[(corner, 'tail_v')][1]:.3f}" for corner in budgets.CORNERS)
     supplies = ", ".join(f"{found[(corner, 'supply_ma')][1]:.3f}" for corner in budgets.CORNERS)
-    lines += ["", f"The tail node sat at {tails} V, and the study cell drew {supplies} mA without the bias core.",
-              f"One two-tone run took at most {figures['schematic']['core_seconds']:.0f} s of one core with `.options klu`.",
-              f"The mixer holds {figures['schematic']['instances']} instances, fingers and dummies counted: the study cell,",
-              "the sink and source mirrors of the sizing file, and the whole bias block of sizing/bias.yaml.", "",
-              "The check does not run the gain spread over the 3 x 3 grid, the common-mode square term or the",
-              "saturation margins, so those budgets stand on the hand model alone.", ""]
+    lines += ["", f"The tail node sat at {tails} V, and the whole mixer drew {supplies} mA, bias included.",
+              f"The clean tt two-tone run took {figures['schematic']['core_seconds']:.1f} s of one core with `.options klu`",
+              "at the benches' 40 ps maximum step, six runs side by side. The two steps gave at tt, in runs",
+              "of `--corners tt --step 20p` and `--step 40p` side by side:", ""] + STEP_COMPARISON
+    lines += ["", "The mixer holds these kit device instances, fingers and dummies counted:", "",
+              "| Part | Instances |", "| --- | --- |"]
+    lines += [f"| {figure.removeprefix('instances_').replace('_', ' ')} | {value[1]:.0f} |"
+              for (corner, figure), value in found.items() if corner == "all" and figure.startswith("instances_")]
+    lines += [f"| whole mixer | {figures['schematic']['instances']} |", "",
+              "The check does not run the gain spread over the 3 x 3 grid, the common-mode square term, the",
+              "saturation margins or the loops' phase margins, so those stand on the hand model alone or are not",
+              "run yet.", ""]
     return lines
 
 

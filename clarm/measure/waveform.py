@@ -11,7 +11,7 @@ require_rows and require_rising, the steps of read_wrdata, on their own.
 
 uniform() takes one column onto the 10 ps grid of a window by linear
 interpolation. It refuses a waveform that does not cover the window and one
-whose time steps inside the window exceed the bench's 20 ps maximum, since
+whose time steps inside the window exceed the benches' 40 ps maximum, since
 interpolation across such a gap would invent the waveform there.
 """
 
@@ -22,7 +22,7 @@ import numpy as np
 
 # Grid of the spectrum and the largest time step of a run, in s
 STEP = 10e-12
-MAX_STEP = 20e-12
+MAX_STEP = 40e-12
 
 # Slack on time comparisons, far below one step
 TIME_SLACK = 1e-15

@@ -4,7 +4,8 @@ Each primitive has a Jinja2 SPICE template in templates/. The renderer reads
 the sizing file, fills the template with the cell's sizes in micrometres and
 writes build/netlist/CELL.spice. A sizing file that names a block with a
 template of its own, such as templates/bias.spice.j2, also gives
-build/netlist/BLOCK.spice: the block's cells, then the block itself.
+build/netlist/BLOCK.spice: the blocks that it places, named under its key
+blocks, then its cells, then the block itself.
 """
 
 import sys
@@ -58,8 +59,15 @@ def render_block(document, cells, env=None):
         template = env.get_template(f"{block}.spice.j2")
     except jinja2.TemplateNotFound:
         return None
-    text = "".join(render(cell, sizes, env) for cell, sizes in cells.items())
+    text = "".join(render_inner(name, env) for name in document.get("blocks", []))
+    text += "".join(render(cell, sizes, env) for cell, sizes in cells.items())
     return text + template.render(**document).rstrip() + "\n"
+
+
+def render_inner(block, env):
+    """The netlist of a block that another block places, from its own sizing file."""
+    path = ROOT / "sizing" / f"{block}.yaml"
+    return render_block(sizing.read_yaml(path, "sizing file"), sizing.load(path), env)
 
 
 def instance_count(texts):

@@ -7,7 +7,7 @@ primitives' templates with sizes from the hand analysis:
 
 | Candidate | Stage |
 | --- | --- |
-| pmos | the design of sizing/mixer.yaml: PMOS quasi pair in common gate, sourcing into the input device's node, PMOS followers of the opposite input, NMOS sinks for the quad |
+| pmos | the design of clarm/analysis/data/gm_study_sizing.yaml, sizing/mixer.yaml when the study chose the stage: PMOS quasi pair in common gate, sourcing into the input device's node, PMOS followers of the opposite input, NMOS sinks for the quad |
 | pmos_half | the same with half the quasi-pair fingers, as the quasi_pair_half fault does |
 | nmos | NMOS quasi pair in common gate, sinking from the input device's node, NMOS followers of the opposite input |
 | gilbert | the plain Gilbert input pair at the same differential transconductance and current density |
@@ -69,7 +69,9 @@ from clarm.study.runs import figures_of, model_header, run_deck
 
 ROOT = Path(__file__).resolve().parents[2]
 TABLE = ROOT / "clarm" / "analysis" / "data" / "devices.csv"
-SIZING = ROOT / "sizing" / "mixer.yaml"
+# Run the sizing file of the commit that chose the Gm stage, kept beside the results, since the
+# mixer's template has since moved its currents to the bias block's outputs
+SIZING = ROOT / "clarm" / "analysis" / "data" / "gm_study_sizing.yaml"
 RESULTS = ROOT / "clarm" / "analysis" / "data" / "gm_study.csv"
 SPREAD = ROOT / "benches" / "spread.sp"
 TWOTONE = ROOT / "benches" / "twotone.sp"

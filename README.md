@@ -545,9 +545,11 @@ Four decks in `benches/` measure the mixer. Each instantiates the cell
 port from an EMF behind its source resistance, writes its waveforms with
 `wrdata` into the run folder, and leaves the figures to the post script
 `python3 -m clarm.measure BENCH`, which reads that folder from
-`$SIGNOFF_DIR`. The decks set `.options klu` and a 20 ps maximum step. They
-wait for the mixer cell and `signoff/mixer.toml`, so no sign-off runs them
-yet.
+`$SIGNOFF_DIR`. The decks set `.options klu` and a 40 ps maximum step,
+since a tt run of the mixer's template at 40 ps read gain 0.023 dB and IIP3
+0.058 dB from the 20 ps run at 53 % of its core time (the mixer's design
+notes give the run). They wait for `signoff/mixer.toml`, so no sign-off
+runs them yet.
 
 | Drive | Source |
 | --- | --- |
@@ -611,7 +613,7 @@ supply currents at -40 C and 125 C differ at every supply.
 The script exits 1 with a one-line reason, so that the run is void, on
 
 - a missing or empty file, a header other than the deck's, a garbled or non-finite value, or a time that does not rise,
-- a window that the waveform does not cover, or a step above 20 ps inside the window,
+- a window that the waveform does not cover, or a step above 40 ps inside the window,
 - an RF tone at the pins below 1 % of its EMF, or an IF tone below a thousandth of the RF at the pins,
 - an IF floor above -60 dBc in a `twotone` or `drive` run or at any `spread` point, or IF floor bins of exactly zero,
 - a `spread` point whose supply is not the one asked for, or one supply current at both -40 C and 125 C.
@@ -900,8 +902,8 @@ mixer. The design notes give the model's limits and every figure.
 | the Gm stage's common-mode square term over a plain Gilbert pair's of equal gm, at most a quarter | mixer notes |
 | supply current at ss_hot_low in sign-off and by the card, and at low resistance and 125 C by the card | mixer notes, bias notes for the bias block |
 | IIP3 at each corner, IIP2 worst of 40 samples clean and at half the quasi width, IIP2 with fixed offsets | mixer notes |
-| gain, IIP3 and IIP2 with fixed offsets of the schematic run at each corner, and its supply current at ss_hot_low with the hand's bias block | mixer notes |
-| core time of one schematic two-tone run, and the mixer's instance count | mixer notes |
+| gain, IIP3 and IIP2 with fixed offsets of the schematic run at each corner, and its supply current at ss_hot_low, bias included | mixer notes |
+| core time of one tt schematic two-tone run at 40 ps, at most 150 s, and the mixer's instance count, at most 650 | mixer notes |
 
 A budget that misses its row stays in the notes as MISSED and has a
 `clarm:miss:budget.*` row in `signoff/pending`.
@@ -919,15 +921,19 @@ and narrow fingers differ in threshold.
 
 | Gate or node | Set by |
 | --- | --- |
-| tail node | the LO gates, from a diode-connected switch replica on the tail target of 0.5 V |
+| tail node | the LO gates, from a diode-connected switch replica on the tail target, 0.5 V at 27 C |
 | input gates | a loop that holds the input replica's drain at the tail target with its share of the input current |
-| follower gates | a bias of 0.25 V |
+| follower gates | a bias of 0.25 V at 27 C |
 | quasi gates | a loop that holds the quasi replica's drain at the tail target, its source on a node that it shares with a follower replica |
 
-The analysis budgets each device's margin above saturation, 2 / (gm/ID),
-at every point of the 3 x 3 grid of supply and temperature at each
-section, at least 0.15 V. The tail target and the follower gate bias come
-from the bias block, which must also close the two loops.
+The tail target and the follower gate bias come from IB_SWITCH through a
+res_xhigh_po string, so both follow absolute temperature. Every current
+is a whole multiple of a bias block output (`bias_currents` in
+`clarm/analysis/design.py`): the sinks and the follower nodes' sources are
+1:8 mirrors of IB_SINKS and IB_SOURCES, and the quasi current is a whole
+count of IB_QUASI. The analysis budgets each device's margin above
+saturation, 2 / (gm/ID), at every point of the 3 x 3 grid of supply and
+temperature at each section, at least 0.15 V.
 
 ### Schematic check
 
@@ -937,27 +943,34 @@ schematic run of the same design. You run it with `make sizing-check`
 (`python3 -m clarm.study.schematic`), then run `make sizing` again to put
 its figures into the design notes.
 
-The check netlists the sizing file as one cell `mixer` with the mixer's
-ports. The input pair, the quad, the loads and the baseband capacitors come
-from the primitives' templates, and the quasi devices and followers are kit
-pfets, one instance a finger, each side's n-well on its own source node.
-The gates are biased from 1:16 replicas as the hand model prescribes. The
-bias references, the sinks and the follower nodes' sources are ideal
-current sources that follow the law's sign-off form, and the degeneration,
-gate-bias resistors and couplings are ideal R and C, since those parts have
-no primitive or no block yet. At tt, ss_hot_low and ff_cold_high it runs the
-cell's operating point and the real `twotone` bench with `clarm.measure`,
-once clean and once with the fixed offsets of the feasibility runs (3 mV on
-the LO_P gates, which drive one switch of each pair, 2 mV on the RF_P
-input gate and 1 % on the IF_P load). Its six runs go side by side, one
-thread a run. They took 358 s on six cores in the `make sizing-check` of commit 2fc38e2.
+The check renders the mixer's own template, bias block included, as `make
+netlists` does, with every loop and mirror live. It inserts an ammeter in
+each branch, and at tt, ss_hot_low and ff_cold_high it runs the operating
+point and the real `twotone` bench with `clarm.measure`, once clean and
+once with the fixed offsets of the feasibility runs (3 mV in series with
+the LO_P gate-bias resistor, which biases one switch of each pair, 2 mV
+with the RF_P input gate's and 1 % of the IF_P load in series with it).
+Each edit must match exactly one line of the template, or every finger of
+its device, so a renamed net stops the check. Its six runs go side by side,
+one thread a run. `--corners` and `--step` run fewer corners or another
+maximum step.
+
+The kit's res_xhigh_po body turns to a negative resistance some 9 V across
+a short unit, and Newton's first steps reached points with the tail nodes
+at -0.5 V. So the check shunts every node to ground by 1 Tohm and starts
+Newton from the hand model's node voltages (`.nodeset`). It refuses a point
+whose tail node lies outside 0.2 V to 0.9 V or whose branch current has the
+wrong sign, and a two-tone run whose supply current lies more than 5 % from
+the operating point's.
 
 It writes `clarm/analysis/data/schematic.csv`, whose second line names the
-sizing file it ran by its SHA-256. The analysis refuses figures of another
-sizing file, and then prints the missing run as a MISSED budget. The tests
-in `tests/test_schematic.py` run the tt operating point live and hold the
-committed currents to it within 0.2 %, and hold the hand model's DC branch
-currents within 5 % and its gain within 1 dB of the schematic's at tt.
+sizing file it ran by its SHA-256, with the instance count of each part.
+The analysis refuses figures of another sizing file, and then prints the
+missing run as a MISSED budget. The tests in `tests/test_schematic.py` run
+the tt operating point live and hold the committed currents to it within
+0.2 %, hold every branch current of the template within 5 % of the hand
+model's at tt and its gain within 1 dB, and hold the template free of any
+element other than kit devices and the project's subcircuits.
 
 ### Gm-stage study
 
@@ -1136,19 +1149,78 @@ crossings. `doc/design_notes/bias_loop.md` gives the method and the
 figures, and `tests/test_bias_loop.py` holds every point to 45 degrees of
 phase margin.
 
+## Mixer block
+
+The mixer is a Gilbert cell whose Gm stage is the common-mode remover of
+the Amirkabir paper, in the PMOS form that the Gm-stage study chose. `make
+netlists` renders it from `sizing/mixer.yaml` and `templates/mixer.spice.j2`
+into `build/netlist/mixer.spice`, after the bias block and the mixer's
+cells. It has no layout yet.
+
+| Port | Direction | Description |
+| --- | --- | --- |
+| VDD, VSS | supply | 1.62 V to 1.98 V |
+| RF_P, RF_N | input | RF, AC-coupled on chip through 2 pF MiMs |
+| LO_P, LO_N | input | LO, AC-coupled on chip through 2 pF MiMs |
+| IF_P, IF_N | output | zero-IF baseband, differential |
+
+| Part | Built from |
+| --- | --- |
+| input pair, degenerated | `diff_pair` and a `res_array` of 4 parallel units a side |
+| quasi devices and followers | kit pfets, finger by finger, each side's pair in an n-well on its node S |
+| switch quad, loads, baseband capacitors | `switch_quad`, `res_array`, `mim_array` |
+| sinks of the tail nodes, sources of the nodes S | plain 1:8 `mirror`s of IB_SINKS and IB_SOURCES |
+| RF and LO coupling, loop holds | cap_mim_m3_1 |
+| gate-bias resistors, tail string | res_xhigh_po of 0.69 um |
+| bias | the bias block, as a subcircuit |
+
+Every bias comes from the bias block, and the block needs no voltage
+output. IB_SWITCH flows through a diode-connected switch replica into a
+string of two 25 kohm res_xhigh_po units. The string's top is the tail
+target, 0.5 V at 27 C, and its middle the follower gate bias. Both follow
+absolute temperature, since the string carries a PTAT current of the same
+resistor kind. The replica's gate biases the LO gates, so the tail nodes
+sit near the tail target.
+
+IB_INPUT feeds the input gate bias, which is the drain of a cascode on the
+LO bias above the one-finger input replica and its 2 kohm. The cascode runs
+at the switch replica's current density, so it holds the replica's drain at
+the tail target, and the two devices form a loop that drives the input
+gates. IB_NODE feeds a node with the follower replica and the quasi replica,
+and IB_QUASI sinks from the quasi replica's drain. A pfet lvt amplifier
+compares that drain with the mean of the two tail nodes and drives the
+quasi gates, whose 4 pF MiM sets the loop's dominant pole. The sinks and
+the node sources are plain mirrors, since the cascoded forms kept 0.134 V
+and 0.080 V above saturation against the 0.15 V that the analysis asks for.
+
+`python3 -m clarm.study.mixer_loops` breaks each loop with Tian's probe,
+the input loop at B1 and the quasi loop at BQ, and runs both AC injections
+at the three corners with the LO at rest. It breaks the quasi loop at BQ,
+since the quasi devices close a second loop through the tail nodes into the
+amplifier, which is positive and which a break at the replica's drain
+would leave closed. It writes `clarm/analysis/data/mixer_loops.csv`, and
+`tests/test_mixer_loops.py` holds every loop to 45 degrees and one loop at
+tt to a live run.
+
+The mixer's design notes give the instance count of each part, the
+schematic figures and the loops at the three corners and the core time of
+one two-tone run. The whole mixer holds 763 instances against the budget of
+650, and one tt two-tone run takes 222.6 s of a core against 150 s, which
+`signoff/pending` lists with the other misses.
+
 ## Layout
 
 | Path | Contents |
 | --- | --- |
 | `clarm/analysis/` | the hand model: the paper's equations, the device table with its generator and lookup, the operating point, the budgets and the writers of the sizing files and design notes |
-| `clarm/study/` | simulation studies outside CI: the schematic check, the Gm-stage study, and the bias's crossings, loop and resistor study, each writing its results file into `clarm/analysis/data/` |
+| `clarm/study/` | simulation studies outside CI: the schematic check, the Gm-stage study, the mixer's loops, and the bias's crossings, loop and resistor study, each writing its results file into `clarm/analysis/data/` |
 | `clarm/results.py` | the reader of the studies' results files, through which the hand model takes their figures as data |
 | `clarm/netlist/` | template rendering and the count of a netlist's kit instances |
 | `clarm/layout/` | Magic Tcl writer, rule values, one module per primitive, the primitives' dispatcher, the bias block's cell and its own devices' cells, and the build |
 | `clarm/check/` | layout checker of matched groups and guard rings |
 | `clarm/measure/` | figures of the mixer benches and the bias's start-up and dc benches from their files |
 | `clarm/sizing.py` | sizing file reader and its checks |
-| `templates/` | SPICE templates of the primitives and of the bias block |
+| `templates/` | SPICE templates of the primitives, of the bias block and of the mixer |
 | `benches/` | ngspice decks that `signoff` runs |
 | `signoff/` | configurations, the copied locked limits, the pending list |
 | `tests/` | pytest files, with `cases/` (the checker's small layouts among them) and `faults/` |

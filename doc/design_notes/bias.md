@@ -14,8 +14,8 @@ the hot corner, and a constant-gm loop draws more by the card (design review DR1
 | Budget | Figure | Row | Margin | Verdict |
 | --- | --- | --- | --- | --- |
 | headroom, lifted emitter under two pfet sources, 1.62 V, -40 C, ss | 0.381 V | at least 0 V | +0.381 | met |
-| bias supply current, ss_hot_low, sign-off | 309.277 uA | at most 500 uA | +190.723 | met |
-| bias supply current, ss_hot_low, by the card | 402.291 uA | at most 500 uA | +97.709 | met |
+| bias supply current, ss_hot_low, sign-off | 312.882 uA | at most 500 uA | +187.118 | met |
+| bias supply current, ss_hot_low, by the card | 406.980 uA | at most 500 uA | +93.020 | met |
 
 The pfet sources of 16 um and 2 um, taken at their W/L of 8 on the device table's 1 um curve,
 need 1.250 V of VSG and

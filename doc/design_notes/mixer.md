@@ -7,7 +7,8 @@ and 27 C on the device table, follows the PTAT law to every corner, and writes t
 model solves the operating point with each device on its table curve at its own drain voltage,
 under the bias scheme of `clarm/analysis/operating.py`: each 1:16 replica has its drain at the
 voltage of the device it copies, and a loop drives its gate. The tail node sits near
-0.5 V and the follower gates at 0.25 V, both from the bias block.
+0.5 V and the follower gates at 0.25 V at 27 C, both PTAT, from IB_SWITCH
+of the bias block through a res_xhigh_po string.
 The model takes the sinks and sources as ideal current sources and the switching as a square
 wave, and it leaves out capacitance, body effect and the switches' own distortion. The schematic
 run at the end of this page holds every figure.
@@ -17,10 +18,10 @@ run at the end of this page holds every figure.
 | Device | Width | Length | Current |
 | --- | --- | --- | --- |
 | input nfet_01v8 | 16.11 um | 0.15 um | 400 uA |
-| quasi pfet_01v8 | 349.88 um | 0.15 um | 349 uA |
-| follower pfet_01v8 | 209.13 um | 0.15 um | 560 uA |
-| sink | | | 199 uA |
-| quad tail | 80 um switches | 0.15 um | 250 uA |
+| quasi pfet_01v8 | 349.88 um | 0.15 um | 360 uA |
+| follower pfet_01v8 | 209.13 um | 0.15 um | 600 uA |
+| sink | | | 160 uA |
+| quad tail | 80 um switches | 0.15 um | 200 uA |
 
 Degeneration 100 ohm, loads 845.5 ohm. The quasi current and width
 cancel the linear common-mode term and leave the least square term that the table allows.
@@ -29,42 +30,42 @@ cancel the linear common-mode term and leave the least square term that the tabl
 
 | Budget | Figure | Row | Margin | Verdict |
 | --- | --- | --- | --- | --- |
-| least gain, tt | 9.731 dB | at least 6 dB | +3.731 | met |
-| gain spread, tt | 0.067 dB | at most 3 dB | +2.933 | met |
-| common-mode square term over a plain Gilbert's, tt | 0.032  | at most 0.25  | +0.218 | met |
-| least gain, ss | 10.160 dB | at least 6 dB | +4.160 | met |
-| gain spread, ss | 0.194 dB | at most 3 dB | +2.806 | met |
-| common-mode square term over a plain Gilbert's, ss | 0.062  | at most 0.25  | +0.188 | met |
-| least gain, ff | 8.709 dB | at least 6 dB | +2.709 | met |
-| gain spread, ff | 0.397 dB | at most 3 dB | +2.603 | met |
-| common-mode square term over a plain Gilbert's, ff | 0.222  | at most 0.25  | +0.028 | met |
-| supply current, ss_hot_low, sign-off | 2.983 mA | at most 4 mA | +1.017 | met |
-| supply current, ss_hot_low, by the card | 3.880 mA | at most 4 mA | +0.120 | met |
-| supply current, low resistance, 125 C, by the card | 5.052 mA | at most 4 mA | -1.052 | MISSED |
-| IIP3, tt | 2.852 dBm | at least -10 dBm | +12.852 | met |
-| IIP3, ss_hot_low | 4.751 dBm | at least -10 dBm | +14.751 | met |
-| IIP3, ff_cold_high | 1.255 dBm | at least -10 dBm | +11.255 | met |
-| IIP2 worst of 40, tt | 86.806 dBm | at least 35 dBm | +51.806 | met |
-| IIP2 worst of 40, ss_hot_low | 75.507 dBm | at least 35 dBm | +40.507 | met |
-| IIP2 worst of 40, ff_cold_high | 64.538 dBm | at least 35 dBm | +29.538 | met |
-| saturation margin, input device, least at ff 125 C 1.62 V | 0.134 V | at least 0.15 V | -0.016 | MISSED |
-| saturation margin, switch, least at ff 125 C 1.62 V | 0.673 V | at least 0.15 V | +0.523 | met |
-| saturation margin, quasi device, least at ff 125 C 1.98 V | 0.049 V | at least 0.15 V | -0.101 | MISSED |
-| saturation margin, follower, least at ff 125 C 1.62 V | 0.531 V | at least 0.15 V | +0.381 | met |
-| saturation margin, cascoded sink, least at ff 125 C 1.62 V | 0.134 V | at least 0.15 V | -0.016 | MISSED |
-| saturation margin, cascoded source of the follower node, least at ss -40 C 1.62 V | 0.080 V | at least 0.15 V | -0.070 | MISSED |
-| conversion gain, tt, schematic | 7.365 dB | at least 6 dB | +1.365 | met |
-| IIP3, tt, schematic | -3.212 dBm | at least -10 dBm | +6.788 | met |
-| IIP2 with fixed offsets, tt, schematic | 65.643 dBm | at least 35 dBm | +30.643 | met |
-| conversion gain, ss_hot_low, schematic | 7.550 dB | at least 6 dB | +1.550 | met |
-| IIP3, ss_hot_low, schematic | -2.043 dBm | at least -10 dBm | +7.957 | met |
-| IIP2 with fixed offsets, ss_hot_low, schematic | 70.998 dBm | at least 35 dBm | +35.998 | met |
-| conversion gain, ff_cold_high, schematic | 6.725 dB | at least 6 dB | +0.725 | met |
-| IIP3, ff_cold_high, schematic | -3.117 dBm | at least -10 dBm | +6.883 | met |
-| IIP2 with fixed offsets, ff_cold_high, schematic | 62.171 dBm | at least 35 dBm | +27.171 | met |
-| supply current, ss_hot_low, schematic with the hand's bias block | 3.063 mA | at most 4 mA | +0.937 | met |
-| core time of one schematic two-tone run, worst corner | 255.290 s | at most 190 s | -65.290 | MISSED |
-| instances of the mixer, fingers and dummies, bias included | 1354.000  | at most 270  | -1084.000 | MISSED |
+| least gain, tt | 9.867 dB | at least 6 dB | +3.867 | met |
+| gain spread, tt | 0.133 dB | at most 3 dB | +2.867 | met |
+| common-mode square term over a plain Gilbert's, tt | 0.054  | at most 0.25  | +0.196 | met |
+| least gain, ss | 10.288 dB | at least 6 dB | +4.288 | met |
+| gain spread, ss | 0.278 dB | at most 3 dB | +2.722 | met |
+| common-mode square term over a plain Gilbert's, ss | 0.040  | at most 0.25  | +0.210 | met |
+| least gain, ff | 8.873 dB | at least 6 dB | +2.873 | met |
+| gain spread, ff | 0.392 dB | at most 3 dB | +2.608 | met |
+| common-mode square term over a plain Gilbert's, ff | 0.190  | at most 0.25  | +0.060 | met |
+| supply current, ss_hot_low, sign-off | 2.989 mA | at most 4 mA | +1.011 | met |
+| supply current, ss_hot_low, by the card | 3.888 mA | at most 4 mA | +0.112 | met |
+| supply current, low resistance, 125 C, by the card | 5.062 mA | at most 4 mA | -1.062 | MISSED |
+| IIP3, tt | 2.968 dBm | at least -10 dBm | +12.968 | met |
+| IIP3, ss_hot_low | 4.875 dBm | at least -10 dBm | +14.875 | met |
+| IIP3, ff_cold_high | 1.375 dBm | at least -10 dBm | +11.375 | met |
+| IIP2 worst of 40, tt | 73.192 dBm | at least 35 dBm | +38.192 | met |
+| IIP2 worst of 40, ss_hot_low | 75.924 dBm | at least 35 dBm | +40.924 | met |
+| IIP2 worst of 40, ff_cold_high | 59.720 dBm | at least 35 dBm | +24.720 | met |
+| saturation margin, input device, least at ff -40 C 1.62 V | 0.187 V | at least 0.15 V | +0.037 | met |
+| saturation margin, switch, least at ff 125 C 1.62 V | 0.578 V | at least 0.15 V | +0.428 | met |
+| saturation margin, quasi device, least at ff 125 C 1.98 V | -0.039 V | at least 0.15 V | -0.189 | MISSED |
+| saturation margin, follower, least at ff 125 C 1.62 V | 0.603 V | at least 0.15 V | +0.453 | met |
+| saturation margin, sink, least at ff -40 C 1.62 V | 0.273 V | at least 0.15 V | +0.123 | met |
+| saturation margin, source of the follower node, least at ss 125 C 1.62 V | -0.009 V | at least 0.15 V | -0.159 | MISSED |
+| conversion gain, tt, schematic | 6.956 dB | at least 6 dB | +0.956 | met |
+| IIP3, tt, schematic | -3.986 dBm | at least -10 dBm | +6.014 | met |
+| IIP2 with fixed offsets, tt, schematic | 41.373 dBm | at least 35 dBm | +6.373 | met |
+| conversion gain, ss_hot_low, schematic | 6.874 dB | at least 6 dB | +0.874 | met |
+| IIP3, ss_hot_low, schematic | -2.674 dBm | at least -10 dBm | +7.326 | met |
+| IIP2 with fixed offsets, ss_hot_low, schematic | 40.614 dBm | at least 35 dBm | +5.614 | met |
+| conversion gain, ff_cold_high, schematic | 6.773 dB | at least 6 dB | +0.773 | met |
+| IIP3, ff_cold_high, schematic | -4.214 dBm | at least -10 dBm | +5.786 | met |
+| IIP2 with fixed offsets, ff_cold_high, schematic | 39.088 dBm | at least 35 dBm | +4.088 | met |
+| supply current, ss_hot_low, schematic, bias included | 2.932 mA | at most 4 mA | +1.068 | met |
+| core time of one schematic two-tone run at 40 ps, tt | 222.560 s | at most 150 s | -72.560 | MISSED |
+| instances of the mixer, fingers and dummies, bias included | 763.000  | at most 650  | -113.000 | MISSED |
 
 ## Gain grid, sign-off
 
@@ -72,43 +73,43 @@ The law sets the currents, and the supply moves the operating point through the 
 
 | Section | Temperature | Supply | Gain | IIP3 | Square term over a plain Gilbert's | Supply current |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | -40 C | 1.62 V | 9.74 dB | 0.68 dBm | 0.032 | 2.009 mA |
-| tt | -40 C | 1.8 V | 9.73 dB | 0.70 dBm | 0.023 | 2.009 mA |
-| tt | -40 C | 1.98 V | 9.73 dB | 0.72 dBm | 0.014 | 2.009 mA |
-| tt | 27 C | 1.62 V | 9.79 dB | 2.83 dBm | 0.013 | 2.586 mA |
-| tt | 27 C | 1.8 V | 9.79 dB | 2.85 dBm | 0.005 | 2.586 mA |
-| tt | 27 C | 1.98 V | 9.79 dB | 2.87 dBm | -0.004 | 2.586 mA |
-| tt | 125 C | 1.62 V | 9.80 dB | 5.29 dBm | -0.004 | 3.431 mA |
-| tt | 125 C | 1.8 V | 9.80 dB | 5.31 dBm | -0.012 | 3.431 mA |
-| tt | 125 C | 1.98 V | 9.80 dB | 5.33 dBm | -0.020 | 3.431 mA |
-| ss | -40 C | 1.62 V | 10.16 dB | 0.33 dBm | 0.062 | 1.747 mA |
-| ss | -40 C | 1.8 V | 10.16 dB | 0.35 dBm | 0.056 | 1.747 mA |
-| ss | -40 C | 1.98 V | 10.16 dB | 0.37 dBm | 0.050 | 1.747 mA |
-| ss | 27 C | 1.62 V | 10.30 dB | 2.35 dBm | 0.061 | 2.249 mA |
-| ss | 27 C | 1.8 V | 10.30 dB | 2.37 dBm | 0.056 | 2.249 mA |
-| ss | 27 C | 1.98 V | 10.30 dB | 2.38 dBm | 0.052 | 2.249 mA |
-| ss | 125 C | 1.62 V | 10.35 dB | 4.74 dBm | 0.045 | 2.983 mA |
-| ss | 125 C | 1.8 V | 10.35 dB | 4.75 dBm | 0.041 | 2.983 mA |
-| ss | 125 C | 1.98 V | 10.35 dB | 4.76 dBm | 0.037 | 2.983 mA |
-| ff | -40 C | 1.62 V | 9.08 dB | 1.23 dBm | -0.072 | 2.363 mA |
-| ff | -40 C | 1.8 V | 9.08 dB | 1.25 dBm | -0.090 | 2.363 mA |
-| ff | -40 C | 1.98 V | 9.08 dB | 1.27 dBm | -0.106 | 2.363 mA |
-| ff | 27 C | 1.62 V | 9.10 dB | 3.39 dBm | -0.041 | 3.042 mA |
-| ff | 27 C | 1.8 V | 9.11 dB | 3.41 dBm | -0.058 | 3.042 mA |
-| ff | 27 C | 1.98 V | 9.11 dB | 3.43 dBm | -0.073 | 3.042 mA |
-| ff | 125 C | 1.62 V | 8.71 dB | 6.05 dBm | -0.181 | 4.036 mA |
-| ff | 125 C | 1.8 V | 8.71 dB | 6.08 dBm | -0.203 | 4.036 mA |
-| ff | 125 C | 1.98 V | 8.71 dB | 6.10 dBm | -0.222 | 4.036 mA |
+| tt | -40 C | 1.62 V | 9.87 dB | 0.78 dBm | -0.037 | 2.013 mA |
+| tt | -40 C | 1.8 V | 9.87 dB | 0.80 dBm | -0.046 | 2.013 mA |
+| tt | -40 C | 1.98 V | 9.87 dB | 0.82 dBm | -0.054 | 2.013 mA |
+| tt | 27 C | 1.62 V | 9.96 dB | 2.95 dBm | -0.034 | 2.591 mA |
+| tt | 27 C | 1.8 V | 9.95 dB | 2.97 dBm | -0.043 | 2.591 mA |
+| tt | 27 C | 1.98 V | 9.95 dB | 2.99 dBm | -0.050 | 2.591 mA |
+| tt | 125 C | 1.62 V | 10.00 dB | 5.42 dBm | -0.003 | 3.437 mA |
+| tt | 125 C | 1.8 V | 10.00 dB | 5.44 dBm | -0.012 | 3.437 mA |
+| tt | 125 C | 1.98 V | 9.99 dB | 5.46 dBm | -0.019 | 3.437 mA |
+| ss | -40 C | 1.62 V | 10.29 dB | 0.43 dBm | -0.004 | 1.750 mA |
+| ss | -40 C | 1.8 V | 10.29 dB | 0.45 dBm | -0.009 | 1.750 mA |
+| ss | -40 C | 1.98 V | 10.29 dB | 0.46 dBm | -0.014 | 1.750 mA |
+| ss | 27 C | 1.62 V | 10.46 dB | 2.46 dBm | 0.015 | 2.253 mA |
+| ss | 27 C | 1.8 V | 10.46 dB | 2.48 dBm | 0.010 | 2.253 mA |
+| ss | 27 C | 1.98 V | 10.46 dB | 2.49 dBm | 0.006 | 2.253 mA |
+| ss | 125 C | 1.62 V | 10.57 dB | 4.86 dBm | 0.040 | 2.989 mA |
+| ss | 125 C | 1.8 V | 10.56 dB | 4.87 dBm | 0.036 | 2.989 mA |
+| ss | 125 C | 1.98 V | 10.56 dB | 4.89 dBm | 0.032 | 2.989 mA |
+| ff | -40 C | 1.62 V | 9.12 dB | 1.35 dBm | -0.158 | 2.368 mA |
+| ff | -40 C | 1.8 V | 9.12 dB | 1.38 dBm | -0.176 | 2.368 mA |
+| ff | -40 C | 1.98 V | 9.12 dB | 1.40 dBm | -0.190 | 2.368 mA |
+| ff | 27 C | 1.62 V | 9.27 dB | 3.48 dBm | -0.090 | 3.049 mA |
+| ff | 27 C | 1.8 V | 9.26 dB | 3.50 dBm | -0.106 | 3.049 mA |
+| ff | 27 C | 1.98 V | 9.26 dB | 3.52 dBm | -0.120 | 3.049 mA |
+| ff | 125 C | 1.62 V | 8.91 dB | 6.20 dBm | -0.122 | 4.044 mA |
+| ff | 125 C | 1.8 V | 8.89 dB | 6.23 dBm | -0.137 | 4.044 mA |
+| ff | 125 C | 1.98 V | 8.87 dB | 6.26 dBm | -0.149 | 4.044 mA |
 
 ## Supply current at the corners
 
 | Corner | Sign-off | By the card |
 | --- | --- | --- |
-| tt | 2.586 mA | 2.586 mA |
-| ss_hot_low | 2.983 mA | 3.880 mA |
-| ff_cold_high | 2.363 mA | 2.023 mA |
+| tt | 2.591 mA | 2.591 mA |
+| ss_hot_low | 2.989 mA | 3.888 mA |
+| ff_cold_high | 2.368 mA | 2.027 mA |
 
-At low resistance and 125 C, where the PTAT current is highest, the card gives 5.052 mA.
+At low resistance and 125 C, where the PTAT current is highest, the card gives 5.062 mA.
 
 ## IIP2, worst of 40 mismatch samples (seed 1)
 
@@ -119,42 +120,88 @@ the `quasi_pair_half` fault is not expected to break the row (design review DR7)
 
 | Corner | Clean design | Half the quasi width |
 | --- | --- | --- |
-| tt | 86.8 dBm | 55.8 dBm |
-| ss_hot_low | 75.5 dBm | 59.3 dBm |
-| ff_cold_high | 64.5 dBm | 51.9 dBm |
+| tt | 73.2 dBm | 55.0 dBm |
+| ss_hot_low | 75.9 dBm | 60.1 dBm |
+| ff_cold_high | 59.7 dBm | 50.6 dBm |
 
 With the fixed offsets of the feasibility runs (3 mV on the LO_P gates, one switch of each pair,
 2 mV on the RF_P input gate and 1 % on the IF_P load) the same model gives
-118.2, 91.8, 80.4 dBm at tt, ss_hot_low and ff_cold_high. It also leaves out the switches' own products.
+88.8, 92.2, 75.5 dBm at tt, ss_hot_low and ff_cold_high. It also leaves out the switches' own products.
 
 ## Schematic run of this design
 
-`make sizing-check` (`python3 -m clarm.study.schematic`) netlisted this sizing file as one cell
-from the primitives' templates with the replicas and loops of the model's bias scheme, and ran its
-operating point and the real `twotone` bench at each corner, clean and with the fixed offsets. The
-two-tone runs hold the input and quasi gates at the voltages that the loops found in the operating
-point. It wrote `clarm/analysis/data/schematic.csv`, which names the sizing file it ran by its
-SHA-256. The branch currents are those of the P side. The study cell's bias references, sinks and
-sources are ideal current sources, its tail target and follower gate bias ideal sources, its loops
-amplifiers of gain 1000, and its degeneration, gate-bias resistors and couplings ideal R and C.
+`make sizing-check` (`python3 -m clarm.study.schematic`) renders the mixer's template
+`templates/mixer.spice.j2` from this sizing file, bias block included, and runs its operating point
+and the real `twotone` bench at each corner, clean and with the fixed offsets, every loop and
+mirror live. It wrote `clarm/analysis/data/schematic.csv`, which names the sizing file it ran by its
+SHA-256. The branch currents are those of the P side, through ammeters that the check inserts.
 
 | Figure | tt hand | tt schematic | ss_hot_low hand | ss_hot_low schematic | ff_cold_high hand | ff_cold_high schematic |
 | --- | --- | --- | --- | --- | --- | --- |
-| input device current | 403.14 uA | 402.28 uA | 462.44 uA | 461.99 uA | 374.23 uA | 370.17 uA |
-| quasi device current | 343.59 uA | 344.56 uA | 400.94 uA | 401.56 uA | 306.16 uA | 307.62 uA |
-| follower current | 565.41 uA | 564.44 uA | 647.58 uA | 646.95 uA | 524.54 uA | 523.07 uA |
-| switch current | 129.28 uA | 128.36 uA | 145.52 uA | 144.98 uA | 124.96 uA | 122.20 uA |
-| conversion gain | 9.79 dB | 7.37 dB | 10.35 dB | 7.55 dB | 9.08 dB | 6.73 dB |
-| IIP3 | 2.85 dBm | -3.21 dBm | 4.74 dBm | -2.04 dBm | 1.27 dBm | -3.12 dBm |
-| IIP2, fixed offsets | 118.23 dBm | 65.64 dBm | 91.77 dBm | at least 71.00 dBm | 80.36 dBm | 62.17 dBm |
+| input device current | 403.41 uA | 398.58 uA | 461.86 uA | 459.43 uA | 376.57 uA | 365.82 uA |
+| quasi device current | 353.89 uA | 314.14 uA | 414.27 uA | 351.33 uA | 313.87 uA | 274.70 uA |
+| follower current | 606.11 uA | 577.27 uA | 693.08 uA | 623.96 uA | 563.43 uA | 547.96 uA |
+| sink current | 160.00 uA | 153.35 uA | 184.56 uA | 181.27 uA | 146.22 uA | 136.86 uA |
+| switch current | 104.76 uA | 118.89 uA | 116.07 uA | 144.69 uA | 104.46 uA | 113.99 uA |
+| conversion gain | 9.95 dB | 6.96 dB | 10.57 dB | 6.87 dB | 9.12 dB | 6.77 dB |
+| IIP3 | 2.97 dBm | -3.99 dBm | 4.86 dBm | -2.67 dBm | 1.40 dBm | -4.21 dBm |
+| IIP2, fixed offsets | 88.84 dBm | at least 41.37 dBm | 92.18 dBm | at least 40.61 dBm | 75.53 dBm | at least 39.09 dBm |
 
 An IIP2 marked at least is the bound that the floor allows, where the 1 MHz tone lay within
-10 dB of the floor. The floor of the clean runs lay at -110.5 to -108.2 dBc.
+10 dB of the floor. The floor of the clean runs lay at -80.7 to -78.3 dBc,
+where the study cell with ideal biases read about -108 dBc. In the clean tt run of the commit
+that added the template the IF output's bins fell from -73 dBc at 0 to 3 MHz to -88 dBc at 19 MHz,
+the spectrum of a drift: the bias loops settle inside the window after the LO starts. So IIP2
+reads only as the floor's bound, which `signoff/pending` lists.
 
-The tail node sat at 0.513, 0.505, 0.520 V, and the study cell drew 2.436, 2.753, 2.311 mA without the bias core.
-One two-tone run took at most 255 s of one core with `.options klu`.
-The mixer holds 1354 instances, fingers and dummies counted: the study cell,
-the sink and source mirrors of the sizing file, and the whole bias block of sizing/bias.yaml.
+The tail node sat at 0.517, 0.641, 0.411 V, and the whole mixer drew 2.629, 2.932, 2.468 mA, bias included.
+The clean tt two-tone run took 222.6 s of one core with `.options klu`
+at the benches' 40 ps maximum step, six runs side by side. The two steps gave at tt, in runs
+of `--corners tt --step 20p` and `--step 40p` side by side:
 
-The check does not run the gain spread over the 3 x 3 grid, the common-mode square term or the
-saturation margins, so those budgets stand on the hand model alone.
+| Maximum step | Gain | IIP3 | Core time of the clean run |
+| --- | --- | --- | --- |
+| 20 ps | 6.934 dB | -4.044 dBm | 391.8 s |
+| 40 ps | 6.956 dB | -3.986 dBm | 209.5 s |
+
+The mixer holds these kit device instances, fingers and dummies counted:
+
+| Part | Instances |
+| --- | --- |
+| bias block | 344 |
+| input pair | 48 |
+| degeneration | 10 |
+| quasi devices | 40 |
+| followers | 64 |
+| switch quad | 80 |
+| loads | 10 |
+| baseband capacitors | 36 |
+| sinks | 36 |
+| sources | 36 |
+| replicas and cascode | 22 |
+| quasi loop amplifier | 19 |
+| coupling and hold capacitors | 9 |
+| bias resistors | 9 |
+| whole mixer | 763 |
+
+The check does not run the gain spread over the 3 x 3 grid, the common-mode square term, the
+saturation margins or the loops' phase margins, so those stand on the hand model alone or are not
+run yet.
+
+## Loops of the bias scheme
+
+`python3 -m clarm.study.mixer_loops` breaks each bias loop of the template with Tian's probe, the
+input loop at the input gate bias B1 and the quasi loop at the quasi gates BQ, and runs both AC
+injections at the operating point with the LO at rest. It wrote `clarm/analysis/data/mixer_loops.csv`,
+which names the rendered netlist by its SHA-256.
+
+| Loop | Corner | DC gain | Unity | Phase margin |
+| --- | --- | --- | --- | --- |
+| input | ff_cold_high | 44.8 dB | 5.66 MHz | 117.5 deg |
+| input | ss_hot_low | 47.3 dB | 3.66 MHz | 117.8 deg |
+| input | tt | 47.0 dB | 4.59 MHz | 118.1 deg |
+| quasi | ff_cold_high | 29.9 dB | 2.57 MHz | 90.1 deg |
+| quasi | ss_hot_low | 36.5 dB | 2.17 MHz | 89.2 deg |
+| quasi | tt | 33.9 dB | 2.48 MHz | 89.5 deg |
+
+Every loop keeps at least 45 degrees at every corner.
