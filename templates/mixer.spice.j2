@@ -16,8 +16,9 @@
 * drain at the mean of the two tail nodes, so that it sees the quasi
 * devices' own drain voltage. 20 kohm from the replica's drain to TAIL_P
 * keeps that node from being a second high-impedance pole of the loop.
-* The sinks and the sources of the nodes S are plain 1:8 mirrors of the
-* bias block's outputs.
+* The sources of the nodes S and of the replica node are one plain mirror
+* of IB_SOURCES, so that the replica node follows them, and the sinks a
+* plain mirror of IB_SINKS and IB_NODE.
 * Each transistor of the block is listed finger by finger as the layout will
 * draw it, in islands that end in two dummy gates on the body, whose drain
 * and source are both on the island's end net. The quasi device and the
@@ -46,7 +47,7 @@ X{{ name }} {{ top }} {{ bottom }} sky130_fd_pr__cap_mim_m3_1 W={{ side }} L={{ 
 {%- set degeneration = cells.mixer_degeneration %}
 .subckt mixer VDD VSS RF_P RF_N LO_P LO_N IF_P IF_N
 * bias block
-XBIAS VDD VSS SINK_GATE SOURCE_GATE B1 SR QUASI_DRAIN LOB bias
+XBIAS VDD VSS SINK_GATE SOURCE_GATE B1 SINK_GATE QUASI_DRAIN LOB bias
 
 * input pair and its degeneration
 XINPUT TAIL_P TAIL_N GATE_P GATE_N SOURCE_P SOURCE_N VSS mixer_input_pair
@@ -70,8 +71,9 @@ XDEGENERATION SOURCE_P VSS SOURCE_N VSS VSS mixer_degeneration
 {{ part("FOLLOWER_" ~ side, "VSS", "FGATE_" ~ side, "S_" ~ side, "S_" ~ side, f, f.fingers) | trim }}
 {%- endfor %}
 
-* sources of the nodes S and sinks of the tail nodes, 1:8 of the bias outputs
-XSOURCES SOURCE_GATE S_P S_N SOURCE_GATE VSS VDD mixer_sources
+* sources of the nodes S and of the replica node SR, 8:8:1 of IB_SOURCES, and
+* sinks of the tail nodes, 1:2 of IB_SINKS and IB_NODE together
+XSOURCES SOURCE_GATE S_P S_N SR SOURCE_GATE VSS VDD mixer_sources
 XSINKS SINK_GATE TAIL_P TAIL_N SINK_GATE VSS mixer_sinks
 
 * quad, LO coupling and LO bias
@@ -102,7 +104,7 @@ XBASEBAND IF_P IF_N VSS VSS mixer_baseband
 {{ part("CASCODE", "B1", "LOB", "INPUT_DRAIN", "VSS", r.cascode, r.cascode.fingers) | trim }}
 {{ mim("CINPUT_BIAS", "B1", "VSS", mim_sides_um.input_gate_hold) }}
 
-* follower and quasi replicas on node SR, fed by IB_NODE; IB_QUASI sinks from the quasi replica
+* follower and quasi replicas on node SR; IB_QUASI sinks from the quasi replica
 {{ part("REPLICA_FOLLOWER", "VSS", "BF", "SR", "SR", r.follower, r.follower.fingers) | trim }}
 {{ part("REPLICA_QUASI", "QUASI_DRAIN", "BQ", "SR", "SR", r.quasi, r.quasi.fingers) | trim }}
 {{ resistor("RQUASI_SENSE", "QUASI_DRAIN", "TAIL_P", resistor_units.quasi_sense) }}

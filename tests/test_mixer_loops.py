@@ -111,10 +111,10 @@ def test_margin_just_under_45_degrees_is_a_miss_in_both_orders(order):
 
 def test_live_quasi_loop_at_tt_matches_the_committed_run(tmp_path, text):
     table = DeviceTable.load(schematic.TABLE)
-    header = model_header(*bias_loop.corners(mixer_loops.LIMITS)["tt"]) + schematic.guides(table, table_design(table),
-                                                                                            "tt")
+    header = model_header(*bias_loop.corners(mixer_loops.LIMITS)["tt"])
     print("running the quasi loop at tt")
-    found = mixer_loops.run_loop(tmp_path, "quasi", "tt", header, text)
+    found = mixer_loops.run_loop(tmp_path, "quasi", "tt", header, schematic.guides(table, table_design(table), "tt"),
+                                 text)
     committed = results.read_mixer_loops(text)[("quasi", "tt", "phase_margin_deg")]
     print(f"phase margin live {found['phase_margin_deg']:.3f}, committed {committed:.3f} deg")
     assert found["phase_margin_deg"] == pytest.approx(committed, abs=LIVE_DEGREES)

@@ -163,10 +163,10 @@ def live_tt(tmp_path_factory):
         pytest.fail("ngspice is not on PATH")
     table = DeviceTable.load(schematic.TABLE)
     mixer = table_design(table)
-    header = runs.model_header(*budgets.CORNERS["tt"]) + schematic.guides(table, mixer, "tt")
+    header = runs.model_header(*budgets.CORNERS["tt"])
     print("\nrunning the tt operating point of the mixer's template")
     raw = schematic.run_operating_point(tmp_path_factory.mktemp("op"), header,
-                                        schematic.probed(schematic.template_text()))
+                                        schematic.probed(schematic.template_text()), schematic.guides(table, mixer, "tt"))
     figures = schematic.branch_figures(raw)
     figures.pop("tail_v")
     return figures, schematic.hand_figures(table, mixer, "tt")
@@ -181,8 +181,8 @@ def test_committed_results_match_a_live_operating_point(live_tt):
         assert value == pytest.approx(committed, rel=2e-3)
 
 
-@pytest.mark.xfail(strict=True, reason="clarm:miss:test_template_currents, the template's quasi device carries 11 % "
-                                       "less and its switches 13 % more than the hand model's at tt")
+@pytest.mark.xfail(strict=True, reason="clarm:miss:test_template_currents, the template's quasi device carries 5.8 % "
+                                       "less, its follower 7.9 % less and its switches 5.1 % more than the hand's at tt")
 def test_template_branch_currents_match_the_hand_at_tt(live_tt):
     # Hold every branch current of the live run within 5 % of the hand model's at tt
     found, hand = live_tt

@@ -205,11 +205,14 @@ def iip2_fixed(table, design, corner):
 # Least margin above saturation of every device at every grid point, in V (design review DR20)
 SATURATION_MARGIN = 0.15
 
-# Sinks and sources of the follower nodes: plain 1:8 mirrors, each output 16 fingers of W by L in um.
-# A cascode under the tail node kept 0.134 V and one under the follower node 0.080 V, so both go
+# Sinks and sources of the follower nodes: plain mirrors in fingers of W by L in um. Each sink is
+# 8 fingers on a reference of 4, each source 16 fingers on a reference of 2. A cascode under the
+# tail node kept 0.134 V and one under the follower node 0.080 V, so both go
 SINK_FINGER = (4.0, 1.0)
+SINK_REFERENCE_FINGERS = 4
+SINK_OUTPUT_FINGERS = 8
 SOURCE_FINGER = (5.0, 0.5)
-MIRROR_OUTPUT_FINGERS = 16
+SOURCE_OUTPUT_FINGERS = 16
 
 
 def saturation(curve, current, width):
@@ -237,9 +240,9 @@ def margins(table, design, section, temperature, supply):
         "quasi device": quasi_vsd - saturation(devices.quasi(quasi_vsd), point.quasi, sizes.quasi_width),
         "follower": point.source_node - saturation(devices.follower(point.source_node), point.follower,
                                                    sizes.follower_width),
-        "sink": point.tail - saturation(sink, point.sink, MIRROR_OUTPUT_FINGERS * SINK_FINGER[0]),
+        "sink": point.tail - saturation(sink, point.sink, SINK_OUTPUT_FINGERS * SINK_FINGER[0]),
         "source of the follower node": supply - point.source_node - saturation(
-            source, currents.quasi + currents.follower, MIRROR_OUTPUT_FINGERS * SOURCE_FINGER[0]),
+            source, currents.quasi + currents.follower, SOURCE_OUTPUT_FINGERS * SOURCE_FINGER[0]),
     }
 
 

@@ -38,9 +38,14 @@ SWITCH_FINGER = 5.0
 DEGENERATION_UNIT = (5.73, 1.04)
 DEGENERATION_UNITS = 4
 
-# Fingers of the follower replica, and of the input replica's cascode, which sits on the LO bias
-FOLLOWER_REPLICA_FINGERS = 2
+# Fingers of the follower replica, and of the input replica's cascode, which sits on the LO bias.
+# The replica node carries 1:8 of a node S, so the follower replica takes what the quasi replica
+# leaves of it, 100 uA, in 5 fingers for the follower's 30
+FOLLOWER_REPLICA_FINGERS = 5
 CASCODE_FINGERS = 2
+
+# Sinks over their reference, which IB_SINKS and IB_NODE feed together
+SINK_RATIO = 2
 
 # Quasi gate loop: a pfet lvt pair compares the quasi replica's drain RQ with the mean of the two
 # tail nodes and drives the quasi gates BQ, whose MiM sets the loop's dominant pole. The replica's
@@ -130,13 +135,16 @@ def bias_currents(solved):
     section (0.19 at ff), and at 340 uA it reached 0.284 at ff. Each
     follower node's source is 1:8 of IB_SOURCES and each sink 1:8 of
     IB_SINKS, and the follower takes what the quasi device leaves of its
-    node.
+    node. The replica node takes a third output of the sources' mirror,
+    1:8 of the nodes S, so that it follows their current through the same
+    mirror. IB_NODE then joins IB_SINKS in the sinks' reference, and each
+    sink is 1:2 of the two.
     """
     unit = BIAS_CURRENT
     quasi = math.ceil(solved.quasi / (BIAS_OUTPUTS["quasi"] * unit)) * BIAS_OUTPUTS["quasi"] * unit
     node = MIRROR_RATIO * BIAS_OUTPUTS["sources"] * unit
     return Currents(INPUT_SHARE * BIAS_OUTPUTS["input"] * unit, quasi, node - quasi,
-                    MIRROR_RATIO * BIAS_OUTPUTS["sinks"] * unit)
+                    SINK_RATIO * (BIAS_OUTPUTS["sinks"] + BIAS_OUTPUTS["node"]) * unit)
 
 
 def size_mixer(table):

@@ -45,7 +45,7 @@ def mixer_sizing(mixer):
     input_finger = micrometres(sizes.input_width / design.INPUT_SHARE)
     switch_finger, switch_count = design.fingers(mixer.switch_width, finger_widths=(design.SWITCH_FINGER,), islands=4)
     quasi_count = round(currents.quasi / (outputs["quasi"] * unit))
-    follower_replica = (outputs["node"] - outputs["quasi"]) * unit
+    follower_replica = (outputs["sources"] - outputs["quasi"]) * unit
     follower_count = round(design.FOLLOWER_REPLICA_FINGERS * currents.follower / follower_replica)
     quad = {"pair_1": [{"gate": "LO_P", "source": "TAIL_P"}, {"gate": "LO_N", "source": "TAIL_P"}],
             "pair_2": [{"gate": "LO_N", "source": "TAIL_N"}, {"gate": "LO_P", "source": "TAIL_N"}],
@@ -68,8 +68,9 @@ def mixer_sizing(mixer):
                         "groups": {"pair": [{"plus": "R1_A", "minus": "R1_B"}, {"plus": "R2_A", "minus": "R2_B"}]}},
         "mixer_baseband": {"primitive": "mim_array", "unit_side": 10.0, "array_side": 4, "capacitors": 2,
                            "groups": {"pair": [{"top": "C1_TOP"}, {"top": "C2_TOP"}]}},
-        "mixer_sinks": plain_mirror("n", *budgets.SINK_FINGER),
-        "mixer_sources": plain_mirror("p", *budgets.SOURCE_FINGER),
+        "mixer_sinks": plain_mirror("n", *budgets.SINK_FINGER, budgets.SINK_REFERENCE_FINGERS,
+                                    [design.SINK_RATIO, design.SINK_RATIO]),
+        "mixer_sources": plain_mirror("p", *budgets.SOURCE_FINGER, 2, [design.MIRROR_RATIO, design.MIRROR_RATIO, 1]),
     }
     devices = {
         "quasi_pair": {"model": "sky130_fd_pr__pfet_01v8", "length": sizes.quasi_length, "per_side": 1,
@@ -119,11 +120,12 @@ def mixer_sizing(mixer):
     }
 
 
-def plain_mirror(polarity, finger_width, length):
-    """The mixer's plain 1:8 mirror from one bias output to both sides, with its matched group."""
+def plain_mirror(polarity, finger_width, length, fingers, ratios):
+    """A plain mirror of the mixer from a bias output to both sides, with its matched group."""
+    drains = ["DREF"] + [f"D{index}" for index in range(1, len(ratios) + 1)]
     return {"primitive": "mirror", "polarity": polarity, "finger_width": finger_width, "length": length,
-            "fingers": 2, "ratios": [design.MIRROR_RATIO, design.MIRROR_RATIO],
-            "groups": {"mirror": [{"gate": "G", "drain": drain} for drain in ("DREF", "D1", "D2")]}}
+            "fingers": fingers, "ratios": list(ratios),
+            "groups": {"mirror": [{"gate": "G", "drain": drain} for drain in drains]}}
 
 
 # Draw the pfet mirrors on the sources' gate G in fingers of 4 um by 2 um.

@@ -21,9 +21,8 @@ the text in memory with the probe of clarm.study.bias_loop: the device's
 drains move from the loop node to LOOP_RETURN, VPROBE joins LOOP_RETURN
 to the node and IPROBE injects into the node. Middlebrook's double
 injection then gives the loop gain whatever the impedances on either side.
-Each deck runs the operating point with the port terminations of the
-schematic check and its guides, and the broken deck starts Newton from
-every node of the unbroken point. The AC runs have the LO at rest,
+Each loop first runs the operating point of the schematic check, with its
+ammeters, and the broken deck starts Newton from every node of that point. The AC runs have the LO at rest,
 so both switches of each pair conduct at the LO bias. The study also runs
 the unbroken mixer and refuses a break that moves the loop node or the
 supply current.
@@ -121,18 +120,19 @@ def loop_gain(folder, node):
     return frequencies, (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 
 
-def run_loop(folder, loop, corner, header, text):
+def run_loop(folder, loop, corner, header, guides, text):
     """One loop's figures at one corner, after checking that the break keeps the operating point."""
     device, node = LOOPS[loop]
     folder = Path(folder)
-    output, _core = run_deck(folder / "op", deck(header, text, node, False))
-    unbroken = figures_of(output, ("loop_node_v", "supply_a"))
-    broken_text, _moved = bias_loop.break_loop(text, device=device, node=node, cell="mixer")
-    output, core = run_deck(folder / "probe", deck(header + schematic.seeds(folder / "op"), broken_text, node, True))
+    netlist = schematic.probed(text)
+    unbroken = schematic.run_operating_point(folder / "op", header, netlist, guides)
+    broken_text, _moved = bias_loop.break_loop(netlist, device=device, node=node, cell="mixer")
+    output, core = run_deck(folder / "probe", deck(header + guides + schematic.seeds(folder / "op"), broken_text,
+                                                   node, True))
     broken = figures_of(output, ("loop_node_v", "supply_a"))
 
     # Refuse a break that moves the operating point
-    node_shift = abs(broken["loop_node_v"] - unbroken["loop_node_v"])
+    node_shift = abs(broken["loop_node_v"] - unbroken[f"{node.lower()}_v"])
     supply_shift = abs(broken["supply_a"] / unbroken["supply_a"] - 1)
     if node_shift > OP_TOLERANCE[0] or supply_shift > OP_TOLERANCE[1]:
         raise CheckError(f"the break of the {loop} loop moves the operating point at {corner}: {node} by "
@@ -165,15 +165,15 @@ def main(argv=None):
         text = schematic.template_text()
         jobs = {}
         for corner, point in bias_loop.corners(LIMITS).items():
-            header = model_header(*point) + schematic.guides(table, mixer, corner)
+            header, guides = model_header(*point), schematic.guides(table, mixer, corner)
             for loop in LOOPS:
-                jobs[(loop, corner)] = (Path(args.runs) / corner / loop, header)
+                jobs[(loop, corner)] = (Path(args.runs) / corner / loop, header, guides)
 
         # Run every loop and corner side by side, one thread a run
         print(f"clarm.study.mixer_loops: {len(jobs)} runs on {args.workers} workers", flush=True)
         with ThreadPoolExecutor(max_workers=args.workers) as pool:
-            futures = {key: pool.submit(run_loop, folder, key[0], key[1], header, text)
-                       for key, (folder, header) in jobs.items()}
+            futures = {key: pool.submit(run_loop, folder, key[0], key[1], header, guides, text)
+                       for key, (folder, header, guides) in jobs.items()}
             results = {}
             for key, future in futures.items():
                 results[key] = future.result()

@@ -43,6 +43,7 @@ from clarm.analysis.law import current_factor
 from clarm.netlist.render import instance_count, render_block
 from clarm.results import (MIXER_SIZING, SCHEMATIC, SCHEMATIC_GENERATOR, SCHEMATIC_HEADER, CheckError, digest,
                            read_schematic, schematic_table)
+from clarm.study import bias_tc
 from clarm.study.runs import figures_of, model_header, run_deck
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -195,11 +196,8 @@ def disagreements(hand, found):
     return lines
 
 
-# Guides of the operating point. The kit's res_xhigh_po body turns to a negative resistance some
-# 9 V across a short unit, and Newton's first steps from zero or gmin stepping reached points with
-# the tail nodes at -0.5 V or the degeneration at -7 V in some corners. Shunting every node to
-# ground by 1 Tohm and starting Newton from the hand model's node voltages reached the live point
-# at all three corners, and a run whose point leaves the hand's by far is refused below
+# Guides of the operating point: every node shunted to ground by 1 Tohm, and Newton started from
+# the hand model's node voltages. A run whose point is not live is refused below
 GUIDES = """\
 .options rshunt=1e12
 .nodeset v(xdut.tail_p)={tail:.4f} v(xdut.tail_n)={tail:.4f} v(xdut.b1)={b1:.4f} v(xdut.bq)={bq:.4f}
@@ -286,9 +284,53 @@ def operating_point_deck():
     return OPERATING_POINT.format(prints="\n".join(prints), nodes=NODES_FILE)
 
 
-def run_operating_point(folder, header, text):
-    """The operating point of the probed mixer after the header and its guides; return its currents and nodes."""
-    output, _core = run_deck(folder, "* mixer operating point\n" + header + text + operating_point_deck())
+RESISTOR_PROBE = """\
+* res_xhigh_po values of the mixer
+{instances}
+.control
+op
+{lets}
+.endc
+.end
+"""
+
+
+def resistor_values(folder, header, text):
+    """The kit's resistance of each res_xhigh_po kind of the text at the header's corner, in one tiny run."""
+    kinds = sorted({kind for _index, _name, _plus, _minus, kind in bias_tc.resistor_instances(text)})
+    if not kinds:
+        raise CheckError("the netlist holds no res_xhigh_po instance")
+    instances, lets = [], []
+    for number, kind in enumerate(kinds):
+        instances += [f"VPROBE_{number} probe_{number} 0 {bias_tc.PROBE_VOLTAGE:g}",
+                      f"XPROBE_{number} probe_{number} 0 0 {kind}"]
+        lets.append(f'let ohm_{number} = {bias_tc.PROBE_VOLTAGE:g} / -i(vprobe_{number})\n'
+                    f'echo "ohm_{number} = $&ohm_{number}"')
+    output, _core = run_deck(Path(folder), header + RESISTOR_PROBE.format(instances="\n".join(instances),
+                                                                          lets="\n".join(lets)))
+    found = figures_of(output, [f"ohm_{number}" for number in range(len(kinds))])
+    values = {kind: (found[f"ohm_{number}"], 0.0, 0.0) for number, kind in enumerate(kinds)}
+    if not all(ohm > 0 for ohm, _tc1, _tc2 in values.values()):
+        raise CheckError(f"the kit gives a resistance of zero or below in {folder}")
+    return values
+
+
+def run_operating_point(folder, header, text, guides):
+    """The operating point of the probed mixer; return its currents and nodes.
+
+    The kit's res_xhigh_po body turns to a negative resistance some 9 V
+    across a short unit, where Newton's steps and even a supply ramp reached
+    false points at some corners. So the point is found twice: first with
+    every res_xhigh_po a plain resistor of the kit's value at this corner,
+    which has no such region, from the guides, then on the real netlist from
+    every node of that first point.
+    """
+    folder = Path(folder)
+    plain = bias_tc.replace_resistors(text, resistor_values(folder / "resistors", header, text))
+    run_deck(folder / "plain", "* mixer operating point, plain resistors\n" + header + guides + plain
+             + operating_point_deck())
+    output, _core = run_deck(folder, "* mixer operating point\n" + header + guides + seeds(folder / "plain") + text
+                             + operating_point_deck())
     figures = figures_of(output, [f"{name}_a" for name in AMMETERS] + [f"{name}_v" for name in NODES]
                          + ["supply_a"])
     live(figures)
@@ -305,14 +347,14 @@ def twotone_bench(step=None):
     return bench
 
 
-def run_corner(folder, header, text, offsets, step=None):
+def run_corner(folder, header, guides, text, offsets, step=None):
     """The operating point and the two-tone run of one corner; return their figures."""
     netlist = probed(text, offsets)
-    figures = run_operating_point(folder / "op", header, netlist)
+    figures = run_operating_point(folder / "op", header, netlist, guides)
 
-    # Run the two-tone bench as signoff would, then its post script
-    output, core = run_deck(folder / "twotone", "* mixer two-tone run\n" + header + seeds(folder / "op") + netlist
-                            + twotone_bench(step))
+    # Run the two-tone bench as signoff would, from every node of the operating point, then its post script
+    output, core = run_deck(folder / "twotone", "* mixer two-tone run\n" + header + guides + seeds(folder / "op")
+                            + netlist + twotone_bench(step))
     post = subprocess.run([sys.executable, "-m", "clarm.measure", "twotone", str(folder / "twotone")], cwd=ROOT,
                           capture_output=True, text=True, timeout=300)
     (folder / "twotone" / "post.log").write_text(post.stdout + post.stderr)
@@ -368,16 +410,16 @@ def check(table, mixer, runs, workers, corners=tuple(budgets.CORNERS), step=None
     jobs = {}
     for corner in corners:
         section, resistor_corner, supply, temperature = budgets.CORNERS[corner]
-        header = model_header(section, resistor_corner, supply, temperature) + guides(table, mixer, corner)
+        header = model_header(section, resistor_corner, supply, temperature)
         for case, offsets in (("clean", None), ("offsets", budgets.FIXED_OFFSETS)):
-            jobs[(corner, case)] = (Path(runs) / corner / case, header, offsets)
+            jobs[(corner, case)] = (Path(runs) / corner / case, header, guides(table, mixer, corner), offsets)
 
     # Run every corner and case side by side, one thread a run
     count = instance_count([text])
     print(f"clarm.study.schematic: {count} instances, {len(jobs)} runs on {workers} workers", flush=True)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {key: pool.submit(run_corner, folder, header, text, offsets, step)
-                   for key, (folder, header, offsets) in jobs.items()}
+        futures = {key: pool.submit(run_corner, folder, header, corner_guides, text, offsets, step)
+                   for key, (folder, header, corner_guides, offsets) in jobs.items()}
         raw = {}
         for key, future in futures.items():
             raw[key] = future.result()

@@ -930,7 +930,7 @@ The tail target and the follower gate bias come from IB_SWITCH through a
 res_xhigh_po string, so both follow absolute temperature. Every current
 is a whole multiple of a bias block output (`bias_currents` in
 `clarm/analysis/design.py`): the sinks and the follower nodes' sources are
-1:8 mirrors of IB_SINKS and IB_SOURCES, and the quasi current is a whole
+plain mirrors of IB_SINKS with IB_NODE and of IB_SOURCES, and the quasi current is a whole
 count of IB_QUASI. The analysis budgets each device's margin above
 saturation, 2 / (gm/ID), at every point of the 3 x 3 grid of supply and
 temperature at each section, at least 0.15 V.
@@ -956,9 +956,14 @@ one thread a run. `--corners` and `--step` run fewer corners or another
 maximum step.
 
 The kit's res_xhigh_po body turns to a negative resistance some 9 V across
-a short unit, and Newton's first steps reached points with the tail nodes
-at -0.5 V. So the check shunts every node to ground by 1 Tohm and starts
-Newton from the hand model's node voltages (`.nodeset`). It refuses a point
+a short unit, and Newton's steps, gmin stepping, source stepping and even a
+supply ramp reached points with the tail nodes at -0.5 V or 1.6 V at some
+corner. So the check finds the point twice. It first solves the netlist with
+every res_xhigh_po a plain resistor of the kit's value at the corner, every
+node shunted to ground by 1 Tohm and Newton started from the hand model's
+node voltages, and then the real netlist from every node of that point. The
+two-tone run and the loop study start from every node of the real point.
+It refuses a point
 whose tail node lies outside 0.2 V to 0.9 V or whose branch current has the
 wrong sign, and a two-tone run whose supply current lies more than 5 % from
 the operating point's.
@@ -1032,18 +1037,19 @@ the layout draws them.
 | Port | Direction | Current at 27 C | Load in the mixer |
 | --- | --- | --- | --- |
 | VDD, VSS | supply | | |
-| IB_SINKS | sourced | 20 uA | reference of the sink mirror |
+| IB_SINKS | sourced | 20 uA | reference of the sink mirror, with IB_NODE |
 | IB_INPUT | sourced | 20 uA | drain of the input replica |
-| IB_NODE | sourced | 60 uA | node of the follower and quasi replicas |
-| IB_SWITCH | sourced | 10 uA | diode-connected switch replica, the LO bias |
-| IB_SOURCES | sunk | 120 uA | reference of the follower nodes' source mirror |
+| IB_NODE | sourced | 60 uA | reference of the sink mirror, with IB_SINKS |
+| IB_SWITCH | sourced | 10 uA | diode-connected switch replica, the LO bias, and the tail string |
+| IB_SOURCES | sunk | 120 uA | reference of the mirror of the follower nodes and the replica node |
 | IB_QUASI | sunk | 20 uA | drain of the quasi replica |
 
 Each output is a whole multiple of the branch current (`BIAS_OUTPUTS` in
 `clarm/analysis/design.py`), so the mixer's replica shares and mirror
-ratios take the nearest whole multiple. The block gives no voltage yet: the
-tail target of 0.5 V and the follower gate bias of 0.25 V that the mixer's
-hand analysis assumes are listed in `signoff/pending`.
+ratios take the nearest whole multiple. The block gives no voltage: the
+mixer makes its tail target and follower gate bias from IB_SWITCH. The dc
+bench still loads IB_NODE as the replica node that it fed before the mixer's
+template, which `signoff/pending` lists.
 
 ### Layout
 
@@ -1169,7 +1175,7 @@ cells. It has no layout yet.
 | input pair, degenerated | `diff_pair` and a `res_array` of 4 parallel units a side |
 | quasi devices and followers | kit pfets, finger by finger, each side's pair in an n-well on its node S |
 | switch quad, loads, baseband capacitors | `switch_quad`, `res_array`, `mim_array` |
-| sinks of the tail nodes, sources of the nodes S | plain 1:8 `mirror`s of IB_SINKS and IB_SOURCES |
+| sinks of the tail nodes, sources of the nodes S and the replica node | plain `mirror`s, 2:2 of IB_SINKS and IB_NODE, 8:8:1 of IB_SOURCES |
 | RF and LO coupling, loop holds | cap_mim_m3_1 |
 | gate-bias resistors, tail string | res_xhigh_po of 0.69 um |
 | bias | the bias block, as a subcircuit |
@@ -1186,11 +1192,14 @@ IB_INPUT feeds the input gate bias, which is the drain of a cascode on the
 LO bias above the one-finger input replica and its 2 kohm. The cascode runs
 at the switch replica's current density, so it holds the replica's drain at
 the tail target, and the two devices form a loop that drives the input
-gates. IB_NODE feeds a node with the follower replica and the quasi replica,
-and IB_QUASI sinks from the quasi replica's drain. A pfet lvt amplifier
+gates. A third output of the sources' mirror, 1:8 of a node S, feeds a node
+with the follower replica and the quasi replica, so that the replica node
+follows the nodes S through the same mirror, and IB_QUASI sinks from the
+quasi replica's drain. A pfet lvt amplifier
 compares that drain with the mean of the two tail nodes and drives the
-quasi gates, whose 4 pF MiM sets the loop's dominant pole. The sinks and
-the node sources are plain mirrors, since the cascoded forms kept 0.134 V
+quasi gates, whose 4 pF MiM sets the loop's dominant pole. IB_SINKS and
+IB_NODE feed the sinks' reference together, and each sink is 1:2 of it. The
+sinks and the node sources are plain mirrors, since the cascoded forms kept 0.134 V
 and 0.080 V above saturation against the 0.15 V that the analysis asks for.
 
 `python3 -m clarm.study.mixer_loops` breaks each loop with Tian's probe,
@@ -1204,8 +1213,8 @@ tt to a live run.
 
 The mixer's design notes give the instance count of each part, the
 schematic figures and the loops at the three corners and the core time of
-one two-tone run. The whole mixer holds 763 instances against the budget of
-650, and one tt two-tone run takes 222.6 s of a core against 150 s, which
+one two-tone run. The whole mixer holds 754 instances against the budget of
+650, and one tt two-tone run takes 230.4 s of a core against 150 s, which
 `signoff/pending` lists with the other misses.
 
 ## Layout

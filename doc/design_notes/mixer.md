@@ -52,20 +52,20 @@ cancel the linear common-mode term and leave the least square term that the tabl
 | saturation margin, switch, least at ff 125 C 1.62 V | 0.578 V | at least 0.15 V | +0.428 | met |
 | saturation margin, quasi device, least at ff 125 C 1.98 V | -0.039 V | at least 0.15 V | -0.189 | MISSED |
 | saturation margin, follower, least at ff 125 C 1.62 V | 0.603 V | at least 0.15 V | +0.453 | met |
-| saturation margin, sink, least at ff -40 C 1.62 V | 0.273 V | at least 0.15 V | +0.123 | met |
+| saturation margin, sink, least at ff -40 C 1.62 V | 0.231 V | at least 0.15 V | +0.081 | met |
 | saturation margin, source of the follower node, least at ss 125 C 1.62 V | -0.009 V | at least 0.15 V | -0.159 | MISSED |
-| conversion gain, tt, schematic | 6.956 dB | at least 6 dB | +0.956 | met |
-| IIP3, tt, schematic | -3.986 dBm | at least -10 dBm | +6.014 | met |
-| IIP2 with fixed offsets, tt, schematic | 41.373 dBm | at least 35 dBm | +6.373 | met |
-| conversion gain, ss_hot_low, schematic | 6.874 dB | at least 6 dB | +0.874 | met |
-| IIP3, ss_hot_low, schematic | -2.674 dBm | at least -10 dBm | +7.326 | met |
-| IIP2 with fixed offsets, ss_hot_low, schematic | 40.614 dBm | at least 35 dBm | +5.614 | met |
-| conversion gain, ff_cold_high, schematic | 6.773 dB | at least 6 dB | +0.773 | met |
-| IIP3, ff_cold_high, schematic | -4.214 dBm | at least -10 dBm | +5.786 | met |
-| IIP2 with fixed offsets, ff_cold_high, schematic | 39.088 dBm | at least 35 dBm | +4.088 | met |
-| supply current, ss_hot_low, schematic, bias included | 2.932 mA | at most 4 mA | +1.068 | met |
-| core time of one schematic two-tone run at 40 ps, tt | 222.560 s | at most 150 s | -72.560 | MISSED |
-| instances of the mixer, fingers and dummies, bias included | 763.000  | at most 650  | -113.000 | MISSED |
+| conversion gain, tt, schematic | 7.025 dB | at least 6 dB | +1.025 | met |
+| IIP3, tt, schematic | -4.101 dBm | at least -10 dBm | +5.899 | met |
+| IIP2 with fixed offsets, tt, schematic | 45.335 dBm | at least 35 dBm | +10.335 | met |
+| conversion gain, ss_hot_low, schematic | 6.930 dB | at least 6 dB | +0.930 | met |
+| IIP3, ss_hot_low, schematic | -3.030 dBm | at least -10 dBm | +6.970 | met |
+| IIP2 with fixed offsets, ss_hot_low, schematic | 42.379 dBm | at least 35 dBm | +7.379 | met |
+| conversion gain, ff_cold_high, schematic | 6.834 dB | at least 6 dB | +0.834 | met |
+| IIP3, ff_cold_high, schematic | -4.215 dBm | at least -10 dBm | +5.785 | met |
+| IIP2 with fixed offsets, ff_cold_high, schematic | 43.953 dBm | at least 35 dBm | +8.953 | met |
+| supply current, ss_hot_low, schematic, bias included | 2.981 mA | at most 4 mA | +1.019 | met |
+| core time of one schematic two-tone run at 40 ps, tt | 230.430 s | at most 150 s | -80.430 | MISSED |
+| instances of the mixer, fingers and dummies, bias included | 754.000  | at most 650  | -104.000 | MISSED |
 
 ## Gain grid, sign-off
 
@@ -138,24 +138,24 @@ SHA-256. The branch currents are those of the P side, through ammeters that the 
 
 | Figure | tt hand | tt schematic | ss_hot_low hand | ss_hot_low schematic | ff_cold_high hand | ff_cold_high schematic |
 | --- | --- | --- | --- | --- | --- | --- |
-| input device current | 403.41 uA | 398.58 uA | 461.86 uA | 459.43 uA | 376.57 uA | 365.82 uA |
-| quasi device current | 353.89 uA | 314.14 uA | 414.27 uA | 351.33 uA | 313.87 uA | 274.70 uA |
-| follower current | 606.11 uA | 577.27 uA | 693.08 uA | 623.96 uA | 563.43 uA | 547.96 uA |
-| sink current | 160.00 uA | 153.35 uA | 184.56 uA | 181.27 uA | 146.22 uA | 136.86 uA |
-| switch current | 104.76 uA | 118.89 uA | 116.07 uA | 144.69 uA | 104.46 uA | 113.99 uA |
-| conversion gain | 9.95 dB | 6.96 dB | 10.57 dB | 6.87 dB | 9.12 dB | 6.77 dB |
-| IIP3 | 2.97 dBm | -3.99 dBm | 4.86 dBm | -2.67 dBm | 1.40 dBm | -4.21 dBm |
-| IIP2, fixed offsets | 88.84 dBm | at least 41.37 dBm | 92.18 dBm | at least 40.61 dBm | 75.53 dBm | at least 39.09 dBm |
+| input device current | 403.41 uA | 399.27 uA | 461.86 uA | 460.61 uA | 376.57 uA | 366.45 uA |
+| quasi device current | 353.89 uA | 333.40 uA | 414.27 uA | 391.42 uA | 313.87 uA | 290.19 uA |
+| follower current | 606.11 uA | 558.23 uA | 693.08 uA | 584.68 uA | 563.43 uA | 532.58 uA |
+| sink current | 160.00 uA | 154.26 uA | 184.56 uA | 182.20 uA | 146.22 uA | 138.00 uA |
+| switch current | 104.76 uA | 110.07 uA | 116.07 uA | 125.70 uA | 104.46 uA | 107.13 uA |
+| conversion gain | 9.95 dB | 7.02 dB | 10.57 dB | 6.93 dB | 9.12 dB | 6.83 dB |
+| IIP3 | 2.97 dBm | -4.10 dBm | 4.86 dBm | -3.03 dBm | 1.40 dBm | -4.22 dBm |
+| IIP2, fixed offsets | 88.84 dBm | at least 45.33 dBm | 92.18 dBm | at least 42.38 dBm | 75.53 dBm | at least 43.95 dBm |
 
 An IIP2 marked at least is the bound that the floor allows, where the 1 MHz tone lay within
-10 dB of the floor. The floor of the clean runs lay at -80.7 to -78.3 dBc,
+10 dB of the floor. The floor of the clean runs lay at -84.6 to -82.1 dBc,
 where the study cell with ideal biases read about -108 dBc. In the clean tt run of the commit
 that added the template the IF output's bins fell from -73 dBc at 0 to 3 MHz to -88 dBc at 19 MHz,
 the spectrum of a drift: the bias loops settle inside the window after the LO starts. So IIP2
 reads only as the floor's bound, which `signoff/pending` lists.
 
-The tail node sat at 0.517, 0.641, 0.411 V, and the whole mixer drew 2.629, 2.932, 2.468 mA, bias included.
-The clean tt two-tone run took 222.6 s of one core with `.options klu`
+The tail node sat at 0.521, 0.649, 0.413 V, and the whole mixer drew 2.706, 2.981, 2.544 mA, bias included.
+The clean tt two-tone run took 230.4 s of one core with `.options klu`
 at the benches' 40 ps maximum step, six runs side by side. The two steps gave at tt, in runs
 of `--corners tt --step 20p` and `--step 40p` side by side:
 
@@ -176,13 +176,13 @@ The mixer holds these kit device instances, fingers and dummies counted:
 | switch quad | 80 |
 | loads | 10 |
 | baseband capacitors | 36 |
-| sinks | 36 |
-| sources | 36 |
-| replicas and cascode | 22 |
+| sinks | 22 |
+| sources | 38 |
+| replicas and cascode | 25 |
 | quasi loop amplifier | 19 |
 | coupling and hold capacitors | 9 |
 | bias resistors | 9 |
-| whole mixer | 763 |
+| whole mixer | 754 |
 
 The check does not run the gain spread over the 3 x 3 grid, the common-mode square term, the
 saturation margins or the loops' phase margins, so those stand on the hand model alone or are not
@@ -200,8 +200,8 @@ which names the rendered netlist by its SHA-256.
 | input | ff_cold_high | 44.8 dB | 5.66 MHz | 117.5 deg |
 | input | ss_hot_low | 47.3 dB | 3.66 MHz | 117.8 deg |
 | input | tt | 47.0 dB | 4.59 MHz | 118.1 deg |
-| quasi | ff_cold_high | 29.9 dB | 2.57 MHz | 90.1 deg |
-| quasi | ss_hot_low | 36.5 dB | 2.17 MHz | 89.2 deg |
-| quasi | tt | 33.9 dB | 2.48 MHz | 89.5 deg |
+| quasi | ff_cold_high | 30.8 dB | 2.94 MHz | 90.0 deg |
+| quasi | ss_hot_low | 37.7 dB | 2.51 MHz | 88.9 deg |
+| quasi | tt | 35.1 dB | 2.88 MHz | 89.3 deg |
 
 Every loop keeps at least 45 degrees at every corner.
