@@ -657,7 +657,13 @@ tests/test_mixer_benches.py` on the commit that added the benches.
 
 The 0.011 dB of the gain and the isolation is the linear interpolation of
 a 920 MHz or 915 MHz tone sampled every 20 ps, which reads its amplitude
-low by that much. The same deck with twice the RF EMF reads IIP3 6.14 dB and
+low by that much. At the benches' 40 ps step the same tests read gain
+9.9349 dB against 9.8971 dB and `lo_rf_db` 30.0374 dB against 30 dB, with
+IIP3 and IIP2 within 0.001 dB (`python3 -m pytest -q -s
+tests/test_mixer_benches.py` on commit 2403bcc).
+Linear interpolation passes a tone of frequency f sampled every h at
+sinc(f h) squared, which is 0.0387 dB low at 920 MHz and 40 ps, so the
+gain reads that much high. The same deck with twice the RF EMF reads IIP3 6.14 dB and
 IIP2 6.26 dB below the closed form, so a factor of 2 in the drive fails
 the test. One `twotone` run on the stand-in took 0.81 to 1.06 s of one
 core in that run.
