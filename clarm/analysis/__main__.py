@@ -33,11 +33,6 @@ VEB = {-40.0: 0.8512, 27.0: 0.7403, 125.0: 0.5655}
 # Charge of the electron, C
 CHARGE = 1.602176634e-19
 
-# One tt schematic two-tone run of the whole mixer may take 150 s of a core at 40 ps, and the mixer
-# may hold 650 instances, so that its extracted run stays within the 190 s of design review DR19
-CORE_BUDGET_S = 150.0
-INSTANCE_BUDGET = 650
-
 
 @dataclass(frozen=True)
 class Budget:
@@ -104,9 +99,9 @@ def schematic_budgets(mixer):
     core = found[("tt", "core_seconds")][1]
     count = int(found[("all", "instances")][1])
     budgets_found += [Budget("core time of one schematic two-tone run at 40 ps, tt", core, "s",
-                             maximum=CORE_BUDGET_S),
+                             maximum=budgets.CORE_BUDGET_S),
                       Budget("instances of the mixer, fingers and dummies, bias included", count, "",
-                             maximum=INSTANCE_BUDGET)]
+                             maximum=budgets.INSTANCE_BUDGET)]
     return {"results": found, "core_seconds": core, "instances": count}, budgets_found, ""
 
 

@@ -51,6 +51,11 @@ RESISTOR_MISMATCH = 4.64e-2
 SAMPLES = 40
 SEED = 1
 
+# One tt schematic two-tone run of the whole mixer may take 150 s of a core at 40 ps, and the mixer
+# may hold 650 instances, so that its extracted run stays within the 190 s of design review DR19
+CORE_BUDGET_S = 150.0
+INSTANCE_BUDGET = 650
+
 
 @dataclass(frozen=True)
 class Design:

@@ -469,7 +469,11 @@ def main(argv=None):
         return 1
     for line in schematic_table(found, corners):
         print(line)
-    print(f"clarm.study.schematic: {count} instances, wrote {args.out} in {time.time() - started:.0f} s", flush=True)
+    for corner in corners:
+        print(f"{corner}: clean two-tone run {found[(corner, 'core_seconds')][1]:.1f} s of one core, against the "
+              f"budget of {budgets.CORE_BUDGET_S:g} s at tt")
+    print(f"clarm.study.schematic: {count} instances against the budget of {budgets.INSTANCE_BUDGET}, "
+          f"wrote {args.out} in {time.time() - started:.0f} s", flush=True)
     return 0
 
 
