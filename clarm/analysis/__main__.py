@@ -67,7 +67,7 @@ def check_table(table):
     found = []
     grid = budgets.gain_grid(table, table_design(table))
     for section, points in grid.items():
-        found.append(Budget(f"least gain, {section}", min(point.gain_db for point in points), "dB",
+        found.append(Budget(f"least gain, {section}, hand model", min(point.gain_db for point in points), "dB",
                             minimum=budgets.GAIN_MIN_DB))
         found.append(Budget(f"gain spread, {section}", budgets.spread_db(points), "dB",
                             maximum=budgets.SPREAD_MAX_DB))

@@ -234,7 +234,10 @@ def mixer_note(mixer, figures, found):
              "cancel the linear common-mode term and leave the least square term that the table allows.", "",
              "## Budgets", ""] + table_lines(found)
     lines += ["", "## Gain grid, sign-off", "",
-              "The law sets the currents, and the supply moves the operating point through the switches' drains.", "",
+              "The law sets the currents, and the supply moves the operating point through the switches' drains.",
+              "Every row is the hand model's. The template's schematic fails the 6 dB gain row at ff and 125 C,",
+              "at both 1.62 V and 1.98 V, where the quasi devices leave saturation, and `make sizing-check` does",
+              "not run that point.", "",
               "| Section | Temperature | Supply | Gain | IIP3 | Square term over a plain Gilbert's | Supply current |",
               "| --- | --- | --- | --- | --- | --- | --- |"]
     for section, points in figures["grid"].items():
@@ -381,6 +384,11 @@ FALLBACK_LINES = [
 ]
 
 
+# The bias in the mixer's own loads, which the dc bench does not give it (README, bias sign-off)
+MIXER_LOADS = ["With the mixer's own loads the IB_SOURCES sink, sinks.mout2, leaves saturation at 1.62 V, so",
+               "the outputs' line regulation fails its row at the three corners."]
+
+
 def margin_lines(document):
     """The saturation margins section of the bias's notes, from the committed run of this sizing."""
     lines = ["## Saturation margins", "",
@@ -401,8 +409,8 @@ def margin_lines(document):
     if missed:
         lines += [f"MISSED: {label} keeps {value:.3f} V at {point}." for label, point, value in missed] + [""]
     else:
-        lines += [f"Every device keeps at least {results.MARGIN_MINIMUM} V at every point.", ""]
-    return lines
+        lines += [f"Every device keeps at least {results.MARGIN_MINIMUM} V at every point with the dc bench's loads.", ""]
+    return lines + MIXER_LOADS + [""]
 
 
 def crossing_lines(document):
@@ -421,8 +429,9 @@ def crossing_lines(document):
     if missed:
         lines += [f"MISSED: {figure} {value:.4g} at {name}." for name, figure, value in missed] + [""]
     else:
-        lines += ["Every crossing meets the rows of dvbe_ratio, line_regulation, supply_current and startup.", ""]
-    return lines
+        lines += ["Every crossing meets the rows of dvbe_ratio, line_regulation, supply_current and startup",
+                  "with the dc bench's loads.", ""]
+    return lines + MIXER_LOADS + [""]
 
 
 def mixer_sizing_text(mixer):

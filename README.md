@@ -1096,13 +1096,22 @@ gate diode, the second stage's pfet and the compensation MiM) is a single.
 
 `signoff run signoff/bias.toml` runs DRC, LVS, the LEF check and extraction
 on the block, and its two benches on the extracted netlist. The `dc` bench
-(`benches/bias_dc.sp`) loads every output as the mixer does and runs the
-operating point at the corner's supply and at 1.62, 1.80 and 1.98 V, and
-the `startup` bench (`benches/bias_startup.sp`) ramps the supply in 1 us
+(`benches/bias_dc.sp`) loads IB_SINKS, IB_INPUT and IB_QUASI as the mixer
+does and the three outputs of the table otherwise. It runs the operating
+point at the corner's supply and at 1.62, 1.80 and 1.98 V, and the
+`startup` bench (`benches/bias_startup.sp`) ramps the supply in 1 us
 and in 100 us. Both find each operating point by source stepping from 0 V,
 as the supply ramp does, and the startup bench integrates with Gear's
 method, since the trapezoidal rule rang by 2 % from step to step on one
-output after it had settled. `tests/test_bias_block.py` runs the dc bench at tt
+output after it had settled.
+
+| Output | Bench's load | Mixer's load |
+| --- | --- | --- |
+| IB_SOURCES | pfet diode of 40 um by 0.5 um | the sources' mirror reference, two fingers of 5 um by 0.5 um |
+| IB_SWITCH | nfet diode on a fixed 0.5 V | the switch replica on the PTAT tail string |
+| IB_NODE | pfet follower with its gate at 0.25 V | the sinks' reference, an nfet diode |
+
+`tests/test_bias_block.py` runs the dc bench at tt
 on the schematic and holds the branch current within 5 % of kT/q ln 8 over
 the drawn resistor, and each output within 2 % of its ratio.
 
@@ -1125,6 +1134,11 @@ the same commit, 793 s on 3 cores.
 | `supply_current` | at most 500 uA | 188.57 to 240.07 uA, worst at ss_hot_low | 187.46 to 238.94 uA, worst at ss_hot_low |
 | `startup` | at most 10 us | 3.3826 us at ss_hot_low, 1 us ramp | 3.4077 us at ss_hot_low, 1 us ramp |
 | DRC, LVS, LEF | clean | clean, 74,241 um2 | clean |
+
+The line regulation and start-up figures hold for the bench's loads only.
+With the mixer's own loads the IB_SOURCES sink leaves saturation at 1.62 V,
+so the outputs' line regulation fails the 3 % row at the three corners, and
+start-up after the 100 us ramp takes longer.
 
 Every dc point of both runs came from source stepping, since the bench
 voids a run whose point source stepping cannot reach. Line regulation
@@ -1175,6 +1189,11 @@ cells. It has no layout yet.
 | RF_P, RF_N | input | RF, AC-coupled on chip through 2 pF MiMs |
 | LO_P, LO_N | input | LO, AC-coupled on chip through 2 pF MiMs |
 | IF_P, IF_N | output | zero-IF baseband, differential |
+
+Every figure of the project is taken with IF_P and IF_N unloaded, as into a
+high-impedance input. Each pin's source resistance is its 845.5 ohm load, so
+a resistive load R from each pin to ground lowers the gain by about
+20 log(R / (R + 845.5 ohm)).
 
 | Part | Built from |
 | --- | --- |

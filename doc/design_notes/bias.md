@@ -63,7 +63,10 @@ names the netlist it ran by its SHA-256.
 | sinks.mout1 | 0.147 V | ss_hot_low_1.98 | 0.249 V |
 | sinks.mout2 | 0.191 V | ff_cold_high_1.62 | 0.377 V |
 
-Every device keeps at least 0.1 V at every point.
+Every device keeps at least 0.1 V at every point with the dc bench's loads.
+
+With the mixer's own loads the IB_SOURCES sink, sinks.mout2, leaves saturation at 1.62 V, so
+the outputs' line regulation fails its row at the three corners.
 
 ## Crossings of the dc and startup benches
 
@@ -80,7 +83,11 @@ where the specification's pairing of devices and resistors breaks, all at 1.62 V
 | slow_low_cold | ss | low | 1.62 V | -40 C | 2.1147 | 1.944 % | 186.43 uA | 3.709 us | 3.830 us |
 | slow_low_hot | ss | low | 1.62 V | 125 C | 2.1456 | 1.567 % | 324.98 uA | 2.538 us | 3.898 us |
 
-Every crossing meets the rows of dvbe_ratio, line_regulation, supply_current and startup.
+Every crossing meets the rows of dvbe_ratio, line_regulation, supply_current and startup
+with the dc bench's loads.
+
+With the mixer's own loads the IB_SOURCES sink, sinks.mout2, leaves saturation at 1.62 V, so
+the outputs' line regulation fails its row at the three corners.
 
 ## Operating points of the dc bench
 

@@ -30,13 +30,13 @@ cancel the linear common-mode term and leave the least square term that the tabl
 
 | Budget | Figure | Row | Margin | Verdict |
 | --- | --- | --- | --- | --- |
-| least gain, tt | 9.867 dB | at least 6 dB | +3.867 | met |
+| least gain, tt, hand model | 9.867 dB | at least 6 dB | +3.867 | met |
 | gain spread, tt | 0.133 dB | at most 3 dB | +2.867 | met |
 | common-mode square term over a plain Gilbert's, tt | 0.054  | at most 0.25  | +0.196 | met |
-| least gain, ss | 10.288 dB | at least 6 dB | +4.288 | met |
+| least gain, ss, hand model | 10.288 dB | at least 6 dB | +4.288 | met |
 | gain spread, ss | 0.278 dB | at most 3 dB | +2.722 | met |
 | common-mode square term over a plain Gilbert's, ss | 0.040  | at most 0.25  | +0.210 | met |
-| least gain, ff | 8.873 dB | at least 6 dB | +2.873 | met |
+| least gain, ff, hand model | 8.873 dB | at least 6 dB | +2.873 | met |
 | gain spread, ff | 0.392 dB | at most 3 dB | +2.608 | met |
 | common-mode square term over a plain Gilbert's, ff | 0.190  | at most 0.25  | +0.060 | met |
 | supply current, ss_hot_low, sign-off | 2.989 mA | at most 4 mA | +1.011 | met |
@@ -70,6 +70,9 @@ cancel the linear common-mode term and leave the least square term that the tabl
 ## Gain grid, sign-off
 
 The law sets the currents, and the supply moves the operating point through the switches' drains.
+Every row is the hand model's. The template's schematic fails the 6 dB gain row at ff and 125 C,
+at both 1.62 V and 1.98 V, where the quasi devices leave saturation, and `make sizing-check` does
+not run that point.
 
 | Section | Temperature | Supply | Gain | IIP3 | Square term over a plain Gilbert's | Supply current |
 | --- | --- | --- | --- | --- | --- | --- |
