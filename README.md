@@ -1138,7 +1138,8 @@ the same commit, 793 s on 3 cores.
 The line regulation and start-up figures hold for the bench's loads only.
 With the mixer's own loads the IB_SOURCES sink leaves saturation at 1.62 V,
 so the outputs' line regulation fails the 3 % row at the three corners, and
-start-up after the 100 us ramp takes longer.
+start-up after the 100 us ramp takes longer. No study of the project runs
+the bias's supply sweep or start-up in the mixer's loads yet.
 
 Every dc point of both runs came from source stepping, since the bench
 voids a run whose point source stepping cannot reach. Line regulation
